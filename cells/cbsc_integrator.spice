@@ -1,5 +1,5 @@
 .subckt cbsc_integrator vdd vss xp xn yp yn vcm vbn_det vbref vbn_chg vcas_p vcas_n vpresetn vpresetp
-+ tr tr_b tre tre_b hd hd_b pre short short_b k0 k1 k2 k3 k4 k5 sign timeout cxw=19.4u
++ tr tr_b tre hd hd_b pre short short_b cal_b k0 k1 k2 k3 k4 k5 sign timeout cxw=19.4u
 
 * INTEGRATING CAPACITORS
 xc2p xp yp cap_cmim w=23u l=23u  $ C2 = 800 fF; top plate on x, bottom-plate parasitic on the driven output
@@ -33,7 +33,10 @@ xan vdd vss yn k0 k1 k2 k3 k4 k5 corr correction_array
 xcm vdd vss yp yn vcm vbref vbpc tr tr_b hd hd_b common_mode_feedback
 
 * RESIDUAL SIGN
-xsl vdd vss dop don tre_b sign sign_b quantizer
+* The latch strobes only in calibration. Held in precharge through conversion it loads the preamp
+* as it does during a calibration ramp, and its switching no longer costs power or time steps.
+xslc strobe tre cal_b vdd vss sg13g2_nor2_2  $ 10 fF of latch clock gates
+xsl vdd vss dop don strobe sign sign_b quantizer
 
 * STATE RESET
 xrx xp short_b xn vdd sg13_lv_pmos w=2u l=0.13u  $ x nodes sit at 5/8 VDD, where a PMOS conducts
