@@ -3,6 +3,13 @@ Overshoot calibration of the first integrator, fast speed: prints clocks, residu
 * integrator is absent: its timeout input is tied high, so its search never ends and the first one
 * stays in calibration (zero differential input) for the 16 clocks after it has settled.
 
+* OPTIONS
+* Trapezoidal integration needs a quarter fewer Newton iterations than gear here for the same
+* residuals, and KLU halves the matrix factor time. The step ceiling of 0.25 ns keeps a detector
+* flip from falling inside one long step of a linear ramp, where the transient stopped on
+* 'timestep too small'.
+.option method=trap klu
+
 * PARAMETERS
 .param fclk=40e6 tramp=0.2u trst=0.3u
 
@@ -13,7 +20,7 @@ Overshoot calibration of the first integrator, fast speed: prints clocks, residu
 .control
 save v(clk) v(rst_n) v(p2e) v(x1p) v(x1n) v(xi1.corr) v(xi1.trip) v(xi1.on) v(timeout1)
 + v(k1_0) v(k1_1) v(k1_2) v(k1_3) v(k1_4) v(k1_5)
-tran 100p 1.8u 0 1n
+tran 100p 1.8u 0 0.25n
 let clk = v(clk)
 let rst_n = v(rst_n)
 let tre = v(p2e)

@@ -2,6 +2,13 @@ Duiramp whole modulator, slow speed: prints power_mw, dc_error_mv, ready_us and 
 * The supply ramps from 0 over 1 us, rst_n is released at 1.1 us (speed low), calibration runs to cal_done and
 * the bitstream of a -6 dBFS DC input (+0.2 V differential) is read over the 128 clocks after it.
 
+* OPTIONS
+* Trapezoidal integration needs a quarter fewer Newton iterations than gear here for the same
+* residuals, and KLU halves the matrix factor time. The step ceiling of 0.25 ns keeps a detector
+* flip from falling inside one long step of a linear ramp, where the transient stopped on
+* 'timestep too small'.
+.option method=trap klu
+
 * PARAMETERS
 .param fclk=10e6 tramp=1u trst=1.1u
 
@@ -47,7 +54,7 @@ xle error_pad cal_error vdd vss sg13g2_inv_1
 .control
 save v(clk) v(dout) v(cal_done) v(cal_error) v(inp) v(inn) v(vrefp) v(vrefn) i(vdd)
 + v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
-tran 100p 17.8u 0 1n
+tran 100p 17.8u 0 0.25n
 let qvdd = integ(-i(vdd))
 let clk = v(clk)
 let dout = v(dout)

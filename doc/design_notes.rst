@@ -119,5 +119,106 @@ stopped in its figure script at typical and fast: it demanded a correction strob
 settled clocks, and some of those transfers timed out. A transfer that times out has no strobe, so
 the overshoot before trim is now taken over the strobes that exist, and the residual over all 16
 transfer ends as before; the faulted runs then read 52 mV (typical) and 61 mV (fast). At the slow
-corner the faulted transient itself stops with "timestep too small" at 1.03 us, which signoff counts
-as no catch, so the fault stands in signoff/pending until the bench survives it.
+corner the faulted transient itself stopped with "timestep too small" at 1.03 us, which signoff
+counts as no catch.
+
+The stop came where the detector's second stage flipped inside one long step of a linear ramp (the
+step ceiling was 1 ns). With a ceiling of 0.25 ns the same faulted run at the slow corner ran to its
+end and read a residual of 18.9 mV with gear and 19.2 mV with trapezoidal integration (scratch
+copies of the bench's deck at ss, 1.08 V, -40 C), so calibration.sp now runs with a 0.25 ns
+ceiling. The fault is judged by signoff at every corner in CI.
+
+Where the time points of a whole-circuit run go
+-----------------------------------------------
+
+We wrote the raw time vector of scratch copies of the calibration bench (typical, 0.6 us, 24
+clocks) and of the whole modulator (typical, 0.2 us supply ramp, rst_n at 0.25 us, 1.6 us or 64
+clocks, cal_done at 1.01 us), and took ngspice's own counts (rusage). The run with every node saved
+is the calibration bench at typical to 0.55 us.
+
+- Points crowd after the clock edges. In the calibration bench, 41% of the points fall in the 2 ns
+  after the falling edge (the first integrator's transfer starts) and 34% in the 2 ns after the
+  rising edge; the detector trip 6 to 9 ns into the transfer takes 8%. In the whole modulator each
+  edge brings about 170 points in 2 ns, in calibration and in conversion alike.
+- Within such a burst the step stays at 5 to 15 ps for about 1.5 ns, because some node is always
+  switching: clk_b and clk_t, the code buffers and array gates (calibration only), p1e and p1e_b,
+  late1, p1 and p1_b, the CMFB and coupling-stage switches, pre1, p2e and p2e_b, the bootstrap
+  boost nodes, the preset gates (preg, preg_b), ramp_control and the sign latch. No single node
+  owns more than 3% of the points.
+- About 70% of the CPU is the PSP103 evaluation, so a run costs roughly devices times Newton
+  iterations; the whole modulator holds 822 sg13_lv devices.
+
+Each change was tried on the same scratch decks. Iterations are ngspice's count; CPU seconds were
+taken with up to eight runs sharing the eight cores, so they move with the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck and setting
+     - accepted points
+     - rejected
+     - iterations
+     - CPU s
+   * - calibration, gear, 1 ns step ceiling (the previous setting)
+     - 9090
+     - 3818
+     - 48003
+     - 286
+   * - calibration, gear, 0.25 ns ceiling
+     - 10172
+     - 3770
+     - 50102
+     - 301
+   * - calibration, trapezoidal, 1 ns
+     - 6651
+     - 2649
+     - 37159
+     - 225
+   * - calibration, trapezoidal, 1 ns, itl4 = 30
+     - 6651
+     - 2649
+     - 37159
+     - 207
+   * - calibration, trapezoidal, 0.25 ns, sign latch gated
+     - 7802
+     - 2529
+     - 38465
+     - 247
+   * - the same with KLU
+     - 7824
+     - 2514
+     - 38469
+     - 220
+   * - modulator, gear, 1 ns
+     - 41057
+     - 18872
+     - 227853
+     - 2140
+   * - modulator, gear, 1 ns, sign latches gated
+     - 40768
+     - 18407
+     - 225579
+     - 2152
+   * - modulator, trapezoidal, 1 ns, sign latches gated
+     - 29213
+     - 12467
+     - 180220
+     - 1696
+
+- Trapezoidal integration at reltol 1e-4 takes 21% fewer iterations in the whole modulator and
+  23% fewer in the calibration bench. The rejected points are all rejected on the truncation error:
+  itl4 = 30 changed nothing. KLU gives the same iterations and halves the matrix factor time (17.8 s
+  against 8.6 s), which is 11% of the run.
+- Holding the sign latches in precharge outside calibration saved 1% of the points a conversion
+  clock (729 against 722); it is kept for the power it saves.
+- Array plates driven by one NAND stage, without the inverter, gave the same iterations (38478).
+  It was not kept.
+- With every phase generator output replaced by a smooth ideal source the calibration bench took
+  28594 iterations, 26% fewer. Replacing only the preset pulses, only the eight phases, or only the
+  clock buffers and late delays saved nothing (37589, 40637 and 39218), so the cost of the phase
+  generator is spread over its stages and is not in one of them.
+
+The whole-circuit decks now run trapezoidal integration with KLU and a 0.25 ns step ceiling. The
+budget of the whole modulator (15 CPU seconds and 2100 iterations a clock) is not met by these
+settings: the 64-clock trapezoidal run above averaged 2816 iterations a clock, supply ramp
+included, and its conversion clocks still take about 515 points each.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who saw only the
 requirements and the plan. They worked concrete cases by hand; one operating point of an sg13_lv
 NMOS and PMOS was simulated. A second review of the same plan added cases 11 to 13. Findings that
-came up during the first transistor-level work are at the end (14 onwards). Each row gives the
+came up during the first transistor-level work follow (14 to 16), and the review of the first
+whole modulator, with its runs at the corners, is at the end (R1 to R9). Each row gives the
 failing case, its severity, the fix, and the test or run that covers it; "not yet" means that the
 test does not exist in the project today.
 
@@ -60,7 +61,7 @@ test does not exist in the project today.
        over 16 settled clocks, against zero differential input.
      - residual_overshoot row; planted fault (the positive output's array strapped like the
        negative one's)
-     - yes; the fault is not yet caught at every corner (listed), and the doubled-unit fault is not yet
+     - yes for the strap fault, caught at every corner; the doubled-unit fault is not yet
    * - 6
      - moderate
      - Signs latched at opposite clock edges into single-edge code registers leave one integrator a
@@ -149,3 +150,70 @@ test does not exist in the project today.
        0.1 us after the supply ramp.
      - each whole-circuit bench prints cpu_s_per_clock
      - yes
+   * - R1
+     - serious
+     - A whole-modulator run costs 24 to 44 CPU seconds a clock (the calibration bench 13 to 27),
+       so no whole-modulator row finishes in CI.
+     - Trapezoidal integration, KLU and gated sign latches (about 25% fewer iterations, 11% less
+       time an iteration); the budget of 15 s and 2100 iterations a clock is not met yet.
+     - cpu_s_per_clock of every whole-circuit bench; README simulation time
+     - partly: the budget is missed
+   * - R2
+     - serious
+     - C1 reaches the virtual ground through a 4 um PMOS with a 0.78 ns time constant at the slow
+       corner, so a transfer to the top of y1's range leaves about 2.8 mV on C1 when the phase ends.
+     - Not yet: a lower switch resistance and a phase budget with 5 time constants after the last
+       correction.
+     - slow-corner calibration variant at full-scale input, printing C1's plate against x
+     - not yet
+   * - R3
+     - serious
+     - The second integrator calibrates with C3 and C5 held on vcmx, so its x node is lighter than in
+       conversion and its learned code is off by 3 to 5 mV.
+     - Not yet: C3 and C5 switching onto x2 in calibration with their left plates parked.
+     - calibration bench on the second integrator at every corner
+     - not yet
+   * - R4
+     - moderate
+     - Under the planted fault the slow-corner calibration run stopped with 'timestep too small',
+       which counts as no catch.
+     - The calibration bench runs with a 0.25 ns step ceiling; the faulted run at the slow corner
+       then ends and reads 19.2 mV.
+     - the [[fault]] entry at every corner of residual_overshoot
+     - yes
+   * - R5
+     - moderate
+     - The phase generator holds a .nodeset, which hides a start-up that silicon does not get.
+     - Not yet: start logic with one stable state or a reset.
+     - modulator_fast from its supply ramp at every corner
+     - not yet
+   * - R6
+     - moderate
+     - The output common mode settles 36 mV above vcm at the slow corner, and the CMFB kick is
+       112 to 125 mV against the 150 mV of cmfb_settling.
+     - Not yet.
+     - cmfb_step at every corner with the common-mode error printed
+     - partly: cm_final_v is printed, the kick is short
+   * - R7
+     - moderate
+     - Over 69 clocks the record residue of an ideal modulator near +0.2 V reaches 12.8 mV, so the
+       8.7 mV of the first shortened run said nothing about offset.
+     - The record stays at 128 clocks, and offsets are judged on full records only.
+     - function rows
+     - yes
+   * - R8
+     - serious
+     - The whole modulator stops with 'timestep too small' at the slow and fast corners and in
+       modulator_slow, each time as a detector's second stage flips inside one long step.
+     - The whole-circuit decks run with a 0.25 ns step ceiling; the cause in the circuit is not
+       found yet.
+     - modulator_fast to its end at every corner; modulator_slow at typical
+     - partly
+   * - R9
+     - serious
+     - The second integrator's x nodes have no common-mode path in calibration; at the slow corner
+       they sit at 0.33 V, the detector starves, and after cal_done the loop overloads for about 38
+       clocks.
+     - Not yet: a common-mode reset of both integrators' x nodes at calibration entry and exit.
+     - modulator_fast at the slow corner with the x common modes printed
+     - not yet
