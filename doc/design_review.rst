@@ -205,10 +205,11 @@ test does not exist in the project today.
      - serious
      - The whole modulator stops with 'timestep too small' at the slow and fast corners and in
        modulator_slow, each time as a detector's second stage flips inside one long step.
-     - The whole-circuit decks run with a 0.25 ns step ceiling; the cause in the circuit is not
-       found yet.
+     - The whole-circuit decks run trapezoidal integration with a 0.25 ns step ceiling, and
+       modulator_fast then ran to its end at typical, slow and fast (full runs outside CI). The
+       cause in the circuit is not found yet.
      - modulator_fast to its end at every corner; modulator_slow at typical
-     - partly
+     - partly: modulator_slow and the mismatch samples are not run in full
    * - R9
      - serious
      - The second integrator's x nodes have no common-mode path in calibration; at the slow corner

@@ -40,54 +40,55 @@ the switched-capacitor CMFB, ramp_control and a StrongARM latch for its residual
 
 ## Results
 
-Figures from the schematic (cells with estimated wire loads, no layout), taken from the run of
-`make test` (`signoff run signoff/duiramp.toml`) on the commit that added them, unless the row
-says otherwise. A row with no figure has not been measured; every such row and every unmet row
-stands in signoff/pending with its reason.
+Figures from the schematic (cells with estimated wire loads, no layout). The block and calibration
+figures come from the CI-style run of `make test` (`signoff run signoff/duiramp.toml`) on the
+commit that added them. The whole-modulator figures come from full runs of `make modulator_fast`
+(`CORNER=typ`, `slow`, `fast`) outside CI on the same circuits, because CI stops those runs at 10
+minutes (see Simulation time). A row with no figure has not been measured; every such row and every
+row not met in CI stands in signoff/pending with its reason.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
 | sndr_fast | >= 60 dB | none: the model is not built | model | |
 | sndr_slow | >= 60 dB | none: the model is not built | model | |
 | sndr_fast_stretch | >= 66 dB (stretch) | none | model | |
-| residual_overshoot | <= 3 mV | 0.29 (typ), 1.44 (slow), 0.92 (fast) | schematic | calibration |
-| overshoot_before_trim | reported | 52.3 (typ), 48.4 (slow), 65.3 (fast) mV | schematic | calibration |
+| residual_overshoot | <= 3 mV | 0.15 (typ), 1.25 (slow), 0.69 (fast) | schematic | calibration |
+| overshoot_before_trim | reported | 52.5 (typ), 48.7 (slow), 65.5 (fast) mV | schematic | calibration |
 | calibration_clocks | <= 128 | 28 at each corner | schematic | calibration |
 | detector_delay | <= 1.5 ns | 0.96 (slow, -40 C), 1.04 (slow, 85 C) | schematic | detector_delay |
 | detector_delay_stretch | <= 1.0 ns (stretch) | 1.04 at slow, 85 C: missed | schematic | detector_delay |
 | detector_noise | <= 200 uV | 139 (typ), 108 (slow), 168 (fast) | schematic, .noise estimate | detector_noise |
-| power_fast | <= 1.2 mW | none in CI; 0.60 in the shortened run below | schematic | modulator_fast |
+| power_fast | <= 1.2 mW | 0.588 outside CI; none in CI | schematic | modulator_fast, full run |
 | power_slow | <= 0.6 mW | none: the run is stopped in CI | schematic | modulator_slow |
-| function_typ | <= 10 mV | none in CI; 8.7 over 69 clocks in the shortened run below | schematic | modulator_fast |
-| function | <= 10 mV | none | schematic | modulator_fast |
+| function_typ | <= 10 mV | 2.11 outside CI; none in CI | schematic | modulator_fast, full run |
+| function | <= 10 mV | 2.11 (typ), 14.27 (slow): missed, 0.19 (fast), outside CI | schematic | modulator_fast, full runs |
 | function_mismatch | <= 10 mV | none | schematic | modulator_fast |
-| cmfb_settling | <= 64 clocks | 5 (typ), 15 (slow), 6 (fast), after a kick of 112 to 125 mV | schematic | cmfb_step |
-| startup | <= 8 us | none: the run is stopped in CI | schematic | modulator_fast |
+| cmfb_settling | <= 64 clocks | 5 (typ), 14 (slow), 6 (fast), after a kick of 112 to 125 mV | schematic | cmfb_step |
+| startup | <= 8 us | 1.99 (typ), 2.84 (slow), 1.91 (fast) outside CI | schematic | modulator_fast, full runs |
 | model_tracking | <= 3 mV rms | none: model and layout not built | extracted | |
 | logic_bench, logic_reset | 0 | none: not built | logic | |
 | logic_setup_slack, logic_hold_slack, logic_violations | >= 0 ns, 0 | none: not built | flow | |
 
+The function figure at the slow corner is missed because the second integrator's x nodes have no
+common-mode path during calibration: they sit far below vcmx, the detector starves, and the loop
+runs overloaded for many clocks after cal_done. The fix (a common-mode reset of the x nodes at
+calibration entry and exit) is not built yet. The full runs supply 0.477 mW at the slow corner and
+0.737 mW at the fast corner, and cal_done rises at 1.91 us (typ) and 1.86 us (slow and fast).
+
 The cmfb_step figures come from a kick of 0.48 V through 50 fF, which moved vbpc by 112 to 125 mV,
 short of the 150 mV that the row names; a larger kick has not been run yet (listed in
-signoff/pending). At the slow corner the
-kick fell while the common mode was still settling from reset (0.75 V ten clocks after release), and
-the common mode settles 36 mV above vcm there (0.576 V); at typical and fast it settles within 5 mV
-of vcm.
+signoff/pending). At the slow corner the kick fell while the common mode was still settling from
+reset (0.75 V ten clocks after release), and the common mode settles 33 mV above vcm there
+(0.573 V); at typical and fast it settles within 5 mV of vcm.
 
-The calibration bench counts 7 timeouts at the slow corner, all within the first ten transfers after reset
-release, and none at typical or fast. Its trip-to-source-off time is 0.08 to 0.09 ns
+The calibration bench counts 7 timeouts at the slow corner, all within the first ten transfers
+after reset release, and none at typical or fast. Its trip-to-source-off time is 0.07 to 0.09 ns
 (ramp_control's on output; the sources' own turn-off adds 0.07 to 0.14 ns in source_ramp).
-
-One whole-modulator run has finished: a scratch copy of benches/modulator_fast.sp at typical with
-the supply ramp shortened to 0.2 us, rst_n released at 0.25 us and the run ended at 2.8 us. It is not
-the bench's configuration and does not sign anything off. cal_done rose at 1.01 us, and the
-triangle-weighted mean of the 69 bits after it read 208.7 mV against the 200.0 mV input (8.7 mV).
-The supply drew 0.60 mW over those clocks; the co-simulated logic draws nothing there. The run took
-4907 CPU seconds for 112 clocks.
 
 ![calibration at typical](doc/plots/calibration_typ.png)
 
-The plot (schematic, typical, from a `make calibration` run, drawn by duiramp/calibration_plot.py)
+The plot (schematic, typical, from a `make calibration` run on the same circuits as the table,
+drawn by duiramp/calibration_plot.py)
 shows the first integrator's code walking down from 32 and freezing at 26 after four reversals
 counted from clock 24, and the residual at the end of each transfer.
 
@@ -134,7 +135,8 @@ modules in duiramp/. No layout exists yet.
 The sign-off tool `signoff` must be on the PATH, with ngspice 45, Icarus Verilog 13 and the IHP
 SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS means that the design is signed off;
 SIGNOFF OPEN means that everything that failed stands in signoff/pending. The planted fault
-(tests/faults/array_strap_swapped.patch) is not yet caught at every corner and is listed there too.
+(tests/faults/array_strap_swapped.patch) is caught at every corner of residual_overshoot (52.3,
+19.2 and 62.2 mV at typ, slow and fast).
 
 ```
 ./setup.sh      # make, pytest and numpy; builds the RTL for co-simulation
@@ -146,9 +148,21 @@ others), and `make BENCH` does the same for any bench.
 
 ## Simulation time
 
-The whole-circuit benches are slow: the calibration bench, with one integrator, takes 24 CPU
-seconds a clock at typical and 27 at the slow corner (cpu_s_per_clock, from ngspice's rusage, in the
-same run as the table). A whole-modulator run of about 216 clocks takes about two and a half hours
-of CPU (44 s a clock in the shortened run above), so CI, which has thirteen of them, stops each at
-10 minutes, and their rows stand in signoff/pending. doc/design_notes.rst says what was tried to
-shorten them. The CI run of the table took about 90 minutes on 8 cores.
+The whole-circuit transients are the project's bottleneck. Each whole-circuit bench prints
+cpu_s_per_clock from ngspice's rusage, and the decks run trapezoidal integration with KLU and a
+0.25 ns step ceiling (doc/design_notes.rst gives each setting's effect). The CPU figures move with
+the machine's load; the iteration counts do not.
+
+| bench | run | clocks | Newton iterations a clock | CPU s a clock | budget |
+|---|---|---|---|---|---|
+| modulator_fast, typ | full run outside CI, 8 to 10 runs sharing 8 cores | 216 | 2566 | 23.4 | 2100 iterations, 15 s |
+| modulator_fast, slow | the same | 216 | 2472 | 21.0 | |
+| modulator_fast, fast | the same | 216 | 2555 | 21.7 | |
+| calibration, slow | `make calibration CORNER=slow`, 8 runs sharing 8 cores | 72 | 2037 | 16.5 | 1600 iterations, 8 s |
+| calibration, typ | CI-style run | 72 | 2030 | 14.0 | |
+
+A full whole-modulator run therefore takes 75 to 85 CPU minutes. CI has eight of them (three
+corners, four mismatch samples and the slow speed), which do not fit its time, so it stops each at
+10 minutes and their rows stand in signoff/pending; the budget is listed there as well. The
+previous gear setting took 3458 iterations a clock at typical. The CI-style run of the table took
+about 55 minutes on 8 cores.
