@@ -158,11 +158,14 @@ the machine's load; the iteration counts do not.
 | modulator_fast, typ | full run outside CI, 8 to 10 runs sharing 8 cores | 216 | 2566 | 23.4 | 2100 iterations, 15 s |
 | modulator_fast, slow | the same | 216 | 2472 | 21.0 | |
 | modulator_fast, fast | the same | 216 | 2555 | 21.7 | |
-| calibration, slow | `make calibration CORNER=slow`, 8 runs sharing 8 cores | 72 | 2037 | 16.5 | 1600 iterations, 8 s |
-| calibration, typ | CI-style run | 72 | 2030 | 14.0 | |
+| calibration, slow | CI-style run | 72 | 2037 | 8.9 | 1600 iterations, 8 s |
+| calibration, typ | CI-style run | 72 | 2030 | 9.0 | |
+| calibration, fast | CI-style run | 72 | 1999 | 8.8 | |
 
-A full whole-modulator run therefore takes 75 to 85 CPU minutes. CI has eight of them (three
-corners, four mismatch samples and the slow speed), which do not fit its time, so it stops each at
-10 minutes and their rows stand in signoff/pending; the budget is listed there as well. The
-previous gear setting took 3458 iterations a clock at typical. The CI-style run of the table took
-about 55 minutes on 8 cores.
+With 8 runs sharing the 8 cores the calibration bench took 16.5 s a clock at the slow corner
+(`make calibration CORNER=slow`), so the same deck varies by a factor of two with the load. A full
+whole-modulator run takes 75 to 85 CPU minutes. CI has eight of them (three corners, four mismatch
+samples and the slow speed), which do not fit its time, so it stops each at 10 minutes and their
+rows stand in signoff/pending; the missed budget is listed there as well. The previous gear setting
+took 3458 iterations a clock at typical. The CI-style run of the table (clean clone, empty HOME,
+`.ci/run`) took 40 minutes on 8 cores: 27 for the specification rows and 12 for the planted fault.
