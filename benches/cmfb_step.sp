@@ -1,4 +1,4 @@
-CMFB step of the first integrator, fast speed: prints settle_clocks, kick_mv and cm_peak_mv through duiramp.cmfb_run
+CMFB step of the first integrator, fast speed: prints settle_clocks, kick_mv, cm_peak_mv and cpu_s_per_clock through duiramp.cmfb_run
 * The setup of the calibration bench. At 0.55 us a bench step through 50 fF of MIM displaces the CMFB
 * state (the p-source gate vbpc) by 112 to 125 mV, and the output common mode, taken at the end of
 * each transfer, is followed until it is back within 10 mV of its final value.

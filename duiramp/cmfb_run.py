@@ -8,7 +8,7 @@ BAND = 10e-3
 TAIL = 16
 
 
-def figures(wave, vdd):
+def figures(wave, vdd, cpu_seconds):
     time = wave["time"]
     kicks = crossings(time, wave["kick"], 0.5 * wave["kick"].max(), rising=True)
     if wave["kick"].max() <= 0 or kicks.size != 1:
@@ -34,8 +34,9 @@ def figures(wave, vdd):
         "cm_peak_mv": float(np.max(np.abs(cm - cm[-TAIL:].mean())) * 1e3),
         "cm_final_v": float(cm[-TAIL:].mean()),
         "cm_before_v": float(before),
+        "cpu_s_per_clock": cpu_seconds / (time[-1] / period),
     }
 
 
 if __name__ == "__main__":
-    post("cmfb_run", "cmfb.dat", figures)
+    post("cmfb_run", "cmfb.dat", figures, cpu=True)

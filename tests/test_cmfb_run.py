@@ -28,18 +28,19 @@ def record(settle_clocks=12, kick_clock=20, clocks=80, kick_volts=0.5, jump=0.06
 
 @pytest.mark.parametrize("clocks", [5, 12])
 def test_settling_is_counted(clocks):
-    result = figures(record(settle_clocks=clocks), VDD)
+    result = figures(record(settle_clocks=clocks), VDD, 800.0)
     # within 10 mV of 60 mV after five sixths of the line
     assert result["settle_clocks"] == pytest.approx(np.ceil(clocks * 5 / 6), abs=1)
     assert result["kick_mv"] == pytest.approx(150, abs=1)
     assert result["cm_peak_mv"] == pytest.approx(60 * (1 - 0.95 / clocks), abs=0.5)   # first end 0.95 clocks in
+    assert result["cpu_s_per_clock"] == pytest.approx(10, rel=0.01)   # 800 s over 80 clocks
 
 
 def test_no_kick_fails():
     with pytest.raises(WaveformError):
-        figures(record(kick_volts=0.0), VDD)
+        figures(record(kick_volts=0.0), VDD, 800.0)
 
 
 def test_unsettled_fails():
     with pytest.raises(WaveformError):
-        figures(record(settle_clocks=200, jump=0.5), VDD)
+        figures(record(settle_clocks=200, jump=0.5), VDD, 800.0)

@@ -161,6 +161,9 @@ the machine's load; the iteration counts do not.
 | calibration, slow | CI-style run | 72 | 2037 | 8.9 | 1600 iterations, 8 s |
 | calibration, typ | CI-style run | 72 | 2030 | 9.0 | |
 | calibration, fast | CI-style run | 72 | 1999 | 8.8 | |
+| cmfb_step, typ | CI-style run | 104 | 2121 | 9.6 | |
+| cmfb_step, slow | CI-style run | 104 | 2122 | 9.6 | |
+| cmfb_step, fast | CI-style run | 104 | 2074 | 9.4 | |
 
 With 8 runs sharing the 8 cores the calibration bench took 16.5 s a clock at the slow corner
 (`make calibration CORNER=slow`), so the same deck varies by a factor of two with the load. A full
