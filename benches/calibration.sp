@@ -4,10 +4,10 @@ Overshoot calibration of the first integrator, fast speed: prints clocks, residu
 * stays in calibration (zero differential input) for the 16 clocks after it has settled.
 
 * OPTIONS
-* Trapezoidal integration needs a quarter fewer Newton iterations than gear here for the same
-* residuals, and KLU halves the matrix factor time. The step ceiling of 0.25 ns keeps a detector
-* flip from falling inside one long step of a linear ramp, where the transient stopped on
-* 'timestep too small'.
+* Trapezoidal integration needs about a quarter fewer Newton iterations than gear here, and the
+* calibration residuals stay within 0.25 mV of gear's; KLU halves the matrix factor time. The step
+* ceiling of 0.25 ns keeps a detector flip from falling inside one long step of a linear ramp, where
+* the transient stopped on 'timestep too small'.
 .option method=trap klu
 
 * PARAMETERS

@@ -4,10 +4,10 @@ CMFB step of the first integrator, fast speed: prints settle_clocks, kick_mv, cm
 * each transfer, is followed until it is back within 10 mV of its final value.
 
 * OPTIONS
-* Trapezoidal integration needs a quarter fewer Newton iterations than gear here for the same
-* residuals, and KLU halves the matrix factor time. The step ceiling of 0.25 ns keeps a detector
-* flip from falling inside one long step of a linear ramp, where the transient stopped on
-* 'timestep too small'.
+* Trapezoidal integration needs about a quarter fewer Newton iterations than gear here, and the
+* calibration residuals stay within 0.25 mV of gear's; KLU halves the matrix factor time. The step
+* ceiling of 0.25 ns keeps a detector flip from falling inside one long step of a linear ramp, where
+* the transient stopped on 'timestep too small'.
 .option method=trap klu
 
 * PARAMETERS

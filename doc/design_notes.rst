@@ -206,7 +206,9 @@ taken with up to eight runs sharing the eight cores, so they move with the load.
      - 1696
 
 - Trapezoidal integration at reltol 1e-4 takes 21% fewer iterations in the whole modulator and
-  23% fewer in the calibration bench. The rejected points are all rejected on the truncation error:
+  23% fewer in the calibration bench. The calibration bench's residuals moved from 0.29, 1.44 and
+  0.92 mV (gear, typ, slow and fast) to 0.15, 1.25 and 0.69 mV, and the full modulator run at
+  typical read 2.11 mV against 1.92 mV with gear, within the residue of a 128-clock record. The rejected points are all rejected on the truncation error:
   itl4 = 30 changed nothing. KLU gives the same iterations and halves the matrix factor time (17.8 s
   against 8.6 s), which is 11% of the run.
 - Holding the sign latches in precharge outside calibration saved 1% of the points a conversion
