@@ -72,7 +72,7 @@ row not met in CI stands in signoff/pending with its reason.
 The function figure at the slow corner is missed because the second integrator's x nodes have no
 common-mode path during calibration: they sit far below vcmx, the detector starves, and the loop
 runs overloaded for many clocks after cal_done. The fix (a common-mode reset of the x nodes at
-calibration entry and exit) is not built yet. The full runs supply 0.477 mW at the slow corner and
+calibration entry and exit) is not built yet. The full runs draw 0.476 mW at the slow corner and
 0.737 mW at the fast corner, and cal_done rises at 1.91 us (typ) and 1.86 us (slow and fast).
 
 The cmfb_step figures come from a kick of 0.48 V through 50 fF, which moved vbpc by 112 to 125 mV,
@@ -158,17 +158,19 @@ the machine's load; the iteration counts do not.
 | modulator_fast, typ | full run outside CI, 8 to 10 runs sharing 8 cores | 216 | 2566 | 23.4 | 2100 iterations, 15 s |
 | modulator_fast, slow | the same | 216 | 2472 | 21.0 | |
 | modulator_fast, fast | the same | 216 | 2555 | 21.7 | |
-| calibration, slow | CI-style run | 72 | 2037 | 8.9 | 1600 iterations, 8 s |
-| calibration, typ | CI-style run | 72 | 2030 | 9.0 | |
-| calibration, fast | CI-style run | 72 | 1999 | 8.8 | |
-| cmfb_step, typ | CI-style run | 104 | 2121 | 9.6 | |
-| cmfb_step, slow | CI-style run | 104 | 2122 | 9.6 | |
-| cmfb_step, fast | CI-style run | 104 | 2074 | 9.4 | |
+| calibration, slow | CI-style run | 72 | 2037 | 10.2 | 1600 iterations, 8 s |
+| calibration, typ | CI-style run | 72 | 2030 | 10.4 | |
+| calibration, fast | CI-style run | 72 | 1999 | 10.3 | |
+| cmfb_step, typ | CI-style run | 104 | 2121 | 10.5 | |
+| cmfb_step, slow | CI-style run | 104 | 2122 | 10.4 | |
+| cmfb_step, fast | CI-style run | 104 | 2074 | 10.2 | |
 
-With 8 runs sharing the 8 cores the calibration bench took 16.5 s a clock at the slow corner
-(`make calibration CORNER=slow`), so the same deck varies by a factor of two with the load. A full
+An earlier CI-style run of the same decks gave 8.8 to 9.0 s a clock for the calibration bench, and
+with 8 runs sharing the 8 cores it took 16.5 s a clock at the slow corner (`make calibration
+CORNER=slow`), so the same deck varies by a factor of two with the load. A full
 whole-modulator run takes 75 to 85 CPU minutes. CI has eight of them (three corners, four mismatch
 samples and the slow speed), which do not fit its time, so it stops each at 10 minutes and their
 rows stand in signoff/pending; the missed budget is listed there as well. The previous gear setting
 took 3458 iterations a clock at typical. The CI-style run of the table (clean clone, empty HOME,
-`.ci/run`) took 40 minutes on 8 cores: 27 for the specification rows and 12 for the planted fault.
+`.ci/run`, 201 CPU minutes) took 42 minutes on 8 cores: 30 for the specification rows and 11 for
+the planted fault.
