@@ -158,8 +158,8 @@ the machine's load; the iteration counts do not.
 | modulator_fast, typ | full run outside CI, 8 to 10 runs sharing 8 cores | 216 | 2566 | 23.4 | 2100 iterations, 15 s |
 | modulator_fast, slow | the same | 216 | 2472 | 21.0 | |
 | modulator_fast, fast | the same | 216 | 2555 | 21.7 | |
-| calibration, slow | CI-style run | 72 | 2037 | 10.2 | 1600 iterations, 8 s |
-| calibration, typ | CI-style run | 72 | 2030 | 10.4 | |
+| calibration, slow | CI-style run | 72 | 2030 | 10.2 | 1600 iterations, 8 s |
+| calibration, typ | CI-style run | 72 | 2037 | 10.4 | |
 | calibration, fast | CI-style run | 72 | 1999 | 10.3 | |
 | cmfb_step, typ | CI-style run | 104 | 2121 | 10.5 | |
 | cmfb_step, slow | CI-style run | 104 | 2122 | 10.4 | |
