@@ -4,11 +4,7 @@ Overshoot calibration of the first integrator, fast speed: prints clocks, residu
 * stays in calibration (zero differential input) for the 16 clocks after it has settled.
 
 * OPTIONS
-* Trapezoidal integration needs about a quarter fewer Newton iterations than gear here, and the
-* calibration residuals stay within 0.25 mV of gear's; KLU halves the matrix factor time. The step
-* ceiling of 0.25 ns keeps a detector flip from falling inside one long step of a linear ramp, where
-* the transient stopped on 'timestep too small'.
-.option method=trap klu
+.include whole_circuit_options.inc
 
 * PARAMETERS
 .param fclk=40e6 tramp=0.2u trst=0.3u

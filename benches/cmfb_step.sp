@@ -4,11 +4,7 @@ CMFB step of the first integrator, fast speed: prints settle_clocks, kick_mv, cm
 * each transfer, is followed until it is back within 10 mV of its final value.
 
 * OPTIONS
-* Trapezoidal integration needs about a quarter fewer Newton iterations than gear here, and the
-* calibration residuals stay within 0.25 mV of gear's; KLU halves the matrix factor time. The step
-* ceiling of 0.25 ns keeps a detector flip from falling inside one long step of a linear ramp, where
-* the transient stopped on 'timestep too small'.
-.option method=trap klu
+.include whole_circuit_options.inc
 
 * PARAMETERS
 .param fclk=40e6 tramp=0.2u trst=0.3u tkick=0.55u

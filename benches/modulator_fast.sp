@@ -3,11 +3,7 @@ Duiramp whole modulator, fast speed: prints dc_error_mv, power_mw, ready_us and 
 * the bitstream of a -6 dBFS DC input (+0.2 V differential) is read over the 128 clocks after it.
 
 * OPTIONS
-* Trapezoidal integration needs about a quarter fewer Newton iterations than gear here, and the
-* calibration residuals stay within 0.25 mV of gear's; KLU halves the matrix factor time. The step
-* ceiling of 0.25 ns keeps a detector flip from falling inside one long step of a linear ramp, where
-* the transient stopped on 'timestep too small'.
-.option method=trap klu
+.include whole_circuit_options.inc
 
 * PARAMETERS
 .param fclk=40e6 tramp=1u trst=1.1u
