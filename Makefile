@@ -29,6 +29,6 @@ test: unit signoff
 $(BENCHES): rtl
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# Whole-modulator runs take 75 to 85 CPU minutes each, beyond the limit CI gives them.
+# Whole-modulator runs alone, without the time limits of CI (about an hour of CPU each).
 modulator_fast modulator_slow: rtl
 	signoff sim $(LONG) $@ --corner $(CORNER) --samples 0 --out build/signoff/long_$@

@@ -5,6 +5,9 @@ Overshoot calibration of the first integrator, fast speed: prints clocks, residu
 
 * OPTIONS
 .include whole_circuit_options.inc
+* The residual is read transfer by transfer: at the fast corner chgtol = 3e-14 and 5e-14 read 3.1 and
+* 3.6 mV against 0.7 mV at 1e-14, so this bench keeps ngspice's default.
+.option chgtol=1e-14
 
 * PARAMETERS
 .param fclk=40e6 tramp=0.2u trst=0.3u

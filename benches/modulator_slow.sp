@@ -4,6 +4,9 @@ Duiramp whole modulator, slow speed: prints power_mw, dc_error_mv, ready_us and 
 
 * OPTIONS
 .include whole_circuit_options.inc
+* The slow speed's ramps are four times slower, and the tran line caps the step at 0.5 ns. With 0.25
+* ns and with 1 ns this deck stopped on 'timestep too small' at 16.2 and 13.2 us at typical, each time
+* as a detector's second stage flipped; with 0.5 ns it ran to its end. That is luck, not a cure.
 
 * PARAMETERS
 .param fclk=10e6 tramp=1u trst=1.1u
@@ -50,7 +53,7 @@ xle error_pad cal_error vdd vss sg13g2_inv_1
 .control
 save v(clk) v(dout) v(cal_done) v(cal_error) v(inp) v(inn) v(vrefp) v(vrefn) i(vdd)
 + v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
-tran 100p 17.8u 0 0.25n
+tran 100p 17.8u 0 0.5n
 let qvdd = integ(-i(vdd))
 let clk = v(clk)
 let dout = v(dout)

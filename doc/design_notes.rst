@@ -224,3 +224,87 @@ The whole-circuit decks now run trapezoidal integration with KLU and a 0.25 ns s
 budget of the whole modulator (15 CPU seconds and 2100 iterations a clock) is not met by these
 settings: the 64-clock trapezoidal run above averaged 2816 iterations a clock, supply ramp
 included, and its conversion clocks still take about 515 points each.
+
+Charge tolerance of the whole-circuit decks
+-------------------------------------------
+
+ngspice bounds each step by the truncation error of every charge, against reltol times the larger
+of the charge and chgtol. The decks run reltol = 1e-4 for the charge held on the floating x nodes,
+so a gate node of a few femtofarads is held to 1e-18 C, a tenth of the floor that ngspice's
+defaults (reltol 1e-3, chgtol 1e-14) give it. xtrtol = 14 or 28, `.option newtrunc` and trapezoidal
+damping (xmu 0.3 and 0.4) changed nothing or made the residual worse; chgtol is what moves the
+count. Scratch copies of the calibration bench (72 clocks) and of modulator_fast (216 clocks), up
+to eight runs sharing the 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck, corner
+     - chgtol
+     - iterations
+     - CPU s
+     - figures
+   * - calibration, typ
+     - 5e-15
+     - 169300
+     - 1088
+     - code 26, residual 0.14 mV, settled transfers -0.05 to 0.02 mV
+   * - calibration, typ
+     - 1e-14 (ngspice's default)
+     - 146633
+     - 1004
+     - code 26, residual 0.15 mV, settled transfers -0.07 to -0.04 mV
+   * - calibration, typ
+     - 2e-14
+     - 122725
+     - 695
+     - code 26, residual 0.33 mV
+   * - calibration, typ
+     - 3e-14
+     - 110530
+     - 627
+     - code 26, residual 0.23 mV, settled transfers up to 0.48 mV
+   * - calibration, typ
+     - 5e-14
+     - 93883
+     - 528
+     - code 26, residual 0.23 mV
+   * - calibration, typ
+     - 1e-13
+     - 75299
+     - 555
+     - code 26, residual 4.79 mV, settled transfers -1.4 to -5.7 mV
+   * - calibration, slow
+     - 3e-14 / 5e-14
+     - 106044 / 94363
+     - 684 / 633
+     - codes 17 / 16, residual 1.39 / 1.60 mV (1.25 mV at 1e-14 in CI)
+   * - calibration, fast
+     - 3e-14 / 5e-14
+     - 109555 / 93935
+     - 704 / 621
+     - codes 30 / 29, residual 3.07 / 3.64 mV (0.69 mV at 1e-14 in CI)
+   * - modulator_fast, typ
+     - 1e-14 (previous full run)
+     - 554197
+     - 5057
+     - DC error 2.11 mV, 0.588 mW, ready 1.99 us
+   * - modulator_fast, typ
+     - 5e-14
+     - 352297
+     - 3215
+     - DC error 0.39 mV, 0.588 mW, ready 2.06 us
+   * - modulator_fast, typ
+     - 1e-13
+     - 283090
+     - 2564
+     - DC error 0.39 mV, 0.593 mW, ready 1.97 us
+
+The calibration residual is read transfer by transfer and is as sensitive to the time steps as
+anything in the design: at 1e-13 the settled transfers scatter by several millivolts at one code,
+and at the fast corner 3e-14 and 5e-14 both read more than the 3 mV limit. The calibration bench
+therefore keeps 1e-14. The whole modulator's figures are a mean over 128 clocks, a power and a
+start-up time; at 5e-14 they stay within the record's own residue of the run at 1e-14, with 36%
+fewer iterations (1631 a clock), and benches/whole_circuit_options.inc sets it for modulator_fast,
+modulator_slow and cmfb_step. 1e-13 would save another fifth, but at that setting the calibration
+bench's settled transfers scatter by more than the residual limit, so it is not used.

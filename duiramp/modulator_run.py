@@ -1,5 +1,7 @@
 """Figures of a whole-modulator transient: DC error, supply power, start-up time and CPU time per clock."""
 
+import sys
+
 import numpy as np
 
 from duiramp.bitstream import dc_error_mv
@@ -53,20 +55,26 @@ def figures(wave, vdd, cpu_seconds):
     y2_times = falling[falling > 1.5 * period] - 0.05 * period
     y1_cm = sample(time, (wave["y1p"] + wave["y1n"]) / 2, y1_times)
     y2_cm = sample(time, (wave["y2p"] + wave["y2n"]) / 2, y2_times)
-    settled = max(settled_from(y1_times, y1_cm, CM_BAND, CM_TAIL), settled_from(y2_times, y2_cm, CM_BAND, CM_TAIL))
 
-    return {
+    found = {
         "dc_error_mv": error,
         "input_mv": vin * 1e3,
         "power_mw": power * 1e3,
         "cal_done_us": done[0] * 1e6,
         "cal_error": float(np.any(sample(time, wave["cal_error"], edges) > vdd / 2)),
-        "cm_settled_us": settled * 1e6,
-        "ready_us": max(done[0], settled) * 1e6,
         "y1_cm_v": float(y1_cm[-CM_TAIL:].mean()),
         "y2_cm_v": float(y2_cm[-CM_TAIL:].mean()),
         "cpu_s_per_clock": cpu_seconds / (time[-1] / period),
     }
+    # A common mode still moving at the end of the record gives no start-up time; the rest stands
+    try:
+        settled = max(settled_from(y1_times, y1_cm, CM_BAND, CM_TAIL), settled_from(y2_times, y2_cm, CM_BAND, CM_TAIL))
+    except WaveformError as unsettled:
+        print(f"modulator_run: common mode {unsettled}, so ready_us is not printed", file=sys.stderr)
+        return found
+    found["cm_settled_us"] = settled * 1e6
+    found["ready_us"] = max(done[0], settled) * 1e6
+    return found
 
 
 if __name__ == "__main__":

@@ -53,6 +53,16 @@ def test_late_common_mode_sets_ready():
     assert result["ready_us"] == pytest.approx(60 * PERIOD * 1e6, abs=0.03)
 
 
+def test_unsettled_common_mode_leaves_out_ready_only():
+    wave = record()
+    wobble = np.where((wave["time"] // PERIOD).astype(int) % 2 == 0, 0.03, -0.03)
+    wave["y1p"] = wave["y1p"] + wobble
+    wave["y1n"] = wave["y1n"] + wobble
+    result = figures(wave, VDD, 100.0)
+    assert "ready_us" not in result and "cm_settled_us" not in result
+    assert result["dc_error_mv"] < 3
+
+
 def test_short_record_fails():
     with pytest.raises(WaveformError):
         figures(record(clocks=150, done_clock=40), VDD, 100.0)
