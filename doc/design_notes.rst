@@ -102,8 +102,8 @@ What was found, from ngspice's own counts (rusage) in scratch runs of the same d
 
 A whole-modulator run of about 216 clocks therefore takes about two and a half hours of CPU (44 s a
 clock in a shortened scratch run of 112 clocks), more than CI can
-give each of its thirteen runs. CI stops them at 10 minutes and their rows stand in
-signoff/pending; `make modulator_fast` runs the bench in full.
+give each of its thirteen runs. CI stopped them at 10 minutes, until trapezoidal integration and
+the charge tolerance (both below) let them finish in CI.
 
 rusage totaltime prints nothing
 -------------------------------
@@ -278,12 +278,12 @@ to eight runs sharing the 8 cores:
      - 3e-14 / 5e-14
      - 106044 / 94363
      - 684 / 633
-     - codes 17 / 16, residual 1.39 / 1.60 mV (1.25 mV at 1e-14 in CI)
+     - codes 17 / 16, residual 1.39 / 1.60 mV (code 17 and 1.25 mV at 1e-14 in CI)
    * - calibration, fast
      - 3e-14 / 5e-14
      - 109555 / 93935
      - 704 / 621
-     - codes 30 / 29, residual 3.07 / 3.64 mV (0.69 mV at 1e-14 in CI)
+     - codes 30 / 29, residual 3.07 / 3.64 mV (code 32 and 0.69 mV at 1e-14 in CI)
    * - modulator_fast, typ
      - 1e-14 (previous full run)
      - 554197
@@ -302,9 +302,33 @@ to eight runs sharing the 8 cores:
 
 The calibration residual is read transfer by transfer and is as sensitive to the time steps as
 anything in the design: at 1e-13 the settled transfers scatter by several millivolts at one code,
-and at the fast corner 3e-14 and 5e-14 both read more than the 3 mV limit. The calibration bench
+and at the fast corner 3e-14 and 5e-14 both read more than the 3 mV limit and held codes two and
+three steps from CI's, so the looser setting shifts the residual itself by several millivolts
+there, not only the code the search ends on. The calibration bench
 therefore keeps 1e-14. The whole modulator's figures are a mean over 128 clocks, a power and a
 start-up time; at 5e-14 they stay within the record's own residue of the run at 1e-14, with 36%
 fewer iterations (1631 a clock), and benches/whole_circuit_options.inc sets it for modulator_fast,
 modulator_slow and cmfb_step. 1e-13 would save another fifth, but at that setting the calibration
 bench's settled transfers scatter by more than the residual limit, so it is not used.
+
+modulator_slow stops on 'timestep too small'
+--------------------------------------------
+
+At the slow speed 0.25 ns steps give at least 400 points a clock; in a shortened scratch run (0.2
+us supply ramp, 40 clocks at typical) two thirds of the 600 points a clock were such steps, and the
+bursts after the two clock edges took about 90 each. With a 1 ns ceiling the deck stopped at 3.22
+us (chgtol 1e-14) and at 13.2 us (5e-14), and with 0.25 ns at 16.2 us (5e-14). A rerun of the first
+stop with every node saved shows the step cut once and growing back (38, 75, 150, 301 ps) while the
+first integrator's detector stage2 fell from 1.11 to 0.63 V; the next step failed to converge down
+to 1e-21 s. With a 0.5 ns ceiling the deck ran to its end at typical (397913 iterations, 2235 a
+clock, 0.414 mW), so modulator_slow uses 0.5 ns. Nothing in the circuit was changed: the stop
+depends on where the steps fall, and it can come back with any change.
+
+A whole-modulator figure script that lost every figure
+------------------------------------------------------
+
+At the slow corner the output common mode still moves by more than 10 mV at the end of the
+record, because the loop overloads after cal_done (review finding R9). duiramp.modulator_run then
+raised and printed nothing, so the DC error and power of that run were lost with the start-up
+time. It now leaves out ready_us alone and says why on stderr; the startup row fails there for
+want of its figure.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who saw only the
 requirements and the plan. They worked concrete cases by hand; one operating point of an sg13_lv
 NMOS and PMOS was simulated. A second review of the same plan added cases 11 to 13. Findings that
-came up during the first transistor-level work follow (14 to 16), and the review of the first
+came up during the first transistor-level work follow (14 to 17), and the review of the first
 whole modulator, with its runs at the corners, is at the end (R1 to R9). Each row gives the
 failing case, its severity, the fix, and the test or run that covers it; "not yet" means that the
 test does not exist in the project today.
@@ -150,14 +150,29 @@ test does not exist in the project today.
        0.1 us after the supply ramp.
      - each whole-circuit bench prints cpu_s_per_clock
      - yes
+   * - 17
+     - serious
+     - The search ends on its fourth reversal and holds the code it has just reached, which may be
+       either code of the final pair. One step moves the residual by about 1.5 mV at typical and
+       1.9 to 3.3 mV at the fast corner (scratch calibration runs), so a held code can leave a
+       residual as large as the 3 mV limit. In a scratch run at the fast corner (chgtol 3e-14) the
+       search held code 30, whose residual was +2.7 mV, while code 31 read -0.6 mV.
+     - Not yet: a half-step offset in the array with the search always ending on the same sign, or
+       a finer unit at the fast corner.
+     - calibration bench at the fast corner with the code's two neighbours forced
+     - not yet
    * - R1
      - serious
      - A whole-modulator run costs 24 to 44 CPU seconds a clock (the calibration bench 13 to 27),
        so no whole-modulator row finishes in CI.
      - Trapezoidal integration, KLU and gated sign latches (about 25% fewer iterations, 11% less
-       time an iteration); the budget of 15 s and 2100 iterations a clock is not met yet.
+       time an iteration), then chgtol 5e-14 in the whole-modulator decks (36% fewer again). The
+       whole modulator takes 1631 iterations a clock at typical, within 2100, and its eight runs
+       finish in CI; it still takes 15.6 s a clock against 15 and 56 CPU minutes a run against
+       40, the calibration bench misses its 8 s and 1600 iterations, and CI takes about 85
+       minutes against 60.
      - cpu_s_per_clock of every whole-circuit bench; README simulation time
-     - partly: the budget is missed
+     - partly: the budget is missed for one run, the calibration bench and CI's time
    * - R2
      - serious
      - C1 reaches the virtual ground through a 4 um PMOS with a 0.78 ns time constant at the slow
@@ -206,10 +221,13 @@ test does not exist in the project today.
      - The whole modulator stops with 'timestep too small' at the slow and fast corners and in
        modulator_slow, each time as a detector's second stage flips inside one long step.
      - The whole-circuit decks run trapezoidal integration with a 0.25 ns step ceiling, and
-       modulator_fast then ran to its end at typical, slow and fast (full runs outside CI). The
-       cause in the circuit is not found yet.
+       modulator_fast then ran to its end at typical, slow and fast. modulator_slow stopped at
+       typical with a 0.25 ns and with a 1 ns ceiling (16.2 and 13.2 us) and ran to its end with
+       0.5 ns, which it now uses. In the stop at 1 ns the step had been cut once and was growing
+       back (38, 75, 150, 301 ps) while the first integrator's stage2 fell from 1.11 to 0.63 V;
+       Newton then failed down to a 1e-21 s step. The cause in the circuit is not found yet.
      - modulator_fast to its end at every corner; modulator_slow at typical
-     - partly: modulator_slow and the mismatch samples are not run in full
+     - partly: each deck now ends, but by choice of step ceiling, not by a fix
    * - R9
      - serious
      - The second integrator's x nodes have no common-mode path in calibration; at the slow corner

@@ -40,12 +40,10 @@ the switched-capacitor CMFB, ramp_control and a StrongARM latch for its residual
 
 ## Results
 
-Figures from the schematic (cells with estimated wire loads, no layout). The block and calibration
-figures come from the CI-style run of `make test` (`signoff run signoff/duiramp.toml`) on the
-commit that added them. The whole-modulator figures come from full runs of `make modulator_fast`
-(`CORNER=typ`, `slow`, `fast`) outside CI on the same circuits, because CI stops those runs at 10
-minutes (see Simulation time). A row with no figure has not been measured; every such row and every
-row not met in CI stands in signoff/pending with its reason.
+Figures from the schematic (cells with estimated wire loads, no layout), all from the CI-style run
+of `make test` (`signoff run signoff/duiramp.toml`, clean clone, empty HOME) on commit bb62527,
+whose circuits and decks are those of this tree. A row with no figure has not been measured; every
+such row and every row not met stands in signoff/pending with its reason.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
@@ -58,28 +56,32 @@ row not met in CI stands in signoff/pending with its reason.
 | detector_delay | <= 1.5 ns | 0.96 (slow, -40 C), 1.04 (slow, 85 C) | schematic | detector_delay |
 | detector_delay_stretch | <= 1.0 ns (stretch) | 1.04 at slow, 85 C: missed | schematic | detector_delay |
 | detector_noise | <= 200 uV | 139 (typ), 108 (slow), 168 (fast) | schematic, .noise estimate | detector_noise |
-| power_fast | <= 1.2 mW | 0.588 outside CI; none in CI | schematic | modulator_fast, full run |
-| power_slow | <= 0.6 mW | none: the run is stopped in CI | schematic | modulator_slow |
-| function_typ | <= 10 mV | 2.11 outside CI; none in CI | schematic | modulator_fast, full run |
-| function | <= 10 mV | 2.11 (typ), 14.27 (slow): missed, 0.19 (fast), outside CI | schematic | modulator_fast, full runs |
-| function_mismatch | <= 10 mV | none | schematic | modulator_fast |
-| cmfb_settling | <= 64 clocks | 5 (typ), 14 (slow), 6 (fast), after a kick of 112 to 125 mV | schematic | cmfb_step |
-| startup | <= 8 us | 1.99 (typ), 2.84 (slow), 1.91 (fast) outside CI | schematic | modulator_fast, full runs |
+| power_fast | <= 1.2 mW | 0.588 | schematic | modulator_fast |
+| power_slow | <= 0.6 mW | 0.414 | schematic | modulator_slow |
+| function_typ | <= 10 mV | 0.39 | schematic | modulator_fast |
+| function | <= 10 mV | 0.39 (typ), 16.0 (slow): missed, 0.77 (fast) | schematic | modulator_fast |
+| function_mismatch | <= 10 mV | slow 4.08 and 18.7: missed; fast 0.58, and sample 2 stopped on 'timestep too small' | schematic | modulator_fast |
+| cmfb_settling | <= 64 clocks | 6 (typ), 15 (slow), 5 (fast), after a kick of 112 to 125 mV | schematic | cmfb_step |
+| startup | <= 8 us | 2.06 (typ), none at slow: the common mode has not settled by the end of the record, 1.89 (fast) | schematic | modulator_fast |
 | model_tracking | <= 3 mV rms | none: model and layout not built | extracted | |
 | logic_bench, logic_reset | 0 | none: not built | logic | |
 | logic_setup_slack, logic_hold_slack, logic_violations | >= 0 ns, 0 | none: not built | flow | |
 
 The function figure at the slow corner is missed because the second integrator's x nodes have no
 common-mode path during calibration: they sit far below vcmx, the detector starves, and the loop
-runs overloaded for many clocks after cal_done. The fix (a common-mode reset of the x nodes at
-calibration entry and exit) is not built yet. The full runs draw 0.476 mW at the slow corner and
-0.737 mW at the fast corner, and cal_done rises at 1.91 us (typ) and 1.86 us (slow and fast).
+runs overloaded for many clocks after cal_done; at the end of the record the first integrator's
+output common mode still moves by more than the 10 mV band, so no start-up time is printed there. The fix (a
+common-mode reset of the x nodes at calibration entry and exit) is not built yet. The runs draw
+0.478 mW at the slow corner and 0.745 mW at the fast corner, and cal_done rises at 1.99 us (typ),
+1.94 us (slow) and 1.86 us (fast). modulator_slow at typical reads a DC error of 0.58 mV and is
+ready at 4.35 us. The fast corner's second mismatch sample stopped on 'timestep too small' at 3.17
+us, in conversion (review finding R8 in doc/design_review.rst).
 
 The cmfb_step figures come from a kick of 0.48 V through 50 fF, which moved vbpc by 112 to 125 mV,
 short of the 150 mV that the row names; a larger kick has not been run yet (listed in
 signoff/pending). At the slow corner the kick fell while the common mode was still settling from
-reset (0.75 V ten clocks after release), and the common mode settles 33 mV above vcm there
-(0.573 V); at typical and fast it settles within 5 mV of vcm.
+reset (0.75 V ten clocks after release), and the common mode settles 36 mV above vcm there
+(0.575 V); at typical and fast it settles within 5 mV of vcm.
 
 The calibration bench counts 7 timeouts at the slow corner, all within the first ten transfers
 after reset release, and none at typical or fast. Its trip-to-source-off time is 0.07 to 0.09 ns
@@ -149,28 +151,32 @@ others), and `make BENCH` does the same for any bench.
 ## Simulation time
 
 The whole-circuit transients are the project's bottleneck. Each whole-circuit bench prints
-cpu_s_per_clock from ngspice's rusage, and the decks run trapezoidal integration with KLU and a
-0.25 ns step ceiling (doc/design_notes.rst gives each setting's effect). The CPU figures move with
-the machine's load; the iteration counts do not.
+cpu_s_per_clock from ngspice's rusage. The decks run trapezoidal integration with KLU and a 0.25
+ns step ceiling (0.5 ns in modulator_slow); the whole-modulator decks and cmfb_step also run
+chgtol = 5e-14, while the calibration bench keeps ngspice's 1e-14 for its residual
+(doc/design_notes.rst gives each setting's effect). The CPU figures move with the machine's load;
+the iteration counts do not. All figures below are from the CI-style run on bb62527, with up to
+eight runs sharing the 8 cores.
 
-| bench | run | clocks | Newton iterations a clock | CPU s a clock | budget |
-|---|---|---|---|---|---|
-| modulator_fast, typ | full run outside CI, 8 to 10 runs sharing 8 cores | 216 | 2566 | 23.4 | 2100 iterations, 15 s |
-| modulator_fast, slow | the same | 216 | 2472 | 21.0 | |
-| modulator_fast, fast | the same | 216 | 2555 | 21.7 | |
-| calibration, slow | CI-style run | 72 | 2030 | 10.2 | 1600 iterations, 8 s |
-| calibration, typ | CI-style run | 72 | 2037 | 10.4 | |
-| calibration, fast | CI-style run | 72 | 1999 | 10.3 | |
-| cmfb_step, typ | CI-style run | 104 | 2121 | 10.5 | |
-| cmfb_step, slow | CI-style run | 104 | 2122 | 10.4 | |
-| cmfb_step, fast | CI-style run | 104 | 2074 | 10.2 | |
+| bench | clocks | Newton iterations a clock | CPU s a clock | budget |
+|---|---|---|---|---|
+| modulator_fast, typ | 216 | 1631 | 15.6 | 2100 iterations, 15 s |
+| modulator_fast, slow | 216 | 1571 | 15.0 | |
+| modulator_fast, fast | 216 | 1690 | 15.7 | |
+| modulator_fast, the three mismatch samples that ran to their end | 216 | 1502 to 1673 | 14.6 to 15.8 | |
+| modulator_slow, typ | 178 | 2235 | 21.0 | |
+| calibration, typ | 72 | 2037 | 12.0 | 1600 iterations, 8 s |
+| calibration, slow | 72 | 2030 | 11.8 | |
+| calibration, fast | 72 | 1999 | 11.7 | |
+| cmfb_step, typ | 104 | 1344 | 9.1 | |
+| cmfb_step, slow | 104 | 1340 | 7.9 | |
+| cmfb_step, fast | 104 | 1369 | 8.0 | |
 
-An earlier CI-style run of the same decks gave 8.8 to 9.0 s a clock for the calibration bench, and
-with 8 runs sharing the 8 cores it took 16.5 s a clock at the slow corner (`make calibration
-CORNER=slow`), so the same deck varies by a factor of two with the load. A full
-whole-modulator run takes 75 to 85 CPU minutes. CI has eight of them (three corners, four mismatch
-samples and the slow speed), which do not fit its time, so it stops each at 10 minutes and their
-rows stand in signoff/pending; the missed budget is listed there as well. The previous gear setting
-took 3458 iterations a clock at typical. The CI-style run of the table (clean clone, empty HOME,
-`.ci/run`, 201 CPU minutes) took 42 minutes on 8 cores: 30 for the specification rows and 11 for
-the planted fault.
+A modulator_fast run takes 54 to 57 CPU minutes and modulator_slow 62, against 40 for one run; the
+previous setting (chgtol 1e-14) took 2566 iterations and 23.4 s a clock at typical, and gear
+before it 3458 iterations. CI runs eight whole-modulator transients (three corners and four
+mismatch samples of modulator_fast, modulator_slow at typical), each given 90 minutes. The CI-style
+run (clean clone, empty HOME, `.ci/run`, about 560 CPU minutes) took 85 minutes on 8 cores:
+71 for the specification rows, most of it the whole-modulator runs, and 14 for the planted
+fault, against a budget of 60. On a 2-core machine the same run would take about four times as
+long, beyond CI's 120 minutes. The missed budget stands in signoff/pending.
