@@ -73,8 +73,9 @@ runs overloaded for many clocks after cal_done; at the end of the record the fir
 output common mode still moves by more than the 10 mV band, so no start-up time is printed there. The fix (a
 common-mode reset of the x nodes at calibration entry and exit) is not built yet. The runs draw
 0.478 mW at the slow corner and 0.745 mW at the fast corner, and cal_done rises at 1.99 us (typ),
-1.94 us (slow) and 1.86 us (fast). modulator_slow at typical reads a DC error of 0.58 mV and is
-ready at 4.35 us. The fast corner's second mismatch sample stopped on 'timestep too small' at 3.17
+1.94 us (slow) and 1.86 us (fast). The power figures leave out the calibration logic, which runs
+in Icarus through d_cosim; the kit buffers behind it are counted. modulator_slow at typical reads
+a DC error of 0.58 mV and is ready at 4.35 us. The fast corner's second mismatch sample stopped on 'timestep too small' at 3.17
 us, in conversion (review finding R8 in doc/design_review.rst).
 
 The cmfb_step figures come from a kick of 0.48 V through 50 fF, which moved vbpc by 112 to 125 mV,
