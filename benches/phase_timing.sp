@@ -2,7 +2,10 @@ phase_timing: two-phase clock generator at 40 MHz
 * Prints nonoverlap12_ns, nonoverlap21_ns, nonoverlap12_b_ns, nonoverlap21_b_ns, early1_ns, early2_ns, pre1_ns, pre2_ns, pre1_lag_ns, pre2_lag_ns, edge_max_ps, ipg_ua and tpts_per_clock.
 
 * SUPPLY
-vdd vdd 0 {vdd}
+* The supply ramps from 0 over 1 us with the clock running, as in the whole-modulator benches, and
+* every figure is read on the first two clocks after the ramp, so the cell starts as on silicon.
+.param tramp=1u
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vss vss 0 0
 
 * CLOCK
@@ -30,13 +33,15 @@ xc12 pre2_b vss cap_cmim w=4u l=4u
 * MEASUREMENT
 .control
 save v(vdd) i(vdd) v(p1) v(p1_b) v(p1e) v(p1e_b) v(p2) v(p2_b) v(p2e) v(p2e_b) v(pre1) v(pre1_b) v(pre2) v(pre2_b)
-* The 1 ns ceiling on the step keeps tpts_per_clock comparable between designs.
-tran 5p 110n 0 1n
+* The 1 ns ceiling on the step keeps tpts_per_clock comparable between designs. It counts only the
+* two measured clocks, because the ramp is no part of a clock's cost.
+tran 5p 1060n 0 1n
 
-let tpts_per_clock = length(time) / (time[length(time) - 1] / 25e-9)
+let in_window = time ge 1.01e-6
+let tpts_per_clock = mean(in_window) * length(time) / 2
 print tpts_per_clock
 
-meas tran vdd_value find v(vdd) at=1n
+meas tran vdd_value find v(vdd) at=1010n
 let vh = vdd_value / 2
 let v10 = vdd_value * 0.1
 let v90 = vdd_value * 0.9
@@ -56,44 +61,53 @@ let t_pre1_rise = -1
 let t_pre1_fall = -1
 let t_pre2_rise = -1
 let t_pre2_fall = -1
-let i_avg = 0
-meas tran t_p1_fall when v(p1)=$&vh fall=1 from=55n
-meas tran t_p1e_fall when v(p1e)=$&vh fall=1 from=55n
-meas tran t_p2_rise when v(p2)=$&vh rise=1 from=55n
-meas tran t_p1_b_rise when v(p1_b)=$&vh rise=1 from=55n
-meas tran t_p2_b_fall when v(p2_b)=$&vh fall=1 from=55n
-meas tran t_p2_fall when v(p2)=$&vh fall=1 from=68n
-meas tran t_p2e_fall when v(p2e)=$&vh fall=1 from=68n
-meas tran t_p1_rise when v(p1)=$&vh rise=1 from=68n
-meas tran t_p2_b_rise when v(p2_b)=$&vh rise=1 from=68n
-meas tran t_p1_b_fall when v(p1_b)=$&vh fall=1 from=68n
-meas tran t_pre1_rise when v(pre1)=$&vh rise=1 from=55n
-meas tran t_pre1_fall when v(pre1)=$&vh fall=1 from=55n
-meas tran t_pre2_rise when v(pre2)=$&vh rise=1 from=68n
-meas tran t_pre2_fall when v(pre2)=$&vh fall=1 from=68n
-meas tran i_avg avg i(vdd) from=60n to=110n
+meas tran t_p1_fall when v(p1)=$&vh fall=1 from=1005n
+meas tran t_p1e_fall when v(p1e)=$&vh fall=1 from=1005n
+meas tran t_p2_rise when v(p2)=$&vh rise=1 from=1005n
+meas tran t_p1_b_rise when v(p1_b)=$&vh rise=1 from=1005n
+meas tran t_p2_b_fall when v(p2_b)=$&vh fall=1 from=1005n
+meas tran t_p2_fall when v(p2)=$&vh fall=1 from=1018n
+meas tran t_p2e_fall when v(p2e)=$&vh fall=1 from=1018n
+meas tran t_p1_rise when v(p1)=$&vh rise=1 from=1018n
+meas tran t_p2_b_rise when v(p2_b)=$&vh rise=1 from=1018n
+meas tran t_p1_b_fall when v(p1_b)=$&vh fall=1 from=1018n
+meas tran t_pre1_rise when v(pre1)=$&vh rise=1 from=1005n
+meas tran t_pre1_fall when v(pre1)=$&vh fall=1 from=1005n
+meas tran t_pre2_rise when v(pre2)=$&vh rise=1 from=1018n
+meas tran t_pre2_fall when v(pre2)=$&vh fall=1 from=1018n
 
+* A time near 1 us keeps only 1 ps in a measure result, so each interval is its own trig-targ pair.
 if t_p1_fall > t_p1e_fall & t_p1e_fall > 0 & t_p2_rise > t_p1_fall & t_p2_fall > t_p2e_fall & t_p2e_fall > 0 & t_p1_rise > t_p2_fall
-  let nonoverlap12_ns = (t_p2_rise - t_p1_fall) * 1e9
-  let nonoverlap21_ns = (t_p1_rise - t_p2_fall) * 1e9
-  let early1_ns = (t_p1_fall - t_p1e_fall) * 1e9
-  let early2_ns = (t_p2_fall - t_p2e_fall) * 1e9
+  meas tran nonoverlap12 trig v(p1) val=$&vh fall=1 from=1005n targ v(p2) val=$&vh rise=1 from=1005n
+  let nonoverlap12_ns = nonoverlap12 * 1e9
+  meas tran nonoverlap21 trig v(p2) val=$&vh fall=1 from=1018n targ v(p1) val=$&vh rise=1 from=1018n
+  let nonoverlap21_ns = nonoverlap21 * 1e9
+  meas tran early1 trig v(p1e) val=$&vh fall=1 from=1005n targ v(p1) val=$&vh fall=1 from=1005n
+  let early1_ns = early1 * 1e9
+  meas tran early2 trig v(p2e) val=$&vh fall=1 from=1018n targ v(p2) val=$&vh fall=1 from=1018n
+  let early2_ns = early2 * 1e9
   print nonoverlap12_ns nonoverlap21_ns early1_ns early2_ns
 else
   echo "phase_timing: phase edges out of order or missing"
 end
 if t_p1_b_rise > 0 & t_p2_b_fall > t_p1_b_rise & t_p2_b_rise > 0 & t_p1_b_fall > t_p2_b_rise
-  let nonoverlap12_b_ns = (t_p2_b_fall - t_p1_b_rise) * 1e9
-  let nonoverlap21_b_ns = (t_p1_b_fall - t_p2_b_rise) * 1e9
+  meas tran nonoverlap12_b trig v(p1_b) val=$&vh rise=1 from=1005n targ v(p2_b) val=$&vh fall=1 from=1005n
+  let nonoverlap12_b_ns = nonoverlap12_b * 1e9
+  meas tran nonoverlap21_b trig v(p2_b) val=$&vh rise=1 from=1018n targ v(p1_b) val=$&vh fall=1 from=1018n
+  let nonoverlap21_b_ns = nonoverlap21_b * 1e9
   print nonoverlap12_b_ns nonoverlap21_b_ns
 else
   echo "phase_timing: complement edges out of order or missing"
 end
 if t_pre1_fall > t_pre1_rise & t_pre1_rise > 0 & t_pre2_fall > t_pre2_rise & t_pre2_rise > 0 & t_p1_rise > 0 & t_p2_rise > 0
-  let pre1_ns = (t_pre1_fall - t_pre1_rise) * 1e9
-  let pre2_ns = (t_pre2_fall - t_pre2_rise) * 1e9
-  let pre1_lag_ns = (t_pre1_rise - t_p2_rise) * 1e9
-  let pre2_lag_ns = (t_pre2_rise - t_p1_rise) * 1e9
+  meas tran pre1_width trig v(pre1) val=$&vh rise=1 from=1005n targ v(pre1) val=$&vh fall=1 from=1005n
+  let pre1_ns = pre1_width * 1e9
+  meas tran pre2_width trig v(pre2) val=$&vh rise=1 from=1018n targ v(pre2) val=$&vh fall=1 from=1018n
+  let pre2_ns = pre2_width * 1e9
+  meas tran pre1_lag trig v(p2) val=$&vh rise=1 from=1005n targ v(pre1) val=$&vh rise=1 from=1005n
+  let pre1_lag_ns = pre1_lag * 1e9
+  meas tran pre2_lag trig v(p1) val=$&vh rise=1 from=1018n targ v(pre2) val=$&vh rise=1 from=1018n
+  let pre2_lag_ns = pre2_lag * 1e9
   print pre1_ns pre2_ns pre1_lag_ns pre2_lag_ns
 else
   echo "phase_timing: preset pulse missing"
@@ -106,8 +120,8 @@ let edges_found = 1
 foreach node p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b pre1 pre1_b pre2 pre2_b
   let t_rise = -1
   let t_fall = -1
-  meas tran t_rise trig v($node) val=$&v10 rise=1 from=55n targ v($node) val=$&v90 rise=1 from=55n
-  meas tran t_fall trig v($node) val=$&v90 fall=1 from=55n targ v($node) val=$&v10 fall=1 from=55n
+  meas tran t_rise trig v($node) val=$&v10 rise=1 from=1005n targ v($node) val=$&v90 rise=1 from=1005n
+  meas tran t_fall trig v($node) val=$&v90 fall=1 from=1005n targ v($node) val=$&v10 fall=1 from=1005n
   if t_rise > 0 & t_fall > 0
     if t_rise > edge_max
       let edge_max = t_rise
@@ -125,8 +139,15 @@ if edges_found > 0
   print edge_max_ps
 end
 
-if i_avg < 0
-  let ipg_ua = -i_avg * 1e6
+* SUPPLY CURRENT
+* Taken from the integrated charge, because the avg measure read up to 2% off it at typical.
+let qvdd = integ(-i(vdd))
+let q_start = -1
+let q_end = -1
+meas tran q_start find qvdd at=1010n
+meas tran q_end find qvdd at=1060n
+if q_start > 0 & q_end > q_start
+  let ipg_ua = (q_end - q_start) / 50e-9 * 1e6
   print ipg_ua
 else
   echo "phase_timing: supply current not measured"

@@ -100,10 +100,4 @@ xw10 pre1_b vss cparasitic c=5f  $ wire estimate
 xw11 pre2 vss cparasitic c=5f  $ wire estimate
 xw12 pre2_b vss cparasitic c=5f  $ wire estimate
 
-* START-UP
-* At the slow corner the operating point fails from the all-zero guess, even with gmin and source
-* stepping. Both pulse gates rest high with clk low and with clk high, so this guess is right in
-* either state and holds no node.
-.nodeset v(pre1_g)={vdd} v(pre2_g)={vdd}
-
 .ends phase_generator
