@@ -41,19 +41,4 @@ xm3 mid3 vss plate3 vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum, leakage only
 xm4 mid4 vss plate4 vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum, leakage only
 xm5 mid5 vss plate5 vss sg13_lv_nmos w=0.15u l=0.13u  $ minimum, leakage only
 
-* WIRES
-xwm0 mid0 vss cparasitic c=0.2f  $ wire estimate
-xwm1 mid1 vss cparasitic c=0.2f  $ wire estimate
-xwm2 mid2 vss cparasitic c=0.3f  $ wire estimate
-xwm3 mid3 vss cparasitic c=0.4f  $ wire estimate
-xwm4 mid4 vss cparasitic c=0.6f  $ wire estimate
-xwm5 mid5 vss cparasitic c=0.8f  $ wire estimate
-xwp0 plate0 vss cparasitic c=0.2f  $ wire estimate
-xwp1 plate1 vss cparasitic c=0.2f  $ wire estimate
-xwp2 plate2 vss cparasitic c=0.3f  $ wire estimate
-xwp3 plate3 vss cparasitic c=0.4f  $ wire estimate
-xwp4 plate4 vss cparasitic c=0.6f  $ wire estimate
-xwp5 plate5 vss cparasitic c=0.8f  $ wire estimate
-xwo out vss cparasitic c=3f  $ wire estimate, array to integrator output
-xws strobe vss cparasitic c=2f  $ wire estimate
 .ends correction_array

@@ -7,10 +7,6 @@ xr1 vdd outn vss rppd w=1u l=30u                            $ 8 kohm, gain 5, 0.
 xr2 vdd outp vss rppd w=1u l=30u                            $ matched to xr1
 xm3 tail1 vbn tail1c vss sg13_lv_nmos w=112u l=0.5u ng=28   $ 70 uA, self-cascode like the bias diode
 xm4 tail1c vbn vss vss sg13_lv_nmos w=56u l=1u ng=28        $ 56 units of 1.25 uA
-xw1 inp vss cparasitic c=5f                                 $ wire estimate
-xw2 inn vss cparasitic c=5f                                 $ wire estimate
-xw3 outp vss cparasitic c=5f                                $ wire estimate, to the sign latch
-xw4 outn vss cparasitic c=5f                                $ wire estimate, to the sign latch
 
 * SECOND STAGE
 * xm8 is 1.2 x xm7, so stage2 stays high until outp leads outn by a few mV and trip is never early.
@@ -28,5 +24,4 @@ xm13 trip_b stage3 vdd vdd sg13_lv_pmos w=1u l=0.13u        $ minimum load on st
 xm14 trip_b stage3 vss vss sg13_lv_nmos w=0.5u l=0.13u      $ minimum load on stage3
 xm15 trip trip_b vdd vdd sg13_lv_pmos w=2u l=0.13u          $ drives ramp_control
 xm16 trip trip_b vss vss sg13_lv_nmos w=1u l=0.13u          $ 10 fF load, falls within the preset
-xw5 trip vss cparasitic c=3f                                $ wire estimate
 .ends crossing_detector

@@ -40,28 +40,31 @@ class Drawing:
         self.high = 0.0       # top of the lower row's pads
 
     def box(self, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (round(v / 0.005) * 0.005 for v in (x0, y0, x1, y1))  # 5 nm grid
         self.cell.shapes(self.layout.layer(*layer)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
     def square(self, layer, x, y, size):
+        x, y = round(x / 0.005) * 0.005, round(y / 0.005) * 0.005
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def place(self, master, x, y, rotation=0, mirror=False):
-        trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
+        trans = db.DCplxTrans(1.0, rotation, mirror, round(x / 0.005) * 0.005, round(y / 0.005) * 0.005)
         self.cell.insert(db.DCellInstArray(master.cell_index(), trans))
         return trans
 
-    def stack(self, x, y, low, high):
-        """Vias from level low up to level high at one point."""
+    def stack(self, x, y, low, high, bare=False):
+        """Vias from level low up to level high at one point; bare leaves a cell's own Metal1 alone."""
         for level in range(low, high):
             self.square(VIA[level], x, y, 0.19)
-            self.square(METAL[level], x, y, PAD)
-            if level + 1 == 2:
-                self.box(METAL[2], x - PAD / 2, y - 0.25, x + PAD / 2, y + 0.25)  # M2.d wants 0.144 um2
+            if not (bare and level == 1):
+                self.square(METAL[level], x, y, PAD)
+            if level + 1 < high:
+                self.box(METAL[level + 1], x - PAD / 2, y - 0.25, x + PAD / 2, y + 0.25)  # area rules want 0.144 um2
             else:
                 self.square(METAL[level + 1], x, y, PAD)
 
     def terminal(self, net, x0, x1, y, level):
-        """A net reached anywhere from x0 to x1 at height y, on Metal1 or Metal2."""
+        """A net reached anywhere from x0 to x1 at height y: level 0 is a kit cell's Metal1 pin, 4 and 5 are Metal4 and Metal5."""
         if net:
             self.ranges.append((net, x0, x1, y, level))
 
@@ -84,7 +87,10 @@ class Drawing:
             if x > x1 + 1e-6:
                 raise SystemExit(f"{self.cell.name}: no free riser for {net} between {x0:.2f} and {x1:.2f}")
             used.append((x, low, high))
-            self.stack(x, y, level, 3)
+            if level > 3:
+                self.stack(x, y, 3, level)
+            else:
+                self.stack(x, y, max(level, 1), 3, bare=level == 0)
             self.box(METAL[3], x - RISER / 2, y - PAD / 2, x + RISER / 2, track)
             self.box(METAL[3], x - RISER / 2, track - PAD / 2, x + RISER / 2, track + PAD / 2)
             self.square(VIA[2], x, track, 0.19)
@@ -154,6 +160,7 @@ def mos(drawing, x, y, kind, w, l, ng, drain, gate, source):
     # DRAIN BAR
     for d in drains:
         centre = x + (d[0] + d[1]) / 2
+        drawing.box(METAL[1], centre - PAD / 2, y + middle - 0.2, centre + PAD / 2, y + middle + 0.2)  # M1.d on narrow devices
         drawing.stack(centre, y + middle, 1, 2)
     first, last = drains[0], drains[-1]
     drawing.box(METAL[2], x + left, y + middle - 0.15, x + right, y + middle + 0.15)
@@ -172,6 +179,50 @@ def tap(drawing, x, y, kind, length, net, well=None):
     drawing.place(master, x, y)
     drawing.terminal(net, x + 0.3, x + length / 2, y + 0.5, 1)
     drawing.terminal(net, x + length / 2 + 0.6, x + length - 0.3, y + 0.5, 1)
+
+
+def resistor(drawing, x, y, length, bottom, top):
+    """A 1 um rppd along y, its end pads widened sideways so both ends get a riser."""
+    master = drawing.layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": f"{length}u", "b": "0"})
+    drawing.place(master, x, y)
+    drawing.box(METAL[1], x + 0.02, y - 0.43, x - 0.62, y - 0.13)
+    drawing.box(METAL[1], x + 0.98, y + length + 0.13, x + 1.62, y + length + 0.43)
+    drawing.terminal(bottom, x - 0.47, x + 0.5, y - 0.28, 1)
+    drawing.terminal(top, x + 0.5, x + 1.47, y + length + 0.28, 1)
+    return x + 2.6
+
+
+def kit_cell(layout, name, cache={}):
+    """A standard cell copied from the kit's GDS, with its pins as {name: (x, y)}."""
+    if "library" not in cache:
+        cache["library"] = db.Layout()
+        cache["library"].read(STDCELLS)
+    source = cache["library"].cell(name)
+    copy = layout.cell(name) or layout.create_cell(name)
+    if copy.is_empty():
+        copy.copy_tree(source)
+    pins = {}
+    shapes = source.shapes(cache["library"].layer(*TEXT[1]))
+    for shape in shapes.each():
+        if shape.is_text():
+            pins[shape.text_string] = (shape.text_dpos.x, shape.text_dpos.y)
+    return copy, pins
+
+
+def capacitor(drawing, x, y, size):
+    """A square cap_cmim with its TopMetal1 at least 1.64 um wide (TM1.a); returns its centre."""
+    master = drawing.layout.create_cell("cmim", "SG13_dev", {"w": f"{size}u", "l": f"{size}u"})
+    drawing.place(master, x, y)
+    centre = (x + size / 2, y + size / 2)
+    half = max(0.82, size / 2 - 0.02)
+    drawing.box(METAL[6], centre[0] - half, centre[1] - half, centre[0] + half, centre[1] + half)
+    return centre
+
+
+def top_via(drawing, x, y):
+    """TopVia1 between a TopMetal1 strip and a Metal5 island."""
+    drawing.square(VIA[5], x, y, 0.42)
+    drawing.square(METAL[5], x, y, 0.62)
 
 
 def nwell(drawing, x0, y0, x1, y1):
@@ -240,6 +291,144 @@ def charge_source_p(layout):
 
     d.wire(channel, order)
     d.label(["vdd", "vss", "out", "vg", "vcas", "on", "on_b", "pre", "pre_b", "vpre"])
+    return d
+
+
+def crossing_detector(layout):
+    d = Drawing(layout, "crossing_detector")
+    d.left = 0.0
+    row, gap = 2.0, 1.6
+
+    # NMOS ROW: input pair as ABBA ABBA in quarters with a dummy at each end
+    x = 1.0
+    a = ("outn", "inp", "tail1")
+    b = ("outp", "inn", "tail1")
+    dummy = ("vss", "vss", "vss")
+    for nets in (dummy, a, b, b, a, a, b, b, a, dummy):
+        x = mos(d, x, row, "nmos", 10, 0.25, 2, *nets) + 0.6
+    x += gap
+    x = mos(d, x, row, "nmos", 112, 0.5, 28, "tail1", "vbn", "tail1c") + gap
+    x = mos(d, x, row, "nmos", 32, 0.5, 8, "tail2", "vbn", "tail2c") + gap
+    x = mos(d, x, row, "nmos", 4, 0.13, 2, "mirror", "outn", "tail2") + 0.6
+    x = mos(d, x, row, "nmos", 4, 0.13, 2, "stage2", "outp", "tail2") + gap
+    x = mos(d, x, row, "nmos", 0.5, 0.3, 1, "stage3", "stage2", "vss") + gap
+    x = mos(d, x, row, "nmos", 0.5, 0.13, 1, "trip_b", "stage3", "vss") + gap
+    x = mos(d, x, row, "nmos", 1, 0.13, 1, "trip", "trip_b", "vss") + gap
+    nrow_right = x
+    tap(d, 0.5, 0.0, "ptap1", nrow_right - 0.5, "vss")
+
+    order = ["vss", "inp", "inn", "tail1", "outn", "outp", "tail1c", "vbn", "tail2", "tail2c", "mirror", "stage2",
+             "stage3", "trip_b", "trip", "r1mid", "r2mid", "vdd"]
+    channel, prow = d.channel(order)
+
+    # UPPER ROW: the tail sinks, the PMOS in their well, then the loads as ABBA halves with dummies
+    x = 1.0
+    x = mos(d, x, prow, "nmos", 56, 1, 28, "tail1c", "vbn", "vss") + gap
+    x = mos(d, x, prow, "nmos", 16, 1, 8, "tail2c", "vbn", "vss") + gap
+    tap(d, 1.0, prow + 4.5, "ptap1", x - 1.0, "vss")
+    x += 2.0
+    well = x - 1.5
+    x = mos(d, x, prow, "pmos", 2, 0.13, 2, "mirror", "mirror", "vdd") + gap
+    x = mos(d, x, prow, "pmos", 2.4, 0.13, 2, "stage2", "mirror", "vdd") + gap
+    x = mos(d, x, prow, "pmos", 2, 0.13, 2, "stage3", "stage2", "vdd") + gap
+    x = mos(d, x, prow, "pmos", 1, 0.13, 1, "trip_b", "stage3", "vdd") + gap
+    x = mos(d, x, prow, "pmos", 2, 0.13, 1, "trip", "trip_b", "vdd") + gap
+    tap(d, well + 1.0, prow + 5.0, "ntap1", x - well - 1.0, "vdd")
+    nwell(d, well, prow - 1.5, x + 0.5, prow + 6.5)
+    x += 2.5
+    for bottom, top in (("vss", "vss"), ("r1mid", "vdd"), ("r2mid", "vdd"), ("r2mid", "outp"), ("r1mid", "outn"),
+                        ("vss", "vss")):
+        x = resistor(d, x + 0.7, prow + 0.6, 15, bottom, top)
+
+    d.wire(channel, order)
+    d.label(["vdd", "vss", "inp", "inn", "vbn", "outp", "outn", "trip"])
+    return d
+
+
+def correction_array(layout):
+    d = Drawing(layout, "correction_array")
+    d.left = 0.0
+    sizes = [1.305, 1.835, 2.605, 3.69, 5.23, 7.405]
+    drivers = ["sg13g2_inv_1", "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_4"]
+
+    # PLATE DRIVERS: one row of kit cells sharing rails
+    x = 1.0
+    for bit, driver in enumerate(drivers):
+        nand, nand_pins = kit_cell(layout, "sg13g2_nand2_1")
+        inverter, inverter_pins = kit_cell(layout, driver)
+        d.place(nand, x, 0)
+        d.terminal("strobe", x + nand_pins["A"][0], x + nand_pins["A"][0], nand_pins["A"][1], 0)
+        d.terminal(f"b{bit}", x + nand_pins["B"][0], x + nand_pins["B"][0], nand_pins["B"][1], 0)
+        select = (x + nand_pins["Y"][0], 2.6)
+        x += nand.dbbox_per_layer(layout.layer(189, 4)).width()
+        d.place(inverter, x, 0)
+        gate = (x + inverter_pins["A"][0], inverter_pins["A"][1])
+        d.stack(select[0], select[1], 1, 2, bare=True)
+        d.stack(gate[0], gate[1], 1, 2, bare=True)
+        d.box(METAL[2], select[0] - 0.1, select[1] - 0.1, gate[0] + 0.1, select[1] + 0.1)
+        d.box(METAL[2], gate[0] - 0.1, gate[1] - 0.145, gate[0] + 0.1, select[1] + 0.1)
+        d.terminal(f"plate{bit}", x + inverter_pins["Y"][0], x + inverter_pins["Y"][0], inverter_pins["Y"][1], 0)
+        x += inverter.dbbox_per_layer(layout.layer(189, 4)).width()
+    d.terminal("vss", 1.5, x - 0.5, 0.0, 1)
+    d.terminal("vdd", 1.5, x - 0.5, 3.78, 1)
+
+    # MID-NODE BLEEDERS
+    x += 2.0
+    start = x
+    for bit in range(6):
+        x = mos(d, x, 1.6, "nmos", 0.15, 0.13, 1, f"mid{bit}", "vss", f"plate{bit}") + 0.4
+    tap(d, start, -0.6, "ptap1", x - start - 0.4, "vss")
+    d.high = max(d.high, 4.3)
+
+    order = ["vss", "strobe"] + [f"b{bit}" for bit in range(6)] + [f"plate{bit}" for bit in range(6)] + \
+            [f"mid{bit}" for bit in range(6)] + ["out", "vdd"]
+    channel, row = d.channel(order)
+
+    # CAPACITORS: bit columns of xcb (plate to mid) under xca (mid to out), a dummy column at each end
+    gap, dummy = 2.2, 2.605
+    x = 0.5
+    columns = [("dummy", dummy)] + [(bit, size) for bit, size in enumerate(sizes)] + [("dummy", dummy)]
+    bus = row + 2 * max(sizes) + 3.8 + 2.5
+    out_left, out_right = None, None
+    for name, size in columns:
+        lower = capacitor(d, x, row, size)
+        upper_y = row + size + 3.8
+        upper = capacitor(d, x, upper_y, size)
+        centre = lower[0]
+        plate, mid = ("vss", "vss") if name == "dummy" else (f"plate{name}", f"mid{name}")
+
+        # bottom plate of xcb down to its riser
+        reach = size / 2 + 0.45
+        d.box(METAL[5], centre - reach - 0.15, row - 1.3, centre + reach + 0.15, row - 0.59)
+        d.terminal(plate, centre - reach, centre + reach, row - 1.0, 5)
+
+        # xcb top plate up to xca bottom plate, and the mid node down to its riser
+        island = row + size + 0.9
+        d.box(METAL[5], centre - size / 2 - 0.6, island, centre + size / 2 + 0.6, upper_y - 0.59)
+        d.box(METAL[6], centre - 0.82, lower[1], centre + 0.82, island + 0.94)
+        top_via(d, centre + 0.18, island + 0.31)
+        d.terminal(mid, centre - reach, centre + reach, island + 0.31, 5)
+
+        # xca top plate up to the output bus, or back to its own bottom plate on a dummy
+        if name == "dummy":
+            d.box(METAL[5], centre - size / 2 - 0.6, upper_y + size + 0.58, centre + size / 2 + 0.6, upper_y + size + 2.5)
+            d.box(METAL[6], centre - 0.82, upper[1], centre + 0.82, upper_y + size + 3.2)
+            top_via(d, centre, upper_y + size + 2.1)
+        else:
+            d.box(METAL[6], centre - 0.82, upper[1], centre + 0.82, bus + 0.82)
+            out_left = centre - 0.82 if out_left is None else out_left
+            out_right = centre + 0.82
+        x += size + gap
+    d.box(METAL[6], out_left, bus - 0.82, out_right, bus + 0.82)
+
+    # output bus down to its riser beside the first bit
+    land = out_left + 0.82
+    d.box(METAL[5], out_left, bus - 0.31, out_right, bus + 0.31)
+    top_via(d, land, bus)
+    d.terminal("out", out_left + 0.2, out_right - 0.2, bus, 5)
+
+    d.wire(channel, order)
+    d.label(["vdd", "vss", "out", "b0", "b1", "b2", "b3", "b4", "b5", "strobe"])
     return d
 
 
