@@ -5,7 +5,7 @@ PYTHON  ?= python3
 BENCHES := detector_delay detector_noise calibration cmfb_step source_ramp bias_op array_lsb \
            quantizer_decide cmfb_unit bootstrap_track phase_timing ramp_timing cosim_logic
 
-.PHONY: all rtl unit signoff test modulator_fast modulator_slow $(BENCHES)
+.PHONY: all rtl unit signoff test modulator_fast modulator_slow layout layout-images $(BENCHES)
 
 all: rtl
 
@@ -15,6 +15,18 @@ rtl: build/rtl/overshoot_calibration.vvp
 build/rtl/overshoot_calibration.vvp: rtl/overshoot_calibration.sv rtl/code_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# LAYOUT OF THE FIRST INTEGRATOR'S CORE
+DRAWN   := crossing_detector charge_source_p charge_source_n correction_array
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/draw_cells.py
+	$(KLAYOUT) layout/draw_cells.py build/layout $*
+
+layout-images: layout
+	for cell in $(DRAWN); do $(KLAYOUT) layout/render.py build/layout/$$cell.gds doc/layout_$$cell.png; done
 
 # TESTS
 unit:

@@ -38,6 +38,7 @@ class Drawing:
         self.ranges = []      # (net, x low, x high, y, level) waiting for a riser
         self.risers = []
         self.high = 0.0       # top of the lower row's pads
+        self.used = []        # risers and stacks already on Metal3: (x, y low, y high)
 
     def box(self, layer, x0, y0, x1, y1):
         x0, y0, x1, y1 = (round(v / 0.005) * 0.005 for v in (x0, y0, x1, y1))  # 5 nm grid
@@ -75,7 +76,7 @@ class Drawing:
 
     def wire(self, channel, order):
         """Take every terminal straight to its net's track in the channel."""
-        used = []
+        used = self.used
         tracks = {net: channel + index * PITCH for index, net in enumerate(order)}
         spans = {}
         for net, x0, x1, y, level in sorted(self.ranges, key=lambda r: r[2] - r[1]):
@@ -99,8 +100,7 @@ class Drawing:
             spans[net] = (min(low, x), max(high, x))
         self.tracks = {}
         for net, track in tracks.items():
-            low, high = spans.get(net, (self.left, self.left + 2))
-            low, high = min(low, self.left), high
+            low, high = spans.get(net, (self.left, self.left + 0.6))
             self.box(METAL[2], low - 0.3, track - TRACK / 2, high + 0.3, track + TRACK / 2)
             self.tracks[net] = (low - 0.3, track)
 
@@ -122,7 +122,7 @@ def geometry(cell, layer):
     return found
 
 
-def mos(drawing, x, y, kind, w, l, ng, drain, gate, source):
+def mos(drawing, x, y, kind, w, l, ng, drain, gate, source, reach=2.1):
     """A transistor from the PCell, with a gate strap above, a source bar below and a drain bar on Metal2."""
     layout = drawing.layout
     master = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
@@ -133,7 +133,7 @@ def mos(drawing, x, y, kind, w, l, ng, drain, gate, source):
         active += b
     metal_top = max(s[3] for s in stripes)
     metal_bottom = min(s[2] for s in stripes)
-    spread = max(0.0, (2.1 - active.width()) / 2)
+    spread = max(0.0, (reach - active.width()) / 2)
     left, right = active.left - spread, active.right + spread
     x -= left
     drawing.place(master, x, y)
@@ -163,13 +163,28 @@ def mos(drawing, x, y, kind, w, l, ng, drain, gate, source):
         drawing.box(METAL[1], centre - PAD / 2, y + middle - 0.2, centre + PAD / 2, y + middle + 0.2)  # M1.d on narrow devices
         drawing.stack(centre, y + middle, 1, 2)
     first, last = drains[0], drains[-1]
-    drawing.box(METAL[2], x + left, y + middle - 0.15, x + right, y + middle + 0.15)
+    drain_low, drain_high = x + left, x + right
+    if ng > 1 and not drain == gate == source:
+        # The drain bar covers the drains only, which keeps it off the source stripes.
+        drain_low, drain_high = x + first[0] - 0.065, x + last[1] + 0.065
+        if drain_high - drain_low < 0.5:
+            centre = (drain_low + drain_high) / 2
+            drain_low, drain_high = centre - 0.25, centre + 0.25  # M2.d
+    drawing.box(METAL[2], drain_low, y + middle - 0.15, drain_high, y + middle + 0.15)
 
     low, high = x + left + 0.15, x + right - 0.15
+    if drain == gate == source:
+        # A dummy is shorted in place and takes a single riser.
+        first = sources[0]
+        drawing.box(METAL[1], x + first[0], y + first[3], x + first[1], y + strap + 0.1)
+        drawing.box(METAL[1], x + (first[0] + first[1]) / 2 - PAD / 2, y + middle - 0.2, x + (first[0] + first[1]) / 2 + PAD / 2, y + middle + 0.2)
+        drawing.stack(x + (first[0] + first[1]) / 2, y + middle, 1, 2)
+        drain = gate = None
     drawing.high = max(drawing.high, y + strap + 0.40)
     drawing.terminal(gate, low, high, y + strap + 0.15, 1)
     drawing.terminal(source, low, high, y + bar - 0.15, 1)
-    drawing.terminal(drain, low, high, y + middle, 2)
+    drawing.terminal(drain, drain_low + 0.145, drain_high - 0.145, y + middle, 2)
+    drawing.device = {"left": x + left, "right": x + right, "drain": y + middle, "strap": y + strap}
     return x + right
 
 
@@ -223,6 +238,17 @@ def top_via(drawing, x, y):
     """TopVia1 between a TopMetal1 strip and a Metal5 island."""
     drawing.square(VIA[5], x, y, 0.42)
     drawing.square(METAL[5], x, y, 0.62)
+
+
+def bleeder(drawing, x, y, plate, up):
+    """The mid-node bleeder under its Metal5 strip, drain straight up at up, gate and a local tie to vss."""
+    mos(drawing, x, y, "nmos", 0.15, 0.13, 1, None, "vss", plate, reach=3.0)
+    device = drawing.device
+    drawing.stack(up, device["drain"], 2, 5)
+    drawing.used.append((up, device["drain"] - 0.5, device["drain"] + 0.5))
+    tie = drawing.layout.create_cell("ptap1", "SG13_dev", {"w": "1.6u", "l": "0.8u"})
+    drawing.place(tie, device["left"] + 0.25, device["strap"] + 0.45)
+    drawing.box(METAL[1], device["left"] + 0.3, device["strap"] + 0.2, device["left"] + 1.6, device["strap"] + 0.7)
 
 
 def nwell(drawing, x0, y0, x1, y1):
@@ -299,7 +325,7 @@ def crossing_detector(layout):
     d.left = 0.0
     row, gap = 2.0, 1.6
 
-    # NMOS ROW: input pair as ABBA ABBA in quarters with a dummy at each end
+    # LOWER ROW: input pair as ABBA ABBA in quarters with a dummy at each end, then the second stage
     x = 1.0
     a = ("outn", "inp", "tail1")
     b = ("outp", "inn", "tail1")
@@ -307,26 +333,26 @@ def crossing_detector(layout):
     for nets in (dummy, a, b, b, a, a, b, b, a, dummy):
         x = mos(d, x, row, "nmos", 10, 0.25, 2, *nets) + 0.6
     x += gap
-    x = mos(d, x, row, "nmos", 112, 0.5, 28, "tail1", "vbn", "tail1c") + gap
-    x = mos(d, x, row, "nmos", 32, 0.5, 8, "tail2", "vbn", "tail2c") + gap
-    x = mos(d, x, row, "nmos", 4, 0.13, 2, "mirror", "outn", "tail2") + 0.6
+    x = mos(d, x, row, "nmos", 4, 0.13, 2, "mirror", "outn", "tail2") + gap
     x = mos(d, x, row, "nmos", 4, 0.13, 2, "stage2", "outp", "tail2") + gap
     x = mos(d, x, row, "nmos", 0.5, 0.3, 1, "stage3", "stage2", "vss") + gap
     x = mos(d, x, row, "nmos", 0.5, 0.13, 1, "trip_b", "stage3", "vss") + gap
     x = mos(d, x, row, "nmos", 1, 0.13, 1, "trip", "trip_b", "vss") + gap
+    x = mos(d, x, row, "nmos", 32, 0.5, 8, "tail2", "vbn", "tail2c") + gap
+    x = mos(d, x, row, "nmos", 112, 0.5, 28, "tail1", "vbn", "tail1c") + gap
     nrow_right = x
     tap(d, 0.5, 0.0, "ptap1", nrow_right - 0.5, "vss")
 
-    order = ["vss", "inp", "inn", "tail1", "outn", "outp", "tail1c", "vbn", "tail2", "tail2c", "mirror", "stage2",
-             "stage3", "trip_b", "trip", "r1mid", "r2mid", "vdd"]
+    order = ["tail1", "tail2", "inp", "inn", "vss", "outn", "outp", "r1mid", "r2mid", "mirror", "stage2",
+             "stage3", "trip_b", "trip", "tail2c", "tail1c", "vbn", "vdd"]
     channel, prow = d.channel(order)
 
-    # UPPER ROW: the tail sinks, the PMOS in their well, then the loads as ABBA halves with dummies
-    x = 1.0
-    x = mos(d, x, prow, "nmos", 56, 1, 28, "tail1c", "vbn", "vss") + gap
-    x = mos(d, x, prow, "nmos", 16, 1, 8, "tail2c", "vbn", "vss") + gap
-    tap(d, 1.0, prow + 4.5, "ptap1", x - 1.0, "vss")
-    x += 2.0
+    # UPPER ROW: the loads as ABBA halves with dummies over the pair, the PMOS over the second stage, the sinks
+    x = 0.3
+    for bottom, top in (("vss", "vss"), ("r1mid", "vdd"), ("r2mid", "vdd"), ("r2mid", "outp"), ("r1mid", "outn"),
+                        ("vss", "vss")):
+        x = resistor(d, x + 0.7, prow + 0.6, 15, bottom, top)
+    x += 2.5
     well = x - 1.5
     x = mos(d, x, prow, "pmos", 2, 0.13, 2, "mirror", "mirror", "vdd") + gap
     x = mos(d, x, prow, "pmos", 2.4, 0.13, 2, "stage2", "mirror", "vdd") + gap
@@ -335,10 +361,11 @@ def crossing_detector(layout):
     x = mos(d, x, prow, "pmos", 2, 0.13, 1, "trip", "trip_b", "vdd") + gap
     tap(d, well + 1.0, prow + 5.0, "ntap1", x - well - 1.0, "vdd")
     nwell(d, well, prow - 1.5, x + 0.5, prow + 6.5)
-    x += 2.5
-    for bottom, top in (("vss", "vss"), ("r1mid", "vdd"), ("r2mid", "vdd"), ("r2mid", "outp"), ("r1mid", "outn"),
-                        ("vss", "vss")):
-        x = resistor(d, x + 0.7, prow + 0.6, 15, bottom, top)
+    x += 2.0
+    sinks = x
+    x = mos(d, x, prow, "nmos", 16, 1, 8, "tail2c", "vbn", "vss") + gap
+    x = mos(d, x, prow, "nmos", 56, 1, 28, "tail1c", "vbn", "vss") + gap
+    tap(d, sinks, prow + 4.5, "ptap1", x - sinks, "vss")
 
     d.wire(channel, order)
     d.label(["vdd", "vss", "inp", "inn", "vbn", "outp", "outn", "trip"])
@@ -372,30 +399,23 @@ def correction_array(layout):
     d.terminal("vss", 1.5, x - 0.5, 0.0, 1)
     d.terminal("vdd", 1.5, x - 0.5, 3.78, 1)
 
-    # MID-NODE BLEEDERS
-    x += 2.0
-    start = x
-    for bit in range(6):
-        x = mos(d, x, 1.6, "nmos", 0.15, 0.13, 1, f"mid{bit}", "vss", f"plate{bit}") + 0.4
-    tap(d, start, -0.6, "ptap1", x - start - 0.4, "vss")
     d.high = max(d.high, 4.3)
 
-    order = ["vss", "strobe"] + [f"b{bit}" for bit in range(6)] + [f"plate{bit}" for bit in range(6)] + \
-            [f"mid{bit}" for bit in range(6)] + ["out", "vdd"]
+    order = ["vdd", "strobe"] + [f"b{bit}" for bit in range(6)] + [f"plate{bit}" for bit in range(6)] + ["out", "vss"]
     channel, row = d.channel(order)
 
     # CAPACITORS: bit columns of xcb (plate to mid) under xca (mid to out), a dummy column at each end
     gap, dummy = 2.2, 2.605
     x = 0.5
     columns = [("dummy", dummy)] + [(bit, size) for bit, size in enumerate(sizes)] + [("dummy", dummy)]
-    bus = row + 2 * max(sizes) + 3.8 + 2.5
+    bus = row + 2 * max(sizes) + 5.2 + 2.5
     out_left, out_right = None, None
     for name, size in columns:
         lower = capacitor(d, x, row, size)
-        upper_y = row + size + 3.8
+        upper_y = row + size + 5.2
         upper = capacitor(d, x, upper_y, size)
         centre = lower[0]
-        plate, mid = ("vss", "vss") if name == "dummy" else (f"plate{name}", f"mid{name}")
+        plate = "vss" if name == "dummy" else f"plate{name}"
 
         # bottom plate of xcb down to its riser
         reach = size / 2 + 0.45
@@ -404,10 +424,13 @@ def correction_array(layout):
 
         # xcb top plate up to xca bottom plate, and the mid node down to its riser
         island = row + size + 0.9
-        d.box(METAL[5], centre - size / 2 - 0.6, island, centre + size / 2 + 0.6, upper_y - 0.59)
+        d.box(METAL[5], centre - 0.13, island, centre + 0.49, upper_y - 0.59)  # narrow, the mid node's own load
         d.box(METAL[6], centre - 0.82, lower[1], centre + 0.82, island + 0.94)
         top_via(d, centre + 0.18, island + 0.31)
-        d.terminal(mid, centre - reach, centre + reach, island + 0.31, 5)
+        if name == "dummy":
+            d.terminal("vss", centre + 0.18, centre + 0.18, island + 1.0, 5)
+        else:
+            bleeder(d, centre - 1.2, island + 0.9, plate, centre + 0.18)
 
         # xca top plate up to the output bus, or back to its own bottom plate on a dummy
         if name == "dummy":
@@ -425,7 +448,8 @@ def correction_array(layout):
     land = out_left + 0.82
     d.box(METAL[5], out_left, bus - 0.31, out_right, bus + 0.31)
     top_via(d, land, bus)
-    d.terminal("out", out_left + 0.2, out_right - 0.2, bus, 5)
+    first, second = columns[1][1], columns[2][1]
+    d.terminal("out", out_left + 0.82 + first / 2 + 0.7, out_left + 0.82 + first / 2 + gap - 0.7, bus, 5)
 
     d.wire(channel, order)
     d.label(["vdd", "vss", "out", "b0", "b1", "b2", "b3", "b4", "b5", "strobe"])
