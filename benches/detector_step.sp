@@ -21,6 +21,8 @@ xcinp inp 0 cap_cmim w=32.6u l=32.6u
 xcinn inn 0 cap_cmim w=32.6u l=32.6u
 
 * BIAS
+* The bias cell is a stimulus here, simulated from its schematic.
+.include cells/bias.spice
 xbias vdd 0 ibias speed vbn_det vbref vbn_chg vcas_p vcas_n vpresetn vpresetp vcmx bias
 
 * DUT

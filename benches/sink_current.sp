@@ -15,6 +15,8 @@ vpre pre 0 0
 vpre_b pre_b 0 {vdd}
 
 * BIAS
+* The bias cell is a stimulus here, simulated from its schematic.
+.include cells/bias.spice
 xbias vdd 0 ibias speed vbn_det vbref vbn_chg vcas_p vcas_n vpresetn vpresetp vcmx bias
 
 * DUT

@@ -184,7 +184,7 @@ def mos(drawing, x, y, kind, w, l, ng, drain, gate, source, reach=2.1):
     drawing.terminal(gate, low, high, y + strap + 0.15, 1)
     drawing.terminal(source, low, high, y + bar - 0.15, 1)
     drawing.terminal(drain, drain_low + 0.145, drain_high - 0.145, y + middle, 2)
-    drawing.device = {"left": x + left, "right": x + right, "drain": y + middle, "strap": y + strap}
+    drawing.device = {"left": x + left, "right": x + right, "drain": y + middle, "strap": y + strap, "bar": y + bar}
     return x + right
 
 
@@ -330,8 +330,15 @@ def crossing_detector(layout):
     a = ("outn", "inp", "tail1")
     b = ("outp", "inn", "tail1")
     dummy = ("vss", "vss", "vss")
-    for nets in (dummy, a, b, b, a, a, b, b, a, dummy):
-        x = mos(d, x, row, "nmos", 10, 0.25, 2, *nets) + 0.6
+    pieces = (dummy, a, b, b, a, a, b, b, a, dummy)
+    for index, nets in enumerate(pieces):
+        # The pair shares one source bar, so tail1 takes a single riser in the middle.
+        shared = nets[2] == "tail1" and index != 5
+        x = mos(d, x, row, "nmos", 10, 0.25, 2, nets[0], nets[1], None if shared else nets[2]) + 0.6
+        if index == 1:
+            bar_left, bar_y = d.device["left"], d.device["bar"]
+        if index == 8:
+            d.box(METAL[1], bar_left, bar_y - 0.30, d.device["right"], bar_y)
     x += gap
     x = mos(d, x, row, "nmos", 4, 0.13, 2, "mirror", "outn", "tail2") + gap
     x = mos(d, x, row, "nmos", 4, 0.13, 2, "stage2", "outp", "tail2") + gap
@@ -442,14 +449,11 @@ def correction_array(layout):
             out_left = centre - 0.82 if out_left is None else out_left
             out_right = centre + 0.82
         x += size + gap
-    d.box(METAL[6], out_left, bus - 0.82, out_right, bus + 0.82)
-
-    # output bus down to its riser beside the first bit
-    land = out_left + 0.82
-    d.box(METAL[5], out_left, bus - 0.31, out_right, bus + 0.31)
-    top_via(d, land, bus)
-    first, second = columns[1][1], columns[2][1]
-    d.terminal("out", out_left + 0.82 + first / 2 + 0.7, out_left + 0.82 + first / 2 + gap - 0.7, bus, 5)
+    # output bus over to the left edge, down past the dummy column to keep it off the plates
+    d.box(METAL[6], -2.0, bus - 0.82, out_right, bus + 0.82)
+    d.box(METAL[5], -1.7, bus - 0.31, -0.7, bus + 0.31)
+    top_via(d, -1.2, bus)
+    d.terminal("out", -1.2, -1.2, bus, 5)
 
     d.wire(channel, order)
     d.label(["vdd", "vss", "out", "b0", "b1", "b2", "b3", "b4", "b5", "strobe"])

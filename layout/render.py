@@ -8,7 +8,7 @@ import klayout.lay as lay
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
 
 
-def render(gds, png, width=900):
+def render(gds, png, width=700):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -18,9 +18,10 @@ def render(gds, png, width=900):
     view.max_hier()
     view.zoom_fit()
     box = view.box()
-    height = max(200, int(width * box.height() / max(box.width(), 1e-9)))
+    bbox = view.cellview(0).layout().top_cell().dbbox()
+    height = max(200, int(width * bbox.height() / max(bbox.width(), 1e-9)))
     view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
-    render(sys.argv[1], sys.argv[2], int(sys.argv[3]) if len(sys.argv) > 3 else 900)
+    render(sys.argv[1], sys.argv[2], int(sys.argv[3]) if len(sys.argv) > 3 else 700)
