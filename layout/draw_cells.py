@@ -167,9 +167,9 @@ def mos(drawing, x, y, kind, w, l, ng, drain, gate, source, reach=2.1):
     if ng > 1 and not drain == gate == source:
         # The drain bar covers the drains only, which keeps it off the source stripes.
         drain_low, drain_high = x + first[0] - 0.065, x + last[1] + 0.065
-        if drain_high - drain_low < 0.5:
+        if drain_high - drain_low < 1.1:
             centre = (drain_low + drain_high) / 2
-            drain_low, drain_high = centre - 0.25, centre + 0.25  # M2.d
+            drain_low, drain_high = centre - 0.55, centre + 0.55  # M2.d, and room for two risers
     drawing.box(METAL[2], drain_low, y + middle - 0.15, drain_high, y + middle + 0.15)
 
     low, high = x + left + 0.15, x + right - 0.15
@@ -340,6 +340,7 @@ def crossing_detector(layout):
         if index == 8:
             d.box(METAL[1], bar_left, bar_y - 0.30, d.device["right"], bar_y)
     x += gap
+    stages = x
     x = mos(d, x, row, "nmos", 4, 0.13, 2, "mirror", "outn", "tail2") + gap
     x = mos(d, x, row, "nmos", 4, 0.13, 2, "stage2", "outp", "tail2") + gap
     x = mos(d, x, row, "nmos", 0.5, 0.3, 1, "stage3", "stage2", "vss") + gap
@@ -350,8 +351,9 @@ def crossing_detector(layout):
     nrow_right = x
     tap(d, 0.5, 0.0, "ptap1", nrow_right - 0.5, "vss")
 
-    order = ["tail1", "tail2", "inp", "inn", "vss", "outn", "outp", "r1mid", "r2mid", "mirror", "stage2",
-             "stage3", "trip_b", "trip", "tail2c", "tail1c", "vbn", "vdd"]
+    # Consecutive stages of the inverting chain are kept off neighbouring tracks, where coupling acts as Miller load.
+    order = ["tail1", "tail2", "inp", "inn", "vss", "outn", "outp", "r1mid", "r2mid", "mirror", "tail2c", "stage2",
+             "tail1c", "stage3", "vbn", "trip_b", "trip", "vdd"]
     channel, prow = d.channel(order)
 
     # UPPER ROW: the loads as ABBA halves with dummies over the pair, the PMOS over the second stage, the sinks
@@ -359,7 +361,7 @@ def crossing_detector(layout):
     for bottom, top in (("vss", "vss"), ("r1mid", "vdd"), ("r2mid", "vdd"), ("r2mid", "outp"), ("r1mid", "outn"),
                         ("vss", "vss")):
         x = resistor(d, x + 0.7, prow + 0.6, 15, bottom, top)
-    x += 2.5
+    x = max(x + 2.5, stages)
     well = x - 1.5
     x = mos(d, x, prow, "pmos", 2, 0.13, 2, "mirror", "mirror", "vdd") + gap
     x = mos(d, x, prow, "pmos", 2.4, 0.13, 2, "stage2", "mirror", "vdd") + gap
