@@ -32,7 +32,7 @@ layout-images: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 test: unit signoff

@@ -36,7 +36,6 @@ class Drawing:
         self.cell = layout.create_cell(name)
         self.terminals = {}   # net -> [(x, y, level)]
         self.ranges = []      # (net, x low, x high, y, level) waiting for a riser
-        self.risers = []
         self.high = 0.0       # top of the lower row's pads
         self.used = []        # risers and stacks already on Metal3: (x, y low, y high)
 
@@ -48,8 +47,8 @@ class Drawing:
         x, y = round(x / 0.005) * 0.005, round(y / 0.005) * 0.005
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def place(self, master, x, y, rotation=0, mirror=False):
-        trans = db.DCplxTrans(1.0, rotation, mirror, round(x / 0.005) * 0.005, round(y / 0.005) * 0.005)
+    def place(self, master, x, y):
+        trans = db.DCplxTrans(1.0, 0, False, round(x / 0.005) * 0.005, round(y / 0.005) * 0.005)
         self.cell.insert(db.DCellInstArray(master.cell_index(), trans))
         return trans
 
@@ -188,7 +187,7 @@ def mos(drawing, x, y, kind, w, l, ng, drain, gate, source, reach=2.1):
     return x + right
 
 
-def tap(drawing, x, y, kind, length, net, well=None):
+def tap(drawing, x, y, kind, length, net):
     """A substrate or well tie along a row, reached at both ends."""
     master = drawing.layout.create_cell(kind, "SG13_dev", {"w": f"{length}u", "l": "1u"})
     drawing.place(master, x, y)
@@ -418,7 +417,7 @@ def correction_array(layout):
     x = 0.5
     columns = [("dummy", dummy)] + [(bit, size) for bit, size in enumerate(sizes)] + [("dummy", dummy)]
     bus = row + 2 * max(sizes) + 5.2 + 2.5
-    out_left, out_right = None, None
+    out_right = None
     for name, size in columns:
         lower = capacitor(d, x, row, size)
         upper_y = row + size + 5.2
@@ -431,7 +430,7 @@ def correction_array(layout):
         d.box(METAL[5], centre - reach - 0.15, row - 1.3, centre + reach + 0.15, row - 0.59)
         d.terminal(plate, centre - reach, centre + reach, row - 1.0, 5)
 
-        # xcb top plate up to xca bottom plate, and the mid node down to its riser
+        # xcb top plate up to xca bottom plate, the mid node straight down to its bleeder
         island = row + size + 0.9
         d.box(METAL[5], centre - 0.13, island, centre + 0.49, upper_y - 0.59)  # narrow, the mid node's own load
         d.box(METAL[6], centre - 0.82, lower[1], centre + 0.82, island + 0.94)
@@ -448,9 +447,9 @@ def correction_array(layout):
             top_via(d, centre, upper_y + size + 2.1)
         else:
             d.box(METAL[6], centre - 0.82, upper[1], centre + 0.82, bus + 0.82)
-            out_left = centre - 0.82 if out_left is None else out_left
             out_right = centre + 0.82
         x += size + gap
+
     # output bus over to the left edge, down past the dummy column to keep it off the plates
     d.box(METAL[6], -2.0, bus - 0.82, out_right, bus + 0.82)
     d.box(METAL[5], -1.7, bus - 0.31, -0.7, bus + 0.31)
