@@ -37,7 +37,8 @@ class Drawing:
         self.terminals = {}   # net -> [(x, y, level)]
         self.ranges = []      # (net, x low, x high, y, level) waiting for a riser
         self.high = 0.0       # top of the lower row's pads
-        self.used = []        # risers and stacks already on Metal3: (x, y low, y high)
+        self.used = []        # risers and stacks already on Metal3: (x, y low, y high, wide, net)
+        self.wide = set()     # nets that keep twice the riser pitch from their neighbours
 
     def box(self, layer, x0, y0, x1, y1):
         x0, y0, x1, y1 = (round(v / 0.005) * 0.005 for v in (x0, y0, x1, y1))  # 5 nm grid
@@ -82,11 +83,15 @@ class Drawing:
             track = tracks[net]
             low, high = min(y, track) - 0.5, max(y, track) + 0.5
             x = x0
-            while any(abs(x - ux) < SLOT and low < uhigh and ulow < high for ux, ulow, uhigh in used):
+            wide = net in self.wide
+            # Risers of one net may share an x, but not sit closer than the pitch.
+            while any(low < uhigh and ulow < high and (0 < abs(x - ux) < SLOT if unet == net else
+                                                       abs(x - ux) < (2 * SLOT if wide or uwide else SLOT))
+                      for ux, ulow, uhigh, uwide, unet in used):
                 x = round(x + 0.05, 3)
             if x > x1 + 1e-6:
                 raise SystemExit(f"{self.cell.name}: no free riser for {net} between {x0:.2f} and {x1:.2f}")
-            used.append((x, low, high))
+            used.append((x, low, high, wide, net))
             if level > 3:
                 self.stack(x, y, 3, level)
             else:
@@ -99,6 +104,8 @@ class Drawing:
             spans[net] = (min(low, x), max(high, x))
         self.tracks = {}
         for net, track in tracks.items():
+            if not net:
+                continue  # a spare slot beside a sensitive track
             low, high = spans.get(net, (self.left, self.left + 0.6))
             self.box(METAL[2], low - 0.3, track - TRACK / 2, high + 0.3, track + TRACK / 2)
             self.tracks[net] = (low - 0.3, track)
@@ -163,7 +170,7 @@ def mos(drawing, x, y, kind, w, l, ng, drain, gate, source, reach=2.1):
         drawing.stack(centre, y + middle, 1, 2)
     first, last = drains[0], drains[-1]
     drain_low, drain_high = x + left, x + right
-    if ng > 1 and not drain == gate == source:
+    if ng > 1 and reach <= 2.1 and not drain == gate == source:
         # The drain bar covers the drains only, which keeps it off the source stripes.
         drain_low, drain_high = x + first[0] - 0.065, x + last[1] + 0.065
         if drain_high - drain_low < 1.1:
@@ -244,7 +251,7 @@ def bleeder(drawing, x, y, plate, up):
     mos(drawing, x, y, "nmos", 0.15, 0.13, 1, None, "vss", plate, reach=3.0)
     device = drawing.device
     drawing.stack(up, device["drain"], 2, 5)
-    drawing.used.append((up, device["drain"] - 0.5, device["drain"] + 0.5))
+    drawing.used.append((up, device["drain"] - 0.5, device["drain"] + 0.5, False, None))
     tie = drawing.layout.create_cell("ptap1", "SG13_dev", {"w": "1.6u", "l": "0.8u"})
     drawing.place(tie, device["left"] + 0.25, device["strap"] + 0.45)
     drawing.box(METAL[1], device["left"] + 0.3, device["strap"] + 0.2, device["left"] + 1.6, device["strap"] + 0.7)
@@ -322,7 +329,7 @@ def charge_source_p(layout):
 def crossing_detector(layout):
     d = Drawing(layout, "crossing_detector")
     d.left = 0.0
-    row, gap = 2.0, 1.6
+    row, gap = 2.0, 2.4
 
     # LOWER ROW: input pair as ABBA ABBA in quarters with a dummy at each end, then the second stage
     x = 1.0
@@ -341,9 +348,9 @@ def crossing_detector(layout):
     x += gap
     stages = x
     x = mos(d, x, row, "nmos", 4, 0.13, 2, "mirror", "outn", "tail2") + gap
-    x = mos(d, x, row, "nmos", 4, 0.13, 2, "stage2", "outp", "tail2") + gap
-    x = mos(d, x, row, "nmos", 0.5, 0.3, 1, "stage3", "stage2", "vss") + gap
-    x = mos(d, x, row, "nmos", 0.5, 0.13, 1, "trip_b", "stage3", "vss") + gap
+    x = mos(d, x, row, "nmos", 4, 0.13, 2, "stage2", "outp", "tail2", reach=3.2) + gap
+    x = mos(d, x, row, "nmos", 0.5, 0.3, 1, "stage3", "stage2", "vss", reach=3.2) + gap
+    x = mos(d, x, row, "nmos", 0.5, 0.13, 1, "trip_b", "stage3", "vss", reach=3.2) + gap
     x = mos(d, x, row, "nmos", 1, 0.13, 1, "trip", "trip_b", "vss") + gap
     x = mos(d, x, row, "nmos", 32, 0.5, 8, "tail2", "vbn", "tail2c") + gap
     x = mos(d, x, row, "nmos", 112, 0.5, 28, "tail1", "vbn", "tail1c") + gap
@@ -351,8 +358,9 @@ def crossing_detector(layout):
     tap(d, 0.5, 0.0, "ptap1", nrow_right - 0.5, "vss")
 
     # Consecutive stages of the inverting chain are kept off neighbouring tracks, where coupling acts as Miller load.
-    order = ["tail1", "tail2", "inp", "inn", "vss", "outn", "outp", "r1mid", "r2mid", "mirror", "tail2c", "stage2",
-             "tail1c", "stage3", "vbn", "trip_b", "trip", "vdd"]
+    order = ["tail1", "tail2", "inp", "inn", "vss", "outn", "outp", "r1mid", "r2mid", "mirror", "tail2c", "", "stage2",
+             "", "tail1c", "stage3", "vbn", "trip_b", "trip", "vdd"]
+    d.wide = {"stage2", "stage3"}
     channel, prow = d.channel(order)
 
     # UPPER ROW: the loads as ABBA halves with dummies over the pair, the PMOS over the second stage, the sinks
@@ -363,9 +371,9 @@ def crossing_detector(layout):
     x = max(x + 2.5, stages)
     well = x - 1.5
     x = mos(d, x, prow, "pmos", 2, 0.13, 2, "mirror", "mirror", "vdd") + gap
-    x = mos(d, x, prow, "pmos", 2.4, 0.13, 2, "stage2", "mirror", "vdd") + gap
-    x = mos(d, x, prow, "pmos", 2, 0.13, 2, "stage3", "stage2", "vdd") + gap
-    x = mos(d, x, prow, "pmos", 1, 0.13, 1, "trip_b", "stage3", "vdd") + gap
+    x = mos(d, x, prow, "pmos", 2.4, 0.13, 2, "stage2", "mirror", "vdd", reach=3.2) + gap
+    x = mos(d, x, prow, "pmos", 2, 0.13, 2, "stage3", "stage2", "vdd", reach=3.2) + gap
+    x = mos(d, x, prow, "pmos", 1, 0.13, 1, "trip_b", "stage3", "vdd", reach=3.2) + gap
     x = mos(d, x, prow, "pmos", 2, 0.13, 1, "trip", "trip_b", "vdd") + gap
     tap(d, well + 1.0, prow + 5.0, "ntap1", x - well - 1.0, "vdd")
     nwell(d, well, prow - 1.5, x + 0.5, prow + 6.5)
