@@ -1,0 +1,485 @@
+"""Draw the first integrator's detector, charge sources and correction array from the kit's PCells."""
+
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
+TECH = db.Technology.create_technology("sg13g2")
+TECH.load(os.path.join(KIT, "tech", "sg13g2.lyt"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+STDCELLS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "gds", "sg13g2_stdcell.gds")
+
+# LAYERS
+ACTIV, GATPOLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25)}
+
+# WIRING PITCHES
+PAD = 0.29      # metal around a 0.19 via
+RISER = 0.29    # vertical Metal3 from a terminal to its track
+TRACK = 0.30    # horizontal Metal2 in the channel
+SLOT = 0.50     # riser pitch
+PITCH = 0.60    # track pitch
+
+
+class Drawing:
+    """One top cell, its terminals and the channel wiring between its rows."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.terminals = {}   # net -> [(x, y, level)]
+        self.ranges = []      # (net, x low, x high, y, level) waiting for a riser
+        self.high = 0.0       # top of the lower row's pads
+        self.used = []        # risers and stacks already on Metal3: (x, y low, y high, wide, net)
+        self.wide = set()     # nets that keep twice the riser pitch from their neighbours
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (round(v / 0.005) * 0.005 for v in (x0, y0, x1, y1))  # 5 nm grid
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, size):
+        x, y = round(x / 0.005) * 0.005, round(y / 0.005) * 0.005
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def place(self, master, x, y):
+        trans = db.DCplxTrans(1.0, 0, False, round(x / 0.005) * 0.005, round(y / 0.005) * 0.005)
+        self.cell.insert(db.DCellInstArray(master.cell_index(), trans))
+        return trans
+
+    def stack(self, x, y, low, high, bare=False):
+        """Vias from level low up to level high at one point; bare leaves a cell's own Metal1 alone."""
+        for level in range(low, high):
+            self.square(VIA[level], x, y, 0.19)
+            if not (bare and level == 1):
+                self.square(METAL[level], x, y, PAD)
+            if level + 1 < high:
+                self.box(METAL[level + 1], x - PAD / 2, y - 0.25, x + PAD / 2, y + 0.25)  # area rules want 0.144 um2
+            else:
+                self.square(METAL[level + 1], x, y, PAD)
+
+    def terminal(self, net, x0, x1, y, level):
+        """A net reached anywhere from x0 to x1 at height y: level 0 is a kit cell's Metal1 pin, 4 and 5 are Metal4 and Metal5."""
+        if net:
+            self.ranges.append((net, x0, x1, y, level))
+
+    def channel(self, order):
+        """Bottom track and the height of the row above."""
+        bottom = self.high + 0.5
+        return bottom, bottom + len(order) * PITCH + 1.2
+
+    def wire(self, channel, order):
+        """Take every terminal straight to its net's track in the channel."""
+        used = self.used
+        tracks = {net: channel + index * PITCH for index, net in enumerate(order)}
+        spans = {}
+        for net, x0, x1, y, level in sorted(self.ranges, key=lambda r: r[2] - r[1]):
+            track = tracks[net]
+            low, high = min(y, track) - 0.5, max(y, track) + 0.5
+            x = x0
+            wide = net in self.wide
+            # Risers of one net may share an x, but not sit closer than the pitch.
+            while any(low < uhigh and ulow < high and (0 < abs(x - ux) < SLOT if unet == net else
+                                                       abs(x - ux) < (2 * SLOT if wide or uwide else SLOT))
+                      for ux, ulow, uhigh, uwide, unet in used):
+                x = round(x + 0.05, 3)
+            if x > x1 + 1e-6:
+                raise SystemExit(f"{self.cell.name}: no free riser for {net} between {x0:.2f} and {x1:.2f}")
+            used.append((x, low, high, wide, net))
+            if level > 3:
+                self.stack(x, y, 3, level)
+            else:
+                self.stack(x, y, max(level, 1), 3, bare=level == 0)
+            self.box(METAL[3], x - RISER / 2, y - PAD / 2, x + RISER / 2, track)
+            self.box(METAL[3], x - RISER / 2, track - PAD / 2, x + RISER / 2, track + PAD / 2)
+            self.square(VIA[2], x, track, 0.19)
+            self.square(METAL[2], x, track, PAD)
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        self.tracks = {}
+        for net, track in tracks.items():
+            if not net:
+                continue  # a spare slot beside a sensitive track
+            low, high = spans.get(net, (self.left, self.left + 0.6))
+            self.box(METAL[2], low - 0.3, track - TRACK / 2, high + 0.3, track + TRACK / 2)
+            self.tracks[net] = (low - 0.3, track)
+
+    def label(self, nets):
+        """Ports as Metal2 pins at the left end of their tracks."""
+        for net in nets:
+            x, y = self.tracks[net]
+            self.box(PIN[2], x, y - TRACK / 2, x + 0.6, y + TRACK / 2)
+            self.cell.shapes(self.layout.layer(*TEXT[2])).insert(db.DText(net, db.DTrans(x + 0.3, y)))
+
+
+def geometry(cell, layer):
+    layout = cell.layout()
+    index = layout.layer(*layer)
+    found, shapes = [], cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
+        shapes.next()
+    return found
+
+
+def mos(drawing, x, y, kind, w, l, ng, drain, gate, source, reach=2.1):
+    """A transistor from the PCell, with a gate strap above, a source bar below and a drain bar on Metal2."""
+    layout = drawing.layout
+    master = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
+    stripes = sorted({(b.left, b.right, b.bottom, b.top) for b in geometry(master, METAL[1])})
+    gates = sorted({(b.left, b.right, b.bottom, b.top) for b in geometry(master, GATPOLY)})
+    active = db.DBox()
+    for b in geometry(master, ACTIV):
+        active += b
+    metal_top = max(s[3] for s in stripes)
+    metal_bottom = min(s[2] for s in stripes)
+    spread = max(0.0, (reach - active.width()) / 2)
+    left, right = active.left - spread, active.right + spread
+    x -= left
+    drawing.place(master, x, y)
+
+    # GATE STRAP
+    middle = (metal_bottom + metal_top) / 2
+    strap = max(metal_top + 0.25, middle + 0.46)
+    poly_bottom = max(active.top + 0.10, strap - 0.05)
+    for g in gates:
+        drawing.box(GATPOLY, x + g[0], y + g[3] - 0.05, x + g[1], y + poly_bottom + 0.01)
+    drawing.box(GATPOLY, x + active.left, y + poly_bottom, x + active.right, y + strap + 0.37)
+    for g in gates:
+        centre = x + (g[0] + g[1]) / 2
+        drawing.box(CONT, centre - 0.08, y + strap + 0.07, centre + 0.08, y + strap + 0.23)
+    drawing.box(METAL[1], x + left, y + strap, x + right, y + strap + 0.30)
+
+    # SOURCE BAR
+    bar = min(metal_bottom - 0.28, middle - 0.46)
+    sources, drains = stripes[0::2], stripes[1::2]
+    for s in sources:
+        drawing.box(METAL[1], x + s[0], y + bar, x + s[1], y + s[3])
+    drawing.box(METAL[1], x + left, y + bar - 0.30, x + right, y + bar)
+
+    # DRAIN BAR
+    for d in drains:
+        centre = x + (d[0] + d[1]) / 2
+        drawing.box(METAL[1], centre - PAD / 2, y + middle - 0.2, centre + PAD / 2, y + middle + 0.2)  # M1.d on narrow devices
+        drawing.stack(centre, y + middle, 1, 2)
+    first, last = drains[0], drains[-1]
+    drain_low, drain_high = x + left, x + right
+    if ng > 1 and reach <= 2.1 and not drain == gate == source:
+        # The drain bar covers the drains only, which keeps it off the source stripes.
+        drain_low, drain_high = x + first[0] - 0.065, x + last[1] + 0.065
+        if drain_high - drain_low < 1.1:
+            centre = (drain_low + drain_high) / 2
+            drain_low, drain_high = centre - 0.55, centre + 0.55  # M2.d, and room for two risers
+    drawing.box(METAL[2], drain_low, y + middle - 0.15, drain_high, y + middle + 0.15)
+
+    low, high = x + left + 0.15, x + right - 0.15
+    if drain == gate == source:
+        # A dummy is shorted in place and takes a single riser.
+        first = sources[0]
+        drawing.box(METAL[1], x + first[0], y + first[3], x + first[1], y + strap + 0.1)
+        drawing.box(METAL[1], x + (first[0] + first[1]) / 2 - PAD / 2, y + middle - 0.2, x + (first[0] + first[1]) / 2 + PAD / 2, y + middle + 0.2)
+        drawing.stack(x + (first[0] + first[1]) / 2, y + middle, 1, 2)
+        drain = gate = None
+    drawing.high = max(drawing.high, y + strap + 0.40)
+    drawing.terminal(gate, low, high, y + strap + 0.15, 1)
+    drawing.terminal(source, low, high, y + bar - 0.15, 1)
+    drawing.terminal(drain, drain_low + 0.145, drain_high - 0.145, y + middle, 2)
+    drawing.device = {"left": x + left, "right": x + right, "drain": y + middle, "strap": y + strap, "bar": y + bar}
+    return x + right
+
+
+def tap(drawing, x, y, kind, length, net):
+    """A substrate or well tie along a row, reached at both ends."""
+    master = drawing.layout.create_cell(kind, "SG13_dev", {"w": f"{length}u", "l": "1u"})
+    drawing.place(master, x, y)
+    drawing.terminal(net, x + 0.3, x + length / 2, y + 0.5, 1)
+    drawing.terminal(net, x + length / 2 + 0.6, x + length - 0.3, y + 0.5, 1)
+
+
+def resistor(drawing, x, y, length, bottom, top):
+    """A 1 um rppd along y, its end pads widened sideways so both ends get a riser."""
+    master = drawing.layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": f"{length}u", "b": "0"})
+    drawing.place(master, x, y)
+    drawing.box(METAL[1], x + 0.02, y - 0.43, x - 0.62, y - 0.13)
+    drawing.box(METAL[1], x + 0.98, y + length + 0.13, x + 1.62, y + length + 0.43)
+    drawing.terminal(bottom, x - 0.47, x + 0.5, y - 0.28, 1)
+    drawing.terminal(top, x + 0.5, x + 1.47, y + length + 0.28, 1)
+    return x + 2.6
+
+
+def kit_cell(layout, name, cache={}):
+    """A standard cell copied from the kit's GDS, with its pins as {name: (x, y)}."""
+    if "library" not in cache:
+        cache["library"] = db.Layout()
+        cache["library"].read(STDCELLS)
+    source = cache["library"].cell(name)
+    copy = layout.cell(name) or layout.create_cell(name)
+    if copy.is_empty():
+        copy.copy_tree(source)
+    pins = {}
+    shapes = source.shapes(cache["library"].layer(*TEXT[1]))
+    for shape in shapes.each():
+        if shape.is_text():
+            pins[shape.text_string] = (shape.text_dpos.x, shape.text_dpos.y)
+    return copy, pins
+
+
+def capacitor(drawing, x, y, size):
+    """A square cap_cmim with its TopMetal1 at least 1.64 um wide (TM1.a); returns its centre."""
+    master = drawing.layout.create_cell("cmim", "SG13_dev", {"w": f"{size}u", "l": f"{size}u"})
+    drawing.place(master, x, y)
+    centre = (x + size / 2, y + size / 2)
+    half = max(0.82, size / 2 - 0.02)
+    drawing.box(METAL[6], centre[0] - half, centre[1] - half, centre[0] + half, centre[1] + half)
+    return centre
+
+
+def top_via(drawing, x, y):
+    """TopVia1 between a TopMetal1 strip and a Metal5 island."""
+    drawing.square(VIA[5], x, y, 0.42)
+    drawing.square(METAL[5], x, y, 0.62)
+
+
+def bleeder(drawing, x, y, plate, up):
+    """The mid-node bleeder under its Metal5 strip, drain straight up at up, gate and a local tie to vss."""
+    mos(drawing, x, y, "nmos", 0.15, 0.13, 1, None, "vss", plate, reach=3.0)
+    device = drawing.device
+    drawing.stack(up, device["drain"], 2, 5)
+    drawing.used.append((up, device["drain"] - 0.5, device["drain"] + 0.5, False, None))
+    tie = drawing.layout.create_cell("ptap1", "SG13_dev", {"w": "1.6u", "l": "0.8u"})
+    drawing.place(tie, device["left"] + 0.25, device["strap"] + 0.45)
+    drawing.box(METAL[1], device["left"] + 0.3, device["strap"] + 0.2, device["left"] + 1.6, device["strap"] + 0.7)
+
+
+def nwell(drawing, x0, y0, x1, y1):
+    drawing.box(NWELL, x0, y0, x1, y1)
+
+
+def write(drawing, folder):
+    os.makedirs(folder, exist_ok=True)
+    drawing.layout.write(os.path.join(folder, f"{drawing.cell.name}.gds"))
+
+
+# CELLS
+
+def charge_source_n(layout):
+    d = Drawing(layout, "charge_source_n")
+    d.left = 0.0
+    row, gap = 2.0, 1.2
+
+    # NMOS ROW: sink and its cascode side by side so vg stays short
+    x = 1.0
+    x = mos(d, x, row, "nmos", 8, 0.13, 8, "mid", "vg", "vss") + gap
+    x = mos(d, x, row, "nmos", 8, 0.13, 8, "out", "cas", "mid") + gap
+    x = mos(d, x, row, "nmos", 2, 0.13, 2, "cas", "on_b", "vss") + gap
+    x = mos(d, x, row, "nmos", 32, 0.13, 16, "out", "pre", "vpre") + gap
+    nrow_right = x
+    tap(d, 0.5, 0.0, "ptap1", nrow_right - 0.5, "vss")
+
+    # PMOS ROW
+    order = ["vg", "mid", "cas", "out", "vcas", "on_b", "on", "pre", "pre_b", "vpre", "vss", "vdd"]
+    channel, prow = d.channel(order)
+    x = 1.0
+    x = mos(d, x, prow, "pmos", 6, 0.13, 2, "cas", "on_b", "vcas") + gap
+    x = mos(d, x, prow, "pmos", 80, 0.13, 40, "out", "pre_b", "vpre") + gap
+    tap(d, 0.5, prow + 4.5, "ntap1", max(x, nrow_right) - 0.5, "vdd")
+    nwell(d, 0.0, prow - 1.5, max(x, nrow_right) + 0.3, prow + 6.0)
+
+    d.wire(channel, order)
+    d.label(["vdd", "vss", "out", "vg", "vcas", "on", "on_b", "pre", "pre_b", "vpre"])
+    return d
+
+
+def charge_source_p(layout):
+    d = Drawing(layout, "charge_source_p")
+    d.left = 0.0
+    row, gap = 2.0, 1.2
+
+    # NMOS ROW
+    x = 1.0
+    x = mos(d, x, row, "nmos", 4, 0.13, 2, "cas", "on", "vcas") + gap
+    x = mos(d, x, row, "nmos", 48, 0.13, 24, "out", "pre", "vpre") + gap
+    nrow_right = x
+    tap(d, 0.5, 0.0, "ptap1", nrow_right - 0.5, "vss")
+
+    # PMOS ROW: source, its charge dummy and its cascode side by side so vg stays short
+    order = ["vss", "vcas", "on", "on_b", "pre", "vpre", "out", "cas", "pre_b", "mid", "vg", "vdd"]
+    channel, prow = d.channel(order)
+    x = 4.0
+    x = mos(d, x, prow, "pmos", 1, 0.13, 1, "on", "vg", "on") + gap
+    x = mos(d, x, prow, "pmos", 20, 0.13, 8, "mid", "vg", "vdd") + gap
+    x = mos(d, x, prow, "pmos", 20, 0.13, 8, "out", "cas", "mid") + gap
+    x = mos(d, x, prow, "pmos", 4, 0.13, 2, "cas", "on", "vdd") + gap
+    x = mos(d, x, prow, "pmos", 48, 0.13, 24, "out", "pre_b", "vpre") + gap
+    right = max(x, nrow_right)
+    tap(d, 0.5, prow + 5.0, "ntap1", right - 0.5, "vdd")
+    nwell(d, 0.0, prow - 1.5, right + 0.3, prow + 6.5)
+
+    d.wire(channel, order)
+    d.label(["vdd", "vss", "out", "vg", "vcas", "on", "on_b", "pre", "pre_b", "vpre"])
+    return d
+
+
+def crossing_detector(layout):
+    d = Drawing(layout, "crossing_detector")
+    d.left = 0.0
+    row, gap = 2.0, 2.4
+
+    # LOWER ROW: input pair as ABBA ABBA in quarters with a dummy at each end, then the second stage
+    x = 1.0
+    a = ("outn", "inp", "tail1")
+    b = ("outp", "inn", "tail1")
+    dummy = ("vss", "vss", "vss")
+    pieces = (dummy, a, b, b, a, a, b, b, a, dummy)
+    for index, nets in enumerate(pieces):
+        # The pair shares one source bar, so tail1 takes a single riser in the middle.
+        shared = nets[2] == "tail1" and index != 5
+        x = mos(d, x, row, "nmos", 10, 0.25, 2, nets[0], nets[1], None if shared else nets[2]) + 0.6
+        if index == 1:
+            bar_left, bar_y = d.device["left"], d.device["bar"]
+        if index == 8:
+            d.box(METAL[1], bar_left, bar_y - 0.30, d.device["right"], bar_y)
+    x += gap
+    stages = x
+    x = mos(d, x, row, "nmos", 4, 0.13, 2, "mirror", "outn", "tail2") + gap
+    x = mos(d, x, row, "nmos", 4, 0.13, 2, "stage2", "outp", "tail2", reach=3.2) + gap
+    x = mos(d, x, row, "nmos", 0.5, 0.3, 1, "stage3", "stage2", "vss", reach=3.2) + gap
+    x = mos(d, x, row, "nmos", 0.5, 0.13, 1, "trip_b", "stage3", "vss", reach=3.2) + gap
+    x = mos(d, x, row, "nmos", 1, 0.13, 1, "trip", "trip_b", "vss") + gap
+    x = mos(d, x, row, "nmos", 32, 0.5, 8, "tail2", "vbn", "tail2c") + gap
+    x = mos(d, x, row, "nmos", 112, 0.5, 28, "tail1", "vbn", "tail1c") + gap
+    nrow_right = x
+    tap(d, 0.5, 0.0, "ptap1", nrow_right - 0.5, "vss")
+
+    # Consecutive stages of the inverting chain are kept off neighbouring tracks, where coupling acts as Miller load.
+    order = ["tail1", "tail2", "inp", "inn", "vss", "outn", "outp", "r1mid", "r2mid", "mirror", "tail2c", "", "stage2",
+             "", "tail1c", "stage3", "vbn", "trip_b", "trip", "vdd"]
+    d.wide = {"stage2", "stage3"}
+    channel, prow = d.channel(order)
+
+    # UPPER ROW: the loads as ABBA halves with dummies over the pair, the PMOS over the second stage, the sinks
+    x = 0.3
+    for bottom, top in (("vss", "vss"), ("r1mid", "vdd"), ("r2mid", "vdd"), ("r2mid", "outp"), ("r1mid", "outn"),
+                        ("vss", "vss")):
+        x = resistor(d, x + 0.7, prow + 0.6, 15, bottom, top)
+    x = max(x + 2.5, stages)
+    well = x - 1.5
+    x = mos(d, x, prow, "pmos", 2, 0.13, 2, "mirror", "mirror", "vdd") + gap
+    x = mos(d, x, prow, "pmos", 2.4, 0.13, 2, "stage2", "mirror", "vdd", reach=3.2) + gap
+    x = mos(d, x, prow, "pmos", 2, 0.13, 2, "stage3", "stage2", "vdd", reach=3.2) + gap
+    x = mos(d, x, prow, "pmos", 1, 0.13, 1, "trip_b", "stage3", "vdd", reach=3.2) + gap
+    x = mos(d, x, prow, "pmos", 2, 0.13, 1, "trip", "trip_b", "vdd") + gap
+    tap(d, well + 1.0, prow + 5.0, "ntap1", x - well - 1.0, "vdd")
+    nwell(d, well, prow - 1.5, x + 0.5, prow + 6.5)
+    x += 2.0
+    sinks = x
+    x = mos(d, x, prow, "nmos", 16, 1, 8, "tail2c", "vbn", "vss") + gap
+    x = mos(d, x, prow, "nmos", 56, 1, 28, "tail1c", "vbn", "vss") + gap
+    tap(d, sinks, prow + 4.5, "ptap1", x - sinks, "vss")
+
+    d.wire(channel, order)
+    d.label(["vdd", "vss", "inp", "inn", "vbn", "outp", "outn", "trip"])
+    return d
+
+
+def correction_array(layout):
+    d = Drawing(layout, "correction_array")
+    d.left = 0.0
+    sizes = [1.305, 1.835, 2.605, 3.69, 5.23, 7.405]
+    drivers = ["sg13g2_inv_1", "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_4"]
+
+    # PLATE DRIVERS: one row of kit cells sharing rails
+    x = 1.0
+    for bit, driver in enumerate(drivers):
+        nand, nand_pins = kit_cell(layout, "sg13g2_nand2_1")
+        inverter, inverter_pins = kit_cell(layout, driver)
+        d.place(nand, x, 0)
+        d.terminal("strobe", x + nand_pins["A"][0], x + nand_pins["A"][0], nand_pins["A"][1], 0)
+        d.terminal(f"b{bit}", x + nand_pins["B"][0], x + nand_pins["B"][0], nand_pins["B"][1], 0)
+        select = (x + nand_pins["Y"][0], 2.6)
+        x += nand.dbbox_per_layer(layout.layer(189, 4)).width()
+        d.place(inverter, x, 0)
+        gate = (x + inverter_pins["A"][0], inverter_pins["A"][1])
+        d.stack(select[0], select[1], 1, 2, bare=True)
+        d.stack(gate[0], gate[1], 1, 2, bare=True)
+        d.box(METAL[2], select[0] - 0.1, select[1] - 0.1, gate[0] + 0.1, select[1] + 0.1)
+        d.box(METAL[2], gate[0] - 0.1, gate[1] - 0.145, gate[0] + 0.1, select[1] + 0.1)
+        d.terminal(f"plate{bit}", x + inverter_pins["Y"][0], x + inverter_pins["Y"][0], inverter_pins["Y"][1], 0)
+        x += inverter.dbbox_per_layer(layout.layer(189, 4)).width()
+    d.terminal("vss", 1.5, x - 0.5, 0.0, 1)
+    d.terminal("vdd", 1.5, x - 0.5, 3.78, 1)
+
+    d.high = max(d.high, 4.3)
+
+    order = ["vdd", "strobe"] + [f"b{bit}" for bit in range(6)] + [f"plate{bit}" for bit in range(6)] + ["out", "vss"]
+    channel, row = d.channel(order)
+
+    # CAPACITORS: bit columns of xcb (plate to mid) under xca (mid to out), a dummy column at each end
+    gap, dummy = 2.2, 2.605
+    x = 0.5
+    columns = [("dummy", dummy)] + [(bit, size) for bit, size in enumerate(sizes)] + [("dummy", dummy)]
+    bus = row + 2 * max(sizes) + 5.2 + 2.5
+    out_right = None
+    for name, size in columns:
+        lower = capacitor(d, x, row, size)
+        upper_y = row + size + 5.2
+        upper = capacitor(d, x, upper_y, size)
+        centre = lower[0]
+        plate = "vss" if name == "dummy" else f"plate{name}"
+
+        # bottom plate of xcb down to its riser
+        reach = size / 2 + 0.45
+        d.box(METAL[5], centre - reach - 0.15, row - 1.3, centre + reach + 0.15, row - 0.59)
+        d.terminal(plate, centre - reach, centre + reach, row - 1.0, 5)
+
+        # xcb top plate up to xca bottom plate, the mid node straight down to its bleeder
+        island = row + size + 0.9
+        d.box(METAL[5], centre - 0.13, island, centre + 0.49, upper_y - 0.59)  # narrow, the mid node's own load
+        d.box(METAL[6], centre - 0.82, lower[1], centre + 0.82, island + 0.94)
+        top_via(d, centre + 0.18, island + 0.31)
+        if name == "dummy":
+            d.terminal("vss", centre + 0.18, centre + 0.18, island + 1.0, 5)
+        else:
+            bleeder(d, centre - 1.2, island + 0.9, plate, centre + 0.18)
+
+        # xca top plate up to the output bus, or back to its own bottom plate on a dummy
+        if name == "dummy":
+            d.box(METAL[5], centre - size / 2 - 0.6, upper_y + size + 0.58, centre + size / 2 + 0.6, upper_y + size + 2.5)
+            d.box(METAL[6], centre - 0.82, upper[1], centre + 0.82, upper_y + size + 3.2)
+            top_via(d, centre, upper_y + size + 2.1)
+        else:
+            d.box(METAL[6], centre - 0.82, upper[1], centre + 0.82, bus + 0.82)
+            out_right = centre + 0.82
+        x += size + gap
+
+    # output bus over to the left edge, down past the dummy column to keep it off the plates
+    d.box(METAL[6], -2.0, bus - 0.82, out_right, bus + 0.82)
+    d.box(METAL[5], -1.7, bus - 0.31, -0.7, bus + 0.31)
+    top_via(d, -1.2, bus)
+    d.terminal("out", -1.2, -1.2, bus, 5)
+
+    d.wire(channel, order)
+    d.label(["vdd", "vss", "out", "b0", "b1", "b2", "b3", "b4", "b5", "strobe"])
+    return d
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+    wanted = sys.argv[2:] or ["charge_source_n"]
+    for name in wanted:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        layout.technology_name = "sg13g2"
+        drawing = globals()[name](layout)
+        write(drawing, folder)
+        print(name, drawing.cell.dbbox())
+
+
+if __name__ == "__main__":
+    main()
