@@ -6,9 +6,14 @@ from duiramp.waveforms import WaveformError, crossings, post, sample, settled_fr
 
 BAND = 10e-3
 TAIL = 16
+STEP = 0.15
+VECTORS = ("time", "clk", "kick", "vbpc", "yp", "yn", "vcm")
 
 
 def figures(wave, vdd, cpu_seconds):
+    missing = [name for name in VECTORS if name not in wave]
+    if missing:
+        raise WaveformError(f"the record lacks {', '.join(missing)}")
     time = wave["time"]
     kicks = crossings(time, wave["kick"], 0.5 * wave["kick"].max(), rising=True)
     if wave["kick"].max() <= 0 or kicks.size != 1:
@@ -26,13 +31,18 @@ def figures(wave, vdd, cpu_seconds):
     cm = sample(time, (wave["yp"] + wave["yn"]) / 2, ends)
     before = sample(time, (wave["yp"] + wave["yn"]) / 2, [kick_time - 0.55 * period])[0]
     state = sample(time, wave["vbpc"], [kick_time - 0.2 * period, kick_time + 0.2 * period])
+    if state[1] - state[0] < STEP:
+        raise WaveformError(f"the kick moved vbpc by {(state[1] - state[0]) * 1e3:.1f} mV, less than {STEP * 1e3:.0f} mV")
 
     settled = settled_from(ends, cm, BAND, TAIL)
+    final = cm[-TAIL:].mean()
+    vcm = sample(time, wave["vcm"], ends[-TAIL:]).mean()
     return {
         "settle_clocks": float(np.count_nonzero(ends < settled)),
         "kick_mv": float((state[1] - state[0]) * 1e3),
-        "cm_peak_mv": float(np.max(np.abs(cm - cm[-TAIL:].mean())) * 1e3),
-        "cm_final_v": float(cm[-TAIL:].mean()),
+        "cm_peak_mv": float(np.max(np.abs(cm - final)) * 1e3),
+        "cm_final_v": float(final),
+        "cm_error_mv": float((final - vcm) * 1e3),
         "cm_before_v": float(before),
         "cpu_s_per_clock": cpu_seconds / (time[-1] / period),
     }
