@@ -2,7 +2,7 @@ CONFIG  := signoff/duiramp.toml
 LONG    := sweeps/duiramp_long.toml
 CORNER  ?= typ
 PYTHON  ?= python3
-BENCHES := detector_delay detector_noise calibration cmfb_step source_ramp bias_op array_lsb \
+BENCHES := detector_delay detector_noise calibration calibration_second cmfb_step source_ramp bias_op array_lsb \
            quantizer_decide cmfb_unit bootstrap_track phase_timing ramp_timing cosim_logic
 
 .PHONY: all rtl unit signoff test modulator_fast modulator_slow layout layout-images $(BENCHES)
@@ -32,8 +32,9 @@ layout-images: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Each drawn cell's own configuration (DRC, LVS, extraction and its block row), then the modulator's.
 signoff: rtl layout
-	signoff run $(CONFIG)
+	status=0; for config in $(DRAWN:%=signoff/%.toml) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
 

@@ -10,4 +10,6 @@ python3 -m pip install --quiet --disable-pip-version-check pytest numpy
 for tool in ngspice iverilog signoff; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not on the PATH" >&2; exit 1; }
 done
+"${PYTHON_EXE:?setup: PYTHON_EXE must name a Python with the klayout module}" -c "import klayout.db" ||
+    { echo "setup: $PYTHON_EXE cannot import klayout.db" >&2; exit 1; }
 make rtl

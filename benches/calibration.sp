@@ -19,7 +19,7 @@ Overshoot calibration of the first integrator, fast speed: prints clocks, residu
 .control
 save v(clk) v(rst_n) v(p2e) v(x1p) v(x1n) v(xi1.corr) v(xi1.trip) v(xi1.on) v(timeout1)
 + v(k1_0) v(k1_1) v(k1_2) v(k1_3) v(k1_4) v(k1_5)
-tran 100p 1.8u 0 0.25n
+tran 100p 1.8u 0 0.1n
 let clk = v(clk)
 let rst_n = v(rst_n)
 let tre = v(p2e)

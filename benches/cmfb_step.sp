@@ -22,7 +22,7 @@ xck kick xi1.vbpc cap_cmim w=5.72u l=5.72u
 * MEASUREMENT
 .control
 save v(clk) v(kick) v(xi1.vbpc) v(y1p) v(y1n) v(vcm)
-tran 100p 2.3u 0 0.25n
+tran 100p 2.3u 0 0.1n
 let clk = v(clk)
 let kick = v(kick)
 let vbpc = v(xi1.vbpc)

@@ -49,8 +49,8 @@ xle error_pad cal_error vdd vss sg13g2_inv_1
 * MEASUREMENT
 .control
 save v(clk) v(dout) v(cal_done) v(cal_error) v(inp) v(inn) v(vrefp) v(vrefn) i(vdd)
-+ v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
-tran 100p 5.4u 0 0.25n
++ v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(rst_n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+tran 100p 5.5u 0 0.1n
 let qvdd = integ(-i(vdd))
 let clk = v(clk)
 let dout = v(dout)
@@ -64,10 +64,15 @@ let y1p = v(xdut.y1p)
 let y1n = v(xdut.y1n)
 let y2p = v(xdut.y2p)
 let y2n = v(xdut.y2n)
-linearize clk dout cal_done cal_error inp inn vrefp vrefn qvdd y1p y1n y2p y2n
+let rst_n = v(rst_n)
+let x1p = v(xdut.x1p)
+let x1n = v(xdut.x1n)
+let x2p = v(xdut.x2p)
+let x2n = v(xdut.x2n)
+linearize clk dout cal_done cal_error inp inn vrefp vrefn qvdd y1p y1n y2p y2n rst_n x1p x1n x2p x2n
 set wr_vecnames
 set wr_singlescale
-wrdata modulator.dat clk dout cal_done cal_error inp inn vrefp vrefn qvdd y1p y1n y2p y2n
+wrdata modulator.dat clk dout cal_done cal_error inp inn vrefp vrefn qvdd y1p y1n y2p y2n rst_n x1p x1n x2p x2n
 rusage all
 .endc
 .end

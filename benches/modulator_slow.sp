@@ -4,9 +4,9 @@ Duiramp whole modulator, slow speed: prints power_mw, dc_error_mv, ready_us and 
 
 * OPTIONS
 .include whole_circuit_options.inc
-* The slow speed's ramps are four times slower, and the tran line caps the step at 0.5 ns. With 0.25
-* ns and with 1 ns this deck stopped on 'timestep too small' at 16.2 and 13.2 us at typical, each time
-* as a detector's second stage flipped; with 0.5 ns it ran to its end. That is luck, not a cure.
+* The tran line caps the step at 0.25 ns, not at the 0.1 ns of the fast-speed decks, because a 100 ns
+* clock would then cost more than the run's time allows. The stops of review finding R8 are not
+* ruled out here: on an earlier circuit this deck stopped at 0.25 and 1 ns and ran through at 0.5 ns.
 
 * PARAMETERS
 .param fclk=10e6 tramp=1u trst=1.1u
@@ -52,8 +52,8 @@ xle error_pad cal_error vdd vss sg13g2_inv_1
 * MEASUREMENT
 .control
 save v(clk) v(dout) v(cal_done) v(cal_error) v(inp) v(inn) v(vrefp) v(vrefn) i(vdd)
-+ v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
-tran 100p 17.8u 0 0.5n
++ v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(rst_n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+tran 100p 18.2u 0 0.25n
 let qvdd = integ(-i(vdd))
 let clk = v(clk)
 let dout = v(dout)
@@ -67,10 +67,15 @@ let y1p = v(xdut.y1p)
 let y1n = v(xdut.y1n)
 let y2p = v(xdut.y2p)
 let y2n = v(xdut.y2n)
-linearize clk dout cal_done cal_error inp inn vrefp vrefn qvdd y1p y1n y2p y2n
+let rst_n = v(rst_n)
+let x1p = v(xdut.x1p)
+let x1n = v(xdut.x1n)
+let x2p = v(xdut.x2p)
+let x2n = v(xdut.x2n)
+linearize clk dout cal_done cal_error inp inn vrefp vrefn qvdd y1p y1n y2p y2n rst_n x1p x1n x2p x2n
 set wr_vecnames
 set wr_singlescale
-wrdata modulator.dat clk dout cal_done cal_error inp inn vrefp vrefn qvdd y1p y1n y2p y2n
+wrdata modulator.dat clk dout cal_done cal_error inp inn vrefp vrefn qvdd y1p y1n y2p y2n rst_n x1p x1n x2p x2n
 rusage all
 .endc
 .end

@@ -1,8 +1,8 @@
-* Trapezoidal integration needs about a quarter fewer Newton iterations than gear in the
-* whole-circuit decks, and the calibration residuals stay within 0.25 mV of gear's; KLU halves the
-* matrix factor time. Each of these decks also caps the step on its tran line (0.25 ns at the fast
-* speed), so that a detector flip cannot fall inside one long step of a linear ramp, where the
-* transient stopped on 'timestep too small'.
+* Trapezoidal integration and KLU, with the step capped at 0.1 ns on the fast-speed decks' tran
+* lines. At 0.25 ns the whole modulator and the second integrator's calibration bench stopped on
+* 'timestep too small', with gear too, as a detector's second stage began to flip at the end of a
+* step at the ceiling. At 0.1 ns those runs went through, and trapezoidal integration took about a
+* sixth fewer Newton iterations than gear.
 .option method=trap klu
 
 * reltol = 1e-4, which the charge on the floating x nodes needs, also cuts the truncation-error floor

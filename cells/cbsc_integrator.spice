@@ -1,4 +1,4 @@
-.subckt cbsc_integrator vdd vss xp xn yp yn vcm vbn_det vbref vbn_chg vcas_p vcas_n vpresetn vpresetp
+.subckt cbsc_integrator vdd vss xp xn yp yn vcm vcmx vbn_det vbref vbn_chg vcas_p vcas_n vpresetn vpresetp
 + tr tr_b tre hd hd_b pre short short_b cal_b k0 k1 k2 k3 k4 k5 sign timeout cxw=19.4u
 
 * INTEGRATING CAPACITORS
@@ -10,6 +10,11 @@ xwxp xp vss cparasitic c=8f  $ wire estimate, x node to detector and C1 switch
 xwxn xn vss cparasitic c=8f
 xwyp yp vss cparasitic c=10f  $ wire estimate, output to sources, array, CMFB and next stage
 xwyn yn vss cparasitic c=10f
+xwdp dop vss cparasitic c=5f  $ wire estimate, detector to the sign latch
+xwdn don vss cparasitic c=5f
+xwt trip vss cparasitic c=3f  $ wire estimate, detector to ramp_control
+xwc corr vss cparasitic c=2f  $ wire estimate, strobe to the arrays
+xwcb corr_b vss cparasitic c=2f
 
 * ZERO-CROSSING DETECTOR
 xdet vdd vss xp xn vbn_det dop don trip crossing_detector
@@ -40,5 +45,7 @@ xsl vdd vss dop don strobe sign sign_b quantizer
 
 * STATE RESET
 xrx xp short_b xn vdd sg13_lv_pmos w=2u l=0.13u  $ x nodes sit at 5/8 VDD, where a PMOS conducts
+xrxp xp short_b vcmx vdd sg13_lv_pmos w=8u l=0.13u  $ common mode to vcmx, 2.2 kOhm at ss, -40 C: 7 tau in a 25 ns clock
+xrxn xn short_b vcmx vdd sg13_lv_pmos w=8u l=0.13u
 xry vdd vss yp yn short short_b bootstrap_switch  $ outputs sit at mid-supply, out of reach of a plain switch at 1.08 V
 .ends cbsc_integrator

@@ -9,8 +9,8 @@ xwln ln vss cparasitic c=5f
 * RIGHT PLATES
 xr1p rp p1e_b vcmx vdd sg13_lv_pmos w=4u l=0.13u  $ 4.5 kOhm at ss, -40 C with vcmx at 5/8 VDD
 xr1n rn p1e_b vcmx vdd sg13_lv_pmos w=4u l=0.13u
-xx1p rp p2e_b xp vdd sg13_lv_pmos w=4u l=0.13u  $ same, into the virtual ground
-xx1n rn p2e_b xn vdd sg13_lv_pmos w=4u l=0.13u
+xx1p rp p2e_b xp vdd sg13_lv_pmos w=10u l=0.13u  $ 1.8 kOhm at ss, -40 C: 6 tau between the last correction and p2e falling
+xx1n rn p2e_b xn vdd sg13_lv_pmos w=10u l=0.13u
 
 * LEFT PLATES
 xbip vdd vss inp lp ein ein_b bootstrap_switch

@@ -65,12 +65,31 @@ The array's units are two MIMs in series, whose middle node has no DC path. The 
 then failed and turned silently into a transient one. An off minimum NMOS from each middle node to
 its plate gives it a level by leakage.
 
-Phase generator operating point
--------------------------------
+Phase generator start-up
+------------------------
 
-With clk low at t = 0 the phase generator's cross-coupled start logic did not converge at the slow
-corner; gmin and source stepping both failed. A .nodeset on the four start nodes, inside the cell,
-fixes it for either clock level.
+The phase generator held a .nodeset because the operating point of phase_timing, which started
+with its supply at full value, did not converge at the slow corner. The cell does not need it, and
+it is gone. Each phase gate is a NAND of its own late clock and the other phase's complement. At DC
+the two late clocks are complementary, so one gate is always forced, and the cross-coupled pair
+holds state only in the few hundred picoseconds after a clock edge. At ss, 1.08 V, -40 C the
+operating point reached the same state from a nodeset of the opposite state and from one at
+mid-rail, with clk low and high. What failed was Newton from the all-zero guess (direct iteration,
+gmin and source stepping, even on the clock buffers and phase loops alone); ngspice then fell back
+to its transient operating point, which found the right state.
+
+phase_timing now ramps its supply from 0 over 1 us with the clock running, as the whole-modulator
+benches do, and reads every figure on the first two clocks after the ramp. Through the ramp every
+phase was right from 0.55 V (typical), 0.66 V (slow) and 0.44 V (fast), p1 and p2 never
+overlapped, and the preset pulses reached full swing from 0.62, 0.71 and 0.55 V. The first 1.06 us
+of modulator_fast showed the same at every corner (scratch runs of the schematic). After the ramp
+the timing figures agree with the old bench within 0.01 ps at every corner, with the same Newton
+iterations a clock (1731, 1790 and 1626 at typical, slow and fast).
+
+Two measurements changed with the longer deck. A time near 1 us keeps only 1 ps in a measure
+result, so each interval is one trig-targ pair. ipg_ua is taken from the integrated supply charge:
+the average measure had read 105.05, 95.77 and 122.52 uA where the charge of the same runs gives
+103.00, 94.19 and 121.05 uA.
 
 Time reversal in the co-simulation
 ----------------------------------
@@ -332,3 +351,137 @@ record, because the loop overloads after cal_done (review finding R9). duiramp.m
 raised and printed nothing, so the DC error and power of that run were lost with the start-up
 time. It now leaves out ready_us alone and says why on stderr; the startup row fails there for
 want of its figure.
+
+Calibration loads and the x common mode
+---------------------------------------
+
+In calibration the second integrator's C3 and C5 used to stay on vcmx, so x2 had no common-mode
+path and was about 15% lighter than in conversion (review findings R3 and R9). Three changes mend
+it:
+
+- Both integrators' x nodes are pulled to vcmx (8 um PMOS, about 2.2 kOhm at ss, -40 C) while the
+  state is shorted, at calibration entry and exit.
+- C3 and C5 switch onto x2 in calibration as in conversion. C5's left plates rest on vrefn, and
+  C3's are parked on vcmx, so neither moves charge from y1, while both load x2 as in conversion and
+  carry its common mode to vcmx every clock. A calibration-only stand-in for C3 (the same MIM and
+  switch to vcmx) gives y1 the load that C3 gives it in conversion.
+- cal_done rises four clocks after calibration ends and the loop starts from its reset state.
+
+A first version left C3's left plates on y1 through both phases in calibration. It gave the same
+loads and a stronger common-mode path, but x2's transfer then pulled y1 through C3, and y1 pulled
+x1 through C2, so the first integrator's detector saw x1 move in its hold phase. We dropped it for
+the parked plates. Its calibration figures (scratch signoff sim runs, schematic, trapezoidal) were
+residuals of 1.53, 1.05 and 1.31 mV for the first integrator and 0.75, 0.59 and 1.56 mV for the
+second (typical, slow, fast), 28 or 29 clocks each.
+
+benches/calibration_second.sp runs the second integrator's calibration: both integrators and the
+quantizer's load, with the first integrator's timeout into the logic tied high. modulator_fast and
+modulator_slow print the x common modes through calibration (x1_cm_cal_min_v and so on).
+
+C1 into the virtual ground
+--------------------------
+
+C1 reached x1 through a 4 um PMOS at vcmx, 0.78 ns with C1 at the slow corner, and a transfer to
+the top of y1's range ends its correction about 1.8 ns before p2e falls (review finding R2). The
+switch is now 10 um (1.8 kOhm, 0.31 ns), so 5.8 time constants remain. C3 and C5 got the same
+switch resistance per capacitance. The extra gate load on p2e_b and on C3's switch driver is about
+20 fF, within the phase drivers' 130 fF. The bench that shows the settled charge at a full-scale
+input is not built yet.
+
+The drawn core
+--------------
+
+We draw the first integrator's detector, charge sources and correction array with one klayout.db
+script (layout/draw_cells.py, make layout). Devices are the kit's PCells in two rows, and every
+terminal goes by a straight Metal3 riser to its own Metal2 track in a channel between the rows.
+The detector's input pair is drawn as ABBA ABBA quarters and its loads as ABBA halves of each
+rppd, each group with shorted dummies. The array has one column per bit, each bit two equal MIM
+squares, with a shorted dummy column at each end. Each source's device and cascode sit side by
+side with the gate track beside them. Each cell passes the kit's DRC deck and LVS in its own
+configuration (signoff/CELL.toml), with one block row at the three corners on the extracted
+netlist. The cells' wire estimates are gone, because LVS refuses ideal elements; the estimates of
+wires between blocks (detector outputs, trip, strobe) moved into cbsc_integrator.
+
+We met three problems:
+
+- The kit's cap_cmim PCell at 1.305 um draws TopMetal1 narrower than TM1.a allows. Each MIM gets
+  a TopMetal1 cover at least 1.64 um wide.
+- The array's output riser first ran beside the bit-0 bleeder's plate riser. The 0.67 fF of
+  coupling made the code-1 step 3.4 mV and dnl_lsb 11.4. The output now goes down past the dummy
+  column, and dnl_lsb is 0.17 to 0.55 LSB.
+- The first detector layout gave 3.4 ns on detector_step against 0.91 ns from the schematic.
+  Zeroing net capacitances in the extracted netlist showed the 10 uA second stage and the
+  preamplifier outputs as the cause; stage2's wiring alone cost 0.43 ns, and the schematic had no
+  estimate there. Keeping consecutive inverting stages off neighbouring tracks and doubling the
+  riser pitch of stage2 and stage3 gave 1.35 to 1.41 ns on detector_step. The locked
+  detector_delay bench still reads 1.53 ns at slow, 85 C against 1.5 (scratch run on the extracted
+  detector). A compact second stage with local straps is the next step.
+
+The CMFB kick and the common-mode error at the slow corner
+----------------------------------------------------------
+
+The old cmfb_step kicked vbpc at 0.55 us, the last instant of a hold phase, where vbpc moved by
+228 mV (slow) and 212 mV (fast). kick_mv was read 5 ns later, after the share phase had begun and
+the refresh capacitors had taken part of the kick back, so it showed 112 to 125 mV. The kick now
+falls 7 ns into the hold phase of clock 40, while vbpc floats and the common mode has settled at
+every corner, and kick_mv is read in the same hold phase. vbpc carries 60 to 66 fF of its own in
+hold, so 0.36 V through 50 fF moves it by 155.8, 160.4 and 164.5 mV (fast, typical, slow).
+duiramp.cmfb_run rejects a kick under 150 mV and prints cm_error_mv. A 2.6 us run at fast stopped on
+'timestep too small' at 2.357 us inside a transfer; the record ends at 2.3 us, 21 clocks after the
+slowest settling.
+
+At the slow corner the output common mode settles 37 mV above vcm, because the CMFB switches barely
+conduct at mid-supply. At ss, 1.08 V, -40 C a 0.3/0.6 um transmission gate has 618 kOhm at 0.54 V
+(17 kOhm at typical), so the share time constant on the 20 fF refresh capacitors is about 12 ns in
+a 12 ns phase. The bottom plates follow the outputs while the preset holds them near the rails and
+stop following as they converge on mid-supply. Of the 35.6 mV error at the end of the share phase,
+the bottom plates lag the output common mode by 26.2 mV and the top plates sit 18.2 mV above vbpc;
+the refresh-capacitor voltage gives -5.3 mV and vbpc sits 3.5 mV below vbref. Only the last term is
+the loop's finite gain. At fast the two lag terms are zero and the error is -3.6 mV. With all sixteen
+switches eight times wider the slow corner settles 7.2 mV above vcm in 5 clocks (scratch run), but
+that doubles the load on the phase drivers and multiplies the channel charge by eight, so it is not
+taken. Sharing in the hold phase would balance exactly at any switch speed but divides the held
+output by about 3% while the next stage samples it. PMOS bulks tied to the plate cut the PMOS
+resistance at 0.54 V from 1045 to 122 kOhm (slow, .op), but the NMOS stays at 1.5 MOhm; not yet
+simulated in the bench. The error stays open.
+
+cmfb_step before and after the new kick (scratch signoff sim runs, schematic, trapezoidal):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle_clocks
+     - kick_mv
+     - cm_peak_mv
+     - common-mode error, mV
+   * - typ, old kick
+     - 6
+     - 124.9
+     - 191.4
+     - -0.8
+   * - typ
+     - 5
+     - 160.4
+     - 161.9
+     - +0.08
+   * - slow, old kick
+     - 15
+     - 125.0
+     - 247.8
+     - +35.5
+   * - slow
+     - 16
+     - 164.5
+     - 190.3
+     - +37.1
+   * - fast, old kick
+     - 5
+     - 112.0
+     - 200.6
+     - -3.6
+   * - fast
+     - 6
+     - 155.8
+     - 158.4
+     - -3.7

@@ -199,9 +199,12 @@ test does not exist in the project today.
    * - R5
      - moderate
      - The phase generator holds a .nodeset, which hides a start-up that silicon does not get.
-     - Not yet: start logic with one stable state or a reset.
-     - modulator_fast from its supply ramp at every corner
-     - not yet
+     - The .nodeset is removed. The cell has one stable state at DC (one phase gate is always
+       forced by the complementary late clocks), and only Newton from the all-zero guess at full
+       supply had failed. phase_timing now starts from a 1 us supply ramp.
+     - phase_timing from its supply ramp at every corner, with the figures of the old bench within
+       0.01 ps; the first 1.06 us of modulator_fast at every corner (scratch runs)
+     - yes
    * - R6
      - moderate
      - The output common mode settles 36 mV above vcm at the slow corner, and the CMFB kick is

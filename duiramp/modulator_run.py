@@ -56,6 +56,17 @@ def figures(wave, vdd, cpu_seconds):
     y1_cm = sample(time, (wave["y1p"] + wave["y1n"]) / 2, y1_times)
     y2_cm = sample(time, (wave["y2p"] + wave["y2n"]) / 2, y2_times)
 
+    # x common modes through calibration, from the release of rst_n to cal_done
+    release = crossings(time, wave["rst_n"], vdd / 2, rising=True)
+    if release.size == 0:
+        raise WaveformError("rst_n never rose")
+    x1_cal = y1_times[(y1_times > release[0]) & (y1_times < done[0])]
+    x2_cal = y2_times[(y2_times > release[0]) & (y2_times < done[0])]
+    if x1_cal.size == 0 or x2_cal.size == 0:
+        raise WaveformError("no calibration clock between rst_n and cal_done")
+    x1_cm = sample(time, (wave["x1p"] + wave["x1n"]) / 2, x1_cal)
+    x2_cm = sample(time, (wave["x2p"] + wave["x2n"]) / 2, x2_cal)
+
     found = {
         "dc_error_mv": error,
         "input_mv": vin * 1e3,
@@ -64,6 +75,10 @@ def figures(wave, vdd, cpu_seconds):
         "cal_error": float(np.any(sample(time, wave["cal_error"], edges) > vdd / 2)),
         "y1_cm_v": float(y1_cm[-CM_TAIL:].mean()),
         "y2_cm_v": float(y2_cm[-CM_TAIL:].mean()),
+        "x1_cm_cal_min_v": float(x1_cm.min()),
+        "x1_cm_cal_max_v": float(x1_cm.max()),
+        "x2_cm_cal_min_v": float(x2_cm.min()),
+        "x2_cm_cal_max_v": float(x2_cm.max()),
         "cpu_s_per_clock": cpu_seconds / (time[-1] / period),
     }
     # A common mode still moving at the end of the record gives no start-up time; the rest stands

@@ -21,11 +21,13 @@ module overshoot_calibration #(
 
     localparam logic [6:0] LAST_CLOCK = 7'd127;
     localparam logic [1:0] SPEED_WAIT = 2'd3;
+    localparam logic [1:0] SETTLE_WAIT = 2'd3;  // cal_done four clocks after the loop starts from reset
 
     typedef enum logic [2:0] {
         ENTRY,
         SEARCH,
         EXIT,
+        SETTLE,
         DONE,
         WAIT
     } state_t;
@@ -113,10 +115,17 @@ module overshoot_calibration #(
                     end
                 end
                 EXIT: begin
-                    state     <= DONE;
-                    short_int <= 1'b0;
-                    cal       <= 1'b0;
-                    cal_done  <= 1'b1;
+                    state      <= SETTLE;
+                    wait_count <= 2'd0;
+                    short_int  <= 1'b0;
+                    cal        <= 1'b0;
+                end
+                SETTLE: begin
+                    wait_count <= wait_count + 2'd1;
+                    if (wait_count == SETTLE_WAIT) begin
+                        state    <= DONE;
+                        cal_done <= 1'b1;
+                    end
                 end
                 default: ;
             endcase

@@ -28,6 +28,9 @@ def record(clocks=200, done_clock=40, bits=None, current=500e-6, cm_step_clock=2
         "vrefp": np.full_like(time, 0.8), "vrefn": np.full_like(time, 0.4),
         "qvdd": current * time,
         "y1p": cm + 0.05, "y1n": cm - 0.05, "y2p": cm, "y2n": cm,
+        "rst_n": np.where(index >= 4, VDD, 0.0),
+        "x1p": np.full_like(time, 0.76), "x1n": np.full_like(time, 0.74),
+        "x2p": np.where(index < 10, 0.4, 0.75), "x2n": np.where(index < 10, 0.4, 0.75),
     }
 
 
@@ -37,6 +40,9 @@ def test_known_run():
     assert result["input_mv"] == pytest.approx(200)
     assert result["power_mw"] == pytest.approx(0.6, rel=1e-3)
     assert result["cal_done_us"] == pytest.approx(1.0, abs=0.02)
+    assert result["x1_cm_cal_min_v"] == pytest.approx(0.75)
+    assert result["x2_cm_cal_min_v"] == pytest.approx(0.4)
+    assert result["x2_cm_cal_max_v"] == pytest.approx(0.75)
     assert result["cm_settled_us"] == pytest.approx(20 * PERIOD * 1e6, abs=0.03)
     assert result["ready_us"] == pytest.approx(1.0, abs=0.02)
     assert result["cpu_s_per_clock"] == pytest.approx(0.5, rel=0.01)
