@@ -485,3 +485,47 @@ cmfb_step before and after the new kick (scratch signoff sim runs, schematic, tr
      - 155.8
      - 158.4
      - -3.7
+
+Stops with a 0.25 ns step ceiling
+---------------------------------
+
+With the calibration loads above, every whole-circuit run at a 0.25 ns ceiling stopped on
+'timestep too small' (scratch signoff sim runs, schematic): modulator_fast at 1.221 us (slow,
+trapezoidal), 3.510 us (typical, trapezoidal), 1.586 us (slow, gear) and 1.183 us (typical, gear),
+and calibration_second at 0.506 us (fast, trapezoidal). The stops are repeatable: a rerun of the
+same deck stops at the same time with the same iteration count.
+
+Reruns with every node saved show the same picture at each stop. The steps sit at the 0.25 ns
+ceiling while a detector's stage2 starts to fall (by 0.15 to 0.3 V a step), stage3 and trip_b
+switch within the last accepted step, and ramp_control's on and done_b alternate by 0.2 mV from
+step to step. The next step is cut eight times over down to 3e-22 s, and ngspice names no node. The
+charge on these small nodes is far below the truncation-error floor (chgtol), so nothing holds the
+step back before the flip.
+
+What we tried on the stopping decks, each run past the stop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - result
+   * - 2 fF wire estimates on stage2, mirror and stage3, 1 fF on trip_b (earlier circuit, the
+       modulator_slow stop at 3.221 us)
+     - stopped earlier, at 1.774 us
+   * - rshunt = 1e12 (gear, typical stop at 1.183 us)
+     - stopped at 1.407 us
+   * - itl4 = 40 (both kinds of stop)
+     - the same stops with the same iteration counts
+   * - gear instead of trapezoidal (slow stop at 1.221 us, calibration_second stop at 0.506 us)
+     - ran through, but stopped elsewhere in full runs
+   * - chgtol 1e-14 (gear, typical stop)
+     - ran through, 103427 iterations to 1.45 us
+   * - 0.1 ns ceiling, gear (typical stop)
+     - ran through, 81135 iterations to 1.45 us
+   * - 0.1 ns ceiling, trapezoidal (typical stop, slow stop, calibration_second stop)
+     - all ran through; 67653 iterations to 1.45 us on the typical deck
+
+The fast-speed decks (modulator_fast, calibration, calibration_second, cmfb_step) therefore run
+trapezoidal integration with a 0.1 ns ceiling. modulator_slow keeps 0.25 ns, because 0.1 ns on a
+100 ns clock costs more than the run's time allows, so the stops are not ruled out there. This is
+a simulator setting chosen on these runs, not a cure in the circuit (review finding R8).

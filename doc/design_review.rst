@@ -177,17 +177,19 @@ test does not exist in the project today.
      - serious
      - C1 reaches the virtual ground through a 4 um PMOS with a 0.78 ns time constant at the slow
        corner, so a transfer to the top of y1's range leaves about 2.8 mV on C1 when the phase ends.
-     - Not yet: a lower switch resistance and a phase budget with 5 time constants after the last
-       correction.
+     - The switch is 10 um (1.8 kOhm, 0.31 ns), which leaves 5.8 time constants between the latest
+       correction and the fall of p2e; C3 and C5 got the same resistance per capacitance.
      - slow-corner calibration variant at full-scale input, printing C1's plate against x
-     - not yet
+     - not yet: the sizing is by hand calculation, the bench is not built
    * - R3
      - serious
      - The second integrator calibrates with C3 and C5 held on vcmx, so its x node is lighter than in
        conversion and its learned code is off by 3 to 5 mV.
-     - Not yet: C3 and C5 switching onto x2 in calibration with their left plates parked.
-     - calibration bench on the second integrator at every corner
-     - not yet
+     - C3 and C5 switch onto x2 in calibration as in conversion. C5's left plates rest on vrefn and
+       C3's are parked on vcmx; a calibration-only stand-in for C3 gives y1 its conversion load.
+     - benches/calibration_second.sp at every corner
+     - partly: run at the three corners on a first version that kept C3's plates on y1 (0.75,
+       0.59 and 1.56 mV); not yet run on the parked plates
    * - R4
      - moderate
      - Under the planted fault the slow-corner calibration run stopped with 'timestep too small',
@@ -209,9 +211,11 @@ test does not exist in the project today.
      - moderate
      - The output common mode settles 36 mV above vcm at the slow corner, and the CMFB kick is
        112 to 125 mV against the 150 mV of cmfb_settling.
-     - Not yet.
-     - cmfb_step at every corner with the common-mode error printed
-     - partly: cm_final_v is printed, the kick is short
+     - The kick now falls inside a hold phase after reset has settled and moves vbpc by 156 to
+       165 mV. The 37 mV error comes from the CMFB switches, which barely conduct at mid-supply at
+       the slow corner (618 kOhm), so the refresh capacitors lag the outputs; not mended yet.
+     - cmfb_step at every corner, printing cm_error_mv
+     - partly: the kick and the figure exist, the error at the slow corner stands
    * - R7
      - moderate
      - Over 69 clocks the record residue of an ideal modulator near +0.2 V reaches 12.8 mV, so the
@@ -223,19 +227,22 @@ test does not exist in the project today.
      - serious
      - The whole modulator stops with 'timestep too small' at the slow and fast corners and in
        modulator_slow, each time as a detector's second stage flips inside one long step.
-     - The whole-circuit decks run trapezoidal integration with a 0.25 ns step ceiling, and
-       modulator_fast then ran to its end at typical, slow and fast. modulator_slow stopped at
-       typical with a 0.25 ns and with a 1 ns ceiling (16.2 and 13.2 us) and ran to its end with
-       0.5 ns, which it now uses. In the stop at 1 ns the step had been cut once and was growing
-       back (38, 75, 150, 301 ps) while the first integrator's stage2 fell from 1.11 to 0.63 V;
-       Newton then failed down to a 1e-21 s step. The cause in the circuit is not found yet.
-     - modulator_fast to its end at every corner; modulator_slow at typical
-     - partly: each deck now ends, but by choice of step ceiling, not by a fix
+     - With the repaired calibration loads every whole-circuit deck stopped at a 0.25 ns ceiling,
+       with gear as well as trapezoidal integration, at the first flips that fell at the end of a
+       step at the ceiling; the charge on the detector's small nodes is below the
+       truncation-error floor, so nothing holds the step back. Wire estimates on the detector's
+       inner nodes, rshunt and itl4 did not help. With a 0.1 ns ceiling the stopping decks ran
+       through, and the fast-speed decks now use it; modulator_slow uses 0.25 ns. The cause in the
+       circuit is not found.
+     - modulator_fast to its end at every corner and under mismatch; modulator_slow at typical
+     - partly: a simulator setting, shown on the stopping decks and in CI (see the README)
    * - R9
      - serious
      - The second integrator's x nodes have no common-mode path in calibration; at the slow corner
        they sit at 0.33 V, the detector starves, and after cal_done the loop overloads for about 38
        clocks.
-     - Not yet: a common-mode reset of both integrators' x nodes at calibration entry and exit.
-     - modulator_fast at the slow corner with the x common modes printed
-     - not yet
+     - Both integrators' x nodes are pulled to vcmx while the state is shorted, at calibration
+       entry and exit; C3 and C5 carry x2's common mode to vcmx in calibration (see R3); cal_done
+       rises four clocks after calibration ends.
+     - modulator_fast at the slow corner, printing x1_cm_cal_min_v and the like
+     - run in CI; see the README's results

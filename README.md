@@ -108,7 +108,7 @@ counted from clock 24, and the residual at the end of each transfer.
 | speed | input | digital | 1 selects fast; changed at the same clock edge as the clock frequency |
 | rst_n | input | digital | low resets the integrators and the calibration |
 | dout | output | digital | bitstream, valid at the rising edge of clk |
-| cal_done | output | digital | both integrator codes settled |
+| cal_done | output | digital | both integrator codes settled, four clocks after conversion started from reset |
 | cal_error | output | digital | a code stayed at 0 or 63 |
 
 ## Cells
@@ -129,21 +129,44 @@ counted from clock 24, and the residual at the end of each transfer.
 The parents are cells/cbsc_integrator.spice, cells/input_stage.spice (C1 and its switches),
 cells/coupling_stage.spice (C3 and C5), cells/calibration_logic.spice (the RTL through d_cosim
 behind kit buffers) and cells/duiramp.spice; the decks include them. The whole-circuit benches are
-benches/calibration.sp, benches/cmfb_step.sp, benches/modulator_fast.sp and
+benches/calibration.sp, benches/calibration_second.sp (the second integrator's calibration, run
+by `make calibration_second`), benches/cmfb_step.sp, benches/modulator_fast.sp and
 benches/modulator_slow.sp, and their figures are computed from the waveforms by the Python
-modules in duiramp/. No layout exists yet.
+modules in duiramp/.
+
+## Layout
+
+The first integrator's crossing_detector, charge_source_p, charge_source_n and correction_array are
+drawn by layout/draw_cells.py (`make layout` writes the GDS to build/layout/). Every bench of
+signoff/duiramp.toml simulates these four cells from their capacitance-only extraction, in both
+integrators. Each cell has its own configuration, signoff/CELL.toml, with DRC, LVS, extraction
+and one block row at the three corners:
+
+| cell | area, um2 | block row | bench |
+|---|---|---|---|
+| crossing_detector | 4251 | detector_step, 1.5 ns at most | benches/detector_step.sp |
+| charge_source_p | 725 | source_current, 36.4 uA at least | benches/source_current.sp |
+| charge_source_n | 525 | sink_current, 36.4 uA at least | benches/sink_current.sp |
+| correction_array | 1794 | dnl_lsb, 1 LSB at most | benches/array_lsb.sp |
+
+![detector](doc/layout_crossing_detector.png) ![array](doc/layout_correction_array.png)
+
+![p source](doc/layout_charge_source_p.png) ![n sink](doc/layout_charge_source_n.png)
+
+The planted layout fault tests/faults/detector_pair_drain_swapped.patch wires the input pair's
+drains to the wrong outputs in the script; LVS of crossing_detector catches it.
 
 ## Running
 
-The sign-off tool `signoff` must be on the PATH, with ngspice 45, Icarus Verilog 13 and the IHP
-SG13G2 kit under $PDK_ROOT. Only a last line of SIGNOFF PASS means that the design is signed off;
+The sign-off tool `signoff` must be on the PATH, with ngspice 45, Icarus Verilog 13, the IHP
+SG13G2 kit under $PDK_ROOT and a Python with the klayout module named by $PYTHON_EXE. Only a last line of SIGNOFF PASS means that the design is signed off;
 SIGNOFF OPEN means that everything that failed stands in signoff/pending. The planted fault
 (tests/faults/array_strap_swapped.patch) is caught at every corner of residual_overshoot (52.3,
 19.2 and 62.2 mV at typ, slow and fast).
 
 ```
 ./setup.sh      # make, pytest and numpy; builds the RTL for co-simulation
-make test       # unit tests, then signoff run signoff/duiramp.toml
+make test       # unit tests, the layout, then signoff run on each drawn cell and on signoff/duiramp.toml
 ```
 
 `make modulator_fast` runs the whole modulator at typical alone (`CORNER=slow` or `fast` for the
