@@ -374,6 +374,12 @@ the parked plates. Its calibration figures (scratch signoff sim runs, schematic,
 residuals of 1.53, 1.05 and 1.31 mV for the first integrator and 0.75, 0.59 and 1.56 mV for the
 second (typical, slow, fast), 28 or 29 clocks each.
 
+With the parked plates and the drawn core simulated from its extraction, the first integrator
+calibrates to residuals of 1.06, 2.58 and 0.39 mV at codes 40, 32 and 46 in 28 clocks (typical,
+slow, fast; signoff run on 2bfbe86). The overshoot before trim rose to 71.8, 66.7 and 84.4 mV from
+52.5, 48.7 and 65.5 mV on the schematic, because the drawn detector is slower; the codes moved up
+with it. The slow corner's 2.58 mV is close to the limit, which is design review row 17.
+
 benches/calibration_second.sp runs the second integrator's calibration: both integrators and the
 quantizer's load, with the first integrator's timeout into the logic tied high. modulator_fast and
 modulator_slow print the x common modes through calibration (x1_cm_cal_min_v and so on).

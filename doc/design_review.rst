@@ -166,13 +166,14 @@ test does not exist in the project today.
      - A whole-modulator run costs 24 to 44 CPU seconds a clock (the calibration bench 13 to 27),
        so no whole-modulator row finishes in CI.
      - Trapezoidal integration, KLU and gated sign latches (about 25% fewer iterations, 11% less
-       time an iteration), then chgtol 5e-14 in the whole-modulator decks (36% fewer again). The
-       whole modulator takes 1631 iterations a clock at typical, within 2100, and its eight runs
-       finish in CI; it still takes 15.6 s a clock against 15 and 56 CPU minutes a run against
-       40, the calibration bench misses its 8 s and 1600 iterations, and CI takes about 85
-       minutes against 60.
+       time an iteration), then chgtol 5e-14 in the whole-modulator decks (36% fewer again), which
+       brought the whole modulator to 1631 iterations and 15.6 s a clock. The 0.1 ns step ceiling
+       that R8 needed and the extracted core then raised it to 1677 to 1802 iterations and 26 to
+       29 s a clock (signoff run on 2bfbe86), about 100 CPU minutes a run against 40; the
+       calibration bench takes 2104 to 2125 iterations and 19 s a clock against 1600 and 8.
      - cpu_s_per_clock of every whole-circuit bench; README simulation time
-     - partly: the budget is missed for one run, the calibration bench and CI's time
+     - partly: every run finishes in CI, but the budget is missed for a run, the calibration bench
+       and CI's time
    * - R2
      - serious
      - C1 reaches the virtual ground through a 4 um PMOS with a 0.78 ns time constant at the slow
@@ -245,4 +246,5 @@ test does not exist in the project today.
        entry and exit; C3 and C5 carry x2's common mode to vcmx in calibration (see R3); cal_done
        rises four clocks after calibration ends.
      - modulator_fast at the slow corner, printing x1_cm_cal_min_v and the like
-     - run in CI; see the README's results
+     - yes: in the signoff run on 2bfbe86 x2's common mode stayed within 0.638 to 0.679 V through
+       calibration at the slow corner, and function read 1.17 mV there (16.0 on bb62527)

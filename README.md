@@ -40,60 +40,57 @@ the switched-capacitor CMFB, ramp_control and a StrongARM latch for its residual
 
 ## Results
 
-Figures from the schematic (cells with estimated wire loads, no layout), all from the CI-style run
-of `make test` (`signoff run signoff/duiramp.toml`, clean clone, empty HOME) on commit bb62527,
-whose circuits and decks are those of this tree. A row with no figure has not been measured; every
-such row and every row not met stands in signoff/pending with its reason.
+Figures from the CI-style run of `make test` (clean clone, empty HOME) on commit 2bfbe86, whose
+circuits and decks are those of this tree. The first integrator's detector, charge sources and
+correction array are simulated from their extracted layout in both integrators (source
+"extracted core"); every other cell is the schematic with estimated wire loads. That run had not
+finished when this was written: the figures below are the runs that had ended, and a row marked
+"not finished" has no figure from it. Every row not met stands in signoff/pending with its reason.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
 | sndr_fast | >= 60 dB | none: the model is not built | model | |
 | sndr_slow | >= 60 dB | none: the model is not built | model | |
 | sndr_fast_stretch | >= 66 dB (stretch) | none | model | |
-| residual_overshoot | <= 3 mV | 0.15 (typ), 1.25 (slow), 0.69 (fast) | schematic | calibration |
-| overshoot_before_trim | reported | 52.5 (typ), 48.7 (slow), 65.5 (fast) mV | schematic | calibration |
-| calibration_clocks | <= 128 | 28 at each corner | schematic | calibration |
-| detector_delay | <= 1.5 ns | 0.96 (slow, -40 C), 1.04 (slow, 85 C) | schematic | detector_delay |
-| detector_delay_stretch | <= 1.0 ns (stretch) | 1.04 at slow, 85 C: missed | schematic | detector_delay |
-| detector_noise | <= 200 uV | 139 (typ), 108 (slow), 168 (fast) | schematic, .noise estimate | detector_noise |
-| power_fast | <= 1.2 mW | 0.588 | schematic | modulator_fast |
-| power_slow | <= 0.6 mW | 0.414 | schematic | modulator_slow |
-| function_typ | <= 10 mV | 0.39 | schematic | modulator_fast |
-| function | <= 10 mV | 0.39 (typ), 16.0 (slow): missed, 0.77 (fast) | schematic | modulator_fast |
-| function_mismatch | <= 10 mV | slow 4.08 and 18.7: missed; fast 0.58, and sample 2 stopped on 'timestep too small' | schematic | modulator_fast |
-| cmfb_settling | <= 64 clocks | 6 (typ), 15 (slow), 5 (fast), after a kick of 112 to 125 mV | schematic | cmfb_step |
-| startup | <= 8 us | 2.06 (typ), none at slow: the common mode has not settled by the end of the record, 1.89 (fast) | schematic | modulator_fast |
-| model_tracking | <= 3 mV rms | none: model and layout not built | extracted | |
+| residual_overshoot | <= 3 mV | 1.06 (typ), 2.58 (slow), 0.39 (fast) | extracted core | calibration |
+| overshoot_before_trim | reported | 71.8 (typ), 66.7 (slow), 84.4 (fast) mV | extracted core | calibration |
+| calibration_clocks | <= 128 | 28 at each corner | extracted core | calibration |
+| detector_delay | <= 1.5 ns | 1.42 (slow, -40 C), 1.53 (slow, 85 C): missed | extracted detector | detector_delay |
+| detector_delay_stretch | <= 1.0 ns (stretch) | missed | extracted detector | detector_delay |
+| detector_noise | <= 200 uV | 126 (typ), 99 (slow), 153 (fast) | extracted detector, .noise estimate | detector_noise |
+| power_fast | <= 1.2 mW | 0.622 (typ) | extracted core | modulator_fast |
+| power_slow | <= 0.6 mW | not finished | extracted core | modulator_slow |
+| function_typ | <= 10 mV | 0.58 | extracted core | modulator_fast |
+| function | <= 10 mV | 0.58 (typ), 1.17 (slow), 0.77 (fast) | extracted core | modulator_fast |
+| function_mismatch | <= 10 mV | slow sample 1 4.04; the other samples not finished | extracted core | modulator_fast |
+| cmfb_settling | <= 64 clocks | not finished | extracted core | cmfb_step |
+| startup | <= 8 us | 1.96 (typ), none at slow: the common mode still moves at the end of the record, 1.96 (fast) | extracted core | modulator_fast |
+| model_tracking | <= 3 mV rms | none: the model is not built | extracted | |
 | logic_bench, logic_reset | 0 | none: not built | logic | |
 | logic_setup_slack, logic_hold_slack, logic_violations | >= 0 ns, 0 | none: not built | flow | |
 
-The function figure at the slow corner is missed because the second integrator's x nodes have no
-common-mode path during calibration: they sit far below vcmx, the detector starves, and the loop
-runs overloaded for many clocks after cal_done; at the end of the record the first integrator's
-output common mode still moves by more than the 10 mV band, so no start-up time is printed there. The fix (a
-common-mode reset of the x nodes at calibration entry and exit) is not built yet. The runs draw
-0.478 mW at the slow corner and 0.745 mW at the fast corner, and cal_done rises at 1.99 us (typ),
-1.94 us (slow) and 1.86 us (fast). The power figures leave out the calibration logic, which runs
-in Icarus through d_cosim; the kit buffers behind it are counted. modulator_slow at typical reads
-a DC error of 0.58 mV and is ready at 4.35 us. The fast corner's second mismatch sample stopped on 'timestep too small' at 3.17
-us, in conversion (review finding R8 in doc/design_review.rst).
+The function row is met at the slow corner since both integrators' x nodes are reset to vcmx and
+C3 and C5 carry x2's common mode in calibration: x2's common mode stayed within 0.638 to 0.679 V
+through calibration at the slow corner (vcmx 0.675 V), where it sat at 0.33 V before. At the slow
+corner the output common mode settles about 17 mV above vcm and still moves by more than the 10 mV
+band at the end of the record, so no start-up time is printed there (the CMFB's switches at
+mid-supply, see signoff/pending). The runs draw 0.495 mW at the slow corner and 0.789 mW at the
+fast corner, and cal_done rises at 1.96 us (typ), 2.01 us (slow) and 1.96 us (fast), four clocks
+after calibration ends. The power figures leave out the calibration logic, which runs in Icarus
+through d_cosim; the kit buffers behind it are counted. No run stopped on 'timestep too small'.
 
-The cmfb_step figures come from a kick of 0.48 V through 50 fF, which moved vbpc by 112 to 125 mV,
-short of the 150 mV that the row names; a larger kick has not been run yet (listed in
-signoff/pending). At the slow corner the kick fell while the common mode was still settling from
-reset (0.75 V ten clocks after release), and the common mode settles 36 mV above vcm there
-(0.575 V); at typical and fast it settles within 5 mV of vcm.
-
-The calibration bench counts 7 timeouts at the slow corner, all within the first ten transfers
-after reset release, and none at typical or fast. Its trip-to-source-off time is 0.07 to 0.09 ns
-(ramp_control's on output; the sources' own turn-off adds 0.07 to 0.14 ns in source_ramp).
+The drawn detector is slower than the schematic (detector_delay 1.53 ns at slow, 85 C, against
+1.04 ns), so the overshoot before trim rose by about 20 mV and the codes moved up; the residual at
+the slow corner, 2.58 mV, is close to the limit (design review row 17). The calibration bench
+counts 7 timeouts at the slow corner, all within the first ten transfers after reset release, and
+none at typical or fast.
 
 ![calibration at typical](doc/plots/calibration_typ.png)
 
-The plot (schematic, typical, from a `make calibration` run on the same circuits as the table,
-drawn by duiramp/calibration_plot.py)
-shows the first integrator's code walking down from 32 and freezing at 26 after four reversals
-counted from clock 24, and the residual at the end of each transfer.
+The plot (schematic, typical, from a `make calibration` run on commit bb62527, before the drawn
+core and the calibration loads of this tree, drawn by duiramp/calibration_plot.py) shows the first
+integrator's code walking down from 32 and freezing at 26 after four reversals counted from clock
+24, and the residual at the end of each transfer.
 
 ## Signals
 
@@ -175,32 +172,27 @@ others), and `make BENCH` does the same for any bench.
 ## Simulation time
 
 The whole-circuit transients are the project's bottleneck. Each whole-circuit bench prints
-cpu_s_per_clock from ngspice's rusage. The decks run trapezoidal integration with KLU and a 0.25
-ns step ceiling (0.5 ns in modulator_slow); the whole-modulator decks and cmfb_step also run
-chgtol = 5e-14, while the calibration bench keeps ngspice's 1e-14 for its residual
-(doc/design_notes.rst gives each setting's effect). The CPU figures move with the machine's load;
-the iteration counts do not. All figures below are from the CI-style run on bb62527, with up to
-eight runs sharing the 8 cores.
+cpu_s_per_clock from ngspice's rusage. The fast-speed decks run trapezoidal integration with KLU
+and a 0.1 ns step ceiling, which the stops of review finding R8 needed; modulator_slow uses
+0.25 ns. The whole-modulator decks and cmfb_step run chgtol = 5e-14, while the calibration benches
+keep ngspice's 1e-14 for their residual (doc/design_notes.rst gives each setting's effect). The
+CPU figures move with the machine's load; the iteration counts do not. The figures below are from
+the CI-style run on 2bfbe86, with up to eight runs sharing the 8 cores.
 
 | bench | clocks | Newton iterations a clock | CPU s a clock | budget |
 |---|---|---|---|---|
-| modulator_fast, typ | 216 | 1631 | 15.6 | 2100 iterations, 15 s |
-| modulator_fast, slow | 216 | 1571 | 15.0 | |
-| modulator_fast, fast | 216 | 1690 | 15.7 | |
-| modulator_fast, the three mismatch samples that ran to their end | 216 | 1502 to 1673 | 14.6 to 15.8 | |
-| modulator_slow, typ | 178 | 2235 | 21.0 | |
-| calibration, typ | 72 | 2037 | 12.0 | 1600 iterations, 8 s |
-| calibration, slow | 72 | 2030 | 11.8 | |
-| calibration, fast | 72 | 1999 | 11.7 | |
-| cmfb_step, typ | 104 | 1344 | 9.1 | |
-| cmfb_step, slow | 104 | 1340 | 7.9 | |
-| cmfb_step, fast | 104 | 1369 | 8.0 | |
+| modulator_fast, typ | 220 | 1701 | 26.9 | 2100 iterations, 15 s |
+| modulator_fast, slow | 220 | 1677 | 26.4 | |
+| modulator_fast, fast | 220 | 1802 | 28.8 | |
+| modulator_fast, slow, mismatch sample 1 | 220 | 1648 | 26.1 | |
+| calibration, typ | 72 | 2125 | 18.9 | 1600 iterations, 8 s |
+| calibration, slow | 72 | 2104 | 19.1 | |
+| calibration, fast | 72 | 2107 | 19.4 | |
 
-A modulator_fast run takes 54 to 57 CPU minutes and modulator_slow 62, against 40 for one run; the
-previous setting (chgtol 1e-14) took 2566 iterations and 23.4 s a clock at typical, and gear
-before it 3458 iterations. CI runs eight whole-modulator transients (three corners and four
-mismatch samples of modulator_fast, modulator_slow at typical), each given 90 minutes. The CI-style
-run (clean clone, empty HOME, `.ci/run`, about 560 CPU minutes) took 85 minutes on 8 cores:
-71 for the specification rows, most of it the whole-modulator runs, and 14 for the planted
-fault, against a budget of 60. On a 2-core machine the same run would take about four times as
-long, beyond CI's 120 minutes. The missed budget stands in signoff/pending.
+A modulator_fast run takes 96 to 106 CPU minutes against 40 for one run, because the 0.1 ns
+ceiling and the extracted core raised the cost of an iteration and of a clock; on bb62527 (0.25 ns,
+schematic) the same bench took 1631 iterations and 15.6 s a clock at typical. Each whole-modulator
+run is given 120 minutes in CI. The CI-style run on 2bfbe86 took more than 110 minutes on 8 cores
+against a budget of 60 (it had not finished when this was written). On a 2-core machine it would
+take about four times as long, far beyond CI's 120 minutes. The missed budget stands in
+signoff/pending.
