@@ -59,7 +59,7 @@ finished when this was written: the figures below are the runs that had ended, a
 | detector_delay_stretch | <= 1.0 ns (stretch) | missed | extracted detector | detector_delay |
 | detector_noise | <= 200 uV | 126 (typ), 99 (slow), 153 (fast) | extracted detector, .noise estimate | detector_noise |
 | power_fast | <= 1.2 mW | 0.622 (typ) | extracted core | modulator_fast |
-| power_slow | <= 0.6 mW | not finished | extracted core | modulator_slow |
+| power_slow | <= 0.6 mW | 0.426 | extracted core | modulator_slow |
 | function_typ | <= 10 mV | 0.58 | extracted core | modulator_fast |
 | function | <= 10 mV | 0.58 (typ), 1.17 (slow), 0.77 (fast) | extracted core | modulator_fast |
 | function_mismatch | <= 10 mV | slow sample 1 4.04; the other samples not finished | extracted core | modulator_fast |
@@ -77,7 +77,8 @@ band at the end of the record, so no start-up time is printed there (the CMFB's 
 mid-supply, see signoff/pending). The runs draw 0.495 mW at the slow corner and 0.789 mW at the
 fast corner, and cal_done rises at 1.96 us (typ), 2.01 us (slow) and 1.96 us (fast), four clocks
 after calibration ends. The power figures leave out the calibration logic, which runs in Icarus
-through d_cosim; the kit buffers behind it are counted. No run stopped on 'timestep too small'.
+through d_cosim; the kit buffers behind it are counted. modulator_slow at typical reads a DC
+error of 0.58 mV and is ready at 4.55 us. No run that had ended stopped on 'timestep too small'.
 
 The drawn detector is slower than the schematic (detector_delay 1.53 ns at slow, 85 C, against
 1.04 ns), so the overshoot before trim rose by about 20 mV and the codes moved up; the residual at
@@ -185,14 +186,15 @@ the CI-style run on 2bfbe86, with up to eight runs sharing the 8 cores.
 | modulator_fast, slow | 220 | 1677 | 26.4 | |
 | modulator_fast, fast | 220 | 1802 | 28.8 | |
 | modulator_fast, slow, mismatch sample 1 | 220 | 1648 | 26.1 | |
+| modulator_slow, typ | 182 | 2398 | 38.2 | |
 | calibration, typ | 72 | 2125 | 18.9 | 1600 iterations, 8 s |
 | calibration, slow | 72 | 2104 | 19.1 | |
 | calibration, fast | 72 | 2107 | 19.4 | |
 
-A modulator_fast run takes 96 to 106 CPU minutes against 40 for one run, because the 0.1 ns
+A modulator_fast run takes 96 to 106 CPU minutes and modulator_slow 116 against 40 for one run, because the 0.1 ns
 ceiling and the extracted core raised the cost of an iteration and of a clock; on bb62527 (0.25 ns,
 schematic) the same bench took 1631 iterations and 15.6 s a clock at typical. Each whole-modulator
-run is given 120 minutes in CI. The CI-style run on 2bfbe86 took more than 110 minutes on 8 cores
+run is given 120 minutes in CI, which modulator_slow (116 CPU minutes) nearly reaches. The CI-style run on 2bfbe86 took more than 110 minutes on 8 cores
 against a budget of 60 (it had not finished when this was written). On a 2-core machine it would
 take about four times as long, far beyond CI's 120 minutes. The missed budget stands in
 signoff/pending.
