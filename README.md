@@ -63,7 +63,7 @@ finished when this was written: the figures below are the runs that had ended, a
 | function_typ | <= 10 mV | 0.58 | extracted core | modulator_fast |
 | function | <= 10 mV | 0.58 (typ), 1.17 (slow), 0.77 (fast) | extracted core | modulator_fast |
 | function_mismatch | <= 10 mV | slow sample 1 4.04; the other samples not finished | extracted core | modulator_fast |
-| cmfb_settling | <= 64 clocks | 5 (typ), 12 (slow), fast not finished; kicks of 169 and 173 mV | extracted core | cmfb_step |
+| cmfb_settling | <= 64 clocks | 5 (typ), 12 (slow), 5 (fast), after kicks of 169, 173 and 164 mV | extracted core | cmfb_step |
 | startup | <= 8 us | 1.96 (typ), none at slow: the common mode still moves at the end of the record, 1.96 (fast) | extracted core | modulator_fast |
 | model_tracking | <= 3 mV rms | none: the model is not built | extracted | |
 | logic_bench, logic_reset | 0 | none: not built | logic | |
@@ -75,7 +75,7 @@ through calibration at the slow corner (vcmx 0.675 V), where it sat at 0.33 V be
 corner the output common mode settles about 17 mV above vcm and still moves by more than the 10 mV
 band at the end of the record, so no start-up time is printed there (the CMFB's switches at
 mid-supply, see signoff/pending); cmfb_step reads a settled common-mode error of 19.0 mV at the
-slow corner and -5.8 mV at typical. The runs draw 0.495 mW at the slow corner and 0.789 mW at the
+slow corner, -5.8 mV at typical and -11.3 mV at fast. The runs draw 0.495 mW at the slow corner and 0.789 mW at the
 fast corner, and cal_done rises at 1.96 us (typ), 2.01 us (slow) and 1.96 us (fast), four clocks
 after calibration ends. The power figures leave out the calibration logic, which runs in Icarus
 through d_cosim; the kit buffers behind it are counted. modulator_slow at typical reads a DC
