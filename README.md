@@ -62,7 +62,7 @@ finished when this was written: the figures below are the runs that had ended, a
 | power_slow | <= 0.6 mW | 0.426 | extracted core | modulator_slow |
 | function_typ | <= 10 mV | 0.58 | extracted core | modulator_fast |
 | function | <= 10 mV | 0.58 (typ), 1.17 (slow), 0.77 (fast) | extracted core | modulator_fast |
-| function_mismatch | <= 10 mV | slow sample 1 4.04; the other samples not finished | extracted core | modulator_fast |
+| function_mismatch | <= 10 mV | slow samples 4.04 and 7.63; the fast samples not finished | extracted core | modulator_fast |
 | cmfb_settling | <= 64 clocks | 5 (typ), 12 (slow), 5 (fast), after kicks of 169, 173 and 164 mV | extracted core | cmfb_step |
 | startup | <= 8 us | 1.96 (typ), none at slow: the common mode still moves at the end of the record, 1.96 (fast) | extracted core | modulator_fast |
 | model_tracking | <= 3 mV rms | none: the model is not built | extracted | |
