@@ -5,7 +5,7 @@ PYTHON  ?= python3
 BENCHES := detector_delay detector_noise calibration calibration_second cmfb_step source_ramp bias_op array_lsb \
            quantizer_decide cmfb_unit bootstrap_track phase_timing ramp_timing cosim_logic
 
-.PHONY: all rtl unit signoff test modulator_fast modulator_slow layout layout-images $(BENCHES)
+.PHONY: all rtl unit signoff test modulator_fast modulator_slow layout merged layout-images $(BENCHES)
 
 all: rtl
 
@@ -25,6 +25,15 @@ layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/draw_cells.py
 	$(KLAYOUT) layout/draw_cells.py build/layout $*
 
+# Magic's extraction (signoff extract on the cell's own configuration) with each device's fingers
+# merged back into its PCells: the netlist that signoff/duiramp.toml simulates.
+merged: $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/layout/%.gds layout/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/layout/$*.pcells $@
+
 layout-images: layout
 	for cell in $(DRAWN); do $(KLAYOUT) layout/render.py build/layout/$$cell.gds doc/layout_$$cell.png; done
 
@@ -33,15 +42,15 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Each drawn cell's own configuration (DRC, LVS, extraction and its block row), then the modulator's.
-signoff: rtl layout
+signoff: rtl layout merged
 	status=0; for config in $(DRAWN:%=signoff/%.toml) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
 
 # ONE BENCH AT ONE CORNER
-$(BENCHES): rtl
+$(BENCHES): rtl merged
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Whole-modulator runs alone, without the time limits of CI (about an hour of CPU each).
-modulator_fast modulator_slow: rtl
+modulator_fast modulator_slow: rtl merged
 	signoff sim $(LONG) $@ --corner $(CORNER) --samples 0 --out build/signoff/long_$@

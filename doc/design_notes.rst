@@ -535,3 +535,49 @@ The fast-speed decks (modulator_fast, calibration, calibration_second, cmfb_step
 trapezoidal integration with a 0.1 ns ceiling. modulator_slow keeps 0.25 ns, because 0.1 ns on a
 100 ns clock costs more than the run's time allows, so the stops are not ruled out there. This is
 a simulator setting chosen on these runs, not a cure in the circuit (review finding R8).
+
+Fingers of the extracted core
+-----------------------------
+
+Magic writes every gate finger of a drawn transistor as a device of its own, so each integrator's
+drawn core simulated as 368 MOS devices (107 in the detector, 69 and 76 in the sources, 58 in each
+array) against 113 in its schematic. The whole modulator held 1331, and PSP103 evaluations are 90%
+of a whole-modulator run's CPU (matrix load 5355 of 5913 s in modulator_fast at typical, signoff
+run on 2bfbe86).
+
+Split so, each finger is also a different device to the kit's model card, which divides the outer
+fringe capacitance by the PCell's finger count (cfrw = 2e-16/ng). An .ac test at ss, 85 C (vgs 0.5
+V, vds 0.6 V) on the detector's input-pair geometry gave 78.1 fF of gate capacitance for eight
+5 um fingers as eight devices, 70.2 fF for the four 10 um, two-finger PCells that the layout draws
+(m = 4), and 64.2 fF for one eight-finger device; the drain current agreed to six digits in all
+three. The finger-by-finger netlist therefore over-states every multi-finger device's gate
+capacitance against the kit's own model of the drawn PCells.
+
+layout/merge_fingers.py (make merged) now merges Magic's fingers back into the PCells that
+draw_cells.py placed, from the PCell list the draw script writes beside each GDS: one instance of
+the PCell's w and ng with m = the number of PCells, the drawn diffusion areas and perimeters summed
+and divided by m. Fingers of a kit standard cell, which has no record, become one instance, as in
+the kit's cell netlist; dummies with all four terminals on one net are dropped. Wire capacitance is
+unchanged. signoff/duiramp.toml simulates the merged netlists (extracted key), while each cell's own
+configuration keeps Magic's. The cell counts drop to 16, 7, 6 and 42, and the modulator to 821.
+
+detector_delay at slow (scratch signoff sim runs, extracted detector):
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - -40 C, ns
+     - 85 C, ns
+   * - Magic's fingers
+     - 1.418
+     - 1.527
+   * - one device of all fingers for each PCell group (first version of the script)
+     - 1.322
+     - 1.429
+   * - the drawn PCells (m = PCell count)
+     - 1.344
+     - 1.451
+
+The first version ignored the PCell boundaries and under-stated the input pair's fringe
+capacitance; it is not used.

@@ -39,6 +39,7 @@ class Drawing:
         self.high = 0.0       # top of the lower row's pads
         self.used = []        # risers and stacks already on Metal3: (x, y low, y high, wide, net)
         self.wide = set()     # nets that keep twice the riser pitch from their neighbours
+        self.pcells = []      # (kind, w, l, ng, drain, gate, source) of every transistor PCell
 
     def box(self, layer, x0, y0, x1, y1):
         x0, y0, x1, y1 = (round(v / 0.005) * 0.005 for v in (x0, y0, x1, y1))  # 5 nm grid
@@ -132,6 +133,7 @@ def mos(drawing, x, y, kind, w, l, ng, drain, gate, source, reach=2.1):
     """A transistor from the PCell, with a gate strap above, a source bar below and a drain bar on Metal2."""
     layout = drawing.layout
     master = layout.create_cell(kind, "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "ng": str(ng)})
+    drawing.pcells.append((kind, w, l, ng, drain, gate, source))
     stripes = sorted({(b.left, b.right, b.bottom, b.top) for b in geometry(master, METAL[1])})
     gates = sorted({(b.left, b.right, b.bottom, b.top) for b in geometry(master, GATPOLY)})
     active = db.DBox()
@@ -264,6 +266,12 @@ def nwell(drawing, x0, y0, x1, y1):
 def write(drawing, folder):
     os.makedirs(folder, exist_ok=True)
     drawing.layout.write(os.path.join(folder, f"{drawing.cell.name}.gds"))
+    # The PCells' finger counts, which the extracted netlist loses (layout/merge_fingers.py reads them);
+    # '-' stands for a drain or source that the neighbouring PCell's bar connects.
+    with open(os.path.join(folder, f"{drawing.cell.name}.pcells"), "w") as handle:
+        handle.write("# kind w_um l_um ng drain gate source, written by layout/draw_cells.py\n")
+        for kind, w, l, ng, drain, gate, source in drawing.pcells:
+            handle.write(f"{kind} {w} {l} {ng} {drain or '-'} {gate} {source or '-'}\n")
 
 
 # CELLS

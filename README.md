@@ -138,8 +138,10 @@ modules in duiramp/.
 The first integrator's crossing_detector, charge_source_p, charge_source_n and correction_array are
 drawn by layout/draw_cells.py (`make layout` writes the GDS to build/layout/). Every bench of
 signoff/duiramp.toml simulates these four cells from their capacitance-only extraction, in both
-integrators. Each cell has its own configuration, signoff/CELL.toml, with DRC, LVS, extraction
-and one block row at the three corners:
+integrators, with each device's fingers merged back into the PCells that the script drew
+(layout/merge_fingers.py, `make merged`; doc/design_notes.rst, "Fingers of the extracted core").
+Each cell has its own configuration, signoff/CELL.toml, with DRC, LVS, Magic's extraction as it
+stands and one block row at the three corners:
 
 | cell | area, um2 | block row | bench |
 |---|---|---|---|
