@@ -581,3 +581,36 @@ detector_delay at slow (scratch signoff sim runs, extracted detector):
 
 The first version ignored the PCell boundaries and under-stated the input pair's fringe
 capacitance; it is not used.
+
+Wider CMFB switches
+-------------------
+
+The CMFB's sixteen switches were minimum size (0.3/0.6 um), 618 kOhm at mid-supply at the slow
+corner, so the refresh capacitors lagged the outputs (see "The CMFB kick and the common-mode error
+at the slow corner"). In modulator_fast at slow (signoff run on 2bfbe86) the output common mode then
+scattered from clock to clock by up to 10.5 mV about its final value, so no start-up time was
+printed. cmfb_step with every switch scaled (scratch signoff sim runs on the extracted core,
+trapezoidal, 0.1 ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - switches
+     - settle_clocks typ / slow / fast
+     - cm_error_mv typ / slow / fast
+   * - 0.3/0.6 um (signoff run on 2bfbe86)
+     - 5 / 12 / 5
+     - -5.8 / +19.0 / -11.3
+   * - 0.6/1.2 um
+     - 5 / 10 / 5
+     - -7.8 / +21.6 / -15.3
+   * - 1.2/2.4 um
+     - 5 / 5 / 4
+     - -12.6 / +6.2 / -19.7
+   * - 2.4/4.8 um (slow only)
+     - - / 5 / -
+     - - / +4.7 / -
+
+The switches are now 1.2/2.4 um (155 kOhm at mid-supply at slow, 3 ns on 20 fF in a 12 ns
+phase). The lag at the slow corner is gone, and the error at typical and fast is now the switches'
+channel charge, which moves the common mode down by 13 and 20 mV. That error stays open.
