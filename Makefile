@@ -2,10 +2,10 @@ CONFIG  := signoff/duiramp.toml
 LONG    := sweeps/duiramp_long.toml
 CORNER  ?= typ
 PYTHON  ?= python3
-BENCHES := detector_delay detector_noise calibration calibration_second cmfb_step source_ramp bias_op array_lsb \
+BENCHES := detector_delay detector_noise calibration calibration_second calibration_slow_speed cmfb_step source_ramp bias_op array_lsb \
            quantizer_decide cmfb_unit bootstrap_track phase_timing ramp_timing cosim_logic
 
-.PHONY: all rtl unit signoff test modulator_fast modulator_slow layout merged layout-images $(BENCHES)
+.PHONY: all rtl unit signoff test modulator_fast modulator_slow crossings mismatch_sweep layout merged layout-images $(BENCHES)
 
 all: rtl
 
@@ -54,3 +54,12 @@ $(BENCHES): rtl merged
 # Whole-modulator runs alone, without the time limits of CI (about an hour of CPU each).
 modulator_fast modulator_slow: rtl merged
 	signoff sim $(LONG) $@ --corner $(CORNER) --samples 0 --out build/signoff/long_$@
+
+# The calibration bench at the crossings of the ranges (design review case 3).
+crossings: rtl merged
+	signoff sim sweeps/duiramp_crossings.toml calibration --corner slow_high_wcs,fast_low_bcs --out build/signoff/crossings
+
+# Three fixed-seed mismatch samples at every corner of modulator_fast and the calibration bench,
+# about nine CPU hours.
+mismatch_sweep: rtl merged
+	signoff sim $(LONG) modulator_fast calibration --corner typ,slow,fast --samples 3 --out build/signoff/mismatch_sweep

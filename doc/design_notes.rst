@@ -614,3 +614,14 @@ trapezoidal, 0.1 ns):
 The switches are now 1.2/2.4 um (155 kOhm at mid-supply at slow, 3 ns on 20 fF in a 12 ns
 phase). The lag at the slow corner is gone, and the error at typical and fast is now the switches'
 channel charge, which moves the common mode down by 13 and 20 mV. That error stays open.
+
+modulator_slow stops again at 0.25 ns
+-------------------------------------
+
+In the signoff run on d6f09b1 (merged fingers, CMFB switches four times wider) modulator_slow
+stopped on 'timestep too small' at 7.235 us at typical, in conversion, after 340836 iterations
+(4734 a clock against 2398 in the full run on 2bfbe86): the stop came after a stretch of many
+iterations a point, as the earlier stops did. Every modulator_fast run (0.1 ns ceiling) of the
+same signoff run ran through. The deck is unchanged; power_slow stands in signoff/pending, and
+scratch reruns of the deck with a 0.2 ns ceiling, with gear integration and with chgtol 1e-14 were
+started to choose among them.

@@ -169,11 +169,14 @@ test does not exist in the project today.
        time an iteration), then chgtol 5e-14 in the whole-modulator decks (36% fewer again), which
        brought the whole modulator to 1631 iterations and 15.6 s a clock. The 0.1 ns step ceiling
        that R8 needed and the extracted core then raised it to 1677 to 1802 iterations and 26 to
-       29 s a clock (signoff run on 2bfbe86), about 100 CPU minutes a run against 40; the
-       calibration bench takes 2104 to 2125 iterations and 19 s a clock against 1600 and 8.
+       29 s a clock (signoff run on 2bfbe86), about 100 CPU minutes a run. Merging Magic's fingers
+       back into the drawn PCells (1331 MOS devices down to 821) brought it to 1696 to 1817
+       iterations and 16.4 to 18.4 s a clock, 60 to 67 CPU minutes a run against 40; the
+       calibration bench takes 2152 to 2192 iterations and 16.6 s a clock against 1600 and 8
+       (signoff run on d6f09b1, 99 minutes in all).
      - cpu_s_per_clock of every whole-circuit bench; README simulation time
-     - partly: every run finishes in CI, but the budget is missed for a run, the calibration bench
-       and CI's time
+     - partly: CI's run ends within its 120 minutes, but the budget is missed for a run, the
+       calibration bench and CI's time (three attempts recorded)
    * - R2
      - serious
      - C1 reaches the virtual ground through a 4 um PMOS with a 0.78 ns time constant at the slow
@@ -181,7 +184,8 @@ test does not exist in the project today.
      - The switch is 10 um (1.8 kOhm, 0.31 ns), which leaves 5.8 time constants between the latest
        correction and the fall of p2e; C3 and C5 got the same resistance per capacitance.
      - slow-corner calibration variant at full-scale input, printing C1's plate against x
-     - not yet: the sizing is by hand calculation, the bench is not built
+     - not yet: the sizing is by hand calculation; a first bench (feedback held at one sign, state
+       short every fourth clock) overloaded the integrator and was dropped
    * - R3
      - serious
      - The second integrator calibrates with C3 and C5 held on vcmx, so its x node is lighter than in
@@ -213,10 +217,13 @@ test does not exist in the project today.
      - The output common mode settles 36 mV above vcm at the slow corner, and the CMFB kick is
        112 to 125 mV against the 150 mV of cmfb_settling.
      - The kick now falls inside a hold phase after reset has settled and moves vbpc by 156 to
-       165 mV. The 37 mV error comes from the CMFB switches, which barely conduct at mid-supply at
-       the slow corner (618 kOhm), so the refresh capacitors lag the outputs; not mended yet.
+       165 mV. The 37 mV error came from the CMFB switches, which barely conducted at mid-supply at
+       the slow corner (618 kOhm), so the refresh capacitors lagged the outputs. The switches are
+       four times wider: the error at slow is 6.2 mV, but their channel charge puts the common mode
+       12.6 mV (typical) and 19.7 mV (fast) below vcm (signoff run on d6f09b1).
      - cmfb_step at every corner, printing cm_error_mv
-     - partly: the kick and the figure exist, the error at the slow corner stands
+     - partly: the kick, the figure and the slow-corner mend exist; the error at typical and fast
+       stands
    * - R7
      - moderate
      - Over 69 clocks the record residue of an ideal modulator near +0.2 V reaches 12.8 mV, so the
@@ -234,9 +241,11 @@ test does not exist in the project today.
        truncation-error floor, so nothing holds the step back. Wire estimates on the detector's
        inner nodes, rshunt and itl4 did not help. With a 0.1 ns ceiling the stopping decks ran
        through, and the fast-speed decks now use it; modulator_slow uses 0.25 ns. The cause in the
-       circuit is not found.
+       circuit is not found. modulator_slow, which ran through on 2bfbe86, stopped at 7.235 us on
+       d6f09b1 (merged fingers, wider CMFB switches).
      - modulator_fast to its end at every corner and under mismatch; modulator_slow at typical
-     - partly: a simulator setting, shown on the stopping decks and in CI (see the README)
+     - partly: modulator_fast ran through at every corner and under mismatch on 2bfbe86 and
+       d6f09b1; modulator_slow stops
    * - R9
      - serious
      - The second integrator's x nodes have no common-mode path in calibration; at the slow corner

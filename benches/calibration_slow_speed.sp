@@ -1,0 +1,60 @@
+Overshoot calibration of the first integrator, slow speed: prints clocks, residual_mv, untrimmed_mv, trip_to_off_ns and timeouts through duiramp.calibration_run
+* benches/calibration.sp at 10 MHz with speed tied low (design review case 11): the bias, the
+* detector and the ramp run at their slow-speed currents, and the residual must hold to 3 mV without
+* cal_error. The second integrator is absent as there, so the first stays in calibration for the
+* 16 clocks after it has settled.
+
+* OPTIONS
+.include whole_circuit_options.inc
+* chgtol as in benches/calibration.sp, for the residual read transfer by transfer
+.option chgtol=1e-14
+
+* PARAMETERS
+* The supply ramp and reset span two and three clocks, as in benches/calibration.sp.
+.param fclk=10e6 tramp=0.8u trst=1.2u
+
+* SUPPLY, SOURCES, DUT AND LOAD: first_integrator.inc with speed tied low
+.include integrators.inc
+xspd speed vdd vss sg13g2_tielo
+xs2 sign2 vdd vss sg13g2_tielo
+xt2 timeout2 vdd vss sg13g2_tiehi
+xcal vdd vss clk rst_n speed sign1 sign2 timeout1 timeout2
++ k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 k2_0 k2_1 k2_2 k2_3 k2_4 k2_5 cal cal_b short short_b cal_done cal_error
++ calibration_logic
+* x nodes of the absent second integrator
+xx2p x2p vss cap_cmim w=26.8u l=26.8u
+xx2n x2n vss cap_cmim w=26.8u l=26.8u
+
+* MEASUREMENT
+* The step ceiling is modulator_slow's 0.25 ns: 0.1 ns on a 100 ns clock costs four times the
+* points of the fast-speed bench.
+.control
+save v(clk) v(rst_n) v(p2e) v(x1p) v(x1n) v(xi1.corr) v(xi1.trip) v(xi1.on) v(timeout1)
++ v(k1_0) v(k1_1) v(k1_2) v(k1_3) v(k1_4) v(k1_5) v(cal_error)
+tran 400p 7.2u 0 0.25n
+meas tran cal_error_peak max v(cal_error)
+meas tran clk_peak max v(clk)
+let cal_error = cal_error_peak > clk_peak/2
+print cal_error
+let clk = v(clk)
+let rst_n = v(rst_n)
+let tre = v(p2e)
+let xp = v(x1p)
+let xn = v(x1n)
+let corr = v(xi1.corr)
+let trip = v(xi1.trip)
+let on = v(xi1.on)
+let timeout = v(timeout1)
+let k0 = v(k1_0)
+let k1 = v(k1_1)
+let k2 = v(k1_2)
+let k3 = v(k1_3)
+let k4 = v(k1_4)
+let k5 = v(k1_5)
+linearize clk rst_n tre xp xn corr trip on timeout k0 k1 k2 k3 k4 k5
+set wr_vecnames
+set wr_singlescale
+wrdata calibration.dat clk rst_n tre xp xn corr trip on timeout k0 k1 k2 k3 k4 k5
+rusage all
+.endc
+.end

@@ -40,52 +40,48 @@ the switched-capacitor CMFB, ramp_control and a StrongARM latch for its residual
 
 ## Results
 
-Figures from the CI-style run of `make test` (clean clone, empty HOME) on commit 2bfbe86, whose
+Figures from the CI-style run of `make test` (clean clone, empty HOME) on commit d6f09b1, whose
 circuits and decks are those of this tree. The first integrator's detector, charge sources and
-correction array are simulated from their extracted layout in both integrators (source
-"extracted core"); every other cell is the schematic with estimated wire loads. That run had not
-finished when this was written: the figures below are the runs that had ended, and a row marked
-"not finished" has no figure from it. Every row not met stands in signoff/pending with its reason.
+correction array are simulated from their extracted layout, fingers merged into the drawn PCells,
+in both integrators (source "extracted core"); every other cell is the schematic with estimated
+wire loads. Every row not met stands in signoff/pending with its reason.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
 | sndr_fast | >= 60 dB | none: the model is not built | model | |
 | sndr_slow | >= 60 dB | none: the model is not built | model | |
 | sndr_fast_stretch | >= 66 dB (stretch) | none | model | |
-| residual_overshoot | <= 3 mV | 1.06 (typ), 2.58 (slow), 0.39 (fast) | extracted core | calibration |
-| overshoot_before_trim | reported | 71.8 (typ), 66.7 (slow), 84.4 (fast) mV | extracted core | calibration |
+| residual_overshoot | <= 3 mV | 0.35 (typ), 1.46 (slow), 0.97 (fast) | extracted core | calibration |
+| overshoot_before_trim | reported | 68.0 (typ), 62.4 (slow), 80.9 (fast) mV | extracted core | calibration |
 | calibration_clocks | <= 128 | 28 at each corner | extracted core | calibration |
-| detector_delay | <= 1.5 ns | 1.42 (slow, -40 C), 1.53 (slow, 85 C): missed | extracted detector | detector_delay |
+| detector_delay | <= 1.5 ns | 1.34 (slow, -40 C), 1.45 (slow, 85 C) | extracted detector | detector_delay |
 | detector_delay_stretch | <= 1.0 ns (stretch) | missed | extracted detector | detector_delay |
-| detector_noise | <= 200 uV | 126 (typ), 99 (slow), 153 (fast) | extracted detector, .noise estimate | detector_noise |
-| power_fast | <= 1.2 mW | 0.622 (typ) | extracted core | modulator_fast |
-| power_slow | <= 0.6 mW | 0.426 | extracted core | modulator_slow |
-| function_typ | <= 10 mV | 0.58 | extracted core | modulator_fast |
-| function | <= 10 mV | 0.58 (typ), 1.17 (slow), 0.77 (fast) | extracted core | modulator_fast |
-| function_mismatch | <= 10 mV | slow samples 4.04 and 7.63; the fast samples not finished | extracted core | modulator_fast |
-| cmfb_settling | <= 64 clocks | 5 (typ), 12 (slow), 5 (fast), after kicks of 169, 173 and 164 mV | extracted core | cmfb_step |
-| startup | <= 8 us | 1.96 (typ), none at slow: the common mode still moves at the end of the record, 1.96 (fast) | extracted core | modulator_fast |
+| detector_noise | <= 200 uV | 130 (typ), 102 (slow), 157 (fast) | extracted detector, .noise estimate | detector_noise |
+| power_fast | <= 1.2 mW | 0.609 (typ) | extracted core | modulator_fast |
+| power_slow | <= 0.6 mW | none: the run stopped at 7.235 us ('timestep too small') | extracted core | modulator_slow |
+| function_typ | <= 10 mV | 1.16 | extracted core | modulator_fast |
+| function | <= 10 mV | 1.16 (typ), 1.16 (slow), 0.38 (fast) | extracted core | modulator_fast |
+| function_mismatch | <= 10 mV | slow samples 2.48 and 2.66, fast samples 2.88 and 1.35 | extracted core | modulator_fast |
+| cmfb_settling | <= 64 clocks | 5 (typ), 5 (slow), 4 (fast), after kicks of 168, 172 and 163 mV | extracted core | cmfb_step |
+| startup | <= 8 us | 2.01 (typ), none at slow, 1.99 (fast) | extracted core | modulator_fast |
 | model_tracking | <= 3 mV rms | none: the model is not built | extracted | |
 | logic_bench, logic_reset | 0 | none: not built | logic | |
 | logic_setup_slack, logic_hold_slack, logic_violations | >= 0 ns, 0 | none: not built | flow | |
 
-The function row is met at the slow corner since both integrators' x nodes are reset to vcmx and
-C3 and C5 carry x2's common mode in calibration: x2's common mode stayed within 0.638 to 0.679 V
-through calibration at the slow corner (vcmx 0.675 V), where it sat at 0.33 V before. At the slow
-corner the output common mode settles about 17 mV above vcm and still moves by more than the 10 mV
-band at the end of the record, so no start-up time is printed there (the CMFB's switches at
-mid-supply, see signoff/pending); cmfb_step reads a settled common-mode error of 19.0 mV at the
-slow corner, -5.8 mV at typical and -11.3 mV at fast. The runs draw 0.495 mW at the slow corner and 0.789 mW at the
-fast corner, and cal_done rises at 1.96 us (typ), 2.01 us (slow) and 1.96 us (fast), four clocks
-after calibration ends. The power figures leave out the calibration logic, which runs in Icarus
-through d_cosim; the kit buffers behind it are counted. modulator_slow at typical reads a DC
-error of 0.58 mV and is ready at 4.55 us. No run that had ended stopped on 'timestep too small'.
-
-The drawn detector is slower than the schematic (detector_delay 1.53 ns at slow, 85 C, against
-1.04 ns), so the overshoot before trim rose by about 20 mV and the codes moved up; the residual at
-the slow corner, 2.58 mV, is close to the limit (design review row 17). The calibration bench
-counts 7 timeouts at the slow corner, all within the first ten transfers after reset release, and
-none at typical or fast.
+At the slow corner y1's common mode scatters from clock to clock by up to 13 mV about its final
+value (5 mV rms, with the signal), so it never stays inside the 10 mV band and no start-up time is
+printed there; the slow mismatch sample 2 is ready at 4.49 us. The CMFB itself now settles within
+6.2 mV of vcm at slow (cmfb_step), but 12.6 mV below it at typical and 19.7 mV below at fast
+(signoff/pending). modulator_slow stopped on 'timestep too small' at 7.235 us, in conversion
+(review finding R8); the same deck had run through on 2bfbe86 with Magic's fingers and the narrow
+CMFB switches (0.426 mW, DC error 0.58 mV). The runs draw 0.491 mW at the slow corner and 0.776 mW at
+the fast corner, and cal_done rises at 2.01 us (typ), 1.99 us (slow) and 1.99 us (fast), four clocks
+after calibration ends. x2's common mode stayed within 0.638 to 0.663 V through calibration at the
+slow corner (vcmx 0.675 V). The power figures leave out the calibration logic, which runs in Icarus
+through d_cosim; the kit buffers behind it are counted. The planted fault array_strap_swapped is
+caught at every corner of residual_overshoot (34.8 to 62.9 mV). The calibration bench counts 9
+timeouts at the slow corner, all within the first ten transfers after reset release, and none at typical or
+fast.
 
 ![calibration at typical](doc/plots/calibration_typ.png)
 
@@ -162,8 +158,8 @@ drains to the wrong outputs in the script; LVS of crossing_detector catches it.
 The sign-off tool `signoff` must be on the PATH, with ngspice 45, Icarus Verilog 13, the IHP
 SG13G2 kit under $PDK_ROOT and a Python with the klayout module named by $PYTHON_EXE. Only a last line of SIGNOFF PASS means that the design is signed off;
 SIGNOFF OPEN means that everything that failed stands in signoff/pending. The planted fault
-(tests/faults/array_strap_swapped.patch) is caught at every corner of residual_overshoot (52.3,
-19.2 and 62.2 mV at typ, slow and fast).
+(tests/faults/array_strap_swapped.patch) is caught at every corner of residual_overshoot (34.8,
+62.9 and 42.4 mV at typ, slow and fast, signoff run on d6f09b1).
 
 ```
 ./setup.sh      # make, pytest and numpy; builds the RTL for co-simulation
@@ -171,7 +167,12 @@ make test       # unit tests, the layout, then signoff run on each drawn cell an
 ```
 
 `make modulator_fast` runs the whole modulator at typical alone (`CORNER=slow` or `fast` for the
-others), and `make BENCH` does the same for any bench.
+others), and `make BENCH` does the same for any bench. Benches that no row judges:
+`make calibration_slow_speed` (the calibration bench at 10 MHz with speed low, design review case
+11), `make calibration_second` (the second integrator's calibration), `make crossings` (the
+calibration bench at ss, 1.32 V, -40 C with wcs MIM and rppd, and at ff, 1.08 V, 85 C with bcs, case
+3; sweeps/duiramp_crossings.toml) and `make mismatch_sweep` (three fixed-seed samples of
+modulator_fast and the calibration bench at every corner, about nine CPU hours).
 
 ## Simulation time
 
@@ -181,23 +182,25 @@ and a 0.1 ns step ceiling, which the stops of review finding R8 needed; modulato
 0.25 ns. The whole-modulator decks and cmfb_step run chgtol = 5e-14, while the calibration benches
 keep ngspice's 1e-14 for their residual (doc/design_notes.rst gives each setting's effect). The
 CPU figures move with the machine's load; the iteration counts do not. The figures below are from
-the CI-style run on 2bfbe86, with up to eight runs sharing the 8 cores.
+the CI-style run on d6f09b1, with up to eight runs sharing the 8 cores (and three more scratch runs
+in its last 50 minutes).
 
 | bench | clocks | Newton iterations a clock | CPU s a clock | budget |
 |---|---|---|---|---|
-| modulator_fast, typ | 220 | 1701 | 26.9 | 2100 iterations, 15 s |
-| modulator_fast, slow | 220 | 1677 | 26.4 | |
-| modulator_fast, fast | 220 | 1802 | 28.8 | |
-| modulator_fast, slow, mismatch sample 1 | 220 | 1648 | 26.1 | |
-| modulator_slow, typ | 182 | 2398 | 38.2 | |
-| calibration, typ | 72 | 2125 | 18.9 | 1600 iterations, 8 s |
-| calibration, slow | 72 | 2104 | 19.1 | |
-| calibration, fast | 72 | 2107 | 19.4 | |
+| modulator_fast, typ | 220 | 1810 | 18.4 | 2100 iterations, 15 s |
+| modulator_fast, slow | 220 | 1739 | 17.8 | |
+| modulator_fast, fast | 220 | 1817 | 18.3 | |
+| modulator_fast, mismatch samples (slow 1, 2, fast 1, 2) | 220 | 1729, 1696, 1801, 1814 | 17.7, 16.4, 17.1, 17.1 | |
+| modulator_slow, typ | 72 of 182 (stopped) | 4734 | 25.7 | |
+| calibration, typ | 72 | 2192 | 16.6 | 1600 iterations, 8 s |
+| calibration, slow | 72 | 2182 | 16.6 | |
+| calibration, fast | 72 | 2152 | 16.5 | |
+| cmfb_step, typ, slow, fast | 92 | 1522, 1493, 1515 | 9.3, 9.8, 10.1 | |
 
-A modulator_fast run takes 96 to 106 CPU minutes and modulator_slow 116 against 40 for one run, because the 0.1 ns
-ceiling and the extracted core raised the cost of an iteration and of a clock; on bb62527 (0.25 ns,
-schematic) the same bench took 1631 iterations and 15.6 s a clock at typical. Each whole-modulator
-run is given 120 minutes in CI, which modulator_slow (116 CPU minutes) nearly reaches. The CI-style run on 2bfbe86 took more than 110 minutes on 8 cores
-against a budget of 60 (it had not finished when this was written). On a 2-core machine it would
-take about four times as long, far beyond CI's 120 minutes. The missed budget stands in
-signoff/pending.
+Merging Magic's fingers back into the drawn PCells (1331 MOS devices in the whole modulator down to
+821) cut a modulator_fast run from 96 to 106 CPU minutes (signoff run on 2bfbe86) to 60 to 67,
+against 40 for one run. modulator_slow stopped after 31 CPU minutes; run in full on 2bfbe86 it took
+116. The spec check took 83 minutes, the planted fault's reruns 15, and the whole CI-style run
+99 minutes on 8 cores against a budget of 60 and CI's limit of 120. On a 2-core machine it would
+take about four times as long. The missed budget stands in signoff/pending with its three
+attempts.
