@@ -546,7 +546,7 @@ of a whole-modulator run's CPU (matrix load 5355 of 5913 s in modulator_fast at 
 run on 2bfbe86).
 
 Split so, each finger is also a different device to the kit's model card, which divides the outer
-fringe capacitance by the PCell's finger count (cfrw = 2e-16/ng). An .ac test at ss, 85 C (vgs 0.5
+fringe capacitance by the PCell's finger count (cfrw = 2e-16/ng). A scratch .ac deck at ss, 85 C (vgs 0.5
 V, vds 0.6 V) on the detector's input-pair geometry gave 78.1 fF of gate capacitance for eight
 5 um fingers as eight devices, 70.2 fF for the four 10 um, two-finger PCells that the layout draws
 (m = 4), and 64.2 fF for one eight-finger device; the drain current agreed to six digits in all

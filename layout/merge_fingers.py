@@ -6,16 +6,15 @@ Magic writes every gate finger of a drawn transistor as a device of its own, so 
 simulated as 368 MOS devices in each integrator against 113 in its schematic, and the PSP103
 evaluations (90% of a whole-modulator run's CPU) grew with them. Split so, each finger also gets
 the outer-fringe capacitance that the kit's model card gives a whole PCell (cfrw is divided by
-ng), 22% more gate capacitance on the detector's input pair than the kit's own model of the drawn
-PCells. Fingers that share drain, gate, source (in either order), bulk, model, length and finger
-width are one device. Where draw_cells.py placed them as PCells (its CELL.pcells list), they
-become one instance of that PCell's w and ng with m = the number of PCells; fingers of a kit
-standard cell, which has no record, become one instance with all its fingers, as in the kit's
-cell netlist. The drawn diffusion areas and perimeters are added up (as and ad given, so the card
-makes no ng correction) and divided by m.
-Dummies with all four terminals on one net carry no charge and are dropped. Wire
-capacitance, MIM capacitors and unmatched devices are written unchanged. The output is generated
-into build/ and never committed.
+ng): the detector's input pair showed 11% more gate capacitance than the kit's own model of the
+drawn PCells (doc/design_notes.rst). Fingers that share drain, gate, source (in either order),
+bulk, model, length and finger width are one device. Where draw_cells.py placed them as PCells
+(its CELL.pcells list), they become one instance of that PCell's w and ng with m = the number of
+PCells; fingers of a kit standard cell, which has no record, become one instance with all its
+fingers, as in the kit's cell netlist. The drawn diffusion areas and perimeters are added up (as
+and ad given, so the card makes no ng correction) and divided by m. Dummies with all four
+terminals on one net carry no charge and are dropped. Wire capacitance, MIM capacitors and
+unmatched devices are written unchanged. The output is generated into build/ and never committed.
 """
 import re
 import sys
