@@ -43,7 +43,9 @@ test does not exist in the project today.
        transfer times out, and more current puts the overshoot at 1.08 V with bcs MIM out of range.
      - Presets from an rppd ladder at 25% and 75% of VDD.
      - calibration bench at 1.32 V with wcs MIM and at 1.08 V with bcs MIM, timeouts printed
-     - not yet (crossing runs)
+     - partly: make crossings (3fa5a7a, extracted core) read 1.79 mV with 2 timeouts at ss, 1.32 V,
+       -40 C, wcs and 1.46 mV with none at ff, 1.08 V, 85 C, bcs; not a row, and the blocks'
+       benches at the crossings are not run
    * - 4
      - serious
      - Open-loop calibration moves y1 by 0.17 V; a speed change from a full-scale state drives y1 to
@@ -107,7 +109,8 @@ test does not exist in the project today.
        late, across corners). At the slow-speed slope the detector delay is 1.25 to 1.79 ns.
      - detector_delay prints offset_mv and delay_slow_ns; calibration bench at the slow speed at
        every corner, held to 3 mV without cal_error
-     - partly: the slow-speed calibration bench is not yet
+     - partly: make calibration_slow_speed read 1.43, 0.85 and 0.48 mV (typ, slow, fast, extracted
+       core, 3fa5a7a) without cal_error, overshoot before trim 23.5 to 32.3 mV; not a row yet
    * - 12
      - serious
      - After a change from slow to fast the CMFB needs about 20 clocks; a search that counts

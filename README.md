@@ -83,6 +83,21 @@ caught at every corner of residual_overshoot (34.8 to 62.9 mV). The calibration 
 timeouts at the slow corner, all within the first ten transfers after reset release, and none at typical or
 fast.
 
+Benches that no row judges, run with `signoff sim` on commit 3fa5a7a (extracted core, up to eight
+runs sharing the cores):
+
+| bench | corner | residual_mv | code | overshoot before trim, mV | timeouts | cal_error |
+|---|---|---|---|---|---|---|
+| calibration_slow_speed (10 MHz, speed low) | typ | 1.43 | 14 | 23.9 | 0 | low |
+| calibration_slow_speed | slow | 0.85 | 12 | 23.5 | 0 | low |
+| calibration_slow_speed | fast | 0.48 | 18 | 32.3 | 0 | low |
+| calibration (crossings) | ss, 1.32 V, -40 C, wcs MIM and rppd | 1.79 | 28 | 60.1 | 2 | |
+| calibration (crossings) | ff, 1.08 V, 85 C, bcs MIM and rppd | 1.46 | 48 | 76.1 | 0 | |
+
+Every search took 28 clocks. cal_error's highest level over the slow-speed runs was 0.19, 0.34 and
+0.09 V (typ, slow, fast), below half the supply. The slow-speed bench costs 18.0 to 18.9 CPU s a
+clock, 72 clocks, at the 0.25 ns ceiling of modulator_slow.
+
 ![calibration at typical](doc/plots/calibration_typ.png)
 
 The plot (schematic, typical, from a `make calibration` run on commit bb62527, before the drawn
