@@ -4,9 +4,9 @@ Duiramp whole modulator, slow speed: prints power_mw, dc_error_mv, ready_us and 
 
 * OPTIONS
 .include whole_circuit_options.inc
-* The tran line caps the step at 0.25 ns, not at the 0.1 ns of the fast-speed decks, because a 100 ns
-* clock would then cost more than the run's time allows. The stops of review finding R8 are not
-* ruled out here: on an earlier circuit this deck stopped at 0.25 and 1 ns and ran through at 0.5 ns.
+* The tran line caps the step at 0.2 ns, not at the 0.1 ns of the fast-speed decks, because a 100 ns
+* clock would then cost more than the run's time allows. At 0.25 ns this deck stopped on 'timestep
+* too small' at 7.235 us (review finding R8); at 0.2 ns it ran through (doc/design_notes.rst).
 
 * PARAMETERS
 .param fclk=10e6 tramp=1u trst=1.1u
@@ -53,7 +53,7 @@ xle error_pad cal_error vdd vss sg13g2_inv_1
 .control
 save v(clk) v(dout) v(cal_done) v(cal_error) v(inp) v(inn) v(vrefp) v(vrefn) i(vdd)
 + v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(rst_n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
-tran 100p 18.2u 0 0.25n
+tran 100p 18.2u 0 0.2n
 let qvdd = integ(-i(vdd))
 let clk = v(clk)
 let dout = v(dout)

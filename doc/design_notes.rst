@@ -620,8 +620,25 @@ modulator_slow stops again at 0.25 ns
 
 In the signoff run on d6f09b1 (merged fingers, CMFB switches four times wider) modulator_slow
 stopped on 'timestep too small' at 7.235 us at typical, in conversion, after 340836 iterations
-(4734 a clock against 2398 in the full run on 2bfbe86): the stop came after a stretch of many
-iterations a point, as the earlier stops did. Every modulator_fast run (0.1 ns ceiling) of the
-same signoff run ran through. The deck is unchanged; power_slow stands in signoff/pending, and
-scratch reruns of the deck with a 0.2 ns ceiling, with gear integration and with chgtol 1e-14 were
-started to choose among them.
+(4734 a clock on average, against 2398 in the full run on 2bfbe86). Every modulator_fast run
+(0.1 ns ceiling) of the
+same signoff run ran through. Scratch `signoff sim` reruns of the deck on the same circuit, three
+sharing the machine with the signoff run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - result
+   * - 0.2 ns ceiling, trapezoidal
+     - ran through: 0.422 mW, DC error 0.39 mV, ready at 4.85 us; 2673 iterations and 25.2 CPU s a
+       clock, 76 CPU minutes
+   * - gear, 0.25 ns
+     - ran through: 0.431 mW, DC error 1.15 mV, ready at 4.55 us; 2981 iterations and 28.3 CPU s
+       a clock, 86 CPU minutes
+   * - chgtol 1e-14, 0.25 ns
+     - ran through: 0.434 mW, DC error 1.54 mV, ready at 4.55 us; 3406 iterations and 33.0 CPU s
+       a clock, 100 CPU minutes
+
+modulator_slow now caps its step at 0.2 ns, the cheapest setting that ran through. As with the
+0.1 ns of the fast-speed decks, this is a setting shown on one full run, not a cure in the circuit.

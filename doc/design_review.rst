@@ -245,10 +245,11 @@ test does not exist in the project today.
        inner nodes, rshunt and itl4 did not help. With a 0.1 ns ceiling the stopping decks ran
        through, and the fast-speed decks now use it; modulator_slow uses 0.25 ns. The cause in the
        circuit is not found. modulator_slow, which ran through on 2bfbe86, stopped at 7.235 us on
-       d6f09b1 (merged fingers, wider CMFB switches).
+       d6f09b1 (merged fingers, wider CMFB switches); it now caps its step at 0.2 ns, at which a
+       scratch run of the same circuit ran through.
      - modulator_fast to its end at every corner and under mismatch; modulator_slow at typical
-     - partly: modulator_fast ran through at every corner and under mismatch on 2bfbe86 and
-       d6f09b1; modulator_slow stops
+     - partly: a simulator setting; modulator_fast ran through at every corner and under mismatch
+       on 2bfbe86 and d6f09b1, modulator_slow at 0.2 ns in one scratch run
    * - R9
      - serious
      - The second integrator's x nodes have no common-mode path in calibration; at the slow corner

@@ -58,7 +58,7 @@ wire loads. Every row not met stands in signoff/pending with its reason.
 | detector_delay_stretch | <= 1.0 ns (stretch) | missed | extracted detector | detector_delay |
 | detector_noise | <= 200 uV | 130 (typ), 102 (slow), 157 (fast) | extracted detector, .noise estimate | detector_noise |
 | power_fast | <= 1.2 mW | 0.609 (typ) | extracted core | modulator_fast |
-| power_slow | <= 0.6 mW | none: the run stopped at 7.235 us ('timestep too small') | extracted core | modulator_slow |
+| power_slow | <= 0.6 mW | 0.422 (typ); the signoff run's deck (0.25 ns ceiling) stopped at 7.235 us | extracted core | modulator_slow, scratch run at 0.2 ns |
 | function_typ | <= 10 mV | 1.16 | extracted core | modulator_fast |
 | function | <= 10 mV | 1.16 (typ), 1.16 (slow), 0.38 (fast) | extracted core | modulator_fast |
 | function_mismatch | <= 10 mV | slow samples 2.48 and 2.66, fast samples 2.88 and 1.35 | extracted core | modulator_fast |
@@ -72,9 +72,10 @@ At the slow corner y1's common mode scatters from clock to clock by up to 13 mV 
 value (5 mV rms, with the signal), so it never stays inside the 10 mV band and no start-up time is
 printed there; the slow mismatch sample 2 is ready at 4.49 us. The CMFB itself now settles within
 6.2 mV of vcm at slow (cmfb_step), but 12.6 mV below it at typical and 19.7 mV below at fast
-(signoff/pending). modulator_slow stopped on 'timestep too small' at 7.235 us, in conversion
-(review finding R8); the same deck had run through on 2bfbe86 with Magic's fingers and the narrow
-CMFB switches (0.426 mW, DC error 0.58 mV). The runs draw 0.491 mW at the slow corner and 0.776 mW at
+(signoff/pending). In that run modulator_slow stopped on 'timestep too small' at 7.235 us, in
+conversion (review finding R8), at its 0.25 ns step ceiling; the deck now caps the step at 0.2 ns,
+and a scratch `signoff sim` run of it on the same circuit ran through: 0.422 mW, DC error 0.39 mV,
+ready at 4.85 us. The modulator_fast runs draw 0.491 mW at the slow corner and 0.776 mW at
 the fast corner, and cal_done rises at 2.01 us (typ), 1.99 us (slow) and 1.99 us (fast), four clocks
 after calibration ends. x2's common mode stayed within 0.638 to 0.663 V through calibration at the
 slow corner (vcmx 0.675 V). The power figures leave out the calibration logic, which runs in Icarus
@@ -206,7 +207,8 @@ in its last 50 minutes).
 | modulator_fast, slow | 220 | 1739 | 17.8 | |
 | modulator_fast, fast | 220 | 1817 | 18.3 | |
 | modulator_fast, mismatch samples (slow 1, 2, fast 1, 2) | 220 | 1729, 1696, 1801, 1814 | 17.7, 16.4, 17.1, 17.1 | |
-| modulator_slow, typ | 72 of 182 (stopped) | 4734 | 25.7 | |
+| modulator_slow, typ (0.25 ns, stopped) | 72 of 182 | 4734 | 25.7 | |
+| modulator_slow, typ (0.2 ns, scratch run beside it) | 182 | 2673 | 25.2 | |
 | calibration, typ | 72 | 2192 | 16.6 | 1600 iterations, 8 s |
 | calibration, slow | 72 | 2182 | 16.6 | |
 | calibration, fast | 72 | 2152 | 16.5 | |
@@ -214,8 +216,10 @@ in its last 50 minutes).
 
 Merging Magic's fingers back into the drawn PCells (1331 MOS devices in the whole modulator down to
 821) cut a modulator_fast run from 96 to 106 CPU minutes (signoff run on 2bfbe86) to 60 to 67,
-against 40 for one run. modulator_slow stopped after 31 CPU minutes; run in full on 2bfbe86 it took
-116. The spec check took 83 minutes, the planted fault's reruns 15, and the whole CI-style run
-99 minutes on 8 cores against a budget of 60 and CI's limit of 120. On a 2-core machine it would
+against 40 for one run. modulator_slow stopped after 31 CPU minutes; at the 0.2 ns ceiling it now
+has, it takes 76 (scratch run), about the 83 minutes that the spec check's longest chain
+(calibration, then a mismatch sample) took. The planted fault's reruns took 15 minutes, and the
+whole CI-style run 99 minutes on 8 cores against a budget of 60 and CI's limit of 120; with
+modulator_slow run in full it is expected to take a few minutes more (not run so). On a 2-core machine it would
 take about four times as long. The missed budget stands in signoff/pending with its three
 attempts.
