@@ -196,8 +196,8 @@ test does not exist in the project today.
      - C3 and C5 switch onto x2 in calibration as in conversion. C5's left plates rest on vrefn and
        C3's are parked on vcmx; a calibration-only stand-in for C3 gives y1 its conversion load.
      - benches/calibration_second.sp at every corner
-     - partly: run at the three corners on a first version that kept C3's plates on y1 (0.75,
-       0.59 and 1.56 mV); not yet run on the parked plates
+     - partly: on the parked plates make calibration_second read 2.44, 1.27 and 2.07 mV (typ,
+       slow, fast, extracted core, b1834ef), within 3 mV; not a row of the signoff run
    * - R4
      - moderate
      - Under the planted fault the slow-corner calibration run stopped with 'timestep too small',

@@ -84,8 +84,8 @@ caught at every corner of residual_overshoot (34.8 to 62.9 mV). The calibration 
 timeouts at the slow corner, all within the first ten transfers after reset release, and none at typical or
 fast.
 
-Benches that no row judges, run with `signoff sim` on commit 3fa5a7a (extracted core, up to eight
-runs sharing the cores):
+Benches that no row judges, run with `signoff sim` on commit 3fa5a7a (calibration_second on
+b1834ef, the same circuit; extracted core, up to eight runs sharing the cores):
 
 | bench | corner | residual_mv | code | overshoot before trim, mV | timeouts | cal_error |
 |---|---|---|---|---|---|---|
@@ -94,6 +94,9 @@ runs sharing the cores):
 | calibration_slow_speed | fast | 0.48 | 18 | 32.3 | 0 | low |
 | calibration (crossings) | ss, 1.32 V, -40 C, wcs MIM and rppd | 1.79 | 28 | 60.1 | 2 | |
 | calibration (crossings) | ff, 1.08 V, 85 C, bcs MIM and rppd | 1.46 | 48 | 76.1 | 0 | |
+| calibration_second (second integrator) | typ | 2.44 | 36 | 67.1 | 0 | |
+| calibration_second | slow | 1.27 | 33 | 64.9 | 8 | |
+| calibration_second | fast | 2.07 | 42 | 79.6 | 0 | |
 
 Every search took 28 clocks. cal_error's highest level over the slow-speed runs was 0.19, 0.34 and
 0.09 V (typ, slow, fast), below half the supply. The slow-speed bench costs 18.0 to 18.9 CPU s a
