@@ -26,8 +26,9 @@ xx2p x2p vss cap_cmim w=26.8u l=26.8u
 xx2n x2n vss cap_cmim w=26.8u l=26.8u
 
 * MEASUREMENT
-* The step ceiling is modulator_slow's 0.25 ns: 0.1 ns on a 100 ns clock costs four times the
-* points of the fast-speed bench.
+* The step ceiling is 0.25 ns, at which this bench ran through at the three corners: 0.1 ns on a
+* 100 ns clock costs four times the points of the fast-speed bench. cal_error_peak against
+* clk_peak / 2 tells whether cal_error rose.
 .control
 save v(clk) v(rst_n) v(p2e) v(x1p) v(x1n) v(xi1.corr) v(xi1.trip) v(xi1.on) v(timeout1)
 + v(k1_0) v(k1_1) v(k1_2) v(k1_3) v(k1_4) v(k1_5) v(cal_error)

@@ -57,7 +57,7 @@ def pcells_of(key, records):
 
 
 def merge(lines, records):
-    devices = {}   # key -> [name, d, g, s, b, model, params]
+    devices = {}   # key -> [name, drain, source, model, params, totals] of its first finger
     order = []     # output lines, with device keys where a merged device goes
     for line in lines:
         fields = line.split()

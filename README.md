@@ -41,7 +41,8 @@ the switched-capacitor CMFB, ramp_control and a StrongARM latch for its residual
 ## Results
 
 Figures from the CI-style run of `make test` (clean clone, empty HOME) on commit d6f09b1, whose
-circuits and decks are those of this tree. The first integrator's detector, charge sources and
+circuits and decks are those of this tree but for modulator_slow's step ceiling (see power_slow,
+from a scratch run of this tree's deck). The first integrator's detector, charge sources and
 correction array are simulated from their extracted layout, fingers merged into the drawn PCells,
 in both integrators (source "extracted core"); every other cell is the schematic with estimated
 wire loads. Every row not met stands in signoff/pending with its reason.
@@ -81,8 +82,8 @@ after calibration ends. x2's common mode stayed within 0.638 to 0.663 V through 
 slow corner (vcmx 0.675 V). The power figures leave out the calibration logic, which runs in Icarus
 through d_cosim; the kit buffers behind it are counted. The planted fault array_strap_swapped is
 caught at every corner of residual_overshoot (34.8 to 62.9 mV). The calibration bench counts 9
-timeouts at the slow corner, all within the first ten transfers after reset release, and none at typical or
-fast.
+timeouts at the slow corner, all within the first ten transfers after reset release, and none at
+typical or fast.
 
 Benches that no row judges, run with `signoff sim` on commit 3fa5a7a (calibration_second on
 b1834ef, the same circuit; extracted core, up to eight runs sharing the cores):
@@ -223,6 +224,6 @@ against 40 for one run. modulator_slow stopped after 31 CPU minutes; at the 0.2 
 has, it takes 76 (scratch run), about the 83 minutes that the spec check's longest chain
 (calibration, then a mismatch sample) took. The planted fault's reruns took 15 minutes, and the
 whole CI-style run 99 minutes on 8 cores against a budget of 60 and CI's limit of 120; with
-modulator_slow run in full it is expected to take a few minutes more (not run so). On a 2-core machine it would
-take about four times as long. The missed budget stands in signoff/pending with its three
-attempts.
+modulator_slow run in full it is expected to take a few minutes more (not run so). On a 2-core
+machine it would take about four times as long. The missed budget stands in signoff/pending with
+its three attempts.
