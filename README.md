@@ -103,6 +103,12 @@ Every search took 28 clocks. cal_error's highest level over the slow-speed runs 
 0.09 V (typ, slow, fast), below half the supply. The slow-speed bench costs 18.0 to 18.9 CPU s a
 clock, 72 clocks, at the 0.25 ns ceiling of modulator_slow.
 
+The calibration bench with three fixed-seed mismatch samples at each corner (`signoff sim
+signoff/duiramp.toml calibration --samples 3` on b42e3c1, extracted core) read these residuals, in
+mV: typ 0.10, 3.83 and 3.58; slow 1.05, 2.43 and 2.16; fast 1.75, 3.78 and 4.71. Four samples
+miss 3 mV. The figure still holds the detector's static offset, which calibration cannot see and
+which only shifts the modulator's offset; it is not yet reported apart (signoff/pending).
+
 ![calibration at typical](doc/plots/calibration_typ.png)
 
 The plot (schematic, typical, from a `make calibration` run on commit bb62527, before the drawn
