@@ -1,4 +1,4 @@
-Overshoot calibration of the first integrator, slow speed: prints clocks, residual_mv, untrimmed_mv, trip_to_off_ns and timeouts through duiramp.calibration_run
+Overshoot calibration of the first integrator, slow speed: prints cal_error_peak and clk_peak, and clocks, residual_mv, untrimmed_mv, trip_to_off_ns and timeouts through duiramp.calibration_run
 * benches/calibration.sp at 10 MHz with speed tied low (design review case 11): the bias, the
 * detector and the ramp run at their slow-speed currents, and the residual must hold to 3 mV without
 * cal_error. The second integrator is absent as there, so the first stays in calibration for the
@@ -16,14 +16,7 @@ Overshoot calibration of the first integrator, slow speed: prints clocks, residu
 * SUPPLY, SOURCES, DUT AND LOAD: first_integrator.inc with speed tied low
 .include integrators.inc
 xspd speed vdd vss sg13g2_tielo
-xs2 sign2 vdd vss sg13g2_tielo
-xt2 timeout2 vdd vss sg13g2_tiehi
-xcal vdd vss clk rst_n speed sign1 sign2 timeout1 timeout2
-+ k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 k2_0 k2_1 k2_2 k2_3 k2_4 k2_5 cal cal_b short short_b cal_done cal_error
-+ calibration_logic
-* x nodes of the absent second integrator
-xx2p x2p vss cap_cmim w=26.8u l=26.8u
-xx2n x2n vss cap_cmim w=26.8u l=26.8u
+.include second_absent.inc
 
 * MEASUREMENT
 * The step ceiling is 0.25 ns, at which this bench ran through at the three corners: 0.1 ns on a
@@ -35,8 +28,6 @@ save v(clk) v(rst_n) v(p2e) v(x1p) v(x1n) v(xi1.corr) v(xi1.trip) v(xi1.on) v(ti
 tran 400p 7.2u 0 0.25n
 meas tran cal_error_peak max v(cal_error)
 meas tran clk_peak max v(clk)
-let cal_error = cal_error_peak > clk_peak/2
-print cal_error
 let clk = v(clk)
 let rst_n = v(rst_n)
 let tre = v(p2e)
