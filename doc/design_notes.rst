@@ -650,8 +650,7 @@ Design review R2 asks for C1's right plate against x as p2e falls, at a full-sca
 bench held the first integrator in conversion with its code at 32, its feedback tied to one sign,
 a full-scale DC input, and a state short every fourth clock to restart y1 from zero (scratch
 signoff sim run at slow). The integrator overloaded: x's common mode fell to 0.3 V, y1 reached
--0.45 V within one transfer, and C1's plate sat 35 to 270 mV off x as p2e fell, even in the
-transfer right after the short. The figure therefore said nothing about C1's switch, and the bench
+-0.45 V within one transfer, and C1's plate sat up to 274 mV off x as p2e fell. The figure therefore said nothing about C1's switch, and the bench
 was dropped. Cause: with the feedback held at one sign, each transfer adds 0.2 V to y1, so the
 loop leaves its range within two clocks and the ramps no longer complete. A variant inside the
 closed loop is next (signoff/pending, c1_settling_bench).
