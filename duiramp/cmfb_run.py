@@ -34,9 +34,10 @@ def figures(wave, vdd, cpu_seconds):
     if state[1] - state[0] < STEP:
         raise WaveformError(f"the kick moved vbpc by {(state[1] - state[0]) * 1e3:.1f} mV, less than {STEP * 1e3:.0f} mV")
 
-    settled = settled_from(ends, cm, BAND, TAIL)
+    vcm_at_ends = sample(time, wave["vcm"], ends)
+    settled = settled_from(ends, cm, vcm_at_ends, BAND, TAIL)
     final = cm[-TAIL:].mean()
-    vcm = sample(time, wave["vcm"], ends[-TAIL:]).mean()
+    vcm = vcm_at_ends[-TAIL:].mean()
     return {
         "settle_clocks": float(np.count_nonzero(ends < settled)),
         "kick_mv": float((state[1] - state[0]) * 1e3),

@@ -9,8 +9,8 @@ from duiramp.waveforms import WaveformError, crossings, post, sample, settled_fr
 
 RECORD = 128          # conversion clocks
 SKIP = 2              # clocks after cal_done before the record starts
-CM_BAND = 10e-3       # common mode counts as settled within this of its final value
-CM_TAIL = 32          # clocks that define the final common mode
+CM_BAND = 10e-3       # common mode counts as settled within this of vcm
+CM_TAIL = 16          # clocks inside the band that must follow
 
 
 def clock_edges(wave, vdd):
@@ -55,6 +55,8 @@ def figures(wave, vdd, cpu_seconds):
     y2_times = falling[falling > 1.5 * period] - 0.05 * period
     y1_cm = sample(time, (wave["y1p"] + wave["y1n"]) / 2, y1_times)
     y2_cm = sample(time, (wave["y2p"] + wave["y2n"]) / 2, y2_times)
+    y1_vcm = sample(time, wave["vcm"], y1_times)
+    y2_vcm = sample(time, wave["vcm"], y2_times)
 
     # x common modes through calibration, from the release of rst_n to cal_done
     release = crossings(time, wave["rst_n"], vdd / 2, rising=True)
@@ -83,7 +85,8 @@ def figures(wave, vdd, cpu_seconds):
     }
     # A common mode still moving at the end of the record gives no start-up time; the rest stands
     try:
-        settled = max(settled_from(y1_times, y1_cm, CM_BAND, CM_TAIL), settled_from(y2_times, y2_cm, CM_BAND, CM_TAIL))
+        settled = max(settled_from(y1_times, y1_cm, y1_vcm, CM_BAND, CM_TAIL),
+                      settled_from(y2_times, y2_cm, y2_vcm, CM_BAND, CM_TAIL))
     except WaveformError as unsettled:
         print(f"modulator_run: common mode {unsettled}, so ready_us is not printed", file=sys.stderr)
         return found

@@ -52,15 +52,18 @@ def sample(time, value, at):
     return np.interp(at, time, value)
 
 
-def settled_from(times, values, band, tail):
-    """The first time from which every later value stays within band of the mean of the last tail values."""
-    if values.size <= tail:
-        raise WaveformError(f"{values.size} values, more than {tail} needed to judge settling")
-    final = values[-tail:].mean()
-    outside = np.nonzero(np.abs(values - final) > band)[0]
-    if outside.size and outside[-1] >= values.size - tail:
-        raise WaveformError("not settled by the end of the record")
-    return times[outside[-1] + 1] if outside.size else times[0]
+def settled_from(times, values, target, band, tail):
+    """The first time from which every later value stays within band of target (a level or one per value).
+
+    At least tail values must follow inside the band, so that a record which ends as the value
+    arrives does not count as settled.
+    """
+    target = np.broadcast_to(np.asarray(target, dtype=float), values.shape)
+    outside = np.nonzero(np.abs(values - target) > band)[0]
+    first = outside[-1] + 1 if outside.size else 0
+    if values.size - first < tail:
+        raise WaveformError(f"not within {band * 1e3:.0f} mV of its target for {tail} values at the end of the record")
+    return times[first]
 
 
 def log_seconds(log):

@@ -37,17 +37,22 @@ def test_settling_is_counted(clocks):
     assert result["cpu_s_per_clock"] == pytest.approx(10, rel=0.01)   # 800 s over 80 clocks
 
 
-@pytest.mark.parametrize("error", [0.036, -0.012])
+@pytest.mark.parametrize("error", [0.006, -0.004])
 def test_common_mode_error_is_signed(error):
     result = figures(record(error=error), VDD, 800.0)
     assert result["cm_error_mv"] == pytest.approx(error * 1e3, abs=0.01)
-    assert result["settle_clocks"] == pytest.approx(10, abs=1)
 
 
 def test_common_mode_error_follows_vcm():
     wave = record()
-    wave["vcm"] = wave["vcm"] + 0.02
-    assert figures(wave, VDD, 800.0)["cm_error_mv"] == pytest.approx(-20, abs=0.01)
+    wave["vcm"] = wave["vcm"] + 0.005
+    assert figures(wave, VDD, 800.0)["cm_error_mv"] == pytest.approx(-5, abs=0.01)
+
+
+@pytest.mark.parametrize("error", [0.015, -0.015])
+def test_common_mode_beside_vcm_never_settles(error):
+    with pytest.raises(WaveformError):
+        figures(record(error=error), VDD, 800.0)
 
 
 def test_missing_vcm_fails():

@@ -28,7 +28,7 @@ def record(clocks=200, done_clock=40, bits=None, current=500e-6, cm_step_clock=2
         "vrefp": np.full_like(time, 0.8), "vrefn": np.full_like(time, 0.4),
         "qvdd": current * time,
         "y1p": cm + 0.05, "y1n": cm - 0.05, "y2p": cm, "y2n": cm,
-        "rst_n": np.where(index >= 4, VDD, 0.0),
+        "rst_n": np.where(index >= 4, VDD, 0.0), "vcm": np.full_like(time, VDD / 2),
         "x1p": np.full_like(time, 0.76), "x1n": np.full_like(time, 0.74),
         "x2p": np.where(index < 10, 0.4, 0.75), "x2n": np.where(index < 10, 0.4, 0.75),
     }

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from duiramp.waveforms import WaveformError, crossings, log_seconds, post, read_wrdata, sample
+from duiramp.waveforms import WaveformError, crossings, log_seconds, post, read_wrdata, sample, settled_from
 
 CASES = Path(__file__).parent / "cases"
 
@@ -66,3 +66,28 @@ def test_post_fails_on_a_missing_file(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         post("bench", "wave.dat", lambda wave, vdd: {})
     assert stop.value.code == 1
+
+
+def test_settling_is_judged_against_the_target():
+    times = np.arange(40.0)
+    values = np.where(times < 10, 0.8, 0.6)
+    assert settled_from(times, values, 0.6, 0.01, 16) == 10.0
+    assert settled_from(times, values, np.full(40, 0.605), 0.01, 16) == 10.0
+
+
+def test_a_level_beside_the_target_never_settles():
+    times = np.arange(40.0)
+    with pytest.raises(WaveformError):
+        settled_from(times, np.full(40, 0.615), 0.6, 0.01, 16)
+
+
+def test_a_step_that_never_returns_never_settles():
+    times = np.arange(40.0)
+    with pytest.raises(WaveformError):
+        settled_from(times, np.where(times < 10, 0.6, 0.8), 0.6, 0.01, 16)
+
+
+def test_settling_needs_the_tail_inside_the_band():
+    times = np.arange(40.0)
+    with pytest.raises(WaveformError):
+        settled_from(times, np.where(times < 30, 0.8, 0.6), 0.6, 0.01, 16)
