@@ -111,5 +111,6 @@ echo "step63_mv = $&step63_mv"
 echo "dnl_lsb = $&dnl_lsb"
 echo "dir_ok = $&dir_ok"
 echo "switch_ns = $&switch_ns"
+rusage all
 .endc
 .end

@@ -1,5 +1,5 @@
 Bias currents and ladder taps at both speeds, and start-up from a 1 us supply ramp
-* prints ichg_fast_ua, ichg_slow_ua, isink_fast_ua, isink_slow_ua, itail_ua, idet_ua, vpresetn_v, vpresetp_v, vcmx_v, ibias_total_ua, ibias_total_slow_ua, startup_ns
+* prints ichg_fast_ua, ichg_slow_ua, isink_fast_ua, isink_slow_ua, idet_ua, vpresetn_v, vpresetp_v, vcmx_v, ibias_total_ua, ibias_total_slow_ua, startup_ns
 
 * SUPPLY
 * The supply holds VDD for the operating point and ramps from 0 V over 1 us in the transient.
@@ -45,7 +45,6 @@ let ichg_fast_ua = i(vmp1)*1e6
 let isink_fast_ua = i(vmn1)*1e6
 let ichg_slow_ua = i(vmp2)*1e6
 let isink_slow_ua = i(vmn2)*1e6
-let itail_ua = @n.xdet.xm3.nsg13_lv_nmos[ids]*1e6
 let idet_ua = i(vdet)*1e6
 let vpresetn_v = v(vpresetn1)
 let vpresetp_v = v(vpresetp1)
@@ -54,7 +53,7 @@ let ibias_total_ua = i(vfast)*1e6
 let ibias_total_slow_ua = i(vslow)*1e6
 let vout_p_v = v(outp1)
 let vout_n_v = v(outn1)
-print ichg_fast_ua isink_fast_ua ichg_slow_ua isink_slow_ua itail_ua idet_ua
+print ichg_fast_ua isink_fast_ua ichg_slow_ua isink_slow_ua idet_ua
 print vpresetn_v vpresetp_v vcmx_v ibias_total_ua ibias_total_slow_ua vout_p_v vout_n_v
 print v(vbn_det1) v(vbref1) v(vbn_chg1) v(vcas_p1) v(vcas_n1)
 print v(vbref2) v(vbn_chg2) v(vcas_p2) v(vcas_n2)
@@ -72,4 +71,5 @@ if tstart > 0 & final > 0
 else
   echo "startup_ns = failed"
 end
+rusage all
 .endc

@@ -129,5 +129,6 @@ echo "track_err_mv = $&track_err_mv"
 echo "vgs_max_v = $&vgs_max_v"
 echo "gate_off_mv = $&gate_off_mv"
 echo "hold_step_mv = $&hold_step_mv"
+rusage all
 .endc
 .end

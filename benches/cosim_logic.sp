@@ -72,6 +72,7 @@ if t_done > t_release & t_release > 0
 else
   echo "cosim_logic: cal_done never rose"
 end
+rusage all
 .endc
 
 .end

@@ -132,4 +132,5 @@ if tf > 5n
 else
   echo "reset_ns = failed"
 end
+rusage all
 .endc

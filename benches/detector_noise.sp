@@ -69,4 +69,5 @@ set rppd_noise = "$&rppd_noise"
 noise v(ideal) videal dec 10 1k 1meg
 let rppd_ratio = $rppd_noise/onoise_total
 print rppd_ratio
+rusage all
 .endc

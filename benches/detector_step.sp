@@ -58,5 +58,6 @@ if idet > 0
 else
   echo "idet_ua = failed"
 end
+rusage all
 .endc
 .end

@@ -1,5 +1,5 @@
 phase_timing: two-phase clock generator at 40 MHz
-* Prints nonoverlap12_ns, nonoverlap21_ns, nonoverlap12_b_ns, nonoverlap21_b_ns, early1_ns, early2_ns, pre1_ns, pre2_ns, pre1_lag_ns, pre2_lag_ns, edge_max_ps, ipg_ua and tpts_per_clock.
+* Prints nonoverlap_ns (the least of the four below), nonoverlap12_ns, nonoverlap21_ns, nonoverlap12_b_ns, nonoverlap21_b_ns, early1_ns, early2_ns, pre1_ns, pre2_ns, pre1_lag_ns, pre2_lag_ns, edge_max_ps, ipg_ua and tpts_per_clock.
 
 * SUPPLY
 * The supply ramps from 0 over 1 us with the clock running, as in the whole-modulator benches, and
@@ -47,6 +47,7 @@ let v10 = vdd_value * 0.1
 let v90 = vdd_value * 0.9
 
 * EDGE TIMES
+let worst = -1
 let t_p1_fall = -1
 let t_p1e_fall = -1
 let t_p2_rise = -1
@@ -87,6 +88,10 @@ if t_p1_fall > t_p1e_fall & t_p1e_fall > 0 & t_p2_rise > t_p1_fall & t_p2_fall >
   meas tran early2 trig v(p2e) val=$&vh fall=1 from=1018n targ v(p2) val=$&vh fall=1 from=1018n
   let early2_ns = early2 * 1e9
   print nonoverlap12_ns nonoverlap21_ns early1_ns early2_ns
+  let worst = nonoverlap12_ns
+  if nonoverlap21_ns < worst
+    let worst = nonoverlap21_ns
+  end
 else
   echo "phase_timing: phase edges out of order or missing"
 end
@@ -96,6 +101,16 @@ if t_p1_b_rise > 0 & t_p2_b_fall > t_p1_b_rise & t_p2_b_rise > 0 & t_p1_b_fall >
   meas tran nonoverlap21_b trig v(p2_b) val=$&vh rise=1 from=1018n targ v(p1_b) val=$&vh fall=1 from=1018n
   let nonoverlap21_b_ns = nonoverlap21_b * 1e9
   print nonoverlap12_b_ns nonoverlap21_b_ns
+  if worst > 0
+    if nonoverlap12_b_ns < worst
+      let worst = nonoverlap12_b_ns
+    end
+    if nonoverlap21_b_ns < worst
+      let worst = nonoverlap21_b_ns
+    end
+    let nonoverlap_ns = worst
+    print nonoverlap_ns
+  end
 else
   echo "phase_timing: complement edges out of order or missing"
 end
@@ -152,6 +167,7 @@ if q_start > 0 & q_end > q_start
 else
   echo "phase_timing: supply current not measured"
 end
+rusage all
 .endc
 
 .end

@@ -145,5 +145,6 @@ echo "ok_pos = $&ok_pos"
 echo "ok_neg = $&ok_neg"
 echo "iq_ua = $&iq_ua"
 echo "offset_mv = $&offset_mv"
+rusage all
 .endc
 .end

@@ -96,6 +96,7 @@ if on_restart < vh
   let restart_ok = 1
 end
 print corr_ok timeout_ok stale_ok restart_ok
+rusage all
 .endc
 
 .end
