@@ -229,8 +229,13 @@ test does not exist in the project today.
        stands
    * - R7
      - moderate
-     - Over 69 clocks the record residue of an ideal modulator near +0.2 V reaches 12.8 mV, so the
-       8.7 mV of the first shortened run said nothing about offset.
+     - The 8.7 mV DC error of the first shortened run (69 clocks) was read as record residue, from
+       an ideal loop that took y1 from the clock before into the second integrator (5.8 mV over
+       128 clocks, 12.8 mV over 69). That is not this loop. With the loop as built (y2 takes the y1
+       just transferred), a scratch Python run of the ideal equations over 2000 random starting
+       states and record starts, inputs within 5 mV of +0.2 V, leaves at most 1.2 mV over
+       128 clocks (0.29 mV at the 90th percentile), 3.5 mV over 69 and 3.8 mV over 64, and at most
+       1.9 mV at -0.3 V over 128 clocks. The 8.7 mV was therefore mostly circuit error.
      - The record stays at 128 clocks, and offsets are judged on full records only.
      - function rows
      - yes
