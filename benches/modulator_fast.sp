@@ -1,12 +1,15 @@
 Duiramp whole modulator, fast speed: prints dc_error_mv, power_mw, ready_us and cpu_s_per_clock through duiramp.modulator_run
-* The supply ramps from 0 over 1 us, rst_n is released at 1.1 us, calibration runs to cal_done and
+* The supply ramps from 0 over 0.2 us, rst_n is released at 0.3 us, calibration runs to cal_done and
 * the bitstream of a -6 dBFS DC input (+0.2 V differential) is read over the 128 clocks after it.
+* cal_done rises about 0.91 us after the release at every corner, so the record ends near 4.47 us;
+* the run stops 5 clocks later. Start-up from a slow supply ramp is shown by bias_op and
+* phase_timing, which ramp over 1 us.
 
 * OPTIONS
 .include whole_circuit_options.inc
 
 * PARAMETERS
-.param fclk=40e6 tramp=1u trst=1.1u
+.param fclk=40e6 tramp=0.2u trst=0.3u
 
 * SUPPLY
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -51,7 +54,7 @@ xle error_pad cal_error vdd vss sg13g2_inv_1
 save v(clk) v(dout) v(cal_done) v(cal_error) v(inp) v(inn) v(vrefp) v(vrefn) i(vdd)
 + v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(rst_n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(vcm) v(xdut.vcas_p) v(xdut.vcas_n) v(xdut.vbn_chg) v(xdut.vbref) v(xdut.xi1.on) v(xdut.xi1.vbpc)
-tran 100p 5.5u 0 0.1n
+tran 100p 4.6u 0 0.1n
 let qvdd = integ(-i(vdd))
 let clk = v(clk)
 let dout = v(dout)

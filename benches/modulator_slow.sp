@@ -1,6 +1,8 @@
-Duiramp whole modulator, slow speed: prints power_mw, dc_error_mv, ready_us and cpu_s_per_clock through duiramp.modulator_run
-* The supply ramps from 0 over 1 us, rst_n is released at 1.1 us (speed low), calibration runs to cal_done and
-* the bitstream of a -6 dBFS DC input (+0.2 V differential) is read over the 128 clocks after it.
+Duiramp whole modulator, slow speed: prints power_mw, ready_us, the common-mode errors and cpu_s_per_clock through duiramp.modulator_run
+* The supply ramps from 0 over 0.2 us, rst_n is released at 0.3 us (speed low), calibration runs to
+* cal_done at about 3.95 us, and the modulator converts a -6 dBFS DC input (+0.2 V differential) for
+* 32 clocks after it. The record gives supply power and the common mode in the slow speed; the DC
+* error of the 128-clock record is the fast-speed deck's figure.
 
 * OPTIONS
 .include whole_circuit_options.inc
@@ -9,7 +11,7 @@ Duiramp whole modulator, slow speed: prints power_mw, dc_error_mv, ready_us and 
 * too small' at 7.235 us (review finding R8); at 0.2 ns it ran through (doc/design_notes.rst).
 
 * PARAMETERS
-.param fclk=10e6 tramp=1u trst=1.1u
+.param fclk=10e6 tramp=0.2u trst=0.3u
 
 * SUPPLY
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -54,7 +56,7 @@ xle error_pad cal_error vdd vss sg13g2_inv_1
 save v(clk) v(dout) v(cal_done) v(cal_error) v(inp) v(inn) v(vrefp) v(vrefn) i(vdd)
 + v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(rst_n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(vcm) v(xdut.vcas_p) v(xdut.vcas_n) v(xdut.vbn_chg) v(xdut.vbref) v(xdut.xi1.on) v(xdut.xi1.vbpc)
-tran 100p 18.2u 0 0.2n
+tran 100p 7.6u 0 0.2n
 let qvdd = integ(-i(vdd))
 let clk = v(clk)
 let dout = v(dout)
