@@ -5,12 +5,27 @@ import sys
 import numpy as np
 
 from duiramp.bitstream import dc_error_mv
-from duiramp.waveforms import WaveformError, crossings, post, sample, settled_from
+from duiramp.waveforms import (WaveformError, crossings, line_slope, peak_to_peak, post, sample, settled_from,
+                               window_mean)
 
 RECORD = 128          # conversion clocks
 SKIP = 2              # clocks after cal_done before the record starts
 CM_BAND = 10e-3       # common mode counts as settled within this of vcm
 CM_TAIL = 16          # clocks inside the band that must follow
+RAMP_OFFSET = 0.09    # slope windows at vcm - 0.09 V and vcm + 0.09 V
+RAMP_BAND = 20e-3     # half-width of a slope window
+RAMP_COUNT = 5        # ramps that must cross a window for its slope to be printed
+BIAS_LINES = ("vcas_p", "vcas_n", "vbn_chg", "vbref", "vbpc1")
+VECTORS = ("time", "clk", "dout", "cal_done", "cal_error", "inp", "inn", "vrefp", "vrefn", "qvdd",
+           "y1p", "y1n", "y2p", "y2n", "rst_n", "x1p", "x1n", "x2p", "x2n", "vcm", "on1") + BIAS_LINES
+
+# (output, window side) of each slope figure; n slopes are printed as magnitudes
+SLOPES = {
+    "p_slope_bottom_mv_ns": ("y1p", -1),
+    "p_slope_top_mv_ns": ("y1p", 1),
+    "n_slope_bottom_mv_ns": ("y1n", -1),
+    "n_slope_top_mv_ns": ("y1n", 1),
+}
 
 
 def clock_edges(wave, vdd):
@@ -28,7 +43,43 @@ def first_after(edges, time, count=0):
     return later[count]
 
 
+def ramp_slopes(wave, vdd, start, stop):
+    """Median over ramps of each output's fitted slope across its windows, in V/s, while on1 is high.
+
+    A ramp counts for a window only if it crosses the whole window within one on1 pulse. A window
+    that fewer than RAMP_COUNT ramps cross gets no figure.
+    """
+    time = wave["time"]
+    rises = crossings(time, wave["on1"], vdd / 2, rising=True)
+    falls = crossings(time, wave["on1"], vdd / 2, rising=False)
+    pulses = [(rise, falls[falls > rise][0]) for rise in rises
+              if start <= rise < stop and np.any(falls > rise)]
+
+    found = {}
+    for name, (output, side) in SLOPES.items():
+        slopes = []
+        for rise, fall in pulses:
+            inside = (time > rise) & (time < fall)
+            offset = wave[output][inside] - (wave["vcm"][inside] + side * RAMP_OFFSET)
+            if offset.size == 0 or offset.min() > -RAMP_BAND or offset.max() < RAMP_BAND:
+                continue
+            window = np.abs(offset) <= RAMP_BAND
+            if np.count_nonzero(window) < 3:
+                continue
+            slopes.append(line_slope(time[inside][window], wave[output][inside][window]))
+        if len(slopes) < RAMP_COUNT:
+            print(f"modulator_run: {len(slopes)} ramps of {output} cross vcm {side * RAMP_OFFSET:+.2f} V, "
+                  f"fewer than {RAMP_COUNT}, so {name} is not printed", file=sys.stderr)
+            continue
+        slope = float(np.median(slopes))
+        found[name] = (slope if output == "y1p" else -slope) * 1e-6
+    return found
+
+
 def figures(wave, vdd, cpu_seconds):
+    missing = [name for name in VECTORS if name not in wave]
+    if missing:
+        raise WaveformError(f"the record lacks {', '.join(missing)}")
     time = wave["time"]
     rising, falling = clock_edges(wave, vdd)
     period = float(np.median(np.diff(rising)))
@@ -40,6 +91,9 @@ def figures(wave, vdd, cpu_seconds):
     edges = rising[(rising >= start)][:RECORD]
     if edges.size < RECORD:
         raise WaveformError(f"only {edges.size} clocks after calibration, {RECORD} needed")
+    stop = edges[-1] + period
+    if stop > time[-1]:
+        raise WaveformError("the record ends inside the last conversion clock")
     bits = (sample(time, wave["dout"], edges - 0.05 * period) > vdd / 2).astype(int)
 
     ends = edges[-1] + 0.5 * period
@@ -57,6 +111,12 @@ def figures(wave, vdd, cpu_seconds):
     y2_cm = sample(time, (wave["y2p"] + wave["y2n"]) / 2, y2_times)
     y1_vcm = sample(time, wave["vcm"], y1_times)
     y2_vcm = sample(time, wave["vcm"], y2_times)
+
+    # Common modes over the conversion record
+    y1_record = (y1_times > start) & (y1_times < stop)
+    y2_record = (y2_times > start) & (y2_times < stop)
+    y1_cm_record = y1_cm[y1_record]
+    y2_cm_record = y2_cm[y2_record]
 
     # x common modes through calibration, from the release of rst_n to cal_done
     release = crossings(time, wave["rst_n"], vdd / 2, rising=True)
@@ -77,13 +137,26 @@ def figures(wave, vdd, cpu_seconds):
         "cal_error": float(np.any(sample(time, wave["cal_error"], edges) > vdd / 2)),
         "y1_cm_v": float(y1_cm[-CM_TAIL:].mean()),
         "y2_cm_v": float(y2_cm[-CM_TAIL:].mean()),
+        "y1_cm_error_mv": float(np.mean(y1_cm_record - y1_vcm[y1_record]) * 1e3),
+        "y2_cm_error_mv": float(np.mean(y2_cm_record - y2_vcm[y2_record]) * 1e3),
+        "y1_cm_scatter_mv": float(np.max(np.abs(y1_cm_record - y1_cm_record.mean())) * 1e3),
+        "y2_cm_scatter_mv": float(np.max(np.abs(y2_cm_record - y2_cm_record.mean())) * 1e3),
         "x1_cm_cal_min_v": float(x1_cm.min()),
         "x1_cm_cal_max_v": float(x1_cm.max()),
         "x2_cm_cal_min_v": float(x2_cm.min()),
         "x2_cm_cal_max_v": float(x2_cm.max()),
-        "cpu_s_per_clock": cpu_seconds / (time[-1] / period),
     }
-    # A common mode still moving at the end of the record gives no start-up time; the rest stands
+
+    # Bias lines over the conversion record
+    for line in BIAS_LINES:
+        found[f"{line}_mean_v"] = window_mean(time, wave[line], start, stop)
+    for line in ("vcas_p", "vcas_n"):
+        found[f"{line}_swing_mv"] = float(peak_to_peak(time, wave[line], edges, period).max() * 1e3)
+
+    found.update(ramp_slopes(wave, vdd, start, stop))
+    found["cpu_s_per_clock"] = cpu_seconds / (time[-1] / period)
+
+    # A common mode outside the band at the end of the record gives no start-up time; the rest stands
     try:
         settled = max(settled_from(y1_times, y1_cm, y1_vcm, CM_BAND, CM_TAIL),
                       settled_from(y2_times, y2_cm, y2_vcm, CM_BAND, CM_TAIL))

@@ -66,6 +66,34 @@ def settled_from(times, values, target, band, tail):
     return times[first]
 
 
+def window_mean(time, value, start, stop):
+    """Time average of value from start to stop."""
+    if stop <= start:
+        raise WaveformError("an empty averaging window")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    levels = np.concatenate([sample(time, value, [start]), value[inside], sample(time, value, [stop])])
+    return float(np.sum(np.diff(points) * (levels[1:] + levels[:-1]) / 2) / (stop - start))
+
+
+def peak_to_peak(time, value, starts, length):
+    """Peak-to-peak of value within each window [start, start + length)."""
+    spans = []
+    for start in starts:
+        levels = sample(time, value, [start, start + length])
+        inside = value[(time > start) & (time < start + length)]
+        spans.append(np.ptp(np.concatenate([levels, inside])))
+    return np.array(spans)
+
+
+def line_slope(time, value):
+    """Slope of the least-squares straight line through the points."""
+    if time.size < 3:
+        raise WaveformError("fewer than three points for a straight-line fit")
+    centred = time - time.mean()
+    return float(np.dot(centred, value - value.mean()) / np.dot(centred, centred))
+
+
 def log_seconds(log):
     """Total CPU seconds that ngspice reported in a run log (rusage)."""
     for line in Path(log).read_text(errors="replace").split("\n"):

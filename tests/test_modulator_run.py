@@ -6,12 +6,29 @@ from duiramp.waveforms import WaveformError
 from tests.test_bitstream import first_order_bits
 
 VDD = 1.2
+VCM = VDD / 2
 PERIOD = 25e-9
-STEP = 0.5e-9
+STEP = 0.1e-9
+START = 43            # first record clock: cal_done at clock 40, two clocks skipped
+
+# Ramp slopes in V/ns below and above vcm; unequal so that a swapped window or sign shows
+P_BOTTOM, P_TOP = 0.050, 0.040
+N_BOTTOM, N_TOP = 0.045, 0.060
 
 
-def record(clocks=200, done_clock=40, bits=None, current=500e-6, cm_step_clock=20):
-    """A synthetic run: dout holds each bit from a falling edge and its inverse after the rising edge."""
+def ramp(since, preset, first, second, final):
+    """An output ramping from preset at slope first until vcm and at slope second after it, held at final."""
+    direction = 1 if preset < VCM else -1
+    to_vcm = (VCM - preset) / (direction * first)
+    level = np.where(since < to_vcm, preset + direction * first * since, VCM + direction * second * (since - to_vcm))
+    return np.minimum(level, final) if direction > 0 else np.maximum(level, final)
+
+
+def record(clocks=200, done_clock=40, bits=None, current=500e-6, cm_step_clock=20, swing=None):
+    """A synthetic run: dout holds each bit from a falling edge and its inverse after the rising edge.
+
+    y1 ramps in the clock's low half while on1 is high, from the presets to cm +- swing (per clock).
+    """
     time = np.arange(0, clocks * PERIOD, STEP)
     phase = (time % PERIOD) / PERIOD
     clock = np.where(phase < 0.5, VDD, 0.0)
@@ -20,18 +37,33 @@ def record(clocks=200, done_clock=40, bits=None, current=500e-6, cm_step_clock=2
         bits = np.concatenate([np.zeros(done_clock + 3, int), first_order_bits(0.5, clocks)])
     held = bits[index]
     dout = np.where(phase >= 0.5, held, 1 - held) * VDD
-    cm = np.where(index < cm_step_clock, 0.5, VDD / 2)
+    cm = np.where(index < cm_step_clock, 0.5, VCM)
+    swing = np.full(clocks, 0.15) if swing is None else swing
+
+    on = (phase >= 0.54) & (phase < 0.94)
+    since = np.maximum(phase - 0.54, 0) * PERIOD * 1e9
+    y1p = ramp(since, 0.3, P_BOTTOM, P_TOP, VCM + swing[index])
+    y1n = ramp(since, 0.9, N_TOP, N_BOTTOM, VCM - swing[index])
+    y1p = np.where(on, y1p, np.where(phase >= 0.5, 0.3, VCM + swing[index])) + cm - VCM
+    y1n = np.where(on, y1n, np.where(phase >= 0.5, 0.9, VCM - swing[index])) + cm - VCM
+
     return {
         "time": time, "clk": clock, "dout": dout,
         "cal_done": np.where(index >= done_clock, VDD, 0.0), "cal_error": np.zeros_like(time),
         "inp": np.full_like(time, 0.7), "inn": np.full_like(time, 0.5),
         "vrefp": np.full_like(time, 0.8), "vrefn": np.full_like(time, 0.4),
         "qvdd": current * time,
-        "y1p": cm + 0.05, "y1n": cm - 0.05, "y2p": cm, "y2n": cm,
-        "rst_n": np.where(index >= 4, VDD, 0.0), "vcm": np.full_like(time, VDD / 2),
+        "y1p": y1p, "y1n": y1n, "y2p": cm, "y2n": cm.copy(), "on1": np.where(on, VDD, 0.0),
+        "rst_n": np.where(index >= 4, VDD, 0.0), "vcm": np.full_like(time, VCM),
         "x1p": np.full_like(time, 0.76), "x1n": np.full_like(time, 0.74),
         "x2p": np.where(index < 10, 0.4, 0.75), "x2n": np.where(index < 10, 0.4, 0.75),
+        "vcas_p": np.where(index < START - 2, 0.5, 0.40), "vcas_n": np.where(index < START - 2, 0.6, 0.72),
+        "vbn_chg": np.full_like(time, 0.45), "vbref": np.full_like(time, 0.55), "vbpc1": np.full_like(time, 0.62),
     }
+
+
+def clock_of(wave):
+    return (wave["time"] // PERIOD).astype(int)
 
 
 def test_known_run():
@@ -45,6 +77,8 @@ def test_known_run():
     assert result["x2_cm_cal_max_v"] == pytest.approx(0.75)
     assert result["cm_settled_us"] == pytest.approx(20 * PERIOD * 1e6, abs=0.03)
     assert result["ready_us"] == pytest.approx(1.0, abs=0.02)
+    assert result["y1_cm_error_mv"] == pytest.approx(0, abs=0.01)
+    assert result["y1_cm_scatter_mv"] == pytest.approx(0, abs=0.01)
     assert result["cpu_s_per_clock"] == pytest.approx(0.5, rel=0.01)
 
 
@@ -61,12 +95,102 @@ def test_late_common_mode_sets_ready():
 
 def test_unsettled_common_mode_leaves_out_ready_only():
     wave = record()
-    wobble = np.where((wave["time"] // PERIOD).astype(int) % 2 == 0, 0.03, -0.03)
+    wobble = np.where(clock_of(wave) % 2 == 0, 0.03, -0.03)
     wave["y1p"] = wave["y1p"] + wobble
     wave["y1n"] = wave["y1n"] + wobble
     result = figures(wave, VDD, 100.0)
     assert "ready_us" not in result and "cm_settled_us" not in result
     assert result["dc_error_mv"] < 3
+
+
+@pytest.mark.parametrize("output", ["y1", "y2"])
+def test_a_common_mode_that_never_returns_gives_no_ready(output):
+    wave = record()
+    step = np.where(clock_of(wave) >= 30, 0.2, 0.0)
+    wave[f"{output}p"] = wave[f"{output}p"] + step
+    wave[f"{output}n"] = wave[f"{output}n"] + step
+    result = figures(wave, VDD, 100.0)
+    assert "ready_us" not in result and "cm_settled_us" not in result
+    assert result[f"{output}_cm_error_mv"] == pytest.approx(200, abs=0.1)
+    assert result["dc_error_mv"] < 3 and result["power_mw"] == pytest.approx(0.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("output", ["y1", "y2"])
+def test_a_common_mode_beside_vcm_gives_no_ready(output):
+    wave = record()
+    wave[f"{output}p"] = wave[f"{output}p"] - 0.015
+    wave[f"{output}n"] = wave[f"{output}n"] - 0.015
+    result = figures(wave, VDD, 100.0)
+    assert "ready_us" not in result and "cm_settled_us" not in result
+    assert result[f"{output}_cm_error_mv"] == pytest.approx(-15, abs=0.1)
+    assert result[f"{output}_cm_v"] == pytest.approx(VCM - 0.015, abs=1e-4)
+    assert result["dc_error_mv"] < 3
+
+
+@pytest.mark.parametrize("first, second", [(0.005, -0.007), (-0.007, 0.005), (0.007, -0.005)])
+def test_common_mode_error_and_scatter_over_the_record(first, second):
+    wave = record()
+    clock = clock_of(wave)
+    shift = np.where(clock >= START, 0.003, 0.0)
+    shift = shift + np.where(clock == 70, first, 0.0) + np.where(clock == 150, second, 0.0)
+    # A large excursion before the record counts for neither figure
+    shift = shift + np.where(clock == 30, 0.05, 0.0)
+    wave["y2p"] = wave["y2p"] + shift
+    wave["y2n"] = wave["y2n"] + shift
+    result = figures(wave, VDD, 100.0)
+    mean = 3 + (first + second) * 1e3 / 128
+    assert result["y2_cm_error_mv"] == pytest.approx(mean, abs=0.01)
+    assert result["y2_cm_scatter_mv"] == pytest.approx(7 - abs(first + second) * 1e3 / 128, abs=0.01)
+    assert result["y1_cm_scatter_mv"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("early, late", [(0.012, 0.008), (0.008, 0.012)])
+def test_bias_line_means_and_swings(early, late):
+    wave = record()
+    clock = clock_of(wave)
+    phase = (wave["time"] % PERIOD) / PERIOD
+    square = np.where(phase < 0.5, 0.5, -0.5)
+    amplitude = np.where(clock == 60, early, np.where(clock == 160, late, 0.004))
+    wave["vcas_p"] = wave["vcas_p"] + amplitude * square
+    wave["vcas_n"] = wave["vcas_n"] - 0.003 * square
+    result = figures(wave, VDD, 100.0)
+    assert result["vcas_p_mean_v"] == pytest.approx(0.40, abs=1e-4)
+    assert result["vcas_n_mean_v"] == pytest.approx(0.72, abs=1e-4)
+    assert result["vcas_p_swing_mv"] == pytest.approx(12, abs=0.05)
+    assert result["vcas_n_swing_mv"] == pytest.approx(3, abs=0.05)
+    assert result["vbn_chg_mean_v"] == pytest.approx(0.45)
+    assert result["vbref_mean_v"] == pytest.approx(0.55)
+    assert result["vbpc1_mean_v"] == pytest.approx(0.62)
+
+
+def test_ramp_slopes_at_bottom_and_top():
+    result = figures(record(), VDD, 100.0)
+    assert result["p_slope_bottom_mv_ns"] == pytest.approx(P_BOTTOM * 1e3, rel=1e-3)
+    assert result["p_slope_top_mv_ns"] == pytest.approx(P_TOP * 1e3, rel=1e-3)
+    assert result["n_slope_bottom_mv_ns"] == pytest.approx(N_BOTTOM * 1e3, rel=1e-3)
+    assert result["n_slope_top_mv_ns"] == pytest.approx(N_TOP * 1e3, rel=1e-3)
+
+
+def test_a_window_crossed_by_four_ramps_gets_no_slope(capsys):
+    swing = np.full(200, 0.06)
+    swing[[50, 80, 110, 140]] = 0.15
+    result = figures(record(swing=swing), VDD, 100.0)
+    assert "p_slope_top_mv_ns" not in result and "n_slope_bottom_mv_ns" not in result
+    assert result["p_slope_bottom_mv_ns"] == pytest.approx(P_BOTTOM * 1e3, rel=1e-3)
+    assert result["n_slope_top_mv_ns"] == pytest.approx(N_TOP * 1e3, rel=1e-3)
+    assert "p_slope_top_mv_ns is not printed" in capsys.readouterr().err
+
+    swing[170] = 0.15
+    assert "p_slope_top_mv_ns" in figures(record(swing=swing), VDD, 100.0)
+
+
+def test_ramp_enable_stuck_low_gives_no_slopes(capsys):
+    wave = record()
+    wave["on1"] = np.zeros_like(wave["time"])
+    result = figures(wave, VDD, 100.0)
+    assert not any(name.endswith("_mv_ns") for name in result)
+    assert result["dc_error_mv"] < 3
+    assert capsys.readouterr().err.count("is not printed") == 4
 
 
 def test_short_record_fails():
@@ -77,5 +201,12 @@ def test_short_record_fails():
 def test_no_cal_done_fails():
     wave = record()
     wave["cal_done"] = np.zeros_like(wave["time"])
+    with pytest.raises(WaveformError):
+        figures(wave, VDD, 100.0)
+
+
+def test_missing_vector_fails():
+    wave = record()
+    del wave["vcas_n"]
     with pytest.raises(WaveformError):
         figures(wave, VDD, 100.0)

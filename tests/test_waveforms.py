@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from duiramp.waveforms import WaveformError, crossings, log_seconds, post, read_wrdata, sample, settled_from
+from duiramp.waveforms import (WaveformError, crossings, line_slope, log_seconds, peak_to_peak, post, read_wrdata, sample,
+                               settled_from, window_mean)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -91,3 +92,31 @@ def test_settling_needs_the_tail_inside_the_band():
     times = np.arange(40.0)
     with pytest.raises(WaveformError):
         settled_from(times, np.where(times < 30, 0.8, 0.6), 0.6, 0.01, 16)
+
+
+def test_window_mean_weighs_by_time():
+    time = np.array([0.0, 1.0, 4.0])
+    value = np.array([0.0, 2.0, 2.0])
+    assert window_mean(time, value, 0.0, 4.0) == pytest.approx(7 / 4)
+    assert window_mean(time, value, 0.5, 2.0) == pytest.approx((0.5 * 1.5 + 2.0) / 1.5)
+    with pytest.raises(WaveformError):
+        window_mean(time, value, 2.0, 2.0)
+    with pytest.raises(WaveformError):
+        window_mean(time, value, 1.0, 5.0)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_peak_to_peak_of_each_window(first, second):
+    time = np.arange(0.0, 4.0, 0.25)
+    value = np.where(time == 1.5, first, 0.0) + np.where(time == 2.5, -second, 0.0)
+    spans = peak_to_peak(time, value, [0.0, 1.0, 2.0], 0.9)
+    assert spans == pytest.approx([0.0, first, second])
+
+
+def test_line_slope_of_a_noisy_ramp():
+    time = np.linspace(0, 1e-9, 11)
+    value = 0.5 + 6e7 * time + np.tile([1e-3, -1e-3], 6)[:11]
+    assert line_slope(time, value) == pytest.approx(6e7, rel=0.05)
+    assert line_slope(time, -value) == pytest.approx(-6e7, rel=0.05)
+    with pytest.raises(WaveformError):
+        line_slope(time[:2], value[:2])
