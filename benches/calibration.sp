@@ -1,4 +1,4 @@
-Overshoot calibration of the first integrator, fast speed: prints clocks, residual_mv, untrimmed_mv, trip_to_off_ns and timeouts through duiramp.calibration_run
+Overshoot calibration of the first integrator, fast speed: prints clocks, residual_mv, untrimmed_mv, correction_mv, lsb_mv, trip_to_off_ns and timeouts through duiramp.calibration_run
 * The first integrator with C3 attached, its bias and phases, and the calibration logic. The second
 * integrator is absent: its timeout input is tied high, so its search never ends and the first one
 * stays in calibration (zero differential input) for the 16 clocks after it has settled.
@@ -35,7 +35,8 @@ let k2 = v(k1_2)
 let k3 = v(k1_3)
 let k4 = v(k1_4)
 let k5 = v(k1_5)
-linearize clk rst_n tre xp xn corr trip on timeout k0 k1 k2 k3 k4 k5
+* wrdata writes the simulator's own time points, not a 100 ps grid, because the sources' turn-off
+* and the array's step overlap within a few hundred picoseconds and are read apart.
 set wr_vecnames
 set wr_singlescale
 wrdata calibration.dat clk rst_n tre xp xn corr trip on timeout k0 k1 k2 k3 k4 k5

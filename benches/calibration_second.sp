@@ -1,4 +1,4 @@
-Overshoot calibration of the second integrator, fast speed: prints clocks, residual_mv, untrimmed_mv, trip_to_off_ns and timeouts through duiramp.calibration_run
+Overshoot calibration of the second integrator, fast speed: prints clocks, residual_mv, untrimmed_mv, correction_mv, lsb_mv, trip_to_off_ns and timeouts through duiramp.calibration_run
 * Both integrators, their bias and phases, the quantizer's load and the calibration logic. The first
 * integrator's timeout input to the logic is tied high, so its search never ends and the second one
 * stays in calibration for the 16 clocks after it has settled, with C3 and C5 switching onto x2 as in
@@ -48,7 +48,8 @@ let k2 = v(k2_2)
 let k3 = v(k2_3)
 let k4 = v(k2_4)
 let k5 = v(k2_5)
-linearize clk rst_n tre xp xn corr trip on timeout k0 k1 k2 k3 k4 k5
+* wrdata writes the simulator's own time points, not a 100 ps grid, because the sources' turn-off
+* and the array's step overlap within a few hundred picoseconds and are read apart.
 set wr_vecnames
 set wr_singlescale
 wrdata calibration.dat clk rst_n tre xp xn corr trip on timeout k0 k1 k2 k3 k4 k5

@@ -1,4 +1,4 @@
-Overshoot calibration of the first integrator, slow speed: prints cal_error_peak and clk_peak, and clocks, residual_mv, untrimmed_mv, trip_to_off_ns and timeouts through duiramp.calibration_run
+Overshoot calibration of the first integrator, slow speed: prints cal_error_peak and clk_peak, and clocks, residual_mv, untrimmed_mv, correction_mv, lsb_mv, trip_to_off_ns and timeouts through duiramp.calibration_run
 * benches/calibration.sp at 10 MHz with speed tied low (design review case 11): the bias, the
 * detector and the ramp run at their slow-speed currents, and the residual must hold to 3 mV without
 * cal_error. The second integrator is absent as there, so the first stays in calibration for the
@@ -43,7 +43,8 @@ let k2 = v(k1_2)
 let k3 = v(k1_3)
 let k4 = v(k1_4)
 let k5 = v(k1_5)
-linearize clk rst_n tre xp xn corr trip on timeout k0 k1 k2 k3 k4 k5
+* wrdata writes the simulator's own time points, not a 100 ps grid, because the sources' turn-off
+* and the array's step overlap within a few hundred picoseconds and are read apart.
 set wr_vecnames
 set wr_singlescale
 wrdata calibration.dat clk rst_n tre xp xn corr trip on timeout k0 k1 k2 k3 k4 k5

@@ -1,4 +1,4 @@
-"""Figures of the calibration bench: clocks to settle, residual overshoot after trim and overshoot before it."""
+"""Figures of the calibration bench: clocks to settle, residual overshoot after trim, overshoot before it and the array's step."""
 
 import numpy as np
 
@@ -6,6 +6,11 @@ from duiramp.waveforms import WaveformError, crossings, post, sample
 
 KEPT = 16             # settled clocks that the residual is taken over
 BITS = 6
+GRID = 5e-12          # resampling step between trip and the end of the transfer
+EDGE = 0.05           # the array's fall starts where the x difference falls at this fraction of its steepest
+SLOPE = 0.1e-9        # slopes are read over this
+QUIET = 0.1           # before the array switches, x may rise at most this fraction of the ramp's slope
+LSB_FLOOR = 0.5e-3    # a step under this per code means the array did not switch
 
 
 def code_per_clock(wave, vdd, times):
@@ -13,6 +18,35 @@ def code_per_clock(wave, vdd, times):
     for bit in range(BITS):
         code += (sample(wave["time"], wave[f"k{bit}"], times) > vdd / 2).astype(int) << bit
     return code
+
+
+def before_array(time, difference, trip, stop, off):
+    """The x difference just before the array's fall, the steepest drop after trip.
+
+    The sources must be off by then (on fallen and x no longer climbing with the ramp), or the
+    overshoot and the array's step cannot be read apart.
+    """
+    grid = np.arange(trip, stop, GRID)
+    if grid.size < 3:
+        raise WaveformError(f"the transfer ends at the trip at {trip * 1e9:.2f} ns")
+    level = np.interp(grid, time, difference)
+    slope = np.diff(level) / GRID
+    steepest = int(np.argmin(slope))
+    if slope[steepest] >= 0:
+        raise WaveformError(f"the x difference never fell after the trip at {trip * 1e9:.2f} ns")
+    first = steepest
+    while first > 0 and slope[first - 1] < EDGE * slope[steepest]:
+        first -= 1
+    start = grid[first]
+
+    if not np.any((off > trip) & (off < start)):
+        raise WaveformError(f"the array switched at {start * 1e9:.2f} ns before on fell")
+    ramp = np.diff(sample(time, difference, [trip - 6 * SLOPE, trip - SLOPE]))[0] / (5 * SLOPE)
+    settling = np.diff(sample(time, difference, [start - SLOPE, start]))[0] / SLOPE
+    if settling > QUIET * ramp:
+        raise WaveformError(f"x still rose at {settling * 1e-6:.1f} mV/ns as the array switched at "
+                            f"{start * 1e9:.2f} ns, so the sources were not off")
+    return level[first]
 
 
 def figures(wave, vdd, cpu_seconds):
@@ -40,17 +74,30 @@ def figures(wave, vdd, cpu_seconds):
     if settled.size < KEPT:
         raise WaveformError(f"only {settled.size} settled transfers in the record")
     difference = wave["xp"] - wave["xn"]
-    residual = np.abs(sample(time, difference, settled - 0.02 * period))
+    left = sample(time, difference, settled - 0.02 * period)
 
-    # A transfer that timed out has no strobe; the others still give the overshoot before trim
+    # The overshoot that the array must remove is read once the sources are off, just before the
+    # array switches; the correction is the x difference's step from there to the end of the
+    # transfer. A transfer that timed out has no strobe.
     strobes = crossings(time, wave["corr"], vdd / 2, rising=True)
-    strobes = strobes[(strobes > settled[0] - period) & (strobes <= settled[-1])]
-    if strobes.size == 0:
-        raise WaveformError("no correction strobe in the settled clocks")
-    untrimmed = np.abs(sample(time, difference, strobes - 0.1e-9))
-
     trips = crossings(time, wave["trip"], vdd / 2, rising=True)
     offs = crossings(time, wave["on"], vdd / 2, rising=False)
+    untrimmed, steps = [], []
+    for end, level in zip(settled, left):
+        inside = (strobes > end - 0.5 * period) & (strobes < end)
+        tripped = trips[(trips > end - 0.5 * period) & (trips < end)]
+        if np.any(inside) and tripped.size:
+            untrimmed.append(before_array(time, difference, tripped[-1], end - 0.02 * period, offs))
+            steps.append(untrimmed[-1] - level)
+    if not steps:
+        raise WaveformError("no correction strobe in the settled clocks")
+    if code[-1] == 0:
+        raise WaveformError("the search settled at code 0, which leaves no array step to measure")
+    if min(steps) < code[-1] * LSB_FLOOR:
+        raise WaveformError(f"the array lowered the x difference by {min(steps) * 1e3:.2f} mV at code {code[-1]}, "
+                            f"less than {LSB_FLOOR * 1e3:.1f} mV a code")
+    correction = float(np.median(steps))
+
     delays = [offs[offs > trip][0] - trip for trip in trips if np.any(offs > trip) and trip > clocks[0]]
     delays = [delay for delay in delays if delay < 0.25 * period]
     if not delays:
@@ -62,8 +109,10 @@ def figures(wave, vdd, cpu_seconds):
     return {
         "clocks": float(last),
         "code": float(code[-1]),
-        "residual_mv": float(residual.max() * 1e3),
-        "untrimmed_mv": float(untrimmed.max() * 1e3),
+        "residual_mv": float(np.abs(left).max() * 1e3),
+        "untrimmed_mv": float(max(untrimmed) * 1e3),
+        "correction_mv": correction * 1e3,
+        "lsb_mv": correction * 1e3 / code[-1],
         "trip_to_off_ns": float(np.max(delays) * 1e9),
         "timeouts": float(np.count_nonzero(timeouts)),
         "cpu_s_per_clock": cpu_seconds / (time[-1] / period),

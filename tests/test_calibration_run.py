@@ -7,6 +7,15 @@ from duiramp.waveforms import WaveformError
 VDD = 1.2
 PERIOD = 25e-9
 STEP = 0.05e-9
+NS = 1e-9
+
+# Transfer in the clock's low half: the ramp crosses zero at 19.5 ns, trips at 20.6, the strobe rises
+# at 20.7, on falls at 20.9, the sources stop at 21.0 and the plates switch from 21.1 to 21.15 ns.
+SLOPE = 0.06 / NS
+ZERO, TRIP, STROBE, OFF, STOP = 19.5 * NS, 20.6 * NS, 20.7 * NS, 20.9 * NS, 21.0 * NS
+PLATES, PLATES_END = 21.1 * NS, 21.15 * NS
+LSB = 2.2e-3
+OVERSHOOT = SLOPE * (STOP - ZERO)  # 90 mV
 
 
 def codes(frozen_at=30, clocks=60):
@@ -15,23 +24,40 @@ def codes(frozen_at=30, clocks=60):
     return np.array(walk + [40] * (clocks - frozen_at))
 
 
-def record(code=None, residuals=None, clocks=60):
-    """Synthetic waves: clock high in the first half, transfer ending at 0.98 of the period."""
+def record(code=None, residuals=None, clocks=60, lsb=LSB, tail=False, plates=PLATES):
+    """Synthetic waves of the first integrator's transfers at a known overshoot and array step.
+
+    With tail set the sources fade out linearly from the strobe to 0.3 ns after it instead of
+    stopping at once. residuals, where given, shift each clock's transfer to end at that x difference.
+    """
     code = codes(clocks=clocks) if code is None else code
     time = np.arange(0, clocks * PERIOD, STEP)
-    phase = (time % PERIOD) / PERIOD
+    within = time % PERIOD
+    phase = within / PERIOD
     index = (time // PERIOD).astype(int)
-    residuals = np.full(clocks, 1.5e-3) if residuals is None else residuals
-    # x difference: 80 mV of overshoot from the trip at 0.7 until after the strobe at 0.8
-    difference = np.where((phase > 0.7) & (phase < 0.82), 0.08, residuals[index])
+
+    if tail:
+        fade = np.clip((within - STROBE) / (0.3 * NS), 0, 1)
+        ramp = SLOPE * (np.minimum(within, STROBE) - ZERO) + SLOPE * 0.3 * NS * (fade - fade**2 / 2)
+        overshoot = SLOPE * (STROBE - ZERO + 0.15 * NS)
+    else:
+        ramp = SLOPE * (np.minimum(within, STOP) - ZERO)
+        overshoot = OVERSHOOT
+    switched = np.clip((within - plates) / (PLATES_END - PLATES), 0, 1)
+    difference = ramp - code[index] * lsb * switched
+    if residuals is not None:
+        settled = overshoot - code[index] * lsb
+        difference = difference + residuals[index] - settled
+    difference = np.where(phase < 0.54, -0.3, difference)  # preset
+
     wave = {
         "time": time,
         "clk": np.where(phase < 0.5, VDD, 0.0),
         "rst_n": np.where(time > 1.2 * PERIOD, VDD, 0.0),
         "tre": np.where((phase > 0.5) & (phase < 0.98), VDD, 0.0),
-        "corr": np.where((phase > 0.8) & (phase < 0.98), VDD, 0.0),
-        "trip": np.where((phase > 0.7) & (phase < 0.98), VDD, 0.0),
-        "on": np.where((phase > 0.55) & (phase < 0.71), VDD, 0.0),
+        "corr": np.where((within >= STROBE) & (phase < 0.98), VDD, 0.0),
+        "trip": np.where((within >= TRIP) & (phase < 0.98), VDD, 0.0),
+        "on": np.where((phase > 0.54) & (within < OFF), VDD, 0.0),
         "timeout": np.zeros_like(time),
         "xp": 0.9 + difference / 2,
         "xn": 0.9 - difference / 2,
@@ -45,11 +71,26 @@ def test_known_run():
     result = figures(record(), VDD, 60.0)
     assert result["clocks"] == 27          # last move at clock 29, counted from the edge at clock 2
     assert result["code"] == 40
-    assert result["residual_mv"] == pytest.approx(1.5, abs=0.01)
-    assert result["untrimmed_mv"] == pytest.approx(80, abs=0.1)
-    assert result["trip_to_off_ns"] == pytest.approx(0.01 * PERIOD * 1e9, abs=0.06)
+    assert result["residual_mv"] == pytest.approx(2.0, abs=0.01)
+    assert result["untrimmed_mv"] == pytest.approx(90.0, abs=0.05)
+    assert result["correction_mv"] == pytest.approx(88.0, abs=0.05)
+    assert result["lsb_mv"] == pytest.approx(2.2, abs=0.002)
+    assert result["trip_to_off_ns"] == pytest.approx(0.3, abs=0.01)
     assert result["timeouts"] == 0
     assert result["cpu_s_per_clock"] == pytest.approx(1.0, rel=0.01)
+
+
+def test_old_reading_before_the_strobe_is_not_taken():
+    result = figures(record(), VDD, 60.0)
+    assert result["untrimmed_mv"] > SLOPE * (STROBE - ZERO) * 1e3 + 10
+
+
+def test_sources_fading_after_the_strobe():
+    result = figures(record(tail=True), VDD, 60.0)
+    overshoot = SLOPE * (STROBE - ZERO + 0.15 * NS) * 1e3
+    assert result["untrimmed_mv"] == pytest.approx(overshoot, abs=0.2)
+    assert result["correction_mv"] == pytest.approx(88.0, abs=0.2)
+    assert result["residual_mv"] == pytest.approx(88.0 - overshoot, abs=0.01)
 
 
 @pytest.mark.parametrize("where", [31, 44])
@@ -57,7 +98,10 @@ def test_worst_residual_is_found_in_either_place(where):
     residuals = np.full(60, 1.0e-3)
     residuals[where] = -2.5e-3
     residuals[75 - where] = 2.0e-3
-    assert figures(record(residuals=residuals), VDD, 60.0)["residual_mv"] == pytest.approx(2.5, abs=0.01)
+    result = figures(record(residuals=residuals), VDD, 60.0)
+    assert result["residual_mv"] == pytest.approx(2.5, abs=0.01)
+    assert result["untrimmed_mv"] == pytest.approx(90.0, abs=0.05)
+    assert result["correction_mv"] == pytest.approx(88.0, abs=0.05)
 
 
 def test_timeouts_are_counted():
@@ -78,5 +122,29 @@ def test_unsettled_search_fails():
 def test_missing_reset_fails():
     wave = record()
     wave["rst_n"] = np.zeros_like(wave["time"])
+    with pytest.raises(WaveformError):
+        figures(wave, VDD, 60.0)
+
+
+def test_array_strapped_the_wrong_way_is_refused():
+    with pytest.raises(WaveformError):
+        figures(record(lsb=-LSB), VDD, 60.0)
+
+
+@pytest.mark.parametrize("lsb", [0.0, 0.1e-3])
+def test_array_that_applies_nothing_is_refused(lsb):
+    with pytest.raises(WaveformError):
+        figures(record(lsb=lsb), VDD, 60.0)
+
+
+def test_array_switching_while_the_ramp_still_runs_is_refused():
+    with pytest.raises(WaveformError):
+        figures(record(plates=20.95 * NS), VDD, 60.0)
+
+
+def test_array_switching_before_on_falls_is_refused():
+    wave = record()
+    within = wave["time"] % PERIOD
+    wave["on"] = np.where((within > 0.54 * PERIOD) & (within < 21.2 * NS), VDD, 0.0)
     with pytest.raises(WaveformError):
         figures(wave, VDD, 60.0)
