@@ -654,3 +654,56 @@ signoff sim run at slow). The integrator overloaded: x's common mode fell to 0.3
 was dropped. Cause: with the feedback held at one sign, each transfer adds 0.2 V to y1, so the
 loop leaves its range within two clocks and the ramps no longer complete. A variant inside the
 closed loop is next (signoff/pending, c1_settling_bench).
+
+Overshoot before trim, read before the array switches
+-----------------------------------------------------
+
+untrimmed_mv used to be the x difference 0.1 ns before the correction strobe (corr) crossed
+mid-supply. It was expected to read low, on the assumption that the sources still ran for about
+0.3 ns after that instant. A `signoff sim` run of the calibration bench at typical (extracted core,
+on 78233de with the decks writing the simulator's own time points) shows a different order in
+every settled transfer:
+
+- trip rises, and on falls 0.068 ns later (0.082 ns read from a 100 ps grid);
+- as on falls the cascode gates swing and the x difference jumps by about 9 mV within 90 ps, then
+  relaxes;
+- corr crosses mid-supply 0.27 ns after on, and it takes about 0.7 ns to rise;
+- the array's fall runs from about 0.12 to 0.34 ns after that crossing, 95 mV in all, and the x
+  difference then recovers by about 30 mV with a 0.2 ns time constant, to -0.35 mV at the end of
+  the transfer.
+
+The old reading therefore came after the sources had stopped, and read 67.9 mV on this run, which
+still held part of the turn-off jump. The array's fast fall (2.5 mV a code) overstates the step
+that it leaves once the outputs have settled. We have not traced the recovery. Its share, about a
+third, is close to C3's share of the output node, which C3's switch holds back from a fast step.
+
+untrimmed_mv is now the x difference just before the array's fall, which is found as the steepest
+drop after trip. The script refuses a transfer in which on has not fallen by then, or in which x
+still rises at more than a tenth of the ramp's slope. correction_mv is the step from that point to
+the end of the transfer (the settled code times the settled step), and lsb_mv is that step per
+code. The figures of that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+   * - code
+     - 38
+   * - residual_mv
+     - 0.35
+   * - untrimmed_mv (old reading, same run)
+     - 64.0 (67.9)
+   * - correction_mv
+     - 64.3
+   * - lsb_mv
+     - 1.69
+   * - trip_to_off_ns
+     - 0.068
+
+The step per code agrees with the search's last reversals, whose transfers end at 1.3 mV at code
+37 and -0.4 mV at code 38. It is 1.69 mV, not the 2.2 mV of VDD C_unit / 700 fF that the array's
+range was sized on, so the range at typical is about 106 mV against 64 mV of overshoot. The new
+reading still holds the part of the turn-off jump that has not relaxed when the array switches,
+about 2 mV at typical (a single-pole estimate with the recovery's time constant). The slow and fast
+corners, calibration_second and calibration_slow_speed have not been run with the new script.
