@@ -661,13 +661,13 @@ Overshoot before trim, read before the array switches
 untrimmed_mv used to be the x difference 0.1 ns before the correction strobe (corr) crossed
 mid-supply. It was expected to read low, on the assumption that the sources still ran for about
 0.3 ns after that instant. A `signoff sim` run of the calibration bench at typical (extracted core,
-on 78233de with the decks writing the simulator's own time points) shows a different order in
-every settled transfer:
+on f982f58, whose decks write the simulator's own time points) shows a different order in every
+settled transfer:
 
-- trip rises, and on falls 0.068 ns later (0.082 ns read from a 100 ps grid);
-- as on falls the cascode gates swing and the x difference jumps by about 9 mV within 90 ps, then
-  relaxes;
-- corr crosses mid-supply 0.27 ns after on, and it takes about 0.7 ns to rise;
+- trip rises, and on falls 0.068 ns later (0.082 ns on the same points resampled to 100 ps);
+- as on falls the cascode gates swing, and the x difference rises by a further 9 mV in 90 ps,
+  twice as fast as the ramp, then relaxes;
+- corr crosses mid-supply 0.27 ns after on, with a 0.45 ns rise (10 to 90%);
 - the array's fall runs from about 0.12 to 0.34 ns after that crossing, 95 mV in all, and the x
   difference then recovers by about 30 mV with a 0.2 ns time constant, to -0.35 mV at the end of
   the transfer.
@@ -701,8 +701,8 @@ code. The figures of that run:
    * - trip_to_off_ns
      - 0.068
 
-The step per code agrees with the search's last reversals, whose transfers end at 1.3 mV at code
-37 and -0.4 mV at code 38. It is 1.69 mV, not the 2.2 mV of VDD C_unit / 700 fF that the array's
+The step per code agrees with the search's last reversals, whose transfers end at about 1.3 mV at
+code 37 and -0.4 mV at code 38. It is 1.69 mV, not the 2.2 mV of VDD C_unit / 700 fF that the array's
 range was sized on, so the range at typical is about 106 mV against 64 mV of overshoot. The new
 reading still holds the part of the turn-off jump that has not relaxed when the array switches,
 about 2 mV at typical (a single-pole estimate with the recovery's time constant). The slow and fast
