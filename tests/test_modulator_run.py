@@ -172,7 +172,7 @@ def test_ramp_slopes_at_bottom_and_top():
 
 
 def test_a_window_crossed_by_four_ramps_gets_no_slope(capsys):
-    swing = np.full(200, 0.06)
+    swing = np.full(200, 0.10)  # ends inside the top window, so those ramps do not cross it
     swing[[50, 80, 110, 140]] = 0.15
     result = figures(record(swing=swing), VDD, 100.0)
     assert "p_slope_top_mv_ns" not in result and "n_slope_bottom_mv_ns" not in result
