@@ -84,11 +84,15 @@ def figures(wave, vdd, cpu_seconds):
     offs = crossings(time, wave["on"], vdd / 2, rising=False)
     untrimmed, steps = [], []
     for end, level in zip(settled, left):
-        inside = (strobes > end - 0.5 * period) & (strobes < end)
-        tripped = trips[(trips > end - 0.5 * period) & (trips < end)]
-        if np.any(inside) and tripped.size:
-            untrimmed.append(before_array(time, difference, tripped[-1], end - 0.02 * period, offs))
-            steps.append(untrimmed[-1] - level)
+        inside = strobes[(strobes > end - 0.5 * period) & (strobes < end)]
+        if inside.size == 0:
+            continue
+        # The detector can trip again later in the transfer as x recovers; the strobe follows the first trip
+        tripped = trips[(trips > end - 0.5 * period) & (trips < inside[0])]
+        if tripped.size == 0:
+            raise WaveformError(f"a correction strobe at {inside[0] * 1e9:.2f} ns without a trip before it")
+        untrimmed.append(before_array(time, difference, tripped[-1], end - 0.02 * period, offs))
+        steps.append(untrimmed[-1] - level)
     if not steps:
         raise WaveformError("no correction strobe in the settled clocks")
     if code[-1] == 0:

@@ -148,3 +148,13 @@ def test_array_switching_before_on_falls_is_refused():
     wave["on"] = np.where((within > 0.54 * PERIOD) & (within < 21.2 * NS), VDD, 0.0)
     with pytest.raises(WaveformError):
         figures(wave, VDD, 60.0)
+
+
+def test_a_second_trip_after_the_array_is_ignored():
+    wave = record()
+    within = wave["time"] % PERIOD
+    phase = within / PERIOD
+    wave["trip"] = np.where((within >= TRIP) & ((within < 22 * NS) | (within >= 23 * NS)) & (phase < 0.98), VDD, 0.0)
+    result = figures(wave, VDD, 60.0)
+    assert result["untrimmed_mv"] == pytest.approx(90.0, abs=0.05)
+    assert result["trip_to_off_ns"] == pytest.approx(0.3, abs=0.01)
