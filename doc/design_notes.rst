@@ -707,3 +707,42 @@ range was sized on, so the range at typical is about 106 mV against 64 mV of ove
 reading still holds the part of the turn-off jump that has not relaxed when the array switches,
 about 2 mV at typical (a single-pole estimate with the recovery's time constant). The slow and fast
 corners, calibration_second and calibration_slow_speed have not been run with the new script.
+
+Output common mode against vcm in the whole modulator
+-----------------------------------------------------
+
+With the common mode judged against vcm, modulator_fast prints no ready_us at slow or at typical
+(`signoff sim` runs on 78233de, extracted core, figures from the modulator_run of 76631c9).
+Figures over the 128-clock record:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - typical
+   * - y1_cm_error_mv, y2_cm_error_mv
+     - -2.3, -0.02
+     - -26.3, -23.2
+   * - y1_cm_scatter_mv, y2_cm_scatter_mv
+     - 13.1, 17.4
+     - 5.9, 2.4
+   * - vcas_p_mean_v, vcas_n_mean_v
+     - 0.400, 0.721
+     - 0.610, 0.642
+   * - vcas_p_swing_mv, vcas_n_swing_mv
+     - 9.7, 9.1
+     - 9.3, 9.3
+   * - p_slope_bottom_mv_ns, p_slope_top_mv_ns
+     - 45.7, 38.9
+     - 45.0, 46.8
+   * - n_slope_bottom_mv_ns, n_slope_top_mv_ns
+     - 39.5, 44.4
+     - 47.9, 49.9
+
+At typical both outputs sit about 25 mV below vcm, twice the 12.6 mV that cmfb_step reads there,
+so the CMFB switches' channel charge does not account for all of it; we have not traced the rest.
+At slow the means are close to vcm but the scatter leaves the band. There the p source's slope at
+the bottom window varies from 38 to 49 mV/ns from ramp to ramp and follows the CMFB state (vbpc1 at
+the ramp's start, correlation -0.96 over the record), so the p current moves with every CMFB
+update. No fix is in this change.
