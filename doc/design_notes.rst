@@ -654,3 +654,95 @@ signoff sim run at slow). The integrator overloaded: x's common mode fell to 0.3
 was dropped. Cause: with the feedback held at one sign, each transfer adds 0.2 V to y1, so the
 loop leaves its range within two clocks and the ramps no longer complete. A variant inside the
 closed loop is next (signoff/pending, c1_settling_bench).
+
+Overshoot before trim, read before the array switches
+-----------------------------------------------------
+
+untrimmed_mv used to be the x difference 0.1 ns before the correction strobe (corr) crossed
+mid-supply. It was expected to read low, on the assumption that the sources still ran for about
+0.3 ns after that instant. A `signoff sim` run of the calibration bench at typical (extracted core,
+on f982f58, whose decks write the simulator's own time points) shows a different order in every
+settled transfer:
+
+- trip rises, and on falls 0.068 ns later (0.082 ns on the same points resampled to 100 ps);
+- as on falls the cascode gates swing, and the x difference rises by a further 9 mV in 90 ps,
+  twice as fast as the ramp, then relaxes;
+- corr crosses mid-supply 0.27 ns after on, with a 0.45 ns rise (10 to 90%);
+- the array's fall runs from about 0.12 to 0.34 ns after that crossing, 95 mV in all, and the x
+  difference then recovers by about 30 mV with a 0.2 ns time constant, to -0.35 mV at the end of
+  the transfer.
+
+The old reading therefore came after the sources had stopped, and read 67.9 mV on this run, which
+still held part of the turn-off jump. The array's fast fall (2.5 mV a code) overstates the step
+that it leaves once the outputs have settled. We have not traced the recovery. Its share, about a
+third, is close to C3's share of the output node, which C3's switch holds back from a fast step.
+
+untrimmed_mv is now the x difference just before the array's fall, which is found as the steepest
+drop after trip. The script refuses a transfer in which on has not fallen by then, or in which x
+still rises at more than a tenth of the ramp's slope. correction_mv is the step from that point to
+the end of the transfer (the settled code times the settled step), and lsb_mv is that step per
+code. The figures of that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typical
+   * - code
+     - 38
+   * - residual_mv
+     - 0.35
+   * - untrimmed_mv (old reading, same run)
+     - 64.0 (67.9)
+   * - correction_mv
+     - 64.3
+   * - lsb_mv
+     - 1.69
+   * - trip_to_off_ns
+     - 0.068
+
+The step per code agrees with the search's last reversals, whose transfers end at about 1.3 mV at
+code 37 and -0.4 mV at code 38. It is 1.69 mV, not the 2.2 mV of VDD C_unit / 700 fF that the array's
+range was sized on, so the range at typical is about 106 mV against 64 mV of overshoot. The new
+reading still holds the part of the turn-off jump that has not relaxed when the array switches,
+about 2 mV at typical (a single-pole estimate with the recovery's time constant). The slow and fast
+corners, calibration_second and calibration_slow_speed have not been run with the new script.
+
+Output common mode against vcm in the whole modulator
+-----------------------------------------------------
+
+With the common mode judged against vcm, modulator_fast prints no ready_us at slow or at typical
+(`signoff sim` runs on 78233de, extracted core, figures from the modulator_run of 76631c9).
+Figures over the 128-clock record:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - typical
+   * - y1_cm_error_mv, y2_cm_error_mv
+     - -2.3, -0.02
+     - -26.3, -23.2
+   * - y1_cm_scatter_mv, y2_cm_scatter_mv
+     - 13.1, 17.4
+     - 5.9, 2.4
+   * - vcas_p_mean_v, vcas_n_mean_v
+     - 0.400, 0.721
+     - 0.610, 0.642
+   * - vcas_p_swing_mv, vcas_n_swing_mv
+     - 9.7, 9.1
+     - 9.3, 9.3
+   * - p_slope_bottom_mv_ns, p_slope_top_mv_ns
+     - 45.7, 38.9
+     - 45.0, 46.8
+   * - n_slope_bottom_mv_ns, n_slope_top_mv_ns
+     - 39.5, 44.4
+     - 47.9, 49.9
+
+At typical both outputs sit about 25 mV below vcm, twice the 12.6 mV that cmfb_step reads there,
+so the CMFB switches' channel charge does not account for all of it; we have not traced the rest.
+At slow the means are close to vcm but the scatter leaves the band. There the p source's slope at
+the bottom window varies from 38 to 49 mV/ns from ramp to ramp and follows the CMFB state (vbpc1 at
+the ramp's start, correlation -0.96 over the record), so the p current moves with every CMFB
+update. No fix is in this change.
