@@ -1,6 +1,8 @@
 """Figures of a whole-modulator transient: DC error, supply power, start-up time and CPU time per clock."""
 
+import argparse
 import sys
+from functools import partial
 
 import numpy as np
 
@@ -8,7 +10,7 @@ from duiramp.bitstream import dc_error_mv
 from duiramp.waveforms import (WaveformError, crossings, line_slope, peak_to_peak, post, sample, settled_from,
                                window_mean)
 
-RECORD = 128          # conversion clocks
+RECORD = 128          # conversion clocks of the DC-error record
 SKIP = 2              # clocks after cal_done before the record starts
 CM_BAND = 10e-3       # common mode counts as settled within this of vcm
 CM_TAIL = 16          # clocks inside the band that must follow
@@ -76,7 +78,8 @@ def ramp_slopes(wave, vdd, start, stop):
     return found
 
 
-def figures(wave, vdd, cpu_seconds):
+def figures(wave, vdd, cpu_seconds, record=RECORD):
+    """A record shorter than RECORD clocks gives every figure but the DC error."""
     missing = [name for name in VECTORS if name not in wave]
     if missing:
         raise WaveformError(f"the record lacks {', '.join(missing)}")
@@ -88,9 +91,9 @@ def figures(wave, vdd, cpu_seconds):
     if done.size == 0:
         raise WaveformError("cal_done never rose")
     start = first_after(rising, done[0], SKIP)
-    edges = rising[(rising >= start)][:RECORD]
-    if edges.size < RECORD:
-        raise WaveformError(f"only {edges.size} clocks after calibration, {RECORD} needed")
+    edges = rising[(rising >= start)][:record]
+    if edges.size < record:
+        raise WaveformError(f"only {edges.size} clocks after calibration, {record} needed")
     stop = edges[-1] + period
     if stop > time[-1]:
         raise WaveformError("the record ends inside the last conversion clock")
@@ -99,7 +102,6 @@ def figures(wave, vdd, cpu_seconds):
     ends = edges[-1] + 0.5 * period
     vin = float(np.mean(sample(time, wave["inp"] - wave["inn"], edges)))
     vref = float(np.mean(sample(time, wave["vrefp"] - wave["vrefn"], edges)))
-    error = dc_error_mv(bits, vin, vref, RECORD)
 
     charge = sample(time, wave["qvdd"], [edges[0], ends])
     power = vdd * (charge[1] - charge[0]) / (ends - edges[0])
@@ -129,8 +131,8 @@ def figures(wave, vdd, cpu_seconds):
     x1_cm = sample(time, (wave["x1p"] + wave["x1n"]) / 2, x1_cal)
     x2_cm = sample(time, (wave["x2p"] + wave["x2n"]) / 2, x2_cal)
 
-    found = {
-        "dc_error_mv": error,
+    found = {"dc_error_mv": dc_error_mv(bits, vin, vref, RECORD)} if record >= RECORD else {}
+    found.update({
         "input_mv": vin * 1e3,
         "power_mw": power * 1e3,
         "cal_done_us": done[0] * 1e6,
@@ -145,7 +147,7 @@ def figures(wave, vdd, cpu_seconds):
         "x1_cm_cal_max_v": float(x1_cm.max()),
         "x2_cm_cal_min_v": float(x2_cm.min()),
         "x2_cm_cal_max_v": float(x2_cm.max()),
-    }
+    })
 
     # Bias lines over the conversion record
     for line in BIAS_LINES:
@@ -169,4 +171,7 @@ def figures(wave, vdd, cpu_seconds):
 
 
 if __name__ == "__main__":
-    post("modulator_run", "modulator.dat", figures, cpu=True)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--record", type=int, default=RECORD, help="conversion clocks after cal_done")
+    arguments = parser.parse_args()
+    post("modulator_run", "modulator.dat", partial(figures, record=arguments.record), cpu=True)

@@ -210,3 +210,12 @@ def test_missing_vector_fails():
     del wave["vcas_n"]
     with pytest.raises(WaveformError):
         figures(wave, VDD, 100.0)
+
+
+def test_a_short_record_gives_power_but_no_dc_error():
+    wave = record(clocks=90, done_clock=40)
+    result = figures(wave, VDD, 100.0, record=32)
+    assert "dc_error_mv" not in result
+    assert result["power_mw"] == pytest.approx(0.6, rel=1e-3)
+    with pytest.raises(WaveformError):
+        figures(wave, VDD, 100.0)
