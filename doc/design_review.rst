@@ -4,10 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who saw only the
 requirements and the plan. They worked concrete cases by hand; one operating point of an sg13_lv
 NMOS and PMOS was simulated. A second review of the same plan added cases 11 to 13. Findings that
-came up during the first transistor-level work follow (14 to 17), and the review of the first
-whole modulator, with its runs at the corners, is at the end (R1 to R9). Each row gives the
-failing case, its severity, the fix, and the test or run that covers it; "not yet" means that the
-test does not exist in the project today.
+came up during the first transistor-level work follow (14 to 17), then the review of the first
+whole modulator with its runs at the corners (R1 to R9), and the review of the drawn core is at the
+end (D1 to D11). Each row gives the failing case, its severity, the fix, and the test or run that
+covers it; "not yet" means that the test does not exist in the project today.
 
 .. list-table::
    :header-rows: 1
@@ -266,3 +266,99 @@ test does not exist in the project today.
      - modulator_fast at the slow corner, printing x1_cm_cal_min_v and the like
      - yes: in the signoff run on 2bfbe86 x2's common mode stayed within 0.638 to 0.679 V through
        calibration at the slow corner, and function read 1.17 mV there (16.0 on bb62527)
+   * - D1
+     - serious
+     - cmfb_step's settle_clocks and modulator_fast's ready_us judged the common mode against its own
+       final value, so a CMFB whose common mode runs to a rail and parks there settled at once.
+     - Both figures judge the common mode against vcm: settled from the clock after which every
+       clock stays within 10 mV of vcm, with 16 such clocks in the record. Records of a 200 mV step
+       that never returns and of a common mode 15 mV off vcm must give no figure.
+     - cmfb_settling and startup at every corner; tests/test_cmfb_run.py,
+       tests/test_modulator_run.py, tests/test_waveforms.py
+     - @D1@
+   * - D2
+     - serious
+     - The CMFB's transmission gates at mid-supply either lag the ramping outputs at the slow corner
+       or, made wider, leave their channel charge on vbpc: 12.6 mV (typical) and 19.7 mV (fast)
+       below vcm in cmfb_step, 45 and 34 mV below in modulator_slow at the fast corner.
+     - @D2FIX@
+     - cmfb_step at every corner against vcm; the common-mode errors printed by modulator_fast and
+       modulator_slow
+     - @D2@
+   * - D3
+     - serious
+     - Each charge source was switched at its cascode gate, whose charge went into the cascode bias
+       lines at every turn-on: in modulator_fast at the slow corner vcas_p sat about 40 mV above its
+       quiet level and vcas_n about 36 mV below, so the ramp slope followed the output level.
+     - @D3FIX@
+     - source_shared at every corner (bias-line shift and slope against output level);
+       modulator_fast prints vcas_p, vcas_n and the slopes at the bottom and top of the range
+     - @D3@
+   * - D4
+     - serious
+     - The residual budget does not close under mismatch: latch offset over a preamp gain of 4.2,
+       and a search that holds either code of its final pair. Four of nine fixed-seed calibration
+       samples read 3.58 to 4.71 mV.
+     - Not yet: gain of about 20 in front of the sign latch or an offset-storing latch, a half-step
+       so that the search ends on a known sign, the residual read against the detector's balance
+       point.
+     - calibration bench with fixed-seed samples at slow and fast
+     - not yet (pending calibration_mismatch)
+   * - D5
+     - serious
+     - The modulator's DC offset under mismatch is the first detector's static offset, which
+       calibration cannot see: 3.2 mV sigma of trip offset at the slow corner, and one draw read
+       8.9 mV of DC error against 10.
+     - Not yet: an offset budget of 2 mV rms measured on a short offset bench with 16 draws a
+       corner, then a larger input pair or an offset-storing detector.
+     - offset bench; function_mismatch; make mismatch_sweep
+     - not yet
+   * - D6
+     - moderate
+     - array_lsb's dnl_lsb never applies the 31 to 32 step, and the array is drawn as one scaled
+       MIM pair a bit rather than from unit cells.
+     - Not yet: unit cells with dummies, every code stepped.
+     - correction_array's own configuration
+     - not yet
+   * - D7
+     - moderate
+     - overshoot_before_trim was sampled 0.1 ns before the correction strobe while the sources ran
+       about 0.3 ns longer, so it read lower than what the array removes.
+     - @D7FIX@
+     - calibration bench; tests/test_calibration_run.py
+     - @D7@
+   * - D8
+     - moderate
+     - With the drawn detector (1.34 ns at slow, -40 C) C1's virtual-ground switch keeps about 4.6
+       time constants, not 5.8, and the bench that shows C1's charge at the fall of p2e is missing.
+     - Not yet: the closed-loop C1 settling bench at the slow corner with a full-scale input.
+     - that bench
+     - not yet (pending c1_settling_bench)
+   * - D9
+     - moderate
+     - The drawn detector reads 1.45 ns at slow, 85 C against 1.5 ns (1.04 ns on the schematic):
+       outn carries 7.4 fF against 3.5 fF on outp, trip_b 6.7 fF.
+     - Not yet: symmetric preamp outputs and a tighter output stage, aiming at 1.2 ns extracted.
+     - detector_delay
+     - not yet
+   * - D10
+     - moderate
+     - CI took 99 of its 120 minutes on one machine and 41 on another for the same run: CPU seconds
+       move by 2.7 times between machines, so a slower machine or one with 2 cores refuses the
+       landing.
+     - The cost is counted in device-iterations (Newton iterations times MOS devices, summed over
+       every ngspice run of the sign-off, duiramp/run_cost.py) against a budget of 2.0 billion
+       for today's rows. @D10FIX@
+     - the README's simulation-time table
+     - @D10@
+   * - D11
+     - moderate
+     - Block benches that no row judged were never run, and bias_op had rotted on the extracted
+       core (it named an inner device of the drawn detector).
+     - Every block bench has a project row on its main figure at the three corners (bias_op,
+       quantizer_decide, bootstrap_track, phase_timing, ramp_timing, cosim_logic, source_ramp,
+       cmfb_unit in signoff/duiramp.toml; array_lsb, detector_step, source_current and
+       sink_current in the drawn cells' configurations). bias_op reads the detector's supply
+       current instead of its tail device.
+     - the block rows
+     - @D11@
