@@ -746,3 +746,27 @@ At slow the means are close to vcm but the scatter leaves the band. There the p 
 the bottom window varies from 38 to 49 mV/ns from ramp to ramp and follows the CMFB state (vbpc1 at
 the ramp's start, correlation -0.96 over the record), so the p current moves with every CMFB
 update. No fix is in this change.
+
+Why a long step across the detector's flip stops the run
+--------------------------------------------------------
+
+The calibration bench with its step ceiling raised from 0.1 ns to 1 ns ran through at typical and
+slow, but stopped at the fast corner on 'timestep too small' at 0.9575 us (scratch signoff sim
+runs on the extracted core with the steered sources). We reran the stopping deck with every node
+saved from 0.90 us. The ramp runs at the 1 ns ceiling, because the x nodes and the outputs move in
+straight lines and the detector's inner nodes carry less charge than chgtol. In the last accepted
+step (0.71 ns) stage2 fell from 1.28 to 0.98 V. The next attempt, 0.71 ns across stage3, trip and
+on, failed to converge, and so did every retry after it, cut by eight each time down to 1e-20 s.
+
+The same deck stopped at 0.9576 us instead of 1.55 us took the same 11802 accepted points, and from
+the same last point it took one 66 ps step that converged. A 66 ps step converges there, but after
+the failed 0.71 ns attempt retries of 89 ps, 11 ps and less do not. The PSP devices are OSDI
+models, and ngspice loads an OSDI device at the last Newton iterate; the built-in models predict
+their terminal voltages from the accepted points when a time point starts. After a failed attempt
+every retry therefore starts from the diverged iterate of the attempt before it. The trigger is in
+the circuit (a regenerative flip inside one long step, invisible to the truncation error), the
+stop is in the simulator, and no circuit node lacks a DC path.
+
+A step ceiling short enough for Newton to follow the flip is therefore the cure we keep: 0.1 ns in
+the fast-speed decks and 0.2 ns in modulator_slow. Raising it to 1 ns would save 11 to 15% of the
+iterations a clock on the same circuit (1929 against 2174 at typical, 1845 against 2170 at slow).
