@@ -91,5 +91,6 @@ echo "loop_gain = $&loop_gain"
 echo "err_30clk_mv = $&err_30clk_mv"
 echo "diff_kick_mv = $&diff_kick_mv"
 echo "cm_kick_mv = $&cm_kick_mv"
+rusage all
 .endc
 .end

@@ -1,5 +1,7 @@
 """Figures of the calibration bench: clocks to settle, residual overshoot after trim, overshoot before it and the array's step."""
 
+import sys
+
 import numpy as np
 
 from duiramp.waveforms import WaveformError, crossings, post, sample
@@ -49,6 +51,43 @@ def before_array(time, difference, trip, stop, off):
     return level[first]
 
 
+def array_figures(wave, vdd, period, settled, left, final):
+    """Overshoot before trim, the array's correction and its step per code over the settled transfers."""
+    time = wave["time"]
+    difference = wave["xp"] - wave["xn"]
+
+    # The overshoot that the array must remove is read once the sources are off, just before the
+    # array switches; the correction is the x difference's step from there to the end of the
+    # transfer. A transfer that timed out has no strobe.
+    strobes = crossings(time, wave["corr"], vdd / 2, rising=True)
+    trips = crossings(time, wave["trip"], vdd / 2, rising=True)
+    offs = crossings(time, wave["on"], vdd / 2, rising=False)
+    untrimmed, steps = [], []
+    for end, level in zip(settled, left):
+        inside = strobes[(strobes > end - 0.5 * period) & (strobes < end)]
+        if inside.size == 0:
+            continue
+        # The detector can trip again later in the transfer as x recovers; the strobe follows the first trip
+        tripped = trips[(trips > end - 0.5 * period) & (trips < inside[0])]
+        if tripped.size == 0:
+            raise WaveformError(f"a correction strobe at {inside[0] * 1e9:.2f} ns without a trip before it")
+        untrimmed.append(before_array(time, difference, tripped[-1], end - 0.02 * period, offs))
+        steps.append(untrimmed[-1] - level)
+    if not steps:
+        raise WaveformError("no correction strobe in the settled clocks")
+    if final == 0:
+        raise WaveformError("the search settled at code 0, which leaves no array step to measure")
+    if min(steps) < final * LSB_FLOOR:
+        raise WaveformError(f"the array lowered the x difference by {min(steps) * 1e3:.2f} mV at code {final}, "
+                            f"less than {LSB_FLOOR * 1e3:.1f} mV a code")
+    correction = float(np.median(steps))
+    return {
+        "untrimmed_mv": float(max(untrimmed) * 1e3),
+        "correction_mv": correction * 1e3,
+        "lsb_mv": correction * 1e3 / final,
+    }
+
+
 def figures(wave, vdd, cpu_seconds):
     time = wave["time"]
     rising = crossings(time, wave["clk"], vdd / 2, rising=True)
@@ -76,32 +115,8 @@ def figures(wave, vdd, cpu_seconds):
     difference = wave["xp"] - wave["xn"]
     left = sample(time, difference, settled - 0.02 * period)
 
-    # The overshoot that the array must remove is read once the sources are off, just before the
-    # array switches; the correction is the x difference's step from there to the end of the
-    # transfer. A transfer that timed out has no strobe.
-    strobes = crossings(time, wave["corr"], vdd / 2, rising=True)
     trips = crossings(time, wave["trip"], vdd / 2, rising=True)
     offs = crossings(time, wave["on"], vdd / 2, rising=False)
-    untrimmed, steps = [], []
-    for end, level in zip(settled, left):
-        inside = strobes[(strobes > end - 0.5 * period) & (strobes < end)]
-        if inside.size == 0:
-            continue
-        # The detector can trip again later in the transfer as x recovers; the strobe follows the first trip
-        tripped = trips[(trips > end - 0.5 * period) & (trips < inside[0])]
-        if tripped.size == 0:
-            raise WaveformError(f"a correction strobe at {inside[0] * 1e9:.2f} ns without a trip before it")
-        untrimmed.append(before_array(time, difference, tripped[-1], end - 0.02 * period, offs))
-        steps.append(untrimmed[-1] - level)
-    if not steps:
-        raise WaveformError("no correction strobe in the settled clocks")
-    if code[-1] == 0:
-        raise WaveformError("the search settled at code 0, which leaves no array step to measure")
-    if min(steps) < code[-1] * LSB_FLOOR:
-        raise WaveformError(f"the array lowered the x difference by {min(steps) * 1e3:.2f} mV at code {code[-1]}, "
-                            f"less than {LSB_FLOOR * 1e3:.1f} mV a code")
-    correction = float(np.median(steps))
-
     delays = [offs[offs > trip][0] - trip for trip in trips if np.any(offs > trip) and trip > clocks[0]]
     delays = [delay for delay in delays if delay < 0.25 * period]
     if not delays:
@@ -110,17 +125,21 @@ def figures(wave, vdd, cpu_seconds):
     checked = ends[(ends > clocks[0]) & (ends + 0.1 * period < time[-1])]
     timeouts = sample(time, wave["timeout"], checked + 0.1 * period) > vdd / 2
 
-    return {
+    found = {
         "clocks": float(last),
         "code": float(code[-1]),
         "residual_mv": float(np.abs(left).max() * 1e3),
-        "untrimmed_mv": float(max(untrimmed) * 1e3),
-        "correction_mv": correction * 1e3,
-        "lsb_mv": correction * 1e3 / code[-1],
         "trip_to_off_ns": float(np.max(delays) * 1e9),
         "timeouts": float(np.count_nonzero(timeouts)),
         "cpu_s_per_clock": cpu_seconds / (time[-1] / period),
     }
+
+    # A broken array leaves the residual to judge, so its own figures are refused apart
+    try:
+        found.update(array_figures(wave, vdd, period, settled, left, code[-1]))
+    except WaveformError as error:
+        print(f"calibration_run: {error}; untrimmed_mv, correction_mv and lsb_mv not printed", file=sys.stderr)
+    return found
 
 
 if __name__ == "__main__":

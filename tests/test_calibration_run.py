@@ -126,28 +126,41 @@ def test_missing_reset_fails():
         figures(wave, VDD, 60.0)
 
 
-def test_array_strapped_the_wrong_way_is_refused():
-    with pytest.raises(WaveformError):
-        figures(record(lsb=-LSB), VDD, 60.0)
+def array_refused(wave, capsys):
+    """The array's figures are left out with a reason, while the residual is still printed."""
+    result = figures(wave, VDD, 60.0)
+    assert not {"untrimmed_mv", "correction_mv", "lsb_mv"} & set(result)
+    assert "not printed" in capsys.readouterr().err
+    return result
+
+
+def test_array_strapped_the_wrong_way_is_refused(capsys):
+    array_refused(record(lsb=-LSB), capsys)
 
 
 @pytest.mark.parametrize("lsb", [0.0, 0.1e-3])
-def test_array_that_applies_nothing_is_refused(lsb):
-    with pytest.raises(WaveformError):
-        figures(record(lsb=lsb), VDD, 60.0)
+def test_array_that_applies_nothing_is_refused(lsb, capsys):
+    result = array_refused(record(lsb=lsb), capsys)
+    assert result["residual_mv"] > 80
 
 
-def test_array_switching_while_the_ramp_still_runs_is_refused():
-    with pytest.raises(WaveformError):
-        figures(record(plates=20.95 * NS), VDD, 60.0)
+def test_array_switching_while_the_ramp_still_runs_is_refused(capsys):
+    array_refused(record(plates=20.95 * NS), capsys)
 
 
-def test_array_switching_before_on_falls_is_refused():
+def test_array_switching_before_on_falls_is_refused(capsys):
     wave = record()
     within = wave["time"] % PERIOD
     wave["on"] = np.where((within > 0.54 * PERIOD) & (within < 21.2 * NS), VDD, 0.0)
-    with pytest.raises(WaveformError):
-        figures(wave, VDD, 60.0)
+    array_refused(wave, capsys)
+
+
+def test_array_that_is_never_strobed_leaves_a_failing_residual(capsys):
+    """Both arrays strapped alike: the search pins, the strobe stops and the overshoot stays."""
+    wave = record(lsb=0.0)
+    wave["corr"] = np.zeros_like(wave["time"])
+    result = array_refused(wave, capsys)
+    assert result["residual_mv"] == pytest.approx(OVERSHOOT * 1e3, abs=0.05)
 
 
 def test_a_second_trip_after_the_array_is_ignored():
