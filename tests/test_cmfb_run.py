@@ -75,3 +75,9 @@ def test_no_kick_fails():
 def test_unsettled_fails():
     with pytest.raises(WaveformError):
         figures(record(settle_clocks=200, jump=0.5), VDD, 800.0)
+
+
+def test_a_step_that_never_returns_never_settles():
+    """A CMFB with no feedback: the common mode steps by 200 mV at the kick and parks there."""
+    with pytest.raises(WaveformError):
+        figures(record(settle_clocks=1e9, jump=0.2), VDD, 800.0)
