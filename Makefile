@@ -2,7 +2,7 @@ CONFIG  := signoff/duiramp.toml
 LONG    := sweeps/duiramp_long.toml
 CORNER  ?= typ
 PYTHON  ?= python3
-BENCHES := detector_delay detector_noise calibration calibration_second calibration_slow_speed cmfb_step source_ramp bias_op array_lsb \
+BENCHES := detector_delay detector_noise calibration calibration_second calibration_slow_speed cmfb_step source_ramp source_shared bias_op array_lsb \
            quantizer_decide cmfb_unit bootstrap_track phase_timing ramp_timing cosim_logic
 
 .PHONY: all rtl unit signoff test modulator_fast modulator_slow crossings mismatch_sweep layout merged layout-images $(BENCHES)
