@@ -1,14 +1,14 @@
 .subckt charge_source_p vdd vss out vg vcas on on_b pre pre_b vpre
 
 * CURRENT SOURCE
+* Both devices conduct all the time and only the current is steered, so switching takes no charge
+* from vg or vcas.
 xm1 mid vg vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8       $ 40 uA, 8 x the bias replica
-xm2 out cas mid vdd sg13_lv_pmos w=20u l=0.13u ng=8      $ cascode, 0.12 V Vdsat at 40 uA
-xm3 on vg on vdd sg13_lv_pmos w=1u l=0.13u               $ dummy, gives back the gate charge xm1 takes at turn-on
+xm2 steer vcas mid vdd sg13_lv_pmos w=20u l=0.13u ng=8   $ cascode, 0.12 V Vdsat at 40 uA
 
-* ENABLE
-* The cascode gate is switched and xm1 is left alone, so the CMFB hold node on vg sees only the small drain step.
-xm4 cas on vcas vss sg13_lv_nmos w=4u l=0.13u ng=2       $ passes vcas while on
-xm5 cas on vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2        $ parks the cascode off at vdd, 0.1 ns
+* STEERING
+xm3 out on_b steer vdd sg13_lv_pmos w=6u l=0.13u ng=2    $ passes the current while on, 43 mV at the top of the range (slow)
+xm4 steer on_b vss vss sg13_lv_nmos w=1u l=0.13u         $ dumps it to vss while off, steer within 40 mV of vss
 
 * PRESET
 xm6 out pre vpre vss sg13_lv_nmos w=48u l=0.13u ng=24    $ preset gate, 700 fF to 5 mV in 0.6 ns from 0.35 V away

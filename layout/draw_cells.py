@@ -281,20 +281,20 @@ def charge_source_n(layout):
     d.left = 0.0
     row, gap = 2.0, 1.2
 
-    # NMOS ROW: sink and its cascode side by side so vg stays short
+    # NMOS ROW: sink, cascode and output switch side by side so vg and steer stay short
     x = 1.0
     x = mos(d, x, row, "nmos", 8, 0.13, 8, "mid", "vg", "vss") + gap
-    x = mos(d, x, row, "nmos", 8, 0.13, 8, "out", "cas", "mid") + gap
-    x = mos(d, x, row, "nmos", 2, 0.13, 2, "cas", "on_b", "vss") + gap
+    x = mos(d, x, row, "nmos", 8, 0.13, 8, "steer", "vcas", "mid") + gap
+    x = mos(d, x, row, "nmos", 4, 0.13, 2, "out", "on", "steer") + gap
     x = mos(d, x, row, "nmos", 32, 0.13, 16, "out", "pre", "vpre") + gap
     nrow_right = x
     tap(d, 0.5, 0.0, "ptap1", nrow_right - 0.5, "vss")
 
     # PMOS ROW
-    order = ["vg", "mid", "cas", "out", "vcas", "on_b", "on", "pre", "pre_b", "vpre", "vss", "vdd"]
+    order = ["vg", "mid", "vcas", "steer", "out", "on", "on_b", "pre", "pre_b", "vpre", "vss", "vdd"]
     channel, prow = d.channel(order)
     x = 1.0
-    x = mos(d, x, prow, "pmos", 6, 0.13, 2, "cas", "on_b", "vcas") + gap
+    x = mos(d, x, prow, "pmos", 2, 0.13, 1, "steer", "on", "vdd") + gap
     x = mos(d, x, prow, "pmos", 80, 0.13, 40, "out", "pre_b", "vpre") + gap
     tap(d, 0.5, prow + 4.5, "ntap1", max(x, nrow_right) - 0.5, "vdd")
     nwell(d, 0.0, prow - 1.5, max(x, nrow_right) + 0.3, prow + 6.0)
@@ -311,19 +311,18 @@ def charge_source_p(layout):
 
     # NMOS ROW
     x = 1.0
-    x = mos(d, x, row, "nmos", 4, 0.13, 2, "cas", "on", "vcas") + gap
+    x = mos(d, x, row, "nmos", 1, 0.13, 1, "steer", "on_b", "vss") + gap
     x = mos(d, x, row, "nmos", 48, 0.13, 24, "out", "pre", "vpre") + gap
     nrow_right = x
     tap(d, 0.5, 0.0, "ptap1", nrow_right - 0.5, "vss")
 
-    # PMOS ROW: source, its charge dummy and its cascode side by side so vg stays short
-    order = ["vss", "vcas", "on", "on_b", "pre", "vpre", "out", "cas", "pre_b", "mid", "vg", "vdd"]
+    # PMOS ROW: source, cascode and output switch side by side so vg and steer stay short
+    order = ["vss", "on", "on_b", "pre", "vpre", "out", "steer", "pre_b", "vcas", "mid", "vg", "vdd"]
     channel, prow = d.channel(order)
-    x = 4.0
-    x = mos(d, x, prow, "pmos", 1, 0.13, 1, "on", "vg", "on") + gap
+    x = 1.0
     x = mos(d, x, prow, "pmos", 20, 0.13, 8, "mid", "vg", "vdd") + gap
-    x = mos(d, x, prow, "pmos", 20, 0.13, 8, "out", "cas", "mid") + gap
-    x = mos(d, x, prow, "pmos", 4, 0.13, 2, "cas", "on", "vdd") + gap
+    x = mos(d, x, prow, "pmos", 20, 0.13, 8, "steer", "vcas", "mid") + gap
+    x = mos(d, x, prow, "pmos", 6, 0.13, 2, "out", "on_b", "steer") + gap
     x = mos(d, x, prow, "pmos", 48, 0.13, 24, "out", "pre_b", "vpre") + gap
     right = max(x, nrow_right)
     tap(d, 0.5, prow + 5.0, "ntap1", right - 0.5, "vdd")
