@@ -28,6 +28,7 @@ xdut vdd 0 out vbn_chg vcas_n on on_b pre pre_b vpresetp charge_source_n
 .control
 save v(out) i(vout)
 tran 10p 12n
+rusage all
 let mid = 0
 let low = 0
 let high = 0

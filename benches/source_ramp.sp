@@ -43,7 +43,7 @@ xcn outn 0 cap_cmim w=21.4u l=21.4u
 
 * MEASUREMENT
 .control
-save v(vdd) v(outp) v(outn) v(on) v(pre) v(pre_b) v(vg) v(vbref) v(vpresetn) v(vpresetp)
+save v(vdd) v(outp) v(outn) v(on) v(on_b) v(pre) v(pre_b) v(vg) v(vbref) v(vpresetn) v(vpresetp)
 tran 5p 25n
 let vh = v(vdd)[0]
 let half = vh/2
@@ -92,19 +92,23 @@ else
   echo "cm_drift_mv = failed"
 end
 
-* turn-off, worse of source and sink
+* turn-off, worse of source and sink, from the earlier of the two enable edges
 let toff1 = -1
+let toff2 = -1
 let tsp = -1
 let tsn = -1
 meas tran toff1 when v(on)=$&half fall=1
+meas tran toff2 when v(on_b)=$&half rise=1
+let tref = (toff1 + toff2 - abs(toff1 - toff2))/2
+let tlook = tref - 0.1e-9
 let dp = deriv(v(outp))
 let dn = -deriv(v(outn))
 let thp = 0.05*0.2/(tp2 - tp1)
 let thn = 0.05*0.2/(tn2 - tn1)
-meas tran tsp when dp=$&thp fall=1 td=$&toff1
-meas tran tsn when dn=$&thn fall=1 td=$&toff1
-if toff1 > 0 & tsp > 0 & tsn > 0 & tp2 > tp1 & tn2 > tn1
-  let toff_ns = ((tsp + tsn + abs(tsp - tsn))/2 - toff1)*1e9
+meas tran tsp when dp=$&thp fall=1 td=$&tlook
+meas tran tsn when dn=$&thn fall=1 td=$&tlook
+if toff1 > 0 & toff2 > 0 & tsp > 0 & tsn > 0 & tp2 > tp1 & tn2 > tn1
+  let toff_ns = ((tsp + tsn + abs(tsp - tsn))/2 - tref)*1e9
   print toff_ns
 else
   echo "toff_ns = failed"
@@ -167,6 +171,7 @@ alterparam fast=0
 alterparam stretch=6
 reset
 tran 20p 60n
+rusage all
 let vh = v(vdd)[0]
 let lo = vh/2 - 0.1
 let hi = vh/2 + 0.1

@@ -1,6 +1,6 @@
 Four charge sources on one bias cell, switched as in the two integrators clock after clock
 * prints slope_p_bottom_mv_ns, slope_p_top_mv_ns, slope_n_bottom_mv_ns, slope_n_top_mv_ns,
-* vcas_p_swing_mv, vcas_p_shift_mv, vcas_n_swing_mv, vcas_n_shift_mv, vbn_chg_shift_mv
+* vcas_p_swing_mv, vcas_p_shift_mv, vcas_n_swing_mv, vcas_n_shift_mv, vbn_chg_shift_mv, bias_shift_mv
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -125,6 +125,9 @@ let vcas_n_shift_mv = (cas_n_mean - cas_n0)*1e3
 let vbn_chg_shift_mv = (chg_mean - chg0)*1e3
 let vcas_p_swing_mv = (cas_p_pp1 + cas_p_pp2 + abs(cas_p_pp1 - cas_p_pp2))/2*1e3
 let vcas_n_swing_mv = (cas_n_pp1 + cas_n_pp2 + abs(cas_n_pp1 - cas_n_pp2))/2*1e3
-print vcas_p_swing_mv vcas_p_shift_mv vcas_n_swing_mv vcas_n_shift_mv vbn_chg_shift_mv
+let shift_p = abs(vcas_p_shift_mv)
+let shift_n = abs(vcas_n_shift_mv)
+let bias_shift_mv = (shift_p + shift_n + abs(shift_p - shift_n))/2
+print vcas_p_swing_mv vcas_p_shift_mv vcas_n_swing_mv vcas_n_shift_mv vbn_chg_shift_mv bias_shift_mv
 .endc
 .end
