@@ -770,3 +770,114 @@ stop is in the simulator, and no circuit node lacks a DC path.
 A step ceiling short enough for Newton to follow the flip is therefore the cure we keep: 0.1 ns in
 the fast-speed decks and 0.2 ns in modulator_slow. Raising it to 1 ns would save 11 to 15% of the
 iterations a clock on the same circuit (1929 against 2174 at typical, 1845 against 2170 at slow).
+
+Charge sources that take no charge from their bias lines
+--------------------------------------------------------
+
+Each charge source was switched at its cascode gate, which swung between the far supply and vcas.
+Every turn-on pulled the cascode gate node (about 11 fF of extracted wiring and 25 to 35 fF of
+gate) to vcas, and that charge, 20 to 27 fC a source, came out of the vcas line. With two sources
+and two sinks on one bias cell the replicas left their design point: vcas_p sat about 40 mV above
+its quiet level and vcas_n about 30 mV below, and the current followed.
+
+The new bench source_shared shows it without the whole modulator. The four sources share one bias
+cell and are preset and switched as in the two integrators for eight clocks at 40 MHz. A stand-in
+for the detector stops each pair at a differential output of -0.1 V and +0.4 V on alternate clocks.
+The bench prints the mean shift of each line over the last two clocks from its quiet level, its
+largest swing within a clock, and the slopes in the windows at VDD/2 -+ 0.09 V that modulator_run
+uses. It costs about 96000 Newton iterations on 44 MOS devices.
+
+The cascode gates are now static and the current is steered below the cascode:
+
+- In the p source a PMOS passes the current to the output while on_b is low, and an NMOS on the
+  same gate dumps it to vss while on_b is high. The n sink is the mirror image on on.
+- The current device and its cascode conduct at all times, so neither vg nor vcas gives or takes
+  charge when the source switches. One gate drives both switches, so one of them always conducts
+  and the steer node never leaves the cascode without a path.
+- The output switches are sized for their drop at the far end of the range. At the slow corner
+  the p switch drops 43 mV at VDD/2 + 0.22 V and the cascode keeps 0.16 V across it.
+- The dummy that gave back the gate charge of the p current device is gone, since that device no
+  longer switches.
+
+The figures below are from `signoff sim signoff/duiramp.toml source_shared` at each corner, with
+both sources simulated from their extracted layout and the bias cell and gates from the schematic.
+Before is the tree at 36b9303, with the cascode-gate switching. After is the tree at 55b383c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ before
+     - typ after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+   * - vcas_p_shift_mv
+     - +40.1
+     - +0.02
+     - +41.9
+     - +0.03
+     - +35.8
+     - +0.01
+   * - vcas_n_shift_mv
+     - -31.5
+     - -0.01
+     - -35.9
+     - -0.01
+     - -27.5
+     - -0.00
+   * - vcas_p_swing_mv, vcas_n_swing_mv
+     - 10.8, 9.7
+     - 3.3, 2.0
+     - 10.9, 9.5
+     - 3.0, 1.7
+     - 10.3, 9.8
+     - 3.6, 2.3
+   * - slope_p_bottom_mv_ns, slope_p_top_mv_ns
+     - 48.7, 47.8
+     - 53.8, 52.3
+     - 40.3, 39.4
+     - 44.1, 43.6
+     - 56.9, 55.9
+     - 63.2, 61.5
+   * - slope_n_bottom_mv_ns, slope_n_top_mv_ns
+     - 55.3, 56.5
+     - 54.0, 55.2
+     - 44.1, 44.8
+     - 44.1, 44.4
+     - 68.3, 70.0
+     - 65.6, 67.4
+
+The before shifts at the slow corner match what modulator_fast read through conversion there (+42
+and -36 mV), so the bench stands in for the modulator on this effect. The swing that remains comes
+from the steer node, which moves by the output level at every switching through the cascode's
+overlap capacitance, and returns within the clock. The p slope now matches the n slope at every
+corner, and bottom and top differ by 3% at most.
+
+The row source_bias_shift holds the larger of the two shifts to 5 mV. A scratch DC run of the
+schematic sources at the slow corner moved the p current by 0.19% for each millivolt on vcas_p and
+the n current by 0.15% for each millivolt on vcas_n. 5 mV is then about 1%, inside the 2.6% that the
+p source has above its 36.4 uA row at that corner.
+
+source_ramp on the extracted sources, before (36b9303) and after (55b383c):
+
+- slope_p_mv_ns reads 48.4, 29.0 and 56.2 before and 53.1, 43.9 and 62.4 after (typ, slow,
+  fast). slope_n_mv_ns reads 55.2, 44.7 and 67.5 before and 54.7, 44.3 and 66.5 after.
+- The spike on the p gate at turn-on fell from 16 to 25 mV to under 2 mV, and the common-mode
+  drift over the first 0.4 V of the ramp from -23 to -45 mV to -1.3 to -12.9 mV.
+- Turn-off is now timed from the earlier of the two enable edges, because the p source stops on
+  on_b, which leads on. It reads 0.061, 0.098 and 0.043 ns after, against 0.100, 0.150 and 0.075 ns
+  from the fall of on before.
+- The preset figures did not move: preset_err_mv 1.53, 8.19 and 1.76 after against 1.52, 10.1 and
+  1.75, and the preset steps within 0.2 mV.
+
+The new row source_ramp_slope asks the p slope for a ramp of at most 8.5 ns over VDD/4 + 0.11 V,
+44.7 mV/ns at 1.08 V. The slow corner reads 43.9, so the ramp there takes 8.66 ns, 0.16 ns of the
+phase budget's 1.1 ns margin. The row stands in signoff/pending, since more charge current has to
+come from the bias.
+
+Each source now draws its current at all times instead of only while it ramps. We have not rerun
+the whole modulator. At most that adds 160 uA at the fast speed (0.19 mW at 1.2 V) and 40 uA at the
+slow speed (0.05 mW), against the 0.609 and 0.422 mW that modulator_fast and modulator_slow read at
+typical in the README's run and the limits of 1.2 and 0.6 mW.
