@@ -38,7 +38,7 @@ xm17 nb5 ibias vss vss sg13_lv_nmos w=3u l=1u ng=3       $ 3.75 uA more at fast 
 xm18 vcas_p speed nf2 vss sg13_lv_nmos w=1u l=0.13u      $ speed switch
 xm19 pc1 vcas_p vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ in triode, its drop sets the main device vds
 xm20 vcas_p vcas_p pc1 vdd sg13_lv_pmos w=2.5u l=0.13u   $ cascode finger at the same density
-xc4 vcas_p vdd cap_cmim w=36u l=36u                      $ 2 pF, takes the cascode gate switching charge
+xc4 vcas_p vdd cap_cmim w=36u l=36u                      $ 2 pF, holds the line against the cascode drains' coupling
 xw5 vcas_p vdd cparasitic c=40f                          $ wire estimate
 
 * N CASCODE GATE
@@ -46,7 +46,7 @@ xm21 pr3 vbref vdd vdd sg13_lv_pmos w=2.5u l=0.13u       $ copy of xm8
 xm22 vcas_n vcas_p pr3 vdd sg13_lv_pmos w=2.5u l=0.13u   $ copy of xm9
 xm23 vcas_n vcas_n nc1 vss sg13_lv_nmos w=1u l=0.13u     $ cascode finger at the same density
 xm24 nc1 vcas_n vss vss sg13_lv_nmos w=0.2u l=0.13u      $ in triode, its drop sets the main device vds
-xc5 vcas_n vss cap_cmim w=36u l=36u                      $ 2 pF, takes the cascode gate switching charge
+xc5 vcas_n vss cap_cmim w=36u l=36u                      $ 2 pF, holds the line against the cascode drains' coupling
 xw6 vcas_n vss cparasitic c=40f                          $ wire estimate
 
 * PRESET AND X-NODE LADDER

@@ -794,8 +794,9 @@ The cascode gates are now static and the current is steered below the cascode:
 - The current device and its cascode conduct at all times, so neither vg nor vcas gives or takes
   charge when the source switches. One gate drives both switches, so one of them always conducts
   and the steer node never leaves the cascode without a path.
-- The output switches are sized for their drop at the far end of the range. At the slow corner
-  the p switch drops 43 mV at VDD/2 + 0.22 V and the cascode keeps 0.16 V across it.
+- The output switches are sized for their drop at the far end of the range. In a scratch DC run
+  of the schematic at the slow corner the p switch drops 43 mV at VDD/2 + 0.22 V and the cascode
+  keeps 0.16 V across it.
 - The dummy that gave back the gate charge of the p current device is gone, since that device no
   longer switches.
 
