@@ -851,9 +851,9 @@ Before is the tree at 36b9303, with the cascode-gate switching. After is the tre
      - 65.6, 67.4
 
 The before shifts at the slow corner match what modulator_fast read through conversion there (+42
-and -36 mV), so the bench stands in for the modulator on this effect. The swing that remains comes
-from the steer node, which moves by the output level at every switching through the cascode's
-overlap capacitance, and returns within the clock. The p slope now matches the n slope at every
+and -36 mV), so the bench stands in for the modulator on this effect. We take the swing that
+remains to come from the steer node, which moves by the output level at every switching, through
+the cascode's overlap capacitance. It returns within the clock. The p slope now matches the n slope at every
 corner, and bottom and top differ by 3% at most.
 
 The row source_bias_shift holds the larger of the two shifts to 5 mV. A scratch DC run of the
