@@ -870,6 +870,9 @@ source_ramp on the extracted sources, before (36b9303) and after (55b383c):
 - Turn-off is now timed from the earlier of the two enable edges, because the p source stops on
   on_b, which leads on. It reads 0.061, 0.098 and 0.043 ns after, against 0.100, 0.150 and 0.075 ns
   from the fall of on before.
+- In the integrator the p source now stops on on_b. ramp_timing prints that edge as
+  trip_to_off_b_ns, 0.188 ns at the slow corner (signoff sim on c96a087, schematic ramp_control),
+  within the phase budget's 0.3 ns, while its row reads the fall of on (0.119 ns).
 - The preset figures did not move: preset_err_mv 1.53, 8.19 and 1.76 after against 1.52, 10.1 and
   1.75, and the preset steps within 0.2 mV.
 
