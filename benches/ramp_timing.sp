@@ -1,5 +1,5 @@
 ramp_timing: ramp control set, trip-to-off, strobe and timeout
-* Prints trip_to_off_ns, trip_to_off_b_ns, set_delay_ns, corr_ok, timeout_ok, stale_ok and restart_ok.
+* Prints trip_to_off_ns, trip_to_on_ns, trip_to_on_b_ns, set_delay_ns, corr_ok, timeout_ok, stale_ok and restart_ok.
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -71,10 +71,15 @@ meas tran on_armed find v(on) at=56n
 meas tran on_after max v(on) from=58.6n to=66n
 
 if t_trip > 0 & t_off > t_trip & t_off_b > t_trip & t_pre_end > 0 & t_on > t_pre_end
-  let trip_to_off_ns = (t_off - t_trip) * 1e9
-  let trip_to_off_b_ns = (t_off_b - t_trip) * 1e9
+  * The n sink stops as on falls and the p source as on_b rises; both must be off
+  let trip_to_on_ns = (t_off - t_trip) * 1e9
+  let trip_to_on_b_ns = (t_off_b - t_trip) * 1e9
+  let trip_to_off_ns = trip_to_on_ns
+  if trip_to_on_b_ns > trip_to_on_ns
+    let trip_to_off_ns = trip_to_on_b_ns
+  end
   let set_delay_ns = (t_on - t_pre_end) * 1e9
-  print trip_to_off_ns trip_to_off_b_ns set_delay_ns
+  print trip_to_off_ns trip_to_on_ns trip_to_on_b_ns set_delay_ns
 else
   echo "ramp_timing: trip or set edge not found"
 end

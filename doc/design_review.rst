@@ -324,7 +324,11 @@ covers it; "not yet" means that the test does not exist in the project today.
      - moderate
      - overshoot_before_trim was sampled 0.1 ns before the correction strobe while the sources ran
        about 0.3 ns longer, so it read lower than what the array removes.
-     - @D7FIX@
+     - overshoot_before_trim is read once the sources are off (on fallen and x no longer climbing),
+       just before the array's fall, and the bench prints correction_mv (the x difference's step
+       across the array's switching) and lsb_mv (that step over the settled code) beside it. A
+       record whose array does not switch, switches the wrong way or switches while the ramp still
+       runs gets no such figures, and the residual is still printed.
      - calibration bench; tests/test_calibration_run.py
      - @D7@
    * - D8
