@@ -290,7 +290,10 @@ covers it; "not yet" means that the test does not exist in the project today.
      - Each charge source was switched at its cascode gate, whose charge went into the cascode bias
        lines at every turn-on: in modulator_fast at the slow corner vcas_p sat about 40 mV above its
        quiet level and vcas_n about 36 mV below, so the ramp slope followed the output level.
-     - @D3FIX@
+     - The cascode gates are static and the current is steered between the output and a dump to
+       the far supply (a PMOS pass device on on_b in the p source, an NMOS on on in the n sink), so
+       the current device and cascode conduct all the time and switching takes no charge from vg
+       or vcas. Both cells are redrawn.
      - source_shared at every corner (bias-line shift and slope against output level);
        modulator_fast prints vcas_p, vcas_n and the slopes at the bottom and top of the range
      - @D3@
