@@ -8,12 +8,14 @@ xcrp toprp botrp cap_cmim w=3.6u l=3.6u  $ 20 fF, sets the share per clock
 xcrn toprn botrn cap_cmim w=3.6u l=3.6u  $ matched to xcrp
 
 * REFRESH SWITCHES
+* The top-plate PMOS wells sit on their plates. In hold vbpc rises above the plate by up to 0.07 V,
+* and by 0.22 V with the kick of cmfb_step, too little to open the junction towards vbpc.
 xm1 botrp refresh vcm vss sg13_lv_nmos w=1.2u l=0.13u  $ 155 kOhm with xm2 at mid-supply, slow: 3 ns on 20 fF
 xm2 botrp refresh_b vcm vdd sg13_lv_pmos w=2.4u l=0.13u  $ pairs with xm1
 xm3 botrn refresh vcm vss sg13_lv_nmos w=1.2u l=0.13u  $ matched to xm1
 xm4 botrn refresh_b vcm vdd sg13_lv_pmos w=2.4u l=0.13u  $ matched to xm2
-xm5 toprp refresh vbref vss sg13_lv_nmos w=0.3u l=0.13u  $ minimum, barely on near vdd - 0.5 V, little channel charge
-xm6 toprp refresh_b vbref toprp sg13_lv_pmos w=3.6u l=0.13u  $ carries the plate; bulk on the plate drops the body effect
+xm5 toprp refresh vbref vss sg13_lv_nmos w=0.3u l=0.13u  $ minimum: on only at slow, where vbref sits lowest
+xm6 toprp refresh_b vbref toprp sg13_lv_pmos w=3.6u l=0.13u  $ bulk on the plate, no body effect: 46 kOhm with xm5 at slow
 xm7 toprn refresh vbref vss sg13_lv_nmos w=0.3u l=0.13u  $ matched to xm5
 xm8 toprn refresh_b vbref toprn sg13_lv_pmos w=3.6u l=0.13u  $ matched to xm6
 
