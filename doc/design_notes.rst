@@ -770,3 +770,153 @@ stop is in the simulator, and no circuit node lacks a DC path.
 A step ceiling short enough for Newton to follow the flip is therefore the cure we keep: 0.1 ns in
 the fast-speed decks and 0.2 ns in modulator_slow. Raising it to 1 ns would save 11 to 15% of the
 iterations a clock on the same circuit (1929 against 2174 at typical, 1845 against 2170 at slow).
+
+CMFB top-plate switches with their wells on the plates
+------------------------------------------------------
+
+With all sixteen CMFB switches at 1.2/2.4 um, cmfb_step settled 12.6 mV below vcm at typical and
+19.7 mV below at fast (see "Wider CMFB switches"). The top-plate switches, between the refresh
+capacitors and vbref or vbpc, work 0.37 to 0.59 V below VDD. There the NMOS conducts only at the
+slow corner, and a PMOS with its well on VDD loses much of its overdrive to the body effect (see
+"The CMFB kick and the common-mode error at the slow corner"), so the gates had to be wide, and
+their channel charge grew with the width.
+
+The eight top-plate switches (xm5 to xm8, xm13 to xm16) are now a 3.6 um PMOS with its bulk tied to
+its own plate and a minimum 0.3 um NMOS. Without the body effect the pair measures 46 kOhm at vbref
+at the slow corner (operating point, 5 mV across it), about 1 ns on the plate, and 1.4 kOhm at
+typical. The two PMOS of a plate share one n-well, which we estimate at 4 fF on each plate (xw4,
+xw5). The bottom-plate switches at mid-supply keep 1.2/2.4 um. In hold vbpc rises above the plate by
+at most 70 mV, and by 220 mV with the kick of cmfb_step, too little to open a junction.
+
+cmfb_step after the change (`signoff sim` runs on ee31ee7, extracted core with the CMFB from its
+schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle_clocks
+     - kick_mv
+     - cm_peak_mv
+     - cm_error_mv
+   * - typ
+     - 6
+     - 167.2
+     - 146.7
+     - -7.5
+   * - slow
+     - 5
+     - 171.6
+     - 138.6
+     - +3.5
+   * - fast
+     - 6
+     - 162.7
+     - 151.8
+     - -6.9
+
+Of the 25 transfers after the kick, the one closest to the band edge is 8.3 mV below vcm at typical.
+To see what the remaining error is made of, we reran the same deck with the CMFB plates and vbref
+saved (scratch ngspice runs, same circuit) and split the common mode at the end of each transfer,
+over the last ten clocks, into the terms below. Each term is given with the sign it takes in the
+common mode, and the last three rows add up to the first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term, mV
+     - typ
+     - slow
+     - fast
+   * - output common mode against vcm
+     - -7.6
+     - +4.6
+     - -7.1
+   * - refresh capacitor voltage against vbref - vcm, before the share
+     - -0.02
+     - +0.62
+     - -0.01
+   * - plates against their nodes, bottom to the outputs and top to vbpc
+     - 0.00
+     - +0.86
+     - 0.00
+   * - refresh capacitor voltage against vbref - vcm, at the end of the transfer
+     - -4.2
+     - +4.2
+     - +3.5
+   * - vbpc against vbref
+     - -3.4
+     - -0.5
+     - -10.5
+
+The refresh switches' charge no longer shows: the refreshed capacitors hold vbref - vcm to within
+0.02 mV at typical and fast and 0.6 mV at slow, where the plates still lag by 0.9 mV. What remains
+is the charge that vbpc gains or loses each clock outside the share, which the refresh capacitors
+pay back as a change of their voltage, and the gate offset that the p source needs to match the n
+sink. The first holds the share switches' charge left on vbpc as they open and the coupling of the p
+source's own switching; we have not split it further. Both are offsets on vbpc that loop gain does
+not divide.
+
+The bench is also shorter. The common mode comes back from reset within 10 mV of vcm by clock 15
+(fast), 20 (typical) and 25 (slow), so the kick now falls at clock 30 instead of 40, and the record
+ends at 1.4 us instead of 2.3 us. That leaves 25 transfers after the kick, which covers 6 clocks of
+settling, the 16 that duiramp.cmfb_run asks for and 3 to spare. The run takes 56 clocks instead of
+92, about 340 CPU seconds at 6.0 to 6.1 s a clock.
+
+The common mode at the slow speed
+---------------------------------
+
+Design review D2 found y1's common mode 45 mV below vcm in modulator_slow at the fast corner with
+the old switches. We ran cmfb_step at the slow speed as a scratch deck (10 MHz, speed tied low,
+supply ramp and reset over 0.8 and 1.2 us, kick 7 ns into the hold phase of clock 30, record to
+5.6 us, 0.25 ns step ceiling), with the new switches and the same nodes saved. Over the last 16
+transfers the common mode sits 10.0 mV below vcm at typical, 1.3 mV below at slow and 10.9 mV below
+at fast, so duiramp.cmfb_run gives no figure at typical and fast (5 clocks at slow). The split at
+the end of the transfer, with the fast speed beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - term, mV
+     - typ, fast speed
+     - typ, slow speed
+     - fast, fast speed
+     - fast, slow speed
+   * - output common mode against vcm
+     - -7.6
+     - -10.2
+     - -7.1
+     - -10.9
+   * - refresh capacitor voltage against vbref - vcm, at the end of the transfer
+     - -4.2
+     - -5.0
+     - +3.5
+     - +4.8
+   * - vbpc against vbref
+     - -3.4
+     - -5.1
+     - -10.5
+     - -15.7
+   * - vbpc change over the hold, with the output common mode's change over the hold
+     - 0.47 with 1.23
+     - 0.16 with 0.31
+     - 0.68 with 1.93
+     - 0.47 with 1.23
+
+The hold is four times longer at the slow speed, but vbpc moves over it only with the outputs,
+through the sense capacitors (0.35 to 0.52 of their change). Any leakage of the floating vbpc stays
+below 0.05 mV a hold and is not the cause. The capacitors, and so the share per clock, are the same
+at both speeds, and the capacitor term grows by only 0.8 and 1.3 mV. Most of the difference is the
+gate offset, which grows by 1.7 mV at typical and 5.2 mV at fast.
+
+At the fast corner the gate offset follows the p source's mismatch against the n sink. With the
+source's gate held at vbref and its output at mid-supply (operating point, extracted sources,
+schematic bias), the p source delivers 4.3% less than the n sink at the fast speed and 8.0% less at
+the slow speed, and its current moves by 5.9 and 2.0 uA for 10 mV of gate voltage. That asks for 3.5
+and 5.0 mV of gate offset. While the p source ramps, vbpc sits 2.0 mV (fast speed) and 6.5 mV (slow
+speed) below vbref, and the source's turn-off at the end of its ramp steps vbpc down by another 6.9
+and 7.9 mV before the transfer ends. At typical the static mismatch is smaller (1.2% and 3.3%), and
+vbpc sits 4.7 and 4.2 mV above vbref while the source ramps.
+
+A mend therefore belongs to the p source against the n sink at the slow speed, not to the CMFB
+switches. modulator_slow was not rerun with the new switches.
