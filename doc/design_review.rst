@@ -281,10 +281,15 @@ covers it; "not yet" means that the test does not exist in the project today.
      - The CMFB's transmission gates at mid-supply either lag the ramping outputs at the slow corner
        or, made wider, leave their channel charge on vbpc: 12.6 mV (typical) and 19.7 mV (fast)
        below vcm in cmfb_step, 45 and 34 mV below in modulator_slow at the fast corner.
-     - @D2FIX@
+     - The top-plate switches are a 3.6 um PMOS with its bulk on its own plate and a 0.3 um NMOS, so
+       the refreshed capacitors hold vbref - vcm to within 0.6 mV; cmfb_step reads -7.5, +3.5 and
+       -6.9 mV (typical, slow, fast). At the slow speed the common mode still sits about 10 mV
+       below vcm, from the p source's gate offset against the n sink (signoff/pending,
+       cmfb_slow_speed).
      - cmfb_step at every corner against vcm; the common-mode errors printed by modulator_fast and
        modulator_slow
-     - @D2@
+     - yes for cmfb_step (`signoff sim` runs on ee31ee7); modulator_fast and modulator_slow not yet
+       rerun
    * - D3
      - serious
      - Each charge source was switched at its cascode gate, whose charge went into the cascode bias

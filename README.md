@@ -63,7 +63,7 @@ wire loads. Every row not met stands in signoff/pending with its reason.
 | function_typ | <= 10 mV | 1.16 | extracted core | modulator_fast |
 | function | <= 10 mV | 1.16 (typ), 1.16 (slow), 0.38 (fast) | extracted core | modulator_fast |
 | function_mismatch | <= 10 mV | slow samples 2.48 and 2.66, fast samples 2.88 and 1.35 | extracted core | modulator_fast |
-| cmfb_settling | <= 64 clocks | 5 (typ), 5 (slow), 4 (fast), after kicks of 168, 172 and 163 mV | extracted core | cmfb_step |
+| cmfb_settling | <= 64 clocks | 6 (typ), 5 (slow), 6 (fast), after kicks of 167, 172 and 163 mV | extracted core, CMFB schematic | cmfb_step |
 | startup | <= 8 us | 2.01 (typ), none at slow, 1.99 (fast) | extracted core | modulator_fast |
 | model_tracking | <= 3 mV rms | none: the model is not built | extracted | |
 | logic_bench, logic_reset | 0 | none: not built | logic | |
@@ -71,9 +71,10 @@ wire loads. Every row not met stands in signoff/pending with its reason.
 
 At the slow corner y1's common mode scatters from clock to clock by up to 13 mV about its final
 value (5 mV rms, with the signal), so it never stays inside the 10 mV band and no start-up time is
-printed there; the slow mismatch sample 2 is ready at 4.49 us. The CMFB itself now settles within
-6.2 mV of vcm at slow (cmfb_step), but 12.6 mV below it at typical and 19.7 mV below at fast
-(signoff/pending). In that run modulator_slow stopped on 'timestep too small' at 7.235 us, in
+printed there; the slow mismatch sample 2 is ready at 4.49 us. The CMFB itself now settles 7.5 mV
+below vcm at typical, 3.5 mV above at slow and 6.9 mV below at fast (cmfb_step, `signoff sim` runs
+on ee31ee7); at the slow speed it still sits about 10 mV below vcm at typical and fast (scratch
+runs, doc/design_notes.rst). In the signoff run on d6f09b1 modulator_slow stopped on 'timestep too small' at 7.235 us, in
 conversion (review finding R8), at its 0.25 ns step ceiling; the deck now caps the step at 0.2 ns,
 and a scratch `signoff sim` run of it on the same circuit ran through: 0.422 mW, DC error 0.39 mV,
 ready at 4.85 us. The modulator_fast runs draw 0.491 mW at the slow corner and 0.776 mW at
