@@ -1,7 +1,7 @@
 CMFB step of the first integrator, fast speed: prints settle_clocks, kick_mv, cm_peak_mv, cm_error_mv and cpu_s_per_clock through duiramp.cmfb_run
 * The setup of the calibration bench. The kick falls 7 ns into the hold phase of clock 30, while the
 * CMFB state (the p-source gate vbpc) floats on its sense capacitors. The common mode comes back from
-* reset within 10 mV of vcm by clock 15 (fast), 20 (typical) and 25 (slow), so at clock 30 every
+* reset within 10 mV of vcm by clock 17 (fast), 19 (typical) and 25 (slow), so at clock 30 every
 * corner has been settled for at least five clocks. 0.36 V through 50 fF of MIM then moves
 * vbpc by at least 150 mV, which kick_mv reads within that hold phase. The output common mode, taken
 * at the end of each transfer, is followed until it stays within 10 mV of vcm. The record ends at

@@ -857,11 +857,11 @@ sink. The first holds the share switches' charge left on vbpc as they open and t
 source's own switching; we have not split it further. Both are offsets on vbpc that loop gain does
 not divide.
 
-The bench is also shorter. The common mode comes back from reset within 10 mV of vcm by clock 15
-(fast), 20 (typical) and 25 (slow), so the kick now falls at clock 30 instead of 40, and the record
-ends at 1.4 us instead of 2.3 us. That leaves 25 transfers after the kick, which covers 6 clocks of
-settling, the 16 that duiramp.cmfb_run asks for and 3 to spare. The run takes 56 clocks instead of
-92, about 340 CPU seconds at 6.0 to 6.1 s a clock.
+The bench is also shorter. In the same `signoff sim` runs the common mode comes back from reset
+within 10 mV of vcm by clock 17 (fast), 19 (typical) and 25 (slow), so the kick now falls at clock
+30 instead of 40, and the record ends at 1.4 us instead of 2.3 us. That leaves 25 transfers after
+the kick, which covers 6 clocks of settling, the 16 that duiramp.cmfb_run asks for and 3 to spare.
+The run takes 56 clocks instead of 92, about 340 CPU seconds at 6.0 to 6.1 s a clock.
 
 The common mode at the slow speed
 ---------------------------------
