@@ -1034,4 +1034,7 @@ and 7.9 mV before the transfer ends. At typical the static mismatch is smaller (
 vbpc sits 4.7 and 4.2 mV above vbref while the source ramps.
 
 A mend therefore belongs to the p source against the n sink at the slow speed, not to the CMFB
-switches. modulator_slow was not rerun with the new switches.
+switches. modulator_slow was not rerun with the new switches. These runs used the sources that
+were switched at their cascode gates. The steered sources (see "Charge sources that take no charge
+from their bias lines") have no turn-off step on vbpc and a different p-to-n ratio, and the slow-speed
+deck has not been run on them.
