@@ -1101,7 +1101,8 @@ The calibration bench on the same tree:
      - 1.81
      - 0
 
-The overshoot before trim is lower than with the old sources (67.9 mV at typical), since the
-steered p source stops sooner after the trip. The residual at slow rose from 1.46 to 2.66 mV, still
+The overshoot before trim is lower than with the old sources (67.9 mV at typical). We have not
+split the drop between the sources' turn-off, which is now a steered current rather than a cascode
+gate pulled to the rail, and the slopes. The residual at slow rose from 1.46 to 2.66 mV, still
 within one array step of zero, which is what the search's last reversal can leave. All searches
 settled in 28 or 29 clocks.
