@@ -1106,3 +1106,27 @@ split the drop between the sources' turn-off, which is now a steered current rat
 gate pulled to the rail, and the slopes. The residual at slow rose from 1.46 to 2.66 mV, still
 within one array step of zero, which is what the search's last reversal can leave. All searches
 settled in 28 or 29 clocks.
+
+The output common mode's scatter at the slow corner
+---------------------------------------------------
+
+With the steered sources and the new CMFB switches, modulator_fast in the CI-style run on 4724f40
+(extracted core) still prints no ready_us at the slow corner. The bias lines are quiet now: through
+conversion vcas_p averages 0.3585 V and vcas_n 0.7574 V against bias_op's quiet 0.359 and 0.757 V,
+with 2.8 and 1.4 mV of swing within a clock. The mean of y1's common mode is 0.5 mV below vcm, but
+it scatters from clock to clock between -12.5 and +14.5 mV about vcm (5.6 mV rms), so it never
+stays in the 10 mV band.
+
+We fitted y1's common mode at the end of each of the 128 transfers of the record against the
+transfer's differential step, by least squares in a scratch script (not in the repository) on that
+run's waveforms. At slow it follows the step: 3.6 mV - 22 mV/V times the step - 44 mV/V times its size, with
+2.7 mV rms left (correlation -0.80 with the step). The ramps of a long transfer run longer, and over
+a ramp the two outputs do not move at the same rate: the p source's slope falls from 45.6 mV/ns at
+the bottom of the range to 36.5 at the top, while the n sink's rises from 39.7 to 44.1. At 1.08 V
+the current devices run out of drain-source voltage at the far end of the range, and the CMFB,
+which updates once a clock from the mean, cannot follow a disturbance that changes sign with the
+signal. At typical the same fit gives -19 and +20 mV/V with 1.4 mV rms left (scatter -11.4 to +3.6
+mV about vcm, ready at 4.11 us), at fast -27 and +33 mV/V (ready at 1.16 us).
+
+The cure belongs to the sources' output resistance at the slow corner (a longer cascode or more
+headroom across it), not to the CMFB. startup stays open in signoff/pending.

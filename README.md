@@ -139,7 +139,7 @@ integrator's code walking down from 32 and freezing at 26 after four reversals c
 |---|---|---|
 | bootstrap_switch | cells/bootstrap_switch.spice | benches/bootstrap_track.sp |
 | crossing_detector | cells/crossing_detector.spice | benches/detector_delay.sp, benches/detector_noise.sp |
-| charge_source_p, charge_source_n | cells/charge_source_p.spice, cells/charge_source_n.spice | benches/source_ramp.sp |
+| charge_source_p, charge_source_n | cells/charge_source_p.spice, cells/charge_source_n.spice | benches/source_ramp.sp, benches/source_shared.sp |
 | correction_array | cells/correction_array.spice | benches/array_lsb.sp |
 | quantizer | cells/quantizer.spice | benches/quantizer_decide.sp |
 | common_mode_feedback | cells/common_mode_feedback.spice | benches/cmfb_unit.sp |
@@ -169,7 +169,7 @@ stands and one block row at the three corners:
 | cell | area, um2 | block row | bench |
 |---|---|---|---|
 | crossing_detector | 4251 | detector_step, 1.5 ns at most | benches/detector_step.sp |
-| charge_source_p | 725 | source_current, 36.4 uA at least | benches/source_current.sp |
+| charge_source_p | 598 | source_current, 36.4 uA at least | benches/source_current.sp |
 | charge_source_n | 525 | sink_current, 36.4 uA at least | benches/sink_current.sp |
 | correction_array | 1794 | dnl_lsb, 1 LSB at most | benches/array_lsb.sp |
 
