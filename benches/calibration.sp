@@ -2,8 +2,9 @@ Overshoot calibration of the first integrator, fast speed: prints clocks, residu
 * The first integrator with C3 attached, its bias and phases, and the calibration logic. The second
 * integrator is absent: its timeout input is tied high, so its search never ends and the first one
 * stays in calibration (zero differential input) for the 16 clocks after it has settled.
-* The search has settled 28 clocks after the release at every corner (1.0 us), so the run ends at
-* 1.55 us, 6 clocks after the 16 settled clocks that the residual is taken over.
+* The search settles 28 or 29 clocks after the release. With the planted strap fault it stops only
+* after 38 clocks at the slow corner, and the fault must still leave 16 frozen clocks to be judged,
+* so the run ends at 1.8 us, 60 clocks after the release.
 
 * OPTIONS
 .include whole_circuit_options.inc
@@ -21,7 +22,7 @@ Overshoot calibration of the first integrator, fast speed: prints clocks, residu
 .control
 save v(clk) v(rst_n) v(p2e) v(x1p) v(x1n) v(xi1.corr) v(xi1.trip) v(xi1.on) v(timeout1)
 + v(k1_0) v(k1_1) v(k1_2) v(k1_3) v(k1_4) v(k1_5)
-tran 100p 1.55u 0 0.1n
+tran 100p 1.8u 0 0.1n
 let clk = v(clk)
 let rst_n = v(rst_n)
 let tre = v(p2e)

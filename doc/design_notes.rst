@@ -1130,3 +1130,17 @@ mV about vcm, ready at 4.11 us), at fast -27 and +33 mV/V (ready at 1.16 us).
 
 The cure belongs to the sources' output resistance at the slow corner (a longer cascode or more
 headroom across it), not to the CMFB. startup stays open in signoff/pending.
+
+A planted fault that gave no figure
+-----------------------------------
+
+array_strap_swapped straps the positive output's array like the negative one's, so the correction
+moves the common mode and leaves the overshoot. Two changes had left the fault with no figure to
+judge. First, once calibration_run read the overshoot before trim from the strobed transfers, a
+record with no strobe in its settled clocks stopped the script, and residual_overshoot got no value
+at all (CI on a73c84b). The array's own figures (untrimmed_mv, correction_mv, lsb_mv) are now left
+out with the reason on their own, and the residual is printed: 35.5 mV at typical on the faulty
+tree. Second, the shortened calibration deck ended at 1.55 us, and with the fault the search at
+the slow corner wandered until clock 38 and was frozen for only 12 clocks (CI-style run on 4724f40,
+where typical and fast read 42.1 and 33.2 mV). The deck now runs to 1.8 us, which costs ten clocks
+a run.

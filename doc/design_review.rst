@@ -275,7 +275,9 @@ covers it; "not yet" means that the test does not exist in the project today.
        that never returns and of a common mode 15 mV off vcm must give no figure.
      - cmfb_settling and startup at every corner; tests/test_cmfb_run.py,
        tests/test_modulator_run.py, tests/test_waveforms.py
-     - @D1@
+     - yes: the tests named exist and pass; in the CI-style run on 4724f40 cmfb_settling reads 4
+       clocks at every corner, and modulator_fast prints ready_us at typical (4.11 us) and fast
+       (1.16 us) but none at slow, where y1's common mode scatters out of the band (signoff/pending)
    * - D2
      - serious
      - The CMFB's transmission gates at mid-supply either lag the ramping outputs at the slow corner
@@ -288,8 +290,10 @@ covers it; "not yet" means that the test does not exist in the project today.
        cmfb_slow_speed).
      - cmfb_step at every corner against vcm; the common-mode errors printed by modulator_fast and
        modulator_slow
-     - yes for cmfb_step (`signoff sim` runs on ee31ee7); modulator_fast and modulator_slow not yet
-       rerun
+     - yes for cmfb_step: with the steered sources it reads +0.1, +9.2 and +4.7 mV (typical, slow,
+       fast) in the CI-style run on 4724f40; modulator_fast's y1 sits -7.1, -0.5 and +2.0 mV from
+       vcm on average, and modulator_slow's -6.0 mV at typical; the slow speed at the fast corner
+       is not rerun (signoff/pending, cmfb_slow_speed)
    * - D3
      - serious
      - Each charge source was switched at its cascode gate, whose charge went into the cascode bias
@@ -301,7 +305,11 @@ covers it; "not yet" means that the test does not exist in the project today.
        or vcas. Both cells are redrawn.
      - source_shared at every corner (bias-line shift and slope against output level);
        modulator_fast prints vcas_p, vcas_n and the slopes at the bottom and top of the range
-     - @D3@
+     - yes: source_shared reads at most 0.03 mV of bias-line shift at every corner (41.9 mV before,
+       at slow); in the CI-style run on 4724f40 modulator_fast at slow holds vcas_p at 0.3585 V and
+       vcas_n at 0.7574 V (quiet 0.359 and 0.757 V) with 2.8 and 1.4 mV of swing. The slope still
+       follows the output level at slow (p 45.6 to 36.5 mV/ns, n 39.7 to 44.1 from bottom to top):
+       that part is the sources' headroom, not the bias lines, and keeps startup open there
    * - D4
      - serious
      - The residual budget does not close under mismatch: latch offset over a preamp gain of 4.2,
@@ -338,7 +346,8 @@ covers it; "not yet" means that the test does not exist in the project today.
        record whose array does not switch, switches the wrong way or switches while the ramp still
        runs gets no such figures, and the residual is still printed.
      - calibration bench; tests/test_calibration_run.py
-     - @D7@
+     - yes: in the CI-style run on 4724f40 overshoot_before_trim reads 58.3, 45.7 and 74.2 mV
+       (typical, slow, fast) beside an array step of 1.68, 1.87 and 1.81 mV a code
    * - D8
      - moderate
      - With the drawn detector (1.34 ns at slow, -40 C) C1's virtual-ground switch keeps about 4.6

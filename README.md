@@ -40,54 +40,84 @@ the switched-capacitor CMFB, ramp_control and a StrongARM latch for its residual
 
 ## Results
 
-Figures from the CI-style run of `make test` (clean clone, empty HOME) on commit d6f09b1, whose
-circuits and decks are those of this tree but for modulator_slow's step ceiling (see power_slow,
-from a scratch run of this tree's deck). The first integrator's detector, charge sources and
-correction array are simulated from their extracted layout, fingers merged into the drawn PCells,
-in both integrators (source "extracted core"); every other cell is the schematic with estimated
-wire loads. Every row not met stands in signoff/pending with its reason.
+Figures from the CI-style run of `make test` (clean clone, empty HOME, 8 cores) on commit 4724f40,
+whose circuits and decks are those of this tree. The first integrator's detector, charge sources
+and correction array are simulated from their extracted layout, fingers merged into the drawn
+PCells, in both integrators (source "extracted core"); every other cell is the schematic with
+estimated wire loads. signoff marks such rows "met on the schematic" because the bench still holds
+schematic cells. Every row not met stands in signoff/pending with its reason.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
 | sndr_fast | >= 60 dB | none: the model is not built | model | |
 | sndr_slow | >= 60 dB | none: the model is not built | model | |
 | sndr_fast_stretch | >= 66 dB (stretch) | none | model | |
-| residual_overshoot | <= 3 mV | 0.35 (typ), 1.46 (slow), 0.97 (fast) | extracted core | calibration |
-| overshoot_before_trim | reported | 68.0 (typ), 62.4 (slow), 80.9 (fast) mV | extracted core | calibration |
-| calibration_clocks | <= 128 | 28 at each corner | extracted core | calibration |
+| residual_overshoot | <= 3 mV | 1.28 (typ), 2.66 (slow), 0.28 (fast) | extracted core | calibration |
+| overshoot_before_trim | reported | 58.3 (typ), 45.7 (slow), 74.2 (fast) mV, at 1.68, 1.87 and 1.81 mV a code | extracted core | calibration |
+| calibration_clocks | <= 128 | 28 (typ), 28 (slow), 29 (fast) | extracted core | calibration |
 | detector_delay | <= 1.5 ns | 1.34 (slow, -40 C), 1.45 (slow, 85 C) | extracted detector | detector_delay |
 | detector_delay_stretch | <= 1.0 ns (stretch) | missed | extracted detector | detector_delay |
 | detector_noise | <= 200 uV | 130 (typ), 102 (slow), 157 (fast) | extracted detector, .noise estimate | detector_noise |
-| power_fast | <= 1.2 mW | 0.609 (typ) | extracted core | modulator_fast |
-| power_slow | <= 0.6 mW | 0.422 (typ); the signoff run's deck (0.25 ns ceiling) stopped at 7.235 us | extracted core | modulator_slow, scratch run at 0.2 ns |
-| function_typ | <= 10 mV | 1.16 | extracted core | modulator_fast |
-| function | <= 10 mV | 1.16 (typ), 1.16 (slow), 0.38 (fast) | extracted core | modulator_fast |
-| function_mismatch | <= 10 mV | slow samples 2.48 and 2.66, fast samples 2.88 and 1.35 | extracted core | modulator_fast |
-| cmfb_settling | <= 64 clocks | 6 (typ), 5 (slow), 6 (fast), after kicks of 167, 172 and 163 mV | extracted core, CMFB schematic | cmfb_step |
-| startup | <= 8 us | 2.01 (typ), none at slow, 1.99 (fast) | extracted core | modulator_fast |
+| power_fast | <= 1.2 mW | 0.733 (typ) | extracted core | modulator_fast |
+| power_slow | <= 0.6 mW | 0.454 (typ) | extracted core | modulator_slow |
+| function_typ | <= 10 mV | 0.96 | extracted core | modulator_fast |
+| function | <= 10 mV | 0.96 (typ), 1.92 (slow), 1.54 (fast) | extracted core | modulator_fast |
+| function_mismatch | <= 10 mV | slow samples 2.91 and 5.97, fast samples 1.73 and 1.35 | extracted core | modulator_fast |
+| cmfb_settling | <= 64 clocks | 4 at each corner, after kicks of 165 (typ), 169 (slow) and 160 mV (fast) | extracted core, CMFB schematic | cmfb_step |
+| startup | <= 8 us | 4.11 (typ), none at slow, 1.16 (fast) | extracted core | modulator_fast |
 | model_tracking | <= 3 mV rms | none: the model is not built | extracted | |
 | logic_bench, logic_reset | 0 | none: not built | logic | |
 | logic_setup_slack, logic_hold_slack, logic_violations | >= 0 ns, 0 | none: not built | flow | |
 
-At the slow corner y1's common mode scatters from clock to clock by up to 13 mV about its final
-value (5 mV rms, with the signal), so it never stays inside the 10 mV band and no start-up time is
-printed there; the slow mismatch sample 2 is ready at 4.49 us. The CMFB itself now settles 7.5 mV
-below vcm at typical, 3.5 mV above at slow and 6.9 mV below at fast (cmfb_step, `signoff sim` runs
-on ee31ee7); at the slow speed it still sits about 10 mV below vcm at typical and fast (scratch
-runs, doc/design_notes.rst). In the signoff run on d6f09b1 modulator_slow stopped on 'timestep too small' at 7.235 us, in
-conversion (review finding R8), at its 0.25 ns step ceiling; the deck now caps the step at 0.2 ns,
-and a scratch `signoff sim` run of it on the same circuit ran through: 0.422 mW, DC error 0.39 mV,
-ready at 4.85 us. The modulator_fast runs draw 0.491 mW at the slow corner and 0.776 mW at
-the fast corner, and cal_done rises at 2.01 us (typ), 1.99 us (slow) and 1.99 us (fast), four clocks
-after calibration ends. x2's common mode stayed within 0.638 to 0.663 V through calibration at the
-slow corner (vcmx 0.675 V). The power figures leave out the calibration logic, which runs in Icarus
-through d_cosim; the kit buffers behind it are counted. The planted fault array_strap_swapped is
-caught at every corner of residual_overshoot (34.8 to 62.9 mV). The calibration bench counts 9
-timeouts at the slow corner, all within the first ten transfers after reset release, and none at
-typical or fast.
+The CMFB settles within 10 mV of vcm at every corner after the kick (cm_error_mv +0.1, +9.2 and
++4.7 at typ, slow and fast), but at the slow corner y1's common mode in modulator_fast scatters
+from -12.5 to +14.5 mV about vcm through the record and follows each transfer's step, so no
+start-up time is printed there (doc/design_notes.rst, signoff/pending). At typical it enters the
+band for good at 4.11 us. Switching the sources no longer moves their bias lines: at the slow corner
+vcas_p averages 0.3585 V and vcas_n 0.7574 V through conversion against 0.359 and 0.757 V quiet,
+with 2.8 and 1.4 mV of swing within a clock (0.400 and 0.721 V, about 10 mV of swing, before the
+sources were steered). The ramp slopes at the bottom and top of the output range are still apart
+at slow (p 45.6 and 36.5 mV/ns, n 39.7 and 44.1) and close at typical (p 46.1 and 46.5, n 46.8 and
+48.6). The modulator_fast runs draw 0.586 mW at the slow corner and 0.922 mW at the fast corner,
+and cal_done rises at 1.16 us (typ), 1.21 us (slow) and 1.16 us (fast). Through calibration x1's
+common mode ranged from 0.458 to 0.727 V and x2's from 0.479 to 0.775 V at the slow corner (vcmx
+0.675 V), against 0.638 to 0.663 V for x2 on d6f09b1, which released reset later; we have not yet
+traced which change widened it (signoff/pending). modulator_slow keeps a 32-clock record, enough for
+power and the common mode (y1 6.0 mV below vcm at typical, ready at 3.75 us) but not for the DC
+error. The power figures leave out the calibration logic, which runs in Icarus through d_cosim; the
+kit buffers behind it are counted.
+
+### Block rows
+
+Each block bench has a project row on its main figure at the three corners (signoff/duiramp.toml
+and the drawn cells' configurations), from the same run.
+
+| row | limit | typ | slow | fast | bench |
+|---|---|---|---|---|---|
+| bias_charge_current | >= 36.4 uA | 41.9 | 37.4 | 45.5 | bias_op |
+| bias_startup | <= 1000 ns | 717 | 790 | 655 | bias_op (1 us supply ramp) |
+| source_ramp_slope | >= 44.7 mV/ns | 53.1 | 43.9, missed | 62.4 | source_ramp |
+| source_bias_shift | <= 5 mV | 0.017 | 0.026 | 0.012 | source_shared |
+| quantizer_decision | <= 3 ns | 0.61 | 2.52 | 0.39 | quantizer_decide |
+| bootstrap_resistance | <= 1000 ohm | 555 | 823 | 477 | bootstrap_track |
+| phase_nonoverlap | >= 0.1 ns | 0.197 | 0.315 | 0.140 | phase_timing (1 us supply ramp) |
+| ramp_trip_to_off | <= 0.3 ns | 0.116 | 0.188 | 0.080 | ramp_timing |
+| cmfb_loop_gain | 0.2 to 0.8 | 0.46 | 0.43 | 0.50 | cmfb_unit |
+| logic_cosim_done | <= 128 clocks | 34 | 34 | 34 | cosim_logic |
+| source_current (charge_source_p) | >= 36.4 uA | 41.7 | 37.4 | 45.1 | source_current, extracted |
+| sink_current (charge_source_n) | >= 36.4 uA | 42.2 | 37.0 | 47.1 | sink_current, extracted |
+| detector_step (crossing_detector) | <= 1.5 ns | 1.35 | 1.39 | 1.41 | detector_step, extracted |
+| array_lsb (correction_array) | <= 1 LSB | 0.34 | 0.17 | 0.55 | array_lsb, extracted |
+
+source_ramp_slope asks the p source for a ramp of at most 8.5 ns over VDD/4 + 0.11 V at 1.08 V and
+is 0.8 mV/ns short at slow (signoff/pending). signoff notes that source_shared's operating point
+converged only through ngspice's transient fallback; its figures are taken after eight clocks of
+switching, and we have not checked the start for a floating node. source_shared, bias_op and the
+block rows run the bias and gates from the schematic.
 
 Benches that no row judges, run with `signoff sim` on commit 3fa5a7a (calibration_second on
-b1834ef, the same circuit; extracted core, up to eight runs sharing the cores):
+b1834ef, the same circuit; extracted core, up to eight runs sharing the cores). These runs predate
+the steered charge sources and the present CMFB switches and have not been repeated on them:
 
 | bench | corner | residual_mv | code | overshoot before trim, mV | timeouts | cal_error |
 |---|---|---|---|---|---|---|
