@@ -369,17 +369,25 @@ covers it; "not yet" means that the test does not exist in the project today.
        landing.
      - The cost is counted in device-iterations (Newton iterations times MOS devices, summed over
        every ngspice run of the sign-off, duiramp/run_cost.py) against a budget of 2.0 billion
-       for today's rows. @D10FIX@
+       for today's rows. Three levers were taken: bench lengths (supply ramp over 0.2 us and
+       release at 0.3 us, runs that end after their records, cmfb_step from 92 to 56 clocks),
+       devices that do no work each iteration (the calibration logic's drivers and the steered
+       sources, 821 to 787 MOS devices a modulator), and a 1 ns step ceiling, which saves 11 to 15%
+       of the iterations a clock but stops the calibration bench at the fast corner and was not
+       kept.
      - the README's simulation-time table
-     - @D10@
+     - partly: the table exists; the CI-style run on ed7c27e took 2.86 billion
+       device-iterations against 2.0 and 70 minutes on 8 cores (signoff/pending,
+       simulation_budget)
    * - D11
      - moderate
      - Block benches that no row judged were never run, and bias_op had rotted on the extracted
        core (it named an inner device of the drawn detector).
      - Every block bench has a project row on its main figure at the three corners (bias_op,
        quantizer_decide, bootstrap_track, phase_timing, ramp_timing, cosim_logic, source_ramp,
-       cmfb_unit in signoff/duiramp.toml; array_lsb, detector_step, source_current and
+       cmfb_unit and source_shared in signoff/duiramp.toml; array_lsb, detector_step, source_current and
        sink_current in the drawn cells' configurations). bias_op reads the detector's supply
        current instead of its tail device.
      - the block rows
-     - @D11@
+     - yes: in the CI-style run on ed7c27e every block row ran at the three corners and all are
+       met but source_ramp_slope at slow (43.9 against 44.7 mV/ns, signoff/pending)

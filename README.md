@@ -40,8 +40,9 @@ the switched-capacitor CMFB, ramp_control and a StrongARM latch for its residual
 
 ## Results
 
-Figures from the CI-style run of `make test` (clean clone, empty HOME, 8 cores) on commit 4724f40,
-whose circuits and decks are those of this tree. The first integrator's detector, charge sources
+Figures from the CI-style run of `make test` (clean clone, empty HOME, 8 cores) on commit ed7c27e,
+whose circuits and decks are those of this tree (the run on 4724f40, with a shorter calibration
+deck, printed the same figures). The first integrator's detector, charge sources
 and correction array are simulated from their extracted layout, fingers merged into the drawn
 PCells, in both integrators (source "extracted core"); every other cell is the schematic with
 estimated wire loads. signoff marks such rows "met on the schematic" because the bench still holds
@@ -215,8 +216,8 @@ drains to the wrong outputs in the script; LVS of crossing_detector catches it.
 The sign-off tool `signoff` must be on the PATH, with ngspice 45, Icarus Verilog 13, the IHP
 SG13G2 kit under $PDK_ROOT and a Python with the klayout module named by $PYTHON_EXE. Only a last line of SIGNOFF PASS means that the design is signed off;
 SIGNOFF OPEN means that everything that failed stands in signoff/pending. The planted fault
-(tests/faults/array_strap_swapped.patch) is caught at every corner of residual_overshoot (34.8,
-62.9 and 42.4 mV at typ, slow and fast, signoff run on d6f09b1).
+(tests/faults/array_strap_swapped.patch) is caught at every corner of residual_overshoot (33.2,
+53.8 and 42.1 mV at typ, slow and fast, CI-style run on ed7c27e).
 
 ```
 ./setup.sh      # make, pytest and numpy; builds the RTL for co-simulation
@@ -233,34 +234,110 @@ modulator_fast and the calibration bench at every corner, about nine CPU hours).
 
 ## Simulation time
 
-The whole-circuit transients are the project's bottleneck. Each whole-circuit bench prints
-cpu_s_per_clock from ngspice's rusage. The fast-speed decks run trapezoidal integration with KLU
-and a 0.1 ns step ceiling, which the stops of review finding R8 needed; modulator_slow uses
-0.25 ns. The whole-modulator decks and cmfb_step run chgtol = 5e-14, while the calibration benches
-keep ngspice's 1e-14 for their residual (doc/design_notes.rst gives each setting's effect). The
-CPU figures move with the machine's load; the iteration counts do not. The figures below are from
-the CI-style run on d6f09b1, with up to eight runs sharing the 8 cores (and three more scratch runs
-in its last 50 minutes).
+The whole-circuit transients are the project's bottleneck, and their CPU seconds move by about 2.7
+times between machines of the same kind. We therefore count a run's cost in device-iterations:
+ngspice's Newton iterations over the run ("Total iterations", from `rusage all` in every deck)
+times the MOS devices in its netlist. `python3 -m duiramp.run_cost build/signoff` prints the table
+below from the output folder of `make test`; it fails on any run whose log lacks the count.
 
-| bench | clocks | Newton iterations a clock | CPU s a clock | budget |
-|---|---|---|---|---|
-| modulator_fast, typ | 220 | 1810 | 18.4 | 2100 iterations, 15 s |
-| modulator_fast, slow | 220 | 1739 | 17.8 | |
-| modulator_fast, fast | 220 | 1817 | 18.3 | |
-| modulator_fast, mismatch samples (slow 1, 2, fast 1, 2) | 220 | 1729, 1696, 1801, 1814 | 17.7, 16.4, 17.1, 17.1 | |
-| modulator_slow, typ (0.25 ns, stopped) | 72 of 182 | 4734 | 25.7 | |
-| modulator_slow, typ (0.2 ns, scratch run beside it) | 182 | 2673 | 25.2 | |
-| calibration, typ | 72 | 2192 | 16.6 | 1600 iterations, 8 s |
-| calibration, slow | 72 | 2182 | 16.6 | |
-| calibration, fast | 72 | 2152 | 16.5 | |
-| cmfb_step, typ, slow, fast | 92 | 1522, 1493, 1515 | 9.3, 9.8, 10.1 | |
+The fast-speed decks run trapezoidal integration with KLU and a 0.1 ns step ceiling, which the
+stops of review finding R8 need, and modulator_slow runs at 0.2 ns (doc/design_notes.rst, "Why a
+long step across the detector's flip stops the run"). The whole-modulator decks and cmfb_step run
+chgtol = 5e-14, while the calibration benches keep ngspice's 1e-14 for their residual.
 
-Merging Magic's fingers back into the drawn PCells (1331 MOS devices in the whole modulator down to
-821) cut a modulator_fast run from 96 to 106 CPU minutes (signoff run on 2bfbe86) to 60 to 67,
-against 40 for one run. modulator_slow stopped after 31 CPU minutes; at the 0.2 ns ceiling it now
-has, it takes 76 (scratch run), about the 83 minutes that the spec check's longest chain
-(calibration, then a mismatch sample) took. The planted fault's reruns took 15 minutes, and the
-whole CI-style run 99 minutes on 8 cores against a budget of 60 and CI's limit of 120; with
-modulator_slow run in full it is expected to take a few minutes more (not run so). On a 2-core
-machine it would take about four times as long. The missed budget stands in signoff/pending with
-its three attempts.
+The table is the CI-style run of `make test` on commit ed7c27e (clean clone, empty HOME, 8 cores,
+nothing else running), every ngspice run of every configuration, the planted fault's reruns
+included:
+
+| run | iterations | MOS devices | device-iterations (millions) | CPU s | us per device-iteration |
+|---|---|---|---|---|---|
+| charge_source_n/spec/sink_current/fast | 2631 | 99 | 0.3 | 2 | 6.42 |
+| charge_source_n/spec/sink_current/slow | 2638 | 99 | 0.3 | 2 | 7.44 |
+| charge_source_n/spec/sink_current/typ | 2631 | 99 | 0.3 | 2 | 7.46 |
+| charge_source_p/spec/source_current/fast | 2644 | 91 | 0.2 | 2 | 9.42 |
+| charge_source_p/spec/source_current/slow | 2642 | 91 | 0.2 | 2 | 9.19 |
+| charge_source_p/spec/source_current/typ | 2633 | 91 | 0.2 | 2 | 9.58 |
+| correction_array/spec/array_lsb/fast | 21636 | 134 | 2.9 | 25 | 8.54 |
+| correction_array/spec/array_lsb/slow | 21763 | 134 | 2.9 | 25 | 8.65 |
+| correction_array/spec/array_lsb/typ | 21566 | 134 | 2.9 | 24 | 8.38 |
+| crossing_detector/spec/detector_step/fast | 5859 | 131 | 0.8 | 8 | 10.05 |
+| crossing_detector/spec/detector_step/slow | 5911 | 131 | 0.8 | 7 | 9.61 |
+| crossing_detector/spec/detector_step/typ | 5909 | 131 | 0.8 | 7 | 8.70 |
+| duiramp/faults/array_strap_swapped/run/spec/calibration/fast | 144265 | 546 | 78.8 | 600 | 7.62 |
+| duiramp/faults/array_strap_swapped/run/spec/calibration/slow | 155132 | 546 | 84.7 | 644 | 7.60 |
+| duiramp/faults/array_strap_swapped/run/spec/calibration/typ | 147632 | 546 | 80.6 | 618 | 7.66 |
+| duiramp/spec/bias_op/fast | 7102 | 92 | 0.7 | 7 | 10.87 |
+| duiramp/spec/bias_op/slow | 7546 | 92 | 0.7 | 9 | 12.54 |
+| duiramp/spec/bias_op/typ | 7280 | 92 | 0.7 | 6 | 8.82 |
+| duiramp/spec/bootstrap_track/fast | 21093 | 44 | 0.9 | 6 | 6.19 |
+| duiramp/spec/bootstrap_track/slow | 21276 | 44 | 0.9 | 6 | 6.48 |
+| duiramp/spec/bootstrap_track/typ | 21137 | 44 | 0.9 | 6 | 6.29 |
+| duiramp/spec/calibration/fast | 154098 | 546 | 84.1 | 802 | 9.53 |
+| duiramp/spec/calibration/slow | 157890 | 546 | 86.2 | 834 | 9.68 |
+| duiramp/spec/calibration/typ | 158699 | 546 | 86.6 | 809 | 9.34 |
+| duiramp/spec/cmfb_step/fast | 83161 | 546 | 45.4 | 389 | 8.58 |
+| duiramp/spec/cmfb_step/slow | 82272 | 546 | 44.9 | 412 | 9.17 |
+| duiramp/spec/cmfb_step/typ | 83087 | 546 | 45.4 | 427 | 9.40 |
+| duiramp/spec/cmfb_unit/fast | 83053 | 27 | 2.2 | 14 | 6.28 |
+| duiramp/spec/cmfb_unit/slow | 83788 | 27 | 2.3 | 14 | 6.28 |
+| duiramp/spec/cmfb_unit/typ | 82295 | 27 | 2.2 | 14 | 6.30 |
+| duiramp/spec/cosim_logic/fast | 31833 | 44 | 1.4 | 9 | 6.38 |
+| duiramp/spec/cosim_logic/slow | 31738 | 44 | 1.4 | 9 | 6.24 |
+| duiramp/spec/cosim_logic/typ | 31278 | 44 | 1.4 | 9 | 6.21 |
+| duiramp/spec/detector_delay/slow_temp_-40 | 5851 | 117 | 0.7 | 8 | 12.07 |
+| duiramp/spec/detector_delay/slow_temp_85 | 5454 | 117 | 0.6 | 4 | 6.81 |
+| duiramp/spec/detector_noise/fast | 1098 | 109 | 0.1 | 1 | 9.87 |
+| duiramp/spec/detector_noise/slow | 2436 | 109 | 0.3 | 2 | 6.39 |
+| duiramp/spec/detector_noise/typ | 1314 | 109 | 0.1 | 1 | 7.86 |
+| duiramp/spec/modulator_fast/fast | 363694 | 787 | 286.2 | 2765 | 9.66 |
+| duiramp/spec/modulator_fast/fast_sample_1 | 363769 | 787 | 286.3 | 2546 | 8.89 |
+| duiramp/spec/modulator_fast/fast_sample_2 | 368892 | 787 | 290.3 | 2640 | 9.09 |
+| duiramp/spec/modulator_fast/slow | 346242 | 787 | 272.5 | 2638 | 9.68 |
+| duiramp/spec/modulator_fast/slow_sample_1 | 346287 | 787 | 272.5 | 2599 | 9.54 |
+| duiramp/spec/modulator_fast/slow_sample_2 | 342062 | 787 | 269.2 | 2492 | 9.26 |
+| duiramp/spec/modulator_fast/typ | 364704 | 787 | 287.0 | 2742 | 9.55 |
+| duiramp/spec/modulator_slow/typ | 209049 | 787 | 164.5 | 1572 | 9.55 |
+| duiramp/spec/phase_timing/fast | 44644 | 76 | 3.4 | 21 | 6.21 |
+| duiramp/spec/phase_timing/slow | 36290 | 76 | 2.8 | 17 | 6.22 |
+| duiramp/spec/phase_timing/typ | 41757 | 76 | 3.2 | 20 | 6.18 |
+| duiramp/spec/quantizer_decide/fast | 285243 | 31 | 8.8 | 54 | 6.11 |
+| duiramp/spec/quantizer_decide/slow | 279152 | 31 | 8.7 | 54 | 6.23 |
+| duiramp/spec/quantizer_decide/typ | 280973 | 31 | 8.7 | 55 | 6.27 |
+| duiramp/spec/ramp_timing/fast | 30116 | 64 | 1.9 | 12 | 6.21 |
+| duiramp/spec/ramp_timing/slow | 30738 | 64 | 2.0 | 12 | 6.26 |
+| duiramp/spec/ramp_timing/typ | 30345 | 64 | 1.9 | 12 | 6.16 |
+| duiramp/spec/source_ramp/fast | 6489 | 50 | 0.3 | 2 | 7.06 |
+| duiramp/spec/source_ramp/slow | 6441 | 50 | 0.3 | 2 | 7.20 |
+| duiramp/spec/source_ramp/typ | 6511 | 50 | 0.3 | 4 | 11.83 |
+| duiramp/spec/source_shared/fast | 100430 | 76 | 7.6 | 52 | 6.78 |
+| duiramp/spec/source_shared/slow | 96416 | 76 | 7.3 | 53 | 7.17 |
+| duiramp/spec/source_shared/typ | 96127 | 76 | 7.3 | 58 | 7.89 |
+| all 61 runs | | | 2860.1 | 26189 | 9.16 |
+
+The sum is 2.86 billion device-iterations against a budget of 2.0 billion for today's rows
+(signoff/pending, simulation_budget). The seven modulator_fast runs (three corners and the four
+mismatch samples of function_mismatch) take 1.96 billion of it, at about 1980 Newton iterations a
+clock over 184 clocks on 787 devices. modulator_slow takes 0.16 billion, the calibration bench 0.26
+billion and the planted fault's reruns of it another 0.24, cmfb_step 0.14, and the block benches
+together 0.09. The run took 70 minutes of wall time (`make test` with the drawn cells'
+configurations; the modulator check 58 minutes, the fault 11) and 26189 CPU seconds in ngspice,
+9.2 us a device-iteration on this machine with eight runs sharing its 8 cores. On another machine
+the run takes about the sum times that machine's microseconds per device-iteration over its cores,
+but never less than its longest run: at 12 us, 72 minutes on 8 cores (a modulator_fast run alone
+takes 57) and about 4.8 hours on 2.
+
+What has been done for the budget, each with its effect:
+
+- Bench lengths. The whole-circuit decks ramp the supply over 0.2 us, release reset at 0.3 us and
+  end after their records. A modulator_fast run at typical went from 398249 iterations on 821
+  devices (327 million, `signoff sim` on 78233de) to 364704 on 787 (287 million). cmfb_step kicks
+  at clock 30 and ends at 1.4 us (56 clocks instead of 92). The calibration bench keeps 1.8 us,
+  which the planted fault needs (doc/design_notes.rst, "A planted fault that gave no figure").
+- Devices that do no work each iteration. The calibration logic drives each output through one
+  kit inverter from an inverting bridge (32 devices fewer), and the steered sources lost one device
+  a cell: 821 to 787 MOS devices a modulator.
+- The step ceiling. A 1 ns ceiling saves 11 to 15% of the iterations a clock, but the calibration
+  bench then stops at the fast corner (R8), so the decks keep 0.1 ns and 0.2 ns.
+
+Reaching 2.0 billion needs the modulator_fast runs to cost about 40% less, which only fewer
+iterations a clock (the cause of R8 in the detector's flip) or a shorter record can give.
