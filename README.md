@@ -133,7 +133,7 @@ the steered charge sources and the present CMFB switches and have not been repea
 
 Every search took 28 clocks. cal_error's highest level over the slow-speed runs was 0.19, 0.34 and
 0.09 V (typ, slow, fast), below half the supply. The slow-speed bench costs 18.0 to 18.9 CPU s a
-clock, 72 clocks, at the 0.25 ns ceiling of modulator_slow.
+clock, 72 clocks, at a 0.25 ns step ceiling.
 
 The calibration bench with three fixed-seed mismatch samples at each corner (`signoff sim
 signoff/duiramp.toml calibration --samples 3` on b42e3c1, extracted core) read these residuals, in
