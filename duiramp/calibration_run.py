@@ -51,17 +51,11 @@ def before_array(time, difference, trip, stop, off):
     return level[first]
 
 
-def array_figures(wave, vdd, period, settled, left, final):
+def array_figures(time, difference, strobes, trips, offs, period, settled, left, final):
     """Overshoot before trim, the array's correction and its step per code over the settled transfers."""
-    time = wave["time"]
-    difference = wave["xp"] - wave["xn"]
-
     # The overshoot that the array must remove is read once the sources are off, just before the
     # array switches; the correction is the x difference's step from there to the end of the
     # transfer. A transfer that timed out has no strobe.
-    strobes = crossings(time, wave["corr"], vdd / 2, rising=True)
-    trips = crossings(time, wave["trip"], vdd / 2, rising=True)
-    offs = crossings(time, wave["on"], vdd / 2, rising=False)
     untrimmed, steps = [], []
     for end, level in zip(settled, left):
         inside = strobes[(strobes > end - 0.5 * period) & (strobes < end)]
@@ -136,7 +130,8 @@ def figures(wave, vdd, cpu_seconds):
 
     # A broken array leaves the residual to judge, so its own figures are refused apart
     try:
-        found.update(array_figures(wave, vdd, period, settled, left, code[-1]))
+        strobes = crossings(time, wave["corr"], vdd / 2, rising=True)
+        found.update(array_figures(time, difference, strobes, trips, offs, period, settled, left, code[-1]))
     except WaveformError as error:
         print(f"calibration_run: {error}; untrimmed_mv, correction_mv and lsb_mv not printed", file=sys.stderr)
     return found
