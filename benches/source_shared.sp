@@ -15,19 +15,15 @@ xbias vdd 0 ibias speed vbn_det vbref vbn_chg vcas_p vcas_n vpresetn vpresetp vc
 
 * PHASES
 * 40 MHz. The second integrator transfers in the first half of each clock and the first in the second.
-* Within its half a pair is preset from 0.2 to 0.8 ns and may ramp from 1.0 to 11.3 ns.
+* Within its half a pair is preset from 0.2 to 0.8 ns and then ramps for 5 ns and 10 ns on alternate
+* clocks. A long ramp crosses both slope windows at every corner; a detector would end it by level,
+* but no detector stands in for the real one here, so the enables are timed.
 vpre2 pre2_src 0 pulse(0 {vdd} 0.2n 0.1n 0.1n 0.5n 25n)
 vpre1 pre1_src 0 pulse(0 {vdd} 12.7n 0.1n 0.1n 0.5n 25n)
-vwin2 win2 0 pulse(0 1 1n 0.1n 0.1n 10.2n 25n)
-vwin1 win1 0 pulse(0 1 13.5n 0.1n 0.1n 10.2n 25n)
-
-* STOP LEVELS
-* A detector stand-in ends each ramp at a differential output level: -0.1 V and +0.4 V on
-* alternate clocks, so that every second ramp crosses both slope windows.
-vstop2 stop2 0 pulse(0.4 -0.1 25n 0.1n 0.1n 24.8n 50n)
-vstop1 stop1 0 pulse(-0.1 0.4 25n 0.1n 0.1n 24.8n 50n)
-bon1 on1_in 0 v={vdd}*v(win1)*0.5*(1 - tanh((v(outp1) - v(outn1) - v(stop1))/1m))
-bon2 on2_in 0 v={vdd}*v(win2)*0.5*(1 - tanh((v(outp2) - v(outn2) - v(stop2))/1m))
+von2 on2_src 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0 26n 0 26.1n {vdd} 31n {vdd} 31.1n 0 50n 0) r=0
+von1 on1_src 0 pwl(0 0 13.5n 0 13.6n {vdd} 18.5n {vdd} 18.6n 0 38.5n 0 38.6n {vdd} 48.5n {vdd} 48.6n 0 50n 0) r=0
+ron2 on2_src on2_in 50
+ron1 on1_src on1_in 50
 
 * ENABLE AND PRESET DRIVERS
 xe1a on1_b on1_in vdd 0 sg13g2_inv_2
