@@ -98,7 +98,7 @@ and the drawn cells' configurations), from the same run.
 | bias_charge_current | >= 36.4 uA | 41.9 | 37.4 | 45.5 | bias_op |
 | bias_startup | <= 1000 ns | 717 | 790 | 655 | bias_op (1 us supply ramp) |
 | source_ramp_slope | >= 44.7 mV/ns | 53.1 | 43.9, missed | 62.4 | source_ramp |
-| source_bias_shift | <= 5 mV | 0.017 | 0.026 | 0.012 | source_shared |
+| source_bias_shift | <= 5 mV | 0.022 | 0.026 | 0.017 | source_shared, timed enables (see below) |
 | quantizer_decision | <= 3 ns | 0.61 | 2.52 | 0.39 | quantizer_decide |
 | bootstrap_resistance | <= 1000 ohm | 555 | 823 | 477 | bootstrap_track |
 | phase_nonoverlap | >= 0.1 ns | 0.197 | 0.315 | 0.140 | phase_timing (1 us supply ramp) |
@@ -111,8 +111,11 @@ and the drawn cells' configurations), from the same run.
 | array_lsb (correction_array) | <= 1 LSB | 0.34 | 0.17 | 0.55 | array_lsb, extracted |
 
 source_ramp_slope asks the p source for a ramp of at most 8.5 ns over VDD/4 + 0.11 V at 1.08 V and
-is 0.8 mV/ns short at slow (signoff/pending). signoff notes that source_shared's operating point
-converged only through ngspice's transient fallback; its figures are taken after eight clocks of
+is 0.8 mV/ns short at slow (signoff/pending). In the CI-style run source_shared still ended each
+ramp with a behavioural comparator in place of the detector (0.017, 0.026 and 0.012 mV); it now
+times its enables, and the figures above are from `signoff sim` runs of that deck (519e12c).
+signoff notes that source_shared's operating point converged only through ngspice's transient
+fallback (gmin and source stepping fail), with either deck; its figures are taken after eight clocks of
 switching, and we have not checked the start for a floating node. source_shared, bias_op and the
 block rows run the bias and gates from the schematic.
 
