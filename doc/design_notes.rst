@@ -1145,6 +1145,9 @@ the slow corner wandered until clock 38 and was frozen for only 12 clocks (CI-st
 where typical and fast read 42.1 and 33.2 mV). The deck now runs to 1.8 us, which costs ten clocks
 a run.
 
+source_shared without a detector stand-in
+------------------------------------------
+
 source_shared first ended each ramp with a behavioural comparator on the output difference, in
 place of the detector. The enables are now timed (5 ns and 10 ns ramps on alternate clocks), and
 the figures moved by at most 0.006 mV: bias_shift_mv reads 0.022, 0.026 and 0.017 mV (typ, slow,
