@@ -329,6 +329,19 @@ the run takes about the sum times that machine's microseconds per device-iterati
 but never less than its longest run: at 12 us, 72 minutes on 8 cores (a modulator_fast run alone
 takes 57) and about 4.8 hours on 2.
 
+Against each line of the project's simulation budget, in the same run:
+
+| item | budget | this run |
+|---|---|---|
+| whole sign-off, device-iterations | at most 2.0 billion | 2.86 billion, missed |
+| any single run, device-iterations | at most 0.35 billion | 0.29 billion (modulator_fast, fast sample 2) |
+| whole sign-off on 8 cores, wall time | at most 60 minutes | 70 minutes, missed |
+| any single run, CPU | at most 40 minutes | 46 minutes (modulator_fast, typ), missed |
+| modulator_fast at typical, Newton iterations a clock | at most 2100 | 1982 (364704 over 184 clocks) |
+| modulator_fast at typical, CPU a clock | at most 15 s | 14.9 s |
+| calibration bench at slow, Newton iterations a clock | at most 1600 | 2193 (157890 over 72 clocks), missed |
+| calibration bench at typical, CPU a clock | at most 8 s | 11.2 s, missed |
+
 What has been done for the budget, each with its effect:
 
 - Bench lengths. The whole-circuit decks ramp the supply over 0.2 us, release reset at 0.3 us and
