@@ -1,0 +1,374 @@
+Duiramp datasheet
+=================
+
+Duiramp is a second-order, single-bit, fully differential delta-sigma modulator for the
+optical-power monitor of a transceiver, on IHP SG13G2 sg13_lv devices. Both integrators are
+comparator-based switched-capacitor (CBSC) stages, so the modulator has no op-amp. A cascoded
+current source ramps each integrator output from a preset level, a zero-crossing detector stops it
+at virtual ground, and a 6-bit capacitor array then removes the overshoot that the detector's delay
+leaves. A start-up calibration finds each array code from the sign of the residual that the
+integrator's own detector sees, at reset release and after every change of speed.
+
+The modulator runs at OSR 64 in two speeds. The fast speed samples at 40 MHz with a 312.5 kHz band,
+the slow speed at 10 MHz with a 78.125 kHz band, and the pin ``speed`` scales only the charge
+currents (4:1).
+
+Block diagram
+-------------
+
+::
+
+                 phi1: sample        phi2: transfer                     phi1: transfer
+     inp/inn --[bootstrap]--C1--+--x1--[detector]--+  +--C3--+--x2--[detector]--+
+     vrefp/n --[DAC switches]-'  |                  |  |       |                 |
+                                 +--C2--y1----------+--+  C5-DAC+--C4--y2---------+--[quantizer]--> dout
+                                        | sources, array,            | sources, array,
+                                        | CMFB, ramp_control         | CMFB, ramp_control
+                                        +-- sign1, timeout1 --+   +-- sign2, timeout2
+                                                              v   v
+                              clk --> [phase_generator]   [overshoot_calibration] --> codes, cal, short
+
+The loop is a CIFB with NTF = (1 - z^-1)^2:
+
+* y1[n] = y1[n-1] + a1 (u[n] - v[n] Vref)
+* y2[n+1] = y2[n] + a2 (y1[n] - a1 v[n] Vref)
+* v[n+1] = sign(y2[n+1])
+
+with a1 = b1 = a2 = 0.25 (C1 = C3 = 200 fF, C2 = C4 = 800 fF) and the second DAC at 0.0625 (C5 =
+50 fF).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - inp, inn
+     - analog input
+     - +-0.4 V differential full scale about vcm
+   * - vrefp, vrefn
+     - analog input
+     - 0.4 V differential reference about vcm
+   * - vcm
+     - analog input
+     - VDD/2
+   * - ibias
+     - analog input
+     - 10 uA into the die
+   * - clk
+     - digital input
+     - 40 or 10 MHz, 50% duty
+   * - speed
+     - digital input
+     - 1 selects the fast speed; changed at the same clock edge as the clock frequency
+   * - rst_n
+     - digital input
+     - low resets the integrators and the calibration
+   * - dout
+     - digital output
+     - bitstream, valid at the rising edge of clk
+   * - cal_done
+     - digital output
+     - both integrator codes settled
+   * - cal_error
+     - digital output
+     - a code stayed at 0 or 63 for eight clocks
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - supply
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - clock, fast speed
+     -
+     - 40
+     -
+     - MHz
+   * - clock, slow speed
+     -
+     - 10
+     -
+     - MHz
+   * - input, differential
+     - -0.4
+     -
+     - 0.4
+     - V
+   * - bias current into ibias
+     -
+     - 10
+     -
+     - uA
+
+The corners of every result below are typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs
+passives) and fast (ff, 1.32 V, 85 C, bcs passives). The detector delay row is taken at the slow
+corner at -40 and at 85 C.
+
+Results
+-------
+
+Each row is held by ``signoff run`` to the specification's limit. The first integrator's
+detector, charge sources and correction array are simulated from their extracted layout wherever
+they appear (both integrators use them); every other cell is the schematic with estimated wire
+loads. Model rows take their parameters from block simulations of those same netlists at the
+corner. A row that is not met stands in signoff/pending with its reason.
+
+.. results: written by python3 -m duiramp.results_table
+
+Figures from the CI-style run of `make test` on ed7c27e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - figure
+     - source
+     - bench
+     - status
+   * - sndr_fast
+     - >= 60 dB
+     - none
+     - model, block parameters simulated at the corner
+     - model_fast
+     - pending
+   * - sndr_slow
+     - >= 60 dB
+     - none
+     - model, block parameters simulated at the corner
+     - model_slow
+     - pending
+   * - sndr_fast_stretch
+     - >= 66 dB (stretch)
+     - none
+     - model, block parameters simulated at the corner
+     - model_fast
+     - not measured (stretch)
+   * - residual_overshoot
+     - <= 3 mV
+     - 1.28 (typ), 2.66 (slow), 0.282 (fast)
+     - extracted core, schematic rest
+     - calibration
+     - met
+   * - overshoot_before_trim
+     - reported
+     - 58.3 (typ), 45.7 (slow), 74.2 (fast)
+     - extracted core, schematic rest
+     - calibration
+     - reported
+   * - calibration_clocks
+     - <= 128 clocks
+     - 28 (typ), 28 (slow), 29 (fast)
+     - extracted core, schematic rest
+     - calibration
+     - met
+   * - detector_delay
+     - <= 1.5 ns
+     - 1.34 (slow temp=-40), 1.45 (slow temp=85)
+     - extracted core, schematic rest
+     - detector_delay
+     - met
+   * - detector_delay_stretch
+     - <= 1 ns (stretch)
+     - 1.34 (slow temp=-40), 1.45 (slow temp=85)
+     - extracted core, schematic rest
+     - detector_delay
+     - missed (stretch)
+   * - detector_noise
+     - <= 200 uV
+     - 130 (typ), 102 (slow), 157 (fast)
+     - extracted detector, .noise estimate
+     - detector_noise
+     - met
+   * - power_fast
+     - <= 1.2 mW
+     - 0.733 (typ)
+     - extracted core, schematic rest
+     - modulator_fast
+     - met
+   * - power_slow
+     - <= 0.6 mW
+     - 0.454 (typ)
+     - extracted core, schematic rest
+     - modulator_slow
+     - met
+   * - function_typ
+     - <= 10 mV
+     - 0.959 (typ)
+     - extracted core, schematic rest
+     - modulator_fast
+     - met
+   * - function
+     - <= 10 mV
+     - 0.959 (typ), 1.92 (slow), 1.54 (fast)
+     - extracted core, schematic rest
+     - modulator_fast
+     - met
+   * - function_mismatch
+     - <= 10 mV
+     - 2.91 (slow sample 1), 5.97 (slow sample 2), 1.73 (fast sample 1), 1.35 (fast sample 2)
+     - extracted core, schematic rest
+     - modulator_fast
+     - met
+   * - cmfb_settling
+     - <= 64 clocks
+     - 4 (typ), 4 (slow), 4 (fast)
+     - extracted core, schematic rest
+     - cmfb_step
+     - met
+   * - startup
+     - <= 8 us
+     - none
+     - extracted core, schematic rest
+     - modulator_fast
+     - pending
+   * - model_tracking
+     - <= 3 mV
+     - none
+     - extracted core against the model
+     - tracking
+     - pending
+   * - logic_bench
+     - <= 0 failures
+     - none
+     - RTL, Verilator
+     - logic_bench
+     - pending
+   * - logic_reset
+     - <= 0 outputs
+     - none
+     - RTL, Icarus
+     - logic_reset
+     - pending
+   * - logic_setup_slack
+     - >= 0 ns
+     - none
+     - routed netlist
+     - logic_flow
+     - pending
+   * - logic_hold_slack
+     - >= 0 ns
+     - none
+     - routed netlist
+     - logic_flow
+     - pending
+   * - logic_violations
+     - <= 0 violations
+     - none
+     - routed netlist
+     - logic_flow
+     - pending
+   * - bias_charge_current
+     - >= 36.4 uA
+     - 41.9 (typ), 37.4 (slow), 45.5 (fast)
+     - schematic
+     - bias_op
+     - met
+   * - source_ramp_slope
+     - >= 44.7 mV/ns
+     - 53.1 (typ), 43.9 (slow), 62.4 (fast)
+     - extracted core, schematic rest
+     - source_ramp
+     - pending
+   * - source_bias_shift
+     - <= 5 mV
+     - 0.0174 (typ), 0.0265 (slow), 0.0118 (fast)
+     - schematic
+     - source_shared
+     - met
+   * - bias_startup
+     - <= 1000 ns
+     - 717 (typ), 790 (slow), 655 (fast)
+     - schematic
+     - bias_op
+     - met
+   * - quantizer_decision
+     - <= 3 ns
+     - 0.606 (typ), 2.52 (slow), 0.39 (fast)
+     - schematic
+     - quantizer_decide
+     - met
+   * - bootstrap_resistance
+     - <= 1000 ohm
+     - 555 (typ), 823 (slow), 477 (fast)
+     - schematic
+     - bootstrap_track
+     - met
+   * - phase_nonoverlap
+     - >= 0.1 ns
+     - 0.197 (typ), 0.315 (slow), 0.14 (fast)
+     - schematic
+     - phase_timing
+     - met
+   * - ramp_trip_to_off
+     - <= 0.3 ns
+     - 0.116 (typ), 0.188 (slow), 0.0797 (fast)
+     - schematic
+     - ramp_timing
+     - met
+   * - cmfb_loop_gain
+     - >= 0.2 and <= 0.8
+     - 0.458 (typ), 0.435 (slow), 0.496 (fast)
+     - schematic
+     - cmfb_unit
+     - met
+   * - logic_cosim_done
+     - <= 128 clocks
+     - 34 (typ), 34 (slow), 34 (fast)
+     - RTL in Icarus behind kit gates
+     - cosim_logic
+     - met
+   * - detector_step
+     - <= 1.5 ns
+     - 1.35 (typ), 1.39 (slow), 1.41 (fast)
+     - extracted layout of the cell
+     - detector_step
+     - met
+   * - source_current
+     - >= 36.4 uA
+     - 41.7 (typ), 37.4 (slow), 45.1 (fast)
+     - extracted layout of the cell
+     - source_current
+     - met
+   * - sink_current
+     - >= 36.4 uA
+     - 42.2 (typ), 37 (slow), 47.1 (fast)
+     - extracted layout of the cell
+     - sink_current
+     - met
+   * - array_lsb
+     - <= 1 LSB
+     - 0.338 (typ), 0.172 (slow), 0.553 (fast)
+     - extracted layout of the cell
+     - array_lsb
+     - met
+
+.. end of results
+
+Curves
+------
+
+Not met
+-------

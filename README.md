@@ -48,27 +48,48 @@ PCells, in both integrators (source "extracted core"); every other cell is the s
 estimated wire loads. signoff marks such rows "met on the schematic" because the bench still holds
 schematic cells. Every row not met stands in signoff/pending with its reason.
 
-| row | limit | figure | source | run |
-|---|---|---|---|---|
-| sndr_fast | >= 60 dB | none: the model is not built | model | |
-| sndr_slow | >= 60 dB | none: the model is not built | model | |
-| sndr_fast_stretch | >= 66 dB (stretch) | none | model | |
-| residual_overshoot | <= 3 mV | 1.28 (typ), 2.66 (slow), 0.28 (fast) | extracted core | calibration |
-| overshoot_before_trim | reported | 58.3 (typ), 45.7 (slow), 74.2 (fast) mV, at 1.68, 1.87 and 1.81 mV a code | extracted core | calibration |
-| calibration_clocks | <= 128 | 28 (typ), 28 (slow), 29 (fast) | extracted core | calibration |
-| detector_delay | <= 1.5 ns | 1.34 (slow, -40 C), 1.45 (slow, 85 C) | extracted detector | detector_delay |
-| detector_delay_stretch | <= 1.0 ns (stretch) | missed | extracted detector | detector_delay |
-| detector_noise | <= 200 uV | 130 (typ), 102 (slow), 157 (fast) | extracted detector, .noise estimate | detector_noise |
-| power_fast | <= 1.2 mW | 0.733 (typ) | extracted core | modulator_fast |
-| power_slow | <= 0.6 mW | 0.454 (typ) | extracted core | modulator_slow |
-| function_typ | <= 10 mV | 0.96 | extracted core | modulator_fast |
-| function | <= 10 mV | 0.96 (typ), 1.92 (slow), 1.54 (fast) | extracted core | modulator_fast |
-| function_mismatch | <= 10 mV | slow samples 2.91 and 5.97, fast samples 1.73 and 1.35 | extracted core | modulator_fast |
-| cmfb_settling | <= 64 clocks | 4 at each corner, after kicks of 165 (typ), 169 (slow) and 160 mV (fast) | extracted core, CMFB schematic | cmfb_step |
-| startup | <= 8 us | 4.11 (typ), none at slow, 1.16 (fast) | extracted core | modulator_fast |
-| model_tracking | <= 3 mV rms | none: the model is not built | extracted | |
-| logic_bench, logic_reset | 0 | none: not built | logic | |
-| logic_setup_slack, logic_hold_slack, logic_violations | >= 0 ns, 0 | none: not built | flow | |
+<!-- results: written by python3 -m duiramp.results_table -->
+Figures from the CI-style run of `make test` on ed7c27e.
+
+| row | limit | figure | source | bench | status |
+|---|---|---|---|---|---|
+| sndr_fast | >= 60 dB | none | model, block parameters simulated at the corner | model_fast | pending |
+| sndr_slow | >= 60 dB | none | model, block parameters simulated at the corner | model_slow | pending |
+| sndr_fast_stretch | >= 66 dB (stretch) | none | model, block parameters simulated at the corner | model_fast | not measured (stretch) |
+| residual_overshoot | <= 3 mV | 1.28 (typ), 2.66 (slow), 0.282 (fast) | extracted core, schematic rest | calibration | met |
+| overshoot_before_trim | reported | 58.3 (typ), 45.7 (slow), 74.2 (fast) | extracted core, schematic rest | calibration | reported |
+| calibration_clocks | <= 128 clocks | 28 (typ), 28 (slow), 29 (fast) | extracted core, schematic rest | calibration | met |
+| detector_delay | <= 1.5 ns | 1.34 (slow temp=-40), 1.45 (slow temp=85) | extracted core, schematic rest | detector_delay | met |
+| detector_delay_stretch | <= 1 ns (stretch) | 1.34 (slow temp=-40), 1.45 (slow temp=85) | extracted core, schematic rest | detector_delay | missed (stretch) |
+| detector_noise | <= 200 uV | 130 (typ), 102 (slow), 157 (fast) | extracted detector, .noise estimate | detector_noise | met |
+| power_fast | <= 1.2 mW | 0.733 (typ) | extracted core, schematic rest | modulator_fast | met |
+| power_slow | <= 0.6 mW | 0.454 (typ) | extracted core, schematic rest | modulator_slow | met |
+| function_typ | <= 10 mV | 0.959 (typ) | extracted core, schematic rest | modulator_fast | met |
+| function | <= 10 mV | 0.959 (typ), 1.92 (slow), 1.54 (fast) | extracted core, schematic rest | modulator_fast | met |
+| function_mismatch | <= 10 mV | 2.91 (slow sample 1), 5.97 (slow sample 2), 1.73 (fast sample 1), 1.35 (fast sample 2) | extracted core, schematic rest | modulator_fast | met |
+| cmfb_settling | <= 64 clocks | 4 (typ), 4 (slow), 4 (fast) | extracted core, schematic rest | cmfb_step | met |
+| startup | <= 8 us | none | extracted core, schematic rest | modulator_fast | pending |
+| model_tracking | <= 3 mV | none | extracted core against the model | tracking | pending |
+| logic_bench | <= 0 failures | none | RTL, Verilator | logic_bench | pending |
+| logic_reset | <= 0 outputs | none | RTL, Icarus | logic_reset | pending |
+| logic_setup_slack | >= 0 ns | none | routed netlist | logic_flow | pending |
+| logic_hold_slack | >= 0 ns | none | routed netlist | logic_flow | pending |
+| logic_violations | <= 0 violations | none | routed netlist | logic_flow | pending |
+| bias_charge_current | >= 36.4 uA | 41.9 (typ), 37.4 (slow), 45.5 (fast) | schematic | bias_op | met |
+| source_ramp_slope | >= 44.7 mV/ns | 53.1 (typ), 43.9 (slow), 62.4 (fast) | extracted core, schematic rest | source_ramp | pending |
+| source_bias_shift | <= 5 mV | 0.0174 (typ), 0.0265 (slow), 0.0118 (fast) | schematic | source_shared | met |
+| bias_startup | <= 1000 ns | 717 (typ), 790 (slow), 655 (fast) | schematic | bias_op | met |
+| quantizer_decision | <= 3 ns | 0.606 (typ), 2.52 (slow), 0.39 (fast) | schematic | quantizer_decide | met |
+| bootstrap_resistance | <= 1000 ohm | 555 (typ), 823 (slow), 477 (fast) | schematic | bootstrap_track | met |
+| phase_nonoverlap | >= 0.1 ns | 0.197 (typ), 0.315 (slow), 0.14 (fast) | schematic | phase_timing | met |
+| ramp_trip_to_off | <= 0.3 ns | 0.116 (typ), 0.188 (slow), 0.0797 (fast) | schematic | ramp_timing | met |
+| cmfb_loop_gain | >= 0.2 and <= 0.8 | 0.458 (typ), 0.435 (slow), 0.496 (fast) | schematic | cmfb_unit | met |
+| logic_cosim_done | <= 128 clocks | 34 (typ), 34 (slow), 34 (fast) | RTL in Icarus behind kit gates | cosim_logic | met |
+| detector_step | <= 1.5 ns | 1.35 (typ), 1.39 (slow), 1.41 (fast) | extracted layout of the cell | detector_step | met |
+| source_current | >= 36.4 uA | 41.7 (typ), 37.4 (slow), 45.1 (fast) | extracted layout of the cell | source_current | met |
+| sink_current | >= 36.4 uA | 42.2 (typ), 37 (slow), 47.1 (fast) | extracted layout of the cell | sink_current | met |
+| array_lsb | <= 1 LSB | 0.338 (typ), 0.172 (slow), 0.553 (fast) | extracted layout of the cell | array_lsb | met |
+<!-- end of results -->
 
 The CMFB settles within 10 mV of vcm at every corner after the kick (cm_error_mv +0.1, +9.2 and
 +4.7 at typ, slow and fast), but at the slow corner y1's common mode in modulator_fast scatters
@@ -87,28 +108,6 @@ traced which change widened it (signoff/pending). modulator_slow keeps a 32-cloc
 power and the common mode (y1 6.0 mV below vcm at typical, ready at 3.75 us) but not for the DC
 error. The power figures leave out the calibration logic, which runs in Icarus through d_cosim; the
 kit buffers behind it are counted.
-
-### Block rows
-
-Each block bench has a project row on its main figure at the three corners (signoff/duiramp.toml
-and the drawn cells' configurations), from the same run.
-
-| row | limit | typ | slow | fast | bench |
-|---|---|---|---|---|---|
-| bias_charge_current | >= 36.4 uA | 41.9 | 37.4 | 45.5 | bias_op |
-| bias_startup | <= 1000 ns | 717 | 790 | 655 | bias_op (1 us supply ramp) |
-| source_ramp_slope | >= 44.7 mV/ns | 53.1 | 43.9, missed | 62.4 | source_ramp |
-| source_bias_shift | <= 5 mV | 0.022 | 0.026 | 0.017 | source_shared, timed enables (see below) |
-| quantizer_decision | <= 3 ns | 0.61 | 2.52 | 0.39 | quantizer_decide |
-| bootstrap_resistance | <= 1000 ohm | 555 | 823 | 477 | bootstrap_track |
-| phase_nonoverlap | >= 0.1 ns | 0.197 | 0.315 | 0.140 | phase_timing (1 us supply ramp) |
-| ramp_trip_to_off | <= 0.3 ns | 0.116 | 0.188 | 0.080 | ramp_timing |
-| cmfb_loop_gain | 0.2 to 0.8 | 0.46 | 0.43 | 0.50 | cmfb_unit |
-| logic_cosim_done | <= 128 clocks | 34 | 34 | 34 | cosim_logic |
-| source_current (charge_source_p) | >= 36.4 uA | 41.7 | 37.4 | 45.1 | source_current, extracted |
-| sink_current (charge_source_n) | >= 36.4 uA | 42.2 | 37.0 | 47.1 | sink_current, extracted |
-| detector_step (crossing_detector) | <= 1.5 ns | 1.35 | 1.39 | 1.41 | detector_step, extracted |
-| array_lsb (correction_array) | <= 1 LSB | 0.34 | 0.17 | 0.55 | array_lsb, extracted |
 
 source_ramp_slope asks the p source for a ramp of at most 8.5 ns over VDD/4 + 0.11 V at 1.08 V and
 is 0.8 mV/ns short at slow (signoff/pending). In the CI-style run source_shared still ended each
