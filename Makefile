@@ -5,7 +5,8 @@ PYTHON  ?= python3
 BENCHES := detector_delay detector_noise calibration calibration_second calibration_slow_speed cmfb_step source_ramp source_shared bias_op array_lsb \
            quantizer_decide cmfb_unit bootstrap_track phase_timing ramp_timing cosim_logic
 
-.PHONY: all rtl unit signoff test modulator_fast modulator_slow crossings mismatch_sweep layout merged layout-images $(BENCHES)
+.PHONY: all rtl unit signoff test modulator_fast modulator_slow crossings mismatch_sweep layout merged layout-images $(BENCHES) \
+        logic_bench logic_reset logic_flow
 
 all: rtl
 
@@ -15,6 +16,30 @@ rtl: build/rtl/overshoot_calibration.vvp
 build/rtl/overshoot_calibration.vvp: rtl/overshoot_calibration.sv rtl/code_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# CALIBRATION LOGIC
+# Each target prints its own figures for the signoff run (signoff/duiramp.toml). The tool logs go to
+# build/ so that nothing but the figures reaches the output.
+LOGIC_RTL := rtl/overshoot_calibration.sv rtl/code_search.sv
+
+logic_bench: build/logic_bench/obj/calibration_tb
+	build/logic_bench/obj/calibration_tb +verilator+quiet
+
+build/logic_bench/obj/calibration_tb: benches/logic/calibration_tb.sv $(LOGIC_RTL)
+	mkdir -p build/logic_bench
+	verilator --binary --timing --build-jobs 2 -Wno-ZERODLY --top-module calibration_tb -Mdir build/logic_bench/obj \
+		-o calibration_tb $^ > build/logic_bench/build.log 2>&1 || { cat build/logic_bench/build.log >&2; exit 1; }
+
+logic_reset: build/logic_reset/reset_tb.vvp
+	vvp -n $<
+
+build/logic_reset/reset_tb.vvp: benches/logic/reset_tb.sv $(LOGIC_RTL)
+	mkdir -p build/logic_reset
+	iverilog -g2012 -o $@ $^
+
+# Routed at the fast speed's clock through the stock flow, about three CPU minutes on two threads
+logic_flow:
+	$(PYTHON) -m duiramp.logic_flow
 
 # LAYOUT OF THE FIRST INTEGRATOR'S CORE
 DRAWN   := crossing_detector charge_source_p charge_source_n correction_array
