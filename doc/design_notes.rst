@@ -1153,3 +1153,18 @@ place of the detector. The enables are now timed (5 ns and 10 ns ramps on altern
 the figures moved by at most 0.006 mV: bias_shift_mv reads 0.022, 0.026 and 0.017 mV (typ, slow,
 fast; `signoff sim` runs on 519e12c, extracted sources, schematic bias). The operating point still
 needs ngspice's transient fallback with either deck, which we have not traced.
+
+Hold repair of the routed calibration logic
+-------------------------------------------
+
+The first run of the calibration logic through the stock flow stopped in clock-tree synthesis with
+RSZ-0060 (maximum buffer count). The SDC applied its 0.25 ns clock uncertainty to hold as well as
+setup, and the flow was given a hold margin of 0.1 ns, so 59 endpoints missed hold at the fast
+corner and the repair inserted 101 delay cells before it gave up. The two searches' registers and
+the synchronisers are short register-to-register paths, which that margin turns into hold misses.
+The SDC now gives 0.25 ns of uncertainty for setup and 0.1 ns for hold, with a flow margin of
+0.03 ns. The routed block then needs no delay cells, and sign-off timing reads 0.030 ns of hold
+slack at the fast corner and 0.208 ns at the slow one, with the 5% derate.
+
+The Verilator testbench found no fault in the RTL. The search, its timeout and end-stop rules, the
+restarts and the sign-to-code edges of both integrators agree with its model in every case.

@@ -54,7 +54,8 @@ covers it; "not yet" means that the test does not exist in the project today.
        clocks after a speed change; a code held at 0 or 63 for eight clocks ends the search with
        cal_error.
      - logic bench cases for timeout, pinned code and restart; whole-modulator speed-change run
-     - not yet (logic bench, speed-change run)
+     - partly: the logic bench covers timeouts, both end stops and restarts during and after a
+       search; the speed-change run is not yet
    * - 5
      - serious
      - The residual was the spread of the detector input over settled clocks, which a noiseless
@@ -70,7 +71,8 @@ covers it; "not yet" means that the test does not exist in the project today.
        clock late, and its search freezes up to 1.75 LSB away.
      - Each code register updates on the edge after its own sign.
      - logic bench checks sign-to-code latency
-     - not yet
+     - yes: the logic bench drives each sign just after its own edge and checks every code at its
+       correction and the edge that moves it
    * - 7
      - moderate
      - Calibration switched the second integrator's input branch away, so the first integrator

@@ -67,8 +67,11 @@ schematic cells. Every row not met stands in signoff/pending with its reason.
 | cmfb_settling | <= 64 clocks | 4 at each corner, after kicks of 165 (typ), 169 (slow) and 160 mV (fast) | extracted core, CMFB schematic | cmfb_step |
 | startup | <= 8 us | 4.11 (typ), none at slow, 1.16 (fast) | extracted core | modulator_fast |
 | model_tracking | <= 3 mV rms | none: the model is not built | extracted | |
-| logic_bench, logic_reset | 0 | none: not built | logic | |
-| logic_setup_slack, logic_hold_slack, logic_violations | >= 0 ns, 0 | none: not built | flow | |
+| logic_bench | 0 failures | 0 (748 codes and 383 clocks of flags checked) | RTL, Verilator | logic_bench |
+| logic_reset | 0 outputs | 0 | RTL, Icarus | logic_reset |
+| logic_setup_slack | >= 0 ns | 6.035 (slow 1.08 V 125 C; fast 6.744) | routed, 5% derate | logic_flow |
+| logic_hold_slack | >= 0 ns | 0.030 (fast 1.32 V -40 C; slow 0.208) | routed, 5% derate | logic_flow |
+| logic_violations | 0 | 0 (detailed-route DRC 0, antenna 0) | routed | logic_flow |
 
 The CMFB settles within 10 mV of vcm at every corner after the kick (cm_error_mv +0.1, +9.2 and
 +4.7 at typ, slow and fast), but at the slow corner y1's common mode in modulator_fast scatters
@@ -190,6 +193,48 @@ by `make calibration_second`), benches/cmfb_step.sp, benches/modulator_fast.sp a
 benches/modulator_slow.sp, and their figures are computed from the waveforms by the Python
 modules in duiramp/.
 
+## Calibration logic
+
+The calibration logic (rtl/overshoot_calibration.sv, rtl/code_search.sv) has three benches of its
+own besides the co-simulation. Each is a `make` target that signoff/duiramp.toml runs once, with no
+process corner. The logic_bench and logic_reset rows above were read with `signoff sim` on 1094dfd,
+and the flow rows in the same way.
+
+| bench | target | tool | what it checks |
+|---|---|---|---|
+| benches/logic/calibration_tb.sv | `make logic_bench` | Verilator 5 | every code at its correction, the edge that moves it, and short_int, cal, cal_done and cal_error each clock, against a model of the search |
+| benches/logic/reset_tb.sv | `make logic_reset` | Icarus | no output bit unknown from reset on, with unknown signs and timeouts during and after reset |
+| benches/logic/flow/ | `make logic_flow` | ORFS, OpenROAD | routed at 25 ns with a 5% derate; worst slack at the slow and fast Liberty corners, one corner loaded at a time; detailed-route DRC and antenna counts |
+
+The testbench closes the loop as the integrators do. Each integrator has its own overshoot (from
+-3 to 140 mV) and LSB (1.9 to 2.2 mV), and its sign latch reports overshoot - code x LSB just after
+its own edge (rising for the first integrator, falling for the second), or 0 with a timeout. The
+model walks the same search transfer by transfer, and the bench expects:
+
+- each code to start at 32 in calibration clock 1 (the entry, shorted) and to take the sign of
+  transfer t in transfer t + 1, with signs used from transfer 3 and reversals and end-stop clocks
+  counted from transfer 24;
+- the search to end on its fourth counted reversal without a step, or on its eighth counted clock
+  against 0 or 63 with cal_error from two clocks later;
+- the exit short two clocks after the later search's last transfer, cal falling after it and
+  cal_done four clocks later;
+- after a change of speed, the entry seven rising edges after the edge that the change follows (two
+  synchroniser clocks, one to register the change and four waiting clocks), with cal_done low and
+  no short while it waits.
+
+Its cases are the search at both speeds, timeouts before and inside the counted clocks, a code
+pinned at 63 and one at 0, a restart after a finished calibration and one during a search, and a
+second speed change while the restart waits. A run builds in about 12 s and simulates in
+milliseconds. The planted fault tests/faults/reversal_count_off_by_one.patch (the search ends on
+its fifth reversal) gave 243 failures in a scratch copy.
+
+The flow script (duiramp/logic_flow.py) rebuilds build/logic_flow from the RTL on every run, on
+two OpenROAD threads, in about 2.5 minutes of wall time and 3 CPU minutes. The flow repairs setup
+at the slow corner and hold at the fast one (CORNERS = slow fast). The block holds 58 registers
+in 6142 um2 at 46% utilisation. The worst setup path is a code of the first integrator, launched on
+the falling edge, against the 5 ns that the SDC reserves before the rising edge. The worst hold
+path is the fast corner's, against a hold uncertainty of 0.1 ns.
+
 ## Layout
 
 The first integrator's crossing_detector, charge_source_p, charge_source_n and correction_array are
@@ -216,14 +261,15 @@ drains to the wrong outputs in the script; LVS of crossing_detector catches it.
 
 ## Running
 
-The sign-off tool `signoff` must be on the PATH, with ngspice 45, Icarus Verilog 13, the IHP
+The sign-off tool `signoff` must be on the PATH, with ngspice 45, Icarus Verilog 13, Verilator 5,
+OpenROAD and yosys, OpenROAD-flow-scripts under $FLOW_HOME, the IHP
 SG13G2 kit under $PDK_ROOT and a Python with the klayout module named by $PYTHON_EXE. Only a last line of SIGNOFF PASS means that the design is signed off;
 SIGNOFF OPEN means that everything that failed stands in signoff/pending. The planted fault
 (tests/faults/array_strap_swapped.patch) is caught at every corner of residual_overshoot (33.2,
 53.8 and 42.1 mV at typ, slow and fast, CI-style run on ed7c27e).
 
 ```
-./setup.sh      # make, pytest and numpy; builds the RTL for co-simulation
+./setup.sh      # make, pytest and numpy; checks the tools and the flow; builds the RTL for co-simulation
 make test       # unit tests, the layout, then signoff run on each drawn cell and on signoff/duiramp.toml
 ```
 
