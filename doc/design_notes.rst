@@ -1164,8 +1164,8 @@ corner and the repair inserted 101 delay cells before it gave up. The two search
 the synchronisers are short register-to-register paths, which that margin turns into hold misses.
 With the margin at 0.03 ns alone the flow finished, with 71 delay cells. The SDC now gives 0.25 ns
 of uncertainty for setup and 0.1 ns for hold, with the flow margin at 0.03 ns. The routed block then
-needs two (in the reset and speed synchronisers), and timing reads 0.030 ns of hold slack at the
-fast corner and 0.208 ns at the slow one, with the 5% derate.
+needs two delay cells (in the reset and speed synchronisers), and timing reads 0.030 ns of hold
+slack at the fast corner and 0.208 ns at the slow one, with the 5% derate.
 
 The Verilator testbench found no fault in the RTL. The search, its timeout and end-stop rules, the
 restarts and the sign-to-code edges of both integrators agree with its model in every case.
