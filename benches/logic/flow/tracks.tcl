@@ -1,5 +1,4 @@
-# The platform's tracks miss the cells' grid: pitches of 0.48 in x and 0.42 in y route in a third of
-# the time.
+# Metal1 to Metal5 get the cells' own grid (0.48 in x, 0.42 in y), which the platform's tracks miss.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
