@@ -1,0 +1,200 @@
+"""Tracking bench: the model's one-clock prediction of the first integrator's output against the transistors."""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from duiramp.run_cost import CostError, log_figures, mos_devices
+from duiramp.waveforms import WaveformError, crossings, read_wrdata, sample
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches" / "tracking.sp"
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+FCLK = 40e6
+RELEASE = 0.3e-6      # trst of the deck
+SKIP = 4              # transfers after the release that are not judged, past the CMFB's settling
+CLOCKS = 100
+BITS = 6
+READ_BEFORE = 0.02    # y and x are read this fraction of a period before p2e falls
+
+
+class TrackingError(ValueError):
+    pass
+
+
+# DECK
+
+def stop_time():
+    """Just past the end of the last transfer that is read; transfers end half a period after a clock edge."""
+    return RELEASE + (SKIP + CLOCKS + 0.7) / FCLK
+
+
+def tie_cells(code):
+    if not 0 <= code < 2**BITS:
+        raise TrackingError(f"code {code} is outside 0 to {2**BITS - 1}")
+    cell = {0: "sg13g2_tielo", 1: "sg13g2_tiehi"}
+    return "\n".join(f"xk{bit} k1_{bit} vdd vss {cell[code >> bit & 1]}" for bit in range(BITS))
+
+
+def write_deck(folder, header, netlist, code):
+    """The deck in folder/run.sp, with its includes relative to it so that run_cost can count its devices."""
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = stop_time()
+    text = TEMPLATE.read_text()
+    for key, value in {
+        "@HEADER@": os.path.relpath(header, folder),
+        "@NETLIST@": os.path.relpath(netlist, folder),
+        "@STDCELLS@": os.path.relpath(Path(os.environ["PDK_ROOT"]) / STDCELLS, folder),
+        "@ROOT@": os.path.relpath(ROOT, folder),
+        "@CODE@": tie_cells(code),
+        "@TSTOP@": f"{stop * 1e6:.4f}u",
+    }.items():
+        if key not in text:
+            raise TrackingError(f"{TEMPLATE}: no {key} to fill in")
+        text = text.replace(key, value)
+    deck = folder / "run.sp"
+    deck.write_text(text)
+    return deck
+
+
+def run_ngspice(deck):
+    log = deck.with_name("run.log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or "simulation interrupted" in text.lower() or "timestep too small" in text.lower():
+        raise TrackingError(f"ngspice failed on {deck} (exit {done.returncode}); see {log}")
+    return log
+
+
+# TRANSISTOR RECORD
+
+def transfers(wave, vdd, skip=SKIP, clocks=CLOCKS):
+    """Per transfer after the release: u sampled at the fall of p1, the bit, and y and x at the end.
+
+    Element 0 is the transfer before the first judged one, so that each judged clock has the
+    transistors' previous y and x. Every transfer must have exactly one fall of p1 before it.
+    """
+    time = wave["time"]
+    release = crossings(time, wave["rst_n"], vdd / 2, rising=True)
+    if release.size == 0:
+        raise WaveformError("rst_n never rose")
+    rising = crossings(time, wave["clk"], vdd / 2, rising=True)
+    if rising.size < 3:
+        raise WaveformError("too few clock edges in the record")
+    period = float(np.median(np.diff(rising)))
+    if np.any(np.abs(np.diff(rising) - period) > 0.05 * period):
+        raise WaveformError("a clock period is missing or out of place in the record")
+
+    ends = crossings(time, wave["tre"], vdd / 2, rising=False)
+    ends = ends[ends > release[0]]
+    wanted = skip + clocks + 1
+    if ends.size < wanted:
+        raise WaveformError(f"only {ends.size} transfers after the release, {wanted} needed")
+    ends = ends[skip:wanted]
+    if np.any(np.abs(np.diff(ends) - period) > 0.05 * period):
+        raise WaveformError("a transfer is missing or out of place in the record")
+
+    samples = crossings(time, wave["p1"], vdd / 2, rising=False)
+    u = []
+    for start, end in zip(ends[:-1], ends[1:]):
+        inside = samples[(samples > start) & (samples < end)]
+        if inside.size != 1:
+            raise WaveformError(f"{inside.size} falls of p1 before the transfer that ends at {end * 1e9:.2f} ns")
+        u.append(float(sample(time, wave["up"] - wave["un"], inside)[0]))
+
+    read = ends - READ_BEFORE * period
+    bits = sample(time, wave["bit"], read)
+    if np.any(np.abs(bits - vdd / 2) < 0.25 * vdd):
+        raise WaveformError("the quantizer's bit is between the rails at the end of a transfer")
+    return {
+        "period": period,
+        "u": np.array([np.nan] + u),
+        "v": np.where(bits > vdd / 2, 1, -1),
+        "y": sample(time, wave["yp"] - wave["yn"], read),
+        "x": sample(time, wave["xp"] - wave["xn"], read),
+        "timeout": sample(time, wave["timeout"], ends + 0.1 * period) > vdd / 2,
+    }
+
+
+# MODEL AGAINST TRANSISTORS
+
+def predictions(params, record, code, step):
+    """y of each judged transfer, stepped once from the transistors' previous y and x.
+
+    The model runs without its noise, because the transistors are silent in a transient run.
+    """
+    predicted = []
+    for k in range(1, record["y"].size):
+        result = step(params, record["y"][k - 1], record["x"][k - 1], record["u"][k], int(record["v"][k]), code)
+        predicted.append(result.y)
+    return np.array(predicted)
+
+
+def error_figures(predicted, measured):
+    error = np.asarray(predicted) - np.asarray(measured)
+    if error.size != CLOCKS or not np.all(np.isfinite(error)):
+        raise TrackingError(f"{error.size} finite errors, {CLOCKS} needed")
+    return {
+        "rms_mv": float(np.sqrt(np.mean(error**2)) * 1e3),
+        "mean_error_mv": float(np.mean(error) * 1e3),
+        "worst_error_mv": float(error[np.argmax(np.abs(error))] * 1e3),
+    }
+
+
+def calibrated_code(params, model):
+    """The code of the model's own noise-free search at this corner.
+
+    The transistors' code is frozen there, so the integrator runs near its trim and the model is
+    judged at the code that it would pick itself. The logic's search is not co-simulated, because
+    it would cost 30 clocks more and would leave the code a step off from one corner to the next.
+    """
+    search = model.calibrate(params, 1)
+    if search["error"]:
+        raise TrackingError(f"the model's calibration ended in error at code {search['code']}")
+    return int(search["code"])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--code", type=int, help="freeze this code instead of the model's own calibration")
+    options = parser.parse_args()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    from duiramp import block_parameters, model
+
+    params = block_parameters.measure("fast", folder / "blocks")
+    code = options.code if options.code is not None else calibrated_code(params, model)
+    deck = write_deck(folder / "tracking", header, netlist, code)
+    log = run_ngspice(deck)
+    record = transfers(read_wrdata(deck.with_name("tracking.dat")), vdd)
+    found = error_figures(predictions(params, record, code, model.integrator_step), record["y"][1:])
+
+    iterations, seconds = log_figures(log)
+    devices = mos_devices(deck)
+    simulated = stop_time() * FCLK
+    found |= {
+        "code": code,
+        "clocks": CLOCKS,
+        "timeouts": int(np.count_nonzero(record["timeout"][1:])),
+        "iterations": iterations,
+        "mos_devices": devices,
+        "device_iterations_m": iterations * devices / 1e6,
+        "cpu_s_per_clock": seconds / simulated if seconds is not None else float("nan"),
+    }
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (TrackingError, WaveformError, CostError, KeyError, OSError) as error:
+        print(f"tracking_run: {error}", file=sys.stderr)
+        sys.exit(1)
