@@ -1,13 +1,11 @@
 First integrator in a first-order loop for the model's tracking figure, read by duiramp.tracking_run
-* duiramp.tracking_run fills in the header, the cells, the kit's standard cells, the project's root,
-* the code's tie cells and the stop time, and writes the deck into the run's folder. The first integrator runs in conversion with its code
+* duiramp.tracking_run fills in the header, the cells, the project's root, the code's tie cells and the stop time, and writes the deck into the run's folder. The first integrator runs in conversion with its code
 * frozen. The quantizer decides the sign of y1 at the fall of p2e, after the correction strobe, and
 * its bit drives both DAC paths as in the modulator. The input is a -6 dBFS sine (0.2 V
 * differential), one period over 100 clocks, starting at the release of reset.
 
 .include @HEADER@
 .include @NETLIST@
-.include @STDCELLS@
 
 * OPTIONS
 .include @ROOT@/benches/whole_circuit_options.inc

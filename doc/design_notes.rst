@@ -1153,3 +1153,32 @@ place of the detector. The enables are now timed (5 ns and 10 ns ramps on altern
 the figures moved by at most 0.006 mV: bias_shift_mv reads 0.022, 0.026 and 0.017 mV (typ, slow,
 fast; `signoff sim` runs on 519e12c, extracted sources, schematic bias). The operating point still
 needs ngspice's transient fallback with either deck, which we have not traced.
+
+The model does not track the first integrator
+---------------------------------------------
+
+The tracking bench runs the first integrator in a first-order loop, its quantizer deciding the sign
+of y1 at the fall of p2e, with a -6 dBFS sine at the input and the code frozen at the model's own
+trim. For each of 100 clocks the model steps once from the transistors' y1 and x1 residual, with
+the same sampled input, bit and code. At typical (`signoff sim`, code 48) it reads 46.1 mV rms
+against 3 mV, with a mean of 46.1 mV, so the error is a steady offset of the model's y1 and not
+scatter.
+
+We read the integrator's own transfers from the bench's record and compared them with the model's
+terms:
+
+| term (x difference) | integrator | model |
+|---|---|---|
+| overshoot before correction | 64.2 mV | 97.9 mV |
+| x slope at the crossing | 41.5 mV/ns | 50 mV/ns |
+| overshoot over slope (delay and turn-off) | 1.55 ns | 1.97 ns |
+| correction a code | 1.79 mV | 2.04 mV |
+
+Both the ramp and the array are measured by the model's decks on 700 fF outputs, while each
+output of the integrator carries C2 in series with the x node, C3, the array and the CMFB, which
+slows the ramp by 17% and the array step by 12%. The turn-off of 0.67 ns from the source deck adds
+about 0.4 ns to the detector's delay that the integrator does not show. With the model's
+overshoot 34 mV high and its correction 12 mV high, its residual sits 22 mV above the
+integrator's, which is 47 mV of y1. The cure is in the block parameters: the slopes and the LSB
+taken on the integrator's real output load, and the turn-off measured from trip to the sources'
+enables as the calibration bench reads it. model_tracking stays open in signoff/pending.

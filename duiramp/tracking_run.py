@@ -13,7 +13,6 @@ from duiramp.waveforms import WaveformError, crossings, read_wrdata, sample
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "tracking.sp"
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FCLK = 40e6
 RELEASE = 0.3e-6      # trst of the deck
 SKIP = 4              # transfers after the release that are not judged, past the CMFB's settling
@@ -48,7 +47,6 @@ def write_deck(folder, header, netlist, code):
     for key, value in {
         "@HEADER@": os.path.relpath(header, folder),
         "@NETLIST@": os.path.relpath(netlist, folder),
-        "@STDCELLS@": os.path.relpath(Path(os.environ["PDK_ROOT"]) / STDCELLS, folder),
         "@ROOT@": os.path.relpath(ROOT, folder),
         "@CODE@": tie_cells(code),
         "@TSTOP@": f"{stop * 1e6:.4f}u",
@@ -151,7 +149,7 @@ def calibrated_code(params, model):
 
     The transistors' code is frozen there, so the integrator runs near its trim and the model is
     judged at the code that it would pick itself. The logic's search is not co-simulated, because
-    it would cost 30 clocks more and would leave the code a step off from one corner to the next.
+    it would cost about 30 clocks more.
     """
     search = model.calibrate(params, 1)
     if search["error"]:
@@ -195,6 +193,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (TrackingError, WaveformError, CostError, KeyError, OSError) as error:
+    except (TrackingError, WaveformError, CostError, KeyError, OSError, RuntimeError, ValueError) as error:
         print(f"tracking_run: {error}", file=sys.stderr)
         sys.exit(1)
