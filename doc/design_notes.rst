@@ -1175,9 +1175,11 @@ terms:
 | correction a code | 1.79 mV | 2.04 mV |
 
 Both the ramp and the array are measured by the model's decks on 700 fF outputs, while each
-output of the integrator carries C2 in series with the x node, C3, the array and the CMFB, which
-slows the ramp by 17% and the array step by 12%. The turn-off of 0.67 ns from the source deck adds
-about 0.4 ns to the detector's delay that the integrator does not show. With the model's
+output of the integrator carries C2 in series with the x node, C3, the array and the CMFB. The
+integrator's slope is 17% and its array step 12% below the model's, which fits a heavier load. The
+model's delay and turn-off add up to 1.97 ns (1.30 and 0.67 ns) against 1.55 ns in the integrator.
+The turn-off, read from the outputs' movement after a trip that reaches ramp_control through two
+inverters, is the likelier term, since ramp_trip_to_off holds it within 0.3 ns. With the model's
 overshoot 34 mV high and its correction 12 mV high, its residual sits 22 mV above the
 integrator's, which is 47 mV of y1. The cure is in the block parameters: the slopes and the LSB
 taken on the integrator's real output load, and the turn-off measured from trip to the sources'
