@@ -1,0 +1,103 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from duiramp.model import (HALF_SCALE, BlockParameters, ModelError, calibrate, integrator_step, simulate, stage_capacitors,
+                           tone)
+from duiramp.spectrum import RECORD, SpectrumError, sndr_db
+
+TONE = 67
+BAND = RECORD // 128
+
+
+def delayed(delay=1.0e-9, turn_off=0.3e-9, lsb=2e-3, **changes):
+    return dataclasses.replace(BlockParameters.ideal(), delay_s=[delay], turn_off_s=turn_off, lsb_v=lsb, **changes)
+
+
+def test_ideal_transfer_follows_the_loop_equation():
+    params = BlockParameters.ideal()
+    step = integrator_step(params, 0.05, 0.0, 0.2, 1, 0)
+    assert step.y == pytest.approx(0.05 + 0.25 * (0.2 - 0.4), abs=1e-6)
+    assert step.x == pytest.approx(0, abs=1e-6) and not step.timeout
+    second = integrator_step(params, 0.02, 0.0, 0.1, -1, 0, stage=2)
+    assert second.y == pytest.approx(0.02 + 0.25 * 0.1 + 0.0625 * 0.4, abs=1e-6)
+
+
+def test_overshoot_is_slope_times_delay_and_turn_off():
+    params = delayed()
+    step = integrator_step(params, 0.0, 0.0, 0.0, 1, 0)
+    # x moves at C2/Ctot of the differential output slope: 0.5 x 100 mV/ns for 1.3 ns
+    assert step.overshoot == pytest.approx(0.5 * 100e6 * 1.3e-9, rel=1e-3)
+    trimmed = integrator_step(params, 0.0, 0.0, 0.0, 1, 10)
+    assert trimmed.overshoot - trimmed.x == pytest.approx(0.5 * 2 * 10 * 2e-3, rel=1e-6)
+
+
+def test_residual_carries_into_the_next_transfer():
+    params = BlockParameters.ideal()
+    c_in, c_int, _, c_x, c_total = stage_capacitors(params, 1)
+    first = integrator_step(delayed(), 0.0, 0.0, 0.1, 1, 0)
+    second = integrator_step(params, first.y, first.x, 0.1, 1, 0)
+    expected = first.y + c_in / c_int * (0.1 - 0.4) - (c_int + c_x) / c_int * first.x
+    assert second.y == pytest.approx(expected, abs=1e-6)
+    # the ideal loop's output is where charge balance puts it, not where the delayed one left it
+    assert second.y != pytest.approx(first.y + 0.25 * (0.1 - 0.4), abs=1e-3)
+
+
+def test_ramp_that_cannot_reach_times_out():
+    params = delayed(ramp_window_s=2e-9)
+    step = integrator_step(params, 0.0, 0.0, 0.0, 1, 40)
+    assert step.timeout
+    assert step.y == pytest.approx(-0.6 + 100e6 * 2.3e-9, abs=1e-4)
+
+
+def test_calibration_finds_the_code_of_the_overshoot():
+    params = delayed()
+    found = calibrate(params, 1)
+    expected = 0.5 * 100e6 * 1.3e-9 / (0.5 * 2 * 2e-3)
+    assert not found["error"] and abs(found["code"] - expected) <= 1.5
+    assert found["clocks"] <= 128
+
+
+def test_calibration_pinned_at_the_top_raises_its_error():
+    found = calibrate(delayed(delay=3e-9, lsb=0.5e-3), 1)
+    assert found["error"] and found["code"] == 63
+
+
+def test_untrimmed_overshoot_widens_the_swing_and_trim_restores_it():
+    params = delayed()
+    stimulus = tone(params, HALF_SCALE, TONE, RECORD)
+    trimmed = simulate(params, stimulus, seed=1, noise=False)
+    untrimmed = simulate(params, stimulus, seed=1, codes=(0, 0), noise=False)
+    assert trimmed.codes[0] > 20
+    assert np.abs(untrimmed.y1).max() > 0.26 and np.abs(trimmed.y1).max() < 0.235
+    assert sndr_db(trimmed.bits, TONE, BAND, stimulus) > 68
+
+
+def test_swapped_feedback_sign_reads_far_lower_or_is_refused():
+    params = dataclasses.replace(BlockParameters.ideal(), vref=-0.4)
+    stimulus = tone(params, HALF_SCALE, TONE, RECORD)
+    result = simulate(params, stimulus, seed=1, codes=(0, 0), noise=False)
+    try:
+        assert sndr_db(result.bits, TONE, BAND, stimulus) < 30
+    except SpectrumError:
+        pass
+
+
+def test_noise_lowers_sndr_by_the_budget():
+    params = dataclasses.replace(BlockParameters.ideal(), temp_c=85, detector_noise_v=200e-6)
+    stimulus = tone(params, HALF_SCALE, TONE, RECORD)
+    quiet = sndr_db(simulate(params, stimulus, seed=1, codes=(0, 0), noise=False).bits, TONE, BAND)
+    noisy = sndr_db(simulate(params, stimulus, seed=1, codes=(0, 0), noise=True).bits, TONE, BAND)
+    # quantization 1.8e-9, kT/C of C1 1.5e-9 and more from C3, C5 and the detector: 67 dB or a little less
+    assert 64 < noisy < quiet - 1.5
+
+
+def test_parameters_round_trip_and_garbled_ones_are_refused():
+    params = delayed()
+    assert BlockParameters.from_json(params.to_json()) == params
+    with pytest.raises(ModelError, match="lack"):
+        BlockParameters.from_json('{"vdd": 1.2}')
+    broken = dataclasses.replace(params, slope_p_v_per_s=[50e6])
+    with pytest.raises(ModelError, match="slope tables"):
+        BlockParameters.from_json(broken.to_json())
