@@ -5,7 +5,8 @@ PYTHON  ?= python3
 BENCHES := detector_delay detector_noise calibration calibration_second calibration_slow_speed cmfb_step source_ramp source_shared bias_op array_lsb \
            quantizer_decide cmfb_unit bootstrap_track phase_timing ramp_timing cosim_logic
 
-.PHONY: all rtl unit signoff test modulator_fast modulator_slow crossings mismatch_sweep layout merged layout-images $(BENCHES)
+.PHONY: all rtl unit signoff test modulator_fast modulator_slow crossings mismatch_sweep layout merged layout-images \
+        model_fast model_slow model_records $(BENCHES)
 
 all: rtl
 
@@ -63,3 +64,18 @@ crossings: rtl merged
 # about nine CPU hours.
 mismatch_sweep: rtl merged
 	signoff sim $(LONG) modulator_fast calibration --corner typ,slow,fast --samples 3 --out build/signoff/mismatch_sweep
+
+# THE MODEL
+# model_fast and model_slow run the block decks and the model at one corner. model_records draws
+# doc/plots/model_sndr_level.png (SNDR from -60 to 0 dBFS), doc/plots/model_spectrum.png (-6 dBFS)
+# and doc/plots/model_calibration.png (code against clock of both integrators) with
+# duiramp/model_records.py, from the parameters.json that those runs wrote at typical.
+MODEL_RUNS := build/signoff/model_records
+
+model_fast model_slow: rtl merged
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out $(MODEL_RUNS)_$@
+
+model_records: CORNER = typ
+model_records: model_fast model_slow
+	$(PYTHON) -m duiramp.model_records --fast $(MODEL_RUNS)_model_fast/spec/model_fast/typ/parameters.json \
+		--slow $(MODEL_RUNS)_model_slow/spec/model_slow/typ/parameters.json --out doc/plots

@@ -180,7 +180,9 @@ let dn = -deriv(v(outn))
 let tpre = -1
 let ton = -1
 meas tran tpre when v(pre)=$&half fall=1
-meas tran ton when v(on)=$&half rise=1
+if tpre > 0
+  meas tran ton when v(on)=$&half rise=1 td=$&tpre
+end
 if tpre > 0 & ton > tpre
   let set_delay = ton - tpre
   meas tran preset_p find v(outp) at=$&ton
@@ -193,7 +195,14 @@ end
 * slopes at each level
 @LEVELS@
 
-* trip to stop, as time at the slope just before the trip
+* trip to stop, as time at the slope just before the trip, from a ramp tripped near VDD/2
+alterparam ttrip=@TTRIP_MID@
+reset
+tran @STEP@ @TSTOP_MID@
+let vh = v(vdd)[0]
+let half = vh/2
+let dp = deriv(v(outp))
+let dn = -deriv(v(outn))
 let ttr = -1
 meas tran ttr when v(trip)=$&half rise=1
 if ttr > 0
@@ -206,7 +215,7 @@ if ttr > 0
   meas tran sp_trip find dp at=$&tbefore
   meas tran sn_trip find dn at=$&tbefore
   let turn_off = ((p_end - p_trip) + (n_trip - n_end))/(sp_trip + sn_trip)
-  print turn_off
+  print p_trip n_trip turn_off
 else
   echo "turn_off = failed"
 end
@@ -335,10 +344,12 @@ def delay_deck(speed):
 def sources_deck(speed):
     levels = "\n".join(LEVEL.format(index=index, offset=offset) for index, offset in enumerate(LEVEL_OFFSETS_V))
     fast = speed == "fast"
-    ramp, settle = (20e-9, 3e-9) if fast else (80e-9, 8e-9)
-    trip = 2.3e-9 + ramp
+    # The first ramp runs past the top level and the second is tripped near VDD/2 + 0.05 V.
+    ramp, ramp_mid, settle = (16e-9, 6.5e-9, 3e-9) if fast else (64e-9, 26e-9, 8e-9)
+    trip, trip_mid = 2.3e-9 + ramp, 2.3e-9 + ramp_mid
     return (SOURCES.replace("@FAST@", "1" if fast else "0").replace("@TTRIP@", f"{trip:.4g}")
-            .replace("@TSTOP@", f"{trip + settle + 1e-9:.4g}").replace("@TSETTLE@", f"{settle:.4g}")
+            .replace("@TSTOP@", f"{trip:.4g}").replace("@TSETTLE@", f"{settle:.4g}")
+            .replace("@TTRIP_MID@", f"{trip_mid:.4g}").replace("@TSTOP_MID@", f"{trip_mid + settle + 1e-9:.4g}")
             .replace("@STEP@", "5p" if fast else "20p").replace("@LEVELS@", levels))
 
 
@@ -361,7 +372,7 @@ def run_deck(workdir, name, text):
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise MeasureError(f"ngspice stopped with {done.returncode} on {deck}; see {log}")
-    if bad := re.search(r"(?im)^.*(error|timestep too small|failed).*$", text):
+    if bad := re.search(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|\w+ = failed.*)$", text):
         raise MeasureError(f"{deck}: {bad[0].strip()}")
     return text
 
