@@ -1153,3 +1153,26 @@ place of the detector. The enables are now timed (5 ns and 10 ns ramps on altern
 the figures moved by at most 0.006 mV: bias_shift_mv reads 0.022, 0.026 and 0.017 mV (typ, slow,
 fast; `signoff sim` runs on 519e12c, extracted sources, schematic bias). The operating point still
 needs ngspice's transient fallback with either deck, which we have not traced.
+
+Spectrum of the model without a window
+--------------------------------------
+
+The first SNDR code took the bitstream's spectrum without a window, since the tone is coherent. An
+ideal loop then read anywhere from 45 to 70 dB at -6 dBFS, depending on a DC offset of 1 mV or
+input noise of 0.1 mV, with the excess spread flat over the band. The shaped quantization noise is
+not periodic in the record, and the leakage of the rectangular window from near fs/2 fills the
+band. The spectrum now goes through a periodic Hann window, the tone is read from its bin and the
+two beside it, and the bin next to DC is left out with DC. The ideal loop reads 68.5 to 70.7 dB
+over four tones and small offsets, and the test takes the mean of four tones (69.5 to 70.5 dB).
+
+Detector input capacitance and k
+--------------------------------
+
+The model's decks measure the detector's differential input capacitance at its balance point
+(ac at 10 MHz, loaded by the sign latch and ramp_control): 150 fF at typical, against the 22 fF
+that the x node has left for it besides the 568 fF MIM and the 8 fF wire estimate in the first
+integrator. The preamp's input pair (40 um by 0.25 um) and its Miller capacitance at a gain of 5
+make up most of it. With it, k = 2 C2 / (C1 + C2 + Cx) is about 0.93 rather than 1, so the x node
+sees 7% less of each output step than the architecture assumes. Overshoot and correction scale
+alike, so calibration is unaffected, but the detector's pre-roll and the x-node overshoot shrink
+by the same 7%. The circuits are unchanged; the model uses the measured value.

@@ -127,9 +127,7 @@ SOURCES = """Charge source and sink ramping 700 fF outputs through the output ra
 .include ../header.spice
 .include ../cells.spice
 .param fast=@FAST@ ttrip=@TTRIP@
-* 1 Tohm from every node to ground lets the operating point converge with the speed pin low at the
-* slow corner, where it otherwise fails on the bias's ibias node.
-.option rshunt=1e12
+@RSHUNT@
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -344,6 +342,12 @@ def delay_deck(speed):
     return DETECTOR_DELAY.replace("@FAST@", "1" if speed == "fast" else "0").replace("@RUNS@", "\n".join(runs))
 
 
+# At the slow corner the operating point fails on the bias's ibias node with the speed pin low, and
+# 1 Tohm from every node to ground lets it converge. The fast speed converges without it and fails
+# with it, so only the slow speed's deck carries it.
+RSHUNT = ".option rshunt=1e12"
+
+
 def sources_deck(speed):
     levels = "\n".join(LEVEL.format(index=index, offset=offset) for index, offset in enumerate(LEVEL_OFFSETS_V))
     fast = speed == "fast"
@@ -353,7 +357,8 @@ def sources_deck(speed):
     return (SOURCES.replace("@FAST@", "1" if fast else "0").replace("@TTRIP@", f"{trip:.4g}")
             .replace("@TSTOP@", f"{trip:.4g}").replace("@TSETTLE@", f"{settle:.4g}")
             .replace("@TTRIP_MID@", f"{trip_mid:.4g}").replace("@TSTOP_MID@", f"{trip_mid + settle + 1e-9:.4g}")
-            .replace("@STEP@", "5p" if fast else "20p").replace("@LEVELS@", levels))
+            .replace("@STEP@", "5p" if fast else "20p").replace("@LEVELS@", levels)
+            .replace("@RSHUNT@", "" if fast else RSHUNT))
 
 
 def phases_deck(speed):
