@@ -174,8 +174,6 @@ save v(vdd) v(outp) v(outn) v(on) v(pre) v(trip)
 tran @STEP@ @TSTOP@
 let vh = v(vdd)[0]
 let half = vh/2
-let dp = deriv(v(outp))
-let dn = -deriv(v(outn))
 
 * ramp start and preset levels
 let tpre = -1
@@ -202,19 +200,22 @@ reset
 tran @STEP@ @TSTOP_MID@
 let vh = v(vdd)[0]
 let half = vh/2
-let dp = deriv(v(outp))
-let dn = -deriv(v(outn))
 let ttr = -1
 meas tran ttr when v(trip)=$&half rise=1
 if ttr > 0
-  let tbefore = ttr - 0.2n
+  let tstart = ttr - @SPAN@
+  let tbefore = ttr - 0.1n
   let tafter = ttr + @TSETTLE@
   meas tran p_trip find v(outp) at=$&ttr
   meas tran n_trip find v(outn) at=$&ttr
   meas tran p_end find v(outp) at=$&tafter
   meas tran n_end find v(outn) at=$&tafter
-  meas tran sp_trip find dp at=$&tbefore
-  meas tran sn_trip find dn at=$&tbefore
+  meas tran p_start find v(outp) at=$&tstart
+  meas tran n_start find v(outn) at=$&tstart
+  meas tran p_before find v(outp) at=$&tbefore
+  meas tran n_before find v(outn) at=$&tbefore
+  let sp_trip = (p_before - p_start)/(tbefore - tstart)
+  let sn_trip = (n_start - n_before)/(tbefore - tstart)
   let turn_off = ((p_end - p_trip) + (n_trip - n_end))/(sp_trip + sn_trip)
   print p_trip n_trip turn_off
 else
@@ -225,14 +226,20 @@ rusage all
 .end
 """
 
-LEVEL = """let lp_{index} = -1
-let ln_{index} = -1
-let level_{index} = half {offset:+}
-meas tran tp_{index} when v(outp)=$&level_{index} rise=1
-meas tran tn_{index} when v(outn)=$&level_{index} fall=1
-if tp_{index} > 0 & tn_{index} > 0
-  meas tran slope_p_{index} find dp at=$&tp_{index}
-  meas tran slope_n_{index} find dn at=$&tn_{index}
+LEVEL = """let level_{index} = half {offset:+}
+let below_{index} = level_{index} - 0.02
+let above_{index} = level_{index} + 0.02
+let tpa_{index} = -1
+let tpb_{index} = -1
+let tna_{index} = -1
+let tnb_{index} = -1
+meas tran tpa_{index} when v(outp)=$&below_{index} rise=1
+meas tran tpb_{index} when v(outp)=$&above_{index} rise=1
+meas tran tna_{index} when v(outn)=$&above_{index} fall=1
+meas tran tnb_{index} when v(outn)=$&below_{index} fall=1
+if tpa_{index} > 0 & tpb_{index} > tpa_{index} & tna_{index} > 0 & tnb_{index} > tna_{index}
+  let slope_p_{index} = 0.04/(tpb_{index} - tpa_{index})
+  let slope_n_{index} = 0.04/(tnb_{index} - tna_{index})
   print level_{index} slope_p_{index} slope_n_{index}
 else
   echo "slope_p_{index} = failed"
@@ -358,7 +365,7 @@ def sources_deck(speed):
             .replace("@TSTOP@", f"{trip:.4g}").replace("@TSETTLE@", f"{settle:.4g}")
             .replace("@TTRIP_MID@", f"{trip_mid:.4g}").replace("@TSTOP_MID@", f"{trip_mid + settle + 1e-9:.4g}")
             .replace("@STEP@", "5p" if fast else "20p").replace("@LEVELS@", levels)
-            .replace("@RSHUNT@", "" if fast else RSHUNT))
+            .replace("@RSHUNT@", "" if fast else RSHUNT).replace("@SPAN@", "0.6n" if fast else "2.1n"))
 
 
 def phases_deck(speed):
@@ -428,10 +435,10 @@ def cap_scale(header):
         return 1.0
     text = Path(found[1]).read_text(errors="replace")
     section = re.search(rf"(?ims)^\.lib\s+{re.escape(found[2])}\b(.*?)^\.endl", text)
-    value = section and re.search(r"(?im)cap_carea\s*=\s*([\d.eE+-]+)", section[1])
+    value = section and re.search(r"(?im)^\.param\s+cap_carea\s*=\s*([\d.eE+*-]+)\s*$", section[1])
     if not value:
         raise MeasureError(f"no cap_carea in section {found[2]} of {found[1]}")
-    return float(value[1]) / CMIM_AREA
+    return float(np.prod([float(factor) for factor in value[1].split("*")])) / CMIM_AREA  # as 1.1*1.5E-15
 
 
 def measure(speed, workdir):

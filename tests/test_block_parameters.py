@@ -32,9 +32,10 @@ def test_capacitors_of_the_cells():
 
 def test_corner_mim_scale(tmp_path):
     lib = tmp_path / "cornerCAP.lib"
-    lib.write_text(".lib cap_wcs\n.param cap_carea = 1.6E-15\n.endl cap_wcs\n.lib cap_bcs\n.param cap_carea = 1.4E-15\n.endl\n")
+    lib.write_text(".LIB cap_wcs\n.param cap_carea = 1.1*1.5E-15\n.ENDL cap_wcs\n.LIB cap_wcs_mismatch\n"
+                   ".param cap_carea = 2E-15\n.ENDL\n.LIB cap_bcs\n.param cap_carea = 1.4E-15\n.ENDL\n")
     assert cap_scale(f".lib {lib} cap_bcs\n") == pytest.approx(1.4e-15 / CMIM_AREA)
-    assert cap_scale(f".lib {lib} cap_wcs\n") == pytest.approx(1.6e-15 / CMIM_AREA)
+    assert cap_scale(f".lib {lib} cap_wcs\n") == pytest.approx(1.1)
     with pytest.raises(MeasureError, match="no cap_carea"):
         cap_scale(f".lib {lib} cap_typ\n")
 
