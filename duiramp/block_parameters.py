@@ -237,10 +237,16 @@ meas tran tpa_{index} when v(outp)=$&below_{index} rise=1
 meas tran tpb_{index} when v(outp)=$&above_{index} rise=1
 meas tran tna_{index} when v(outn)=$&above_{index} fall=1
 meas tran tnb_{index} when v(outn)=$&below_{index} fall=1
-if tpa_{index} > 0 & tpb_{index} > tpa_{index} & tna_{index} > 0 & tnb_{index} > tna_{index}
+let tpm_{index} = -1
+let tnm_{index} = -1
+meas tran tpm_{index} when v(outp)=$&level_{index} rise=1
+meas tran tnm_{index} when v(outn)=$&level_{index} fall=1
+if tpa_{index} > 0 & tpb_{index} > tpa_{index} & tna_{index} > 0 & tnb_{index} > tna_{index} & tpm_{index} > ton & tnm_{index} > ton
   let slope_p_{index} = 0.04/(tpb_{index} - tpa_{index})
   let slope_n_{index} = 0.04/(tnb_{index} - tna_{index})
-  print level_{index} slope_p_{index} slope_n_{index}
+  let ramp_p_{index} = tpm_{index} - ton
+  let ramp_n_{index} = tnm_{index} - ton
+  print level_{index} slope_p_{index} slope_n_{index} ramp_p_{index} ramp_n_{index}
 else
   echo "slope_p_{index} = failed"
 end
@@ -469,6 +475,8 @@ def measure(speed, workdir):
     levels = [figure(text, f"level_{index}") for index in range(len(LEVEL_OFFSETS_V))]
     slopes_p = [figure(text, f"slope_p_{index}") for index in range(len(LEVEL_OFFSETS_V))]
     slopes_n = [figure(text, f"slope_n_{index}") for index in range(len(LEVEL_OFFSETS_V))]
+    times_p = [figure(text, f"ramp_p_{index}") for index in range(len(LEVEL_OFFSETS_V))]
+    times_n = [figure(text, f"ramp_n_{index}") for index in range(len(LEVEL_OFFSETS_V))]
     set_delay, turn_off = figure(text, "set_delay"), figure(text, "turn_off")
     preset_p, preset_n = figure(text, "preset_p"), figure(text, "preset_n")
 
@@ -492,7 +500,7 @@ def measure(speed, workdir):
         delay_slopes_v_per_s=[x_slopes[i] for i in order], delay_s=[delays[i] for i in order],
         turn_off_s=turn_off, lsb_v=lsb, detector_noise_v=noise, quantizer_offset_v=offset, ramp_window_s=window,
         c1=caps["c1"] * scale, c2=caps["c2"] * scale, cx1=cx1, c3=caps["c3"] * scale, c4=caps["c4"] * scale,
-        c5=caps["c5"] * scale, cx2=cx2,
+        c5=caps["c5"] * scale, cx2=cx2, ramp_times_p_s=times_p, ramp_times_n_s=times_n,
         source={"corner": os.environ.get("SIGNOFF_CORNER", ""), "blocks": "ngspice decks in " + str(workdir),
                 "capacitors": "cap_cmim sizes and x wire estimates of cells/*.spice; x nodes add the detector "
                               "input measured by ac, and leave out the switch junctions",

@@ -49,6 +49,8 @@ class BlockParameters:
     c5: float = 50e-15
     cx2: float = 550e-15           # x-node capacitance besides C3, C4 and C5
     vref: float = 0.4              # differential reference
+    ramp_times_p_s: list = field(default_factory=list)  # ramp start to the p output crossing each level
+    ramp_times_n_s: list = field(default_factory=list)  # ramp start to the n output crossing each level
     source: dict = field(default_factory=dict)
 
     def to_json(self):
@@ -76,6 +78,9 @@ class BlockParameters:
             raise ModelError("output levels must rise")
         if min(self.slope_p_v_per_s) <= 0 or min(self.slope_n_v_per_s) <= 0:
             raise ModelError("slopes must be positive magnitudes")
+        for times in (self.ramp_times_p_s, self.ramp_times_n_s):
+            if times and (len(times) != len(self.output_levels_v) or min(times) <= 0):
+                raise ModelError("ramp times, when given, are one positive time a level")
         if len(self.delay_slopes_v_per_s) != len(self.delay_s) or not self.delay_s:
             raise ModelError("one delay for each x slope")
         if np.any(np.diff(self.delay_slopes_v_per_s) <= 0):
@@ -126,13 +131,31 @@ def _ramp_from(levels, slopes, start, rising, t_end):
     return np.concatenate(([0.0], np.cumsum(dt))), span
 
 
+def _ramp_measured(levels, slopes, start, crossings, t_end):
+    """Level against time through the measured crossings, which hold the source's turn-on as well.
+
+    Beyond the last level crossed the output goes on at that level's slope."""
+    order = np.argsort(crossings)
+    times = np.concatenate(([0.0], np.asarray(crossings)[order]))
+    path = np.concatenate(([start], np.asarray(levels)[order]))
+    direction = np.sign(path[-1] - start)
+    last = np.asarray(slopes)[order][-1]
+    return np.append(times, t_end * 2), np.append(path, path[-1] + direction * last * (t_end * 2 - times[-1]))
+
+
 @lru_cache(maxsize=16)
 def _ramp_tables(key):
     params = BlockParameters.from_json(key)
     t_end = params.ramp_window_s + max(params.turn_off_s, 0) + max(params.delay_s) + 1e-9
     times = np.linspace(0, t_end, RAMP_POINTS)
-    t_p, y_p = _ramp_from(params.output_levels_v, params.slope_p_v_per_s, params.preset_p_v, True, t_end)
-    t_n, y_n = _ramp_from(params.output_levels_v, params.slope_n_v_per_s, params.preset_n_v, False, t_end)
+    if params.ramp_times_p_s and params.ramp_times_n_s:
+        t_p, y_p = _ramp_measured(params.output_levels_v, params.slope_p_v_per_s, params.preset_p_v,
+                                  params.ramp_times_p_s, t_end)
+        t_n, y_n = _ramp_measured(params.output_levels_v, params.slope_n_v_per_s, params.preset_n_v,
+                                  params.ramp_times_n_s, t_end)
+    else:
+        t_p, y_p = _ramp_from(params.output_levels_v, params.slope_p_v_per_s, params.preset_p_v, True, t_end)
+        t_n, y_n = _ramp_from(params.output_levels_v, params.slope_n_v_per_s, params.preset_n_v, False, t_end)
     positive = np.interp(times, t_p, y_p)
     negative = np.interp(times, t_n, y_n)
     return times, positive, negative, positive - negative

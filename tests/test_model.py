@@ -101,3 +101,15 @@ def test_parameters_round_trip_and_garbled_ones_are_refused():
     broken = dataclasses.replace(params, slope_p_v_per_s=[50e6])
     with pytest.raises(ModelError, match="slope tables"):
         BlockParameters.from_json(broken.to_json())
+
+
+def test_measured_ramp_holds_a_slow_start():
+    # the n sink takes 4 ns for its first 0.1 V, then runs at 50 mV/ns
+    params = dataclasses.replace(BlockParameters.ideal(), output_levels_v=[0.4, 0.6, 0.8],
+                                 slope_p_v_per_s=[50e6] * 3, slope_n_v_per_s=[50e6, 50e6, 10e6],
+                                 ramp_times_p_s=[2e-9, 6e-9, 10e-9], ramp_times_n_s=[12e-9, 8e-9, 4e-9])
+    step = integrator_step(params, 0.0, 0.0, 0.0, 1, 0)
+    # target -0.1 V: p - n = -0.1 between 6 ns (p 0.6, n 0.7) and 8 ns (p 0.7, n 0.6)
+    assert step.y == pytest.approx(-0.1, abs=1e-4)
+    with pytest.raises(ModelError, match="ramp times"):
+        dataclasses.replace(params, ramp_times_n_s=[1e-9]).check()
