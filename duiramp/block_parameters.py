@@ -233,14 +233,14 @@ let tpa_{index} = -1
 let tpb_{index} = -1
 let tna_{index} = -1
 let tnb_{index} = -1
-meas tran tpa_{index} when v(outp)=$&below_{index} rise=1
-meas tran tpb_{index} when v(outp)=$&above_{index} rise=1
-meas tran tna_{index} when v(outn)=$&above_{index} fall=1
-meas tran tnb_{index} when v(outn)=$&below_{index} fall=1
+meas tran tpa_{index} when v(outp)=$&below_{index} rise=1 td=$&ton
+meas tran tpb_{index} when v(outp)=$&above_{index} rise=1 td=$&ton
+meas tran tna_{index} when v(outn)=$&above_{index} fall=1 td=$&ton
+meas tran tnb_{index} when v(outn)=$&below_{index} fall=1 td=$&ton
 let tpm_{index} = -1
 let tnm_{index} = -1
-meas tran tpm_{index} when v(outp)=$&level_{index} rise=1
-meas tran tnm_{index} when v(outn)=$&level_{index} fall=1
+meas tran tpm_{index} when v(outp)=$&level_{index} rise=1 td=$&ton
+meas tran tnm_{index} when v(outn)=$&level_{index} fall=1 td=$&ton
 if tpa_{index} > 0 & tpb_{index} > tpa_{index} & tna_{index} > 0 & tnb_{index} > tna_{index} & tpm_{index} > ton & tnm_{index} > ton
   let slope_p_{index} = 0.04/(tpb_{index} - tpa_{index})
   let slope_n_{index} = 0.04/(tnb_{index} - tna_{index})
