@@ -15,7 +15,7 @@ from duiramp.run_cost import log_figures, mos_devices
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_HZ = {"fast": 40e6, "slow": 10e6}
 X_SLOPES_V_PER_NS = {"fast": (40, 52, 64), "slow": (10, 13, 16)}
-LEVEL_OFFSETS_V = (-0.2, -0.12, -0.04, 0.04, 0.12, 0.2)  # about VDD/2, the swing of both outputs with overshoot
+LEVEL_OFFSETS_V = (-0.16, -0.096, -0.032, 0.032, 0.096, 0.16)  # about VDD/2, inside both presets at 1.08 V
 CMIM_AREA = 1.5e-15       # F/um2, the kit's nominal cap_cmim
 CMIM_PERIMETER = 40e-18   # F/um
 BLOCKS = ["crossing_detector", "charge_source_p", "charge_source_n", "correction_array", "bias", "quantizer",
