@@ -6,7 +6,7 @@ BENCHES := detector_delay detector_noise calibration calibration_second calibrat
            quantizer_decide cmfb_unit bootstrap_track phase_timing ramp_timing cosim_logic
 
 .PHONY: all rtl unit signoff test modulator_fast modulator_slow crossings mismatch_sweep layout merged layout-images $(BENCHES) \
-        logic_bench logic_reset logic_flow model_fast model_slow model_records
+        logic_bench logic_reset logic_flow model_fast model_slow model_records delay_plot
 
 all: rtl
 
@@ -103,3 +103,10 @@ model_records: CORNER = typ
 model_records: model_fast model_slow
 	$(PYTHON) -m duiramp.model_records --fast $(MODEL_RUNS)_model_fast/spec/model_fast/typ/parameters.json \
 		--slow $(MODEL_RUNS)_model_slow/spec/model_slow/typ/parameters.json --out doc/plots
+
+# The detector delay against the x slope at the three corners, from model_fast's block decks
+DELAY_RUNS := build/signoff/delay_corners
+delay_plot: rtl merged
+	signoff sim $(CONFIG) model_fast --corner typ,slow,fast --out $(DELAY_RUNS)
+	$(PYTHON) -m duiramp.delay_plot $(foreach corner,typ slow fast,$(corner)=$(DELAY_RUNS)/spec/model_fast/$(corner)/parameters.json) \
+		--out doc/plots/detector_delay_corners.png --title "extracted detector, model_fast block deck"

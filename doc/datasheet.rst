@@ -370,5 +370,59 @@ Figures from the CI-style run of `make test` on ed7c27e.
 Curves
 ------
 
+The model's curves are made by ``make model_records`` (duiramp/model_records.py) from the block
+parameters that ``signoff sim`` measured at typical with model_fast and model_slow. The plots in
+doc/plots/ were made so on commit 742b64e, whose block decks measure what those of this tree do.
+
+.. image:: plots/model_spectrum.png
+
+The spectrum at -6 dBFS in both speeds (model, typical, 2^14 samples, Hann window). The tone sits
+on bin 31, so its second to fourth harmonics fall inside the band.
+
+.. image:: plots/model_sndr_level.png
+
+SNDR against input level (model, typical). It peaks at 67.6 dB (fast speed) and 69.1 dB (slow
+speed) at -5 dBFS, and the loop overloads at 0 dBFS (about 38 dB).
+
+.. image:: plots/model_calibration.png
+
+The calibration walk of both integrators from mid-code (model, typical). The codes settle at 34 in
+the fast speed and 14 in the slow speed, 28 to 30 clocks after reset release. The transistor
+benches settle at about 35 and at 14 (calibration and calibration_slow_speed, typical).
+
+.. image:: plots/detector_delay_corners.png
+
+The extracted detector's delay against the differential x slope at the three corners, from
+model_fast's block deck (``make delay_plot``, run on 742b64e). At the fast speed's own slope of
+about 50 mV/ns it reads 1.30 ns (typ), 1.34 ns (slow, -40 C) and 1.37 ns (fast, 85 C). The row
+itself is read by detector_delay at the slow corner at -40 and at 85 C.
+
+.. image:: layout_crossing_detector.png
+.. image:: layout_correction_array.png
+.. image:: layout_charge_source_p.png
+.. image:: layout_charge_source_n.png
+
+The drawn cells of the first integrator's core (layout/draw_cells.py, rendered by ``make
+layout-images``): the crossing detector, the correction array, the p source and the n sink. Each
+is DRC and LVS clean in its own configuration. The cells are not yet placed together as one core
+layout.
+
 Not met
 -------
+
+Every open item stands in signoff/pending with its reason, and the sign-off prints it. The rows
+that the results table shows as pending are:
+
+* startup: no start-up time at the slow corner, because y1's common mode scatters by up to 14.5 mV
+  about vcm and follows each transfer's step, where the p source's and n sink's slopes part across
+  the output range at 1.08 V. The start-up time is 4.11 us at typical and 1.16 us at fast.
+* source_ramp_slope: 43.9 mV/ns at the slow corner against 44.7. Closing it needs more charge
+  current, which the bias sets.
+* model_tracking: met at typical (2.61 mV rms), missed at slow (71.9 mV, where the transistors time
+  out on four transfers and the model does not) and at fast (a steady 9.2 mV). The block parameters
+  are still taken on 700 fF outputs and not on the integrator's own output load.
+
+The specification's parts not yet built are listed there too: the whole-modulator run with a speed
+change, the residual and the modulator's offset under mismatch, the array in unit cells, the C1
+settling bench and the runs at the crossings of the ranges. The simulation time of the sign-off is
+over its budget (see the README).

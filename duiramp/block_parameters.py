@@ -364,8 +364,9 @@ RSHUNT = ".option rshunt=1e12"
 def sources_deck(speed):
     levels = "\n".join(LEVEL.format(index=index, offset=offset) for index, offset in enumerate(LEVEL_OFFSETS_V))
     fast = speed == "fast"
-    # The first ramp runs past the top level and the second is tripped near VDD/2 + 0.05 V.
-    ramp, ramp_mid, settle = (16e-9, 6.5e-9, 3e-9) if fast else (64e-9, 26e-9, 8e-9)
+    # The first ramp runs past the top level, with room for a source at half its current, and the
+    # second is tripped near VDD/2 + 0.05 V.
+    ramp, ramp_mid, settle = (30e-9, 6.5e-9, 3e-9) if fast else (120e-9, 26e-9, 8e-9)
     trip, trip_mid = 2.3e-9 + ramp, 2.3e-9 + ramp_mid
     return (SOURCES.replace("@FAST@", "1" if fast else "0").replace("@TTRIP@", f"{trip:.4g}")
             .replace("@TSTOP@", f"{trip:.4g}").replace("@TSETTLE@", f"{settle:.4g}")

@@ -10,17 +10,23 @@ import numpy as np
 
 from duiramp.block_parameters import MeasureError, cost, measure
 from duiramp.model import HALF_SCALE, BlockParameters, ModelError, simulate, tone
-from duiramp.spectrum import RECORD, SpectrumError, sndr_db
+from duiramp.spectrum import RECORD, NoToneError, SpectrumError, sndr_db
 
 TONE_BIN = 31        # prime, with its second to fourth harmonics inside the band
 BAND_BINS = RECORD // 128
 SEED = 1
+NO_TONE_DB = -200    # printed for a stream that holds no tone at all, whose SNDR is minus infinity
 
 
 def sndr(params, seed=SEED, codes=None, noise=True, fraction=HALF_SCALE):
     stimulus = tone(params, fraction, TONE_BIN, RECORD)
     result = simulate(params, stimulus, seed, codes=codes, noise=noise)
-    return sndr_db(result.bits, TONE_BIN, BAND_BINS, stimulus), result
+    try:
+        return sndr_db(result.bits, TONE_BIN, BAND_BINS, stimulus), result
+    except NoToneError as error:
+        print(f"model_bench: {error}; the loop converts nothing, so its SNDR is printed as {NO_TONE_DB} dB",
+              file=sys.stderr)
+        return NO_TONE_DB, result
 
 
 def without(params, term):

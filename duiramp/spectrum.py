@@ -11,6 +11,10 @@ class SpectrumError(ValueError):
     pass
 
 
+class NoToneError(SpectrumError):
+    """A valid stream that carries nothing on the tone's bin, such as a loop stuck at one level."""
+
+
 def check_tone(tone_bin, band_bins, count=RECORD):
     if not float(tone_bin).is_integer():
         raise SpectrumError(f"tone at bin {tone_bin} is not on a bin, so the record is not coherent")
@@ -46,8 +50,10 @@ def sndr_from_samples(samples, tone_bin, band_bins):
     power = power_spectrum(samples)
     signal = power[tone_bin - LOBE:tone_bin + LOBE + 1].sum()
     noise = power[noise_bins(tone_bin, band_bins)].sum()
-    if signal <= 0 or noise <= 0:
-        raise SpectrumError("no tone, or no noise in the band, in the record")
+    if signal <= 0:
+        raise NoToneError("no tone in the record")
+    if noise <= 0:
+        raise SpectrumError("no noise in the band of the record")
     return 10 * np.log10(signal / noise)
 
 
@@ -74,7 +80,7 @@ def stimulus_phase(levels, stimulus, tone_bin):
         raise SpectrumError(f"stimulus is not a coherent tone on bin {tone_bin}")
     product = np.fft.rfft(levels)[tone_bin] * np.conj(np.fft.rfft(stimulus)[tone_bin])
     if abs(product) == 0:
-        raise SpectrumError(f"bitstream holds nothing on bin {tone_bin}")
+        raise NoToneError(f"bitstream holds nothing on bin {tone_bin}")
     return float(np.real(product) / abs(product))
 
 

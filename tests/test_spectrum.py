@@ -104,3 +104,11 @@ def test_incoherent_stimulus_is_refused(ideal_run):
     smeared = np.sin(2 * np.pi * (TONE + 0.3) * np.arange(RECORD) / RECORD)
     with pytest.raises(SpectrumError, match="not a coherent tone"):
         sndr_db(result.bits, TONE, BAND, smeared)
+
+
+def test_a_stream_without_a_tone_is_told_apart():
+    from duiramp.spectrum import NoToneError, RECORD, sndr_db
+    stuck = np.ones(RECORD, dtype=int)
+    stimulus = np.sin(2 * np.pi * 31 * np.arange(RECORD) / RECORD)
+    with pytest.raises(NoToneError):
+        sndr_db(stuck, 31, RECORD // 128, stimulus)
