@@ -1201,6 +1201,16 @@ integrator's, which is 47 mV of y1. The cure is in the block parameters: the slo
 taken on the integrator's real output load, and the turn-off measured from trip to the sources'
 enables as the calibration bench reads it. model_tracking stays open in signoff/pending.
 
+The model's decks then changed in two ways: the ramp follows the sources' measured level crossings
+from the ramp start, so their turn-on is no longer read as a slow slope at the bottom of the range,
+and the turn-off is read from a ramp tripped near mid-range. The model's own trim moved from code 48
+to 34, where the calibration bench settles at about 35. With those decks the tracking bench read
+2.61 mV rms at typical (mean +2.50 mV), 71.9 mV at slow and 9.2 mV at fast (`signoff sim` on the
+merged tree, codes 34, 34 and 38). At slow the transistors timed out on four transfers with y1
+from -0.20 to +0.30 V and the model did not, so the error reaches 380 mV on those clocks. At fast
+the model sits a steady 9.2 mV below the integrator. The slopes and the LSB are still taken on
+700 fF outputs rather than on the integrator's own output load, which is the next change to try.
+
 Spectrum of the model without a window
 --------------------------------------
 
@@ -1223,3 +1233,16 @@ make up most of it. With it, k = 2 C2 / (C1 + C2 + Cx) is about 0.93 rather than
 sees 7% less of each output step than the architecture assumes. Overshoot and correction scale
 alike, so calibration is unaffected, but the detector's pre-roll and the x-node overshoot shrink
 by the same 7%. The circuits are unchanged; the model uses the measured value.
+
+A planted fault that kills the model's loop
+-------------------------------------------
+
+The charge-leg fault (the fast-speed leg of the bias's charge reference drawn at a third of its
+width) takes about 43% off the fast-speed current. At typical and fast the model's ramps time out
+and its SNDR falls to 36.0 and 43.4 dB. At slow every ramp times out, the bitstream holds nothing
+on the tone's bin, and the spectrum code refused the record, so model_fast stopped there with an
+error, which is no catch. A stream that holds no tone is a valid result of a dead loop, so the bench
+now prints it as -200 dB, the floor that stands for minus infinity, with its reason on stderr. The
+source deck's first ramp also runs to 30 ns (120 ns in the slow speed), so that a source at half its
+current still crosses every level. Narrower slips were not caught everywhere: the leg at 2 um read
+66.7 dB at fast and at 1.5 um 67.3 dB, because the fast corner keeps the most current.

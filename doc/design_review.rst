@@ -85,8 +85,9 @@ covers it; "not yet" means that the test does not exist in the project today.
      - moderate
      - The tracking bench ran the integrator open loop, so a one-LSB difference grows to 29 mV rms.
      - The model steps from the transistors' previous output at each clock.
-     - model_tracking row
-     - not yet (model)
+     - model_tracking row (tracking bench: the first integrator in a first-order loop with its
+       code frozen, one model step a clock from the transistors' y1 and x1)
+     - yes; met at typical, missed at slow and fast (signoff/pending)
    * - 9
      - serious
      - Sixteen whole-modulator transients of about 300 clocks need 24 to 62 minutes on 8 cores.

@@ -189,6 +189,49 @@ by `make calibration_second`), benches/cmfb_step.sp, benches/modulator_fast.sp a
 benches/modulator_slow.sp, and their figures are computed from the waveforms by the Python
 modules in duiramp/.
 
+## Model
+
+duiramp/model.py steps both integrators clock by clock from charge conservation at their x nodes.
+Each transfer ramps the outputs from the measured preset levels through the measured level
+crossings of the p source and n sink, so the slope follows the output level as the sources'
+output resistance sets it. The detector trips after its measured delay at the x slope of that
+transfer, with the .noise estimate of its input noise turned into jitter by the slope, and the
+sources stop after the measured turn-off. The array then removes its code times the measured LSB,
+and what is left on x enters the next transfer. A ramp that has not tripped by the end of its
+window stops there and is counted as a timeout. kT/C of C1, C3 and C5 is drawn each clock, and the
+quantizer has its measured offset. The model runs the same search as the logic before it converts.
+
+No parameter is fitted. duiramp/block_parameters.py measures them with small decks at the corner
+through the corner's header and cell netlist (the drawn cells extracted):
+
+| deck | parameters |
+|---|---|
+| detector_delay | delay at three x slopes about the speed's own |
+| detector_noise, detector_input | input-referred noise (.noise estimate to 1 GHz), input capacitance |
+| sources | preset levels, level crossings and slopes over the output range, ramp start, turn-off |
+| array_lsb | one code's step on a 700 fF output |
+| quantizer | offset, from a slow ramp over 32 clocks |
+| phases | ramp window of each transfer phase |
+
+The capacitors come from the cells' cap_cmim sizes, scaled to the corner's MIM. model_fast and
+model_slow (duiramp/model_bench.py) measure the blocks, run the model at -6 dBFS over 2^14 samples
+with the tone on bin 31, and print sndr_db with every parameter and the SNDR with one term taken
+out at a time. duiramp/spectrum.py takes the SNDR over fs/128 through a periodic Hann window,
+because the shaped noise near fs/2 is not periodic in the record and leaks into the band without
+one. It refuses a truncated or non-binary stream and one whose tone is in antiphase with the
+input. A stream that holds no tone at all, such as a loop stuck at one level, reads -200 dB.
+
+The tracking bench (duiramp/tracking_run.py, benches/tracking.sp) runs the first integrator, its
+drawn cells extracted, in a first-order loop closed by the quantizer on y1, with a -6 dBFS sine
+and the code frozen at the model's own trim. For each of 100 clocks the model steps once from the
+transistors' y1 and x1 residual with the same input, bit and code, and the rms of its error is
+model_tracking.
+
+`make model_records` draws the spectrum, SNDR against level and the calibration walk from the
+typical parameters (doc/plots/), and `make delay_plot` the detector delay at the three corners.
+The planted fault tests/faults/charge_leg_narrow.patch draws the fast-speed leg of the bias's charge
+reference at a third of its width, and sndr_fast must catch it.
+
 ## Calibration logic
 
 The calibration logic (rtl/overshoot_calibration.sv, rtl/code_search.sv) has three benches of its
