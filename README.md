@@ -303,9 +303,15 @@ drains to the wrong outputs in the script; LVS of crossing_detector catches it.
 The sign-off tool `signoff` must be on the PATH, with ngspice 45, Icarus Verilog 13, Verilator 5,
 OpenROAD and yosys, OpenROAD-flow-scripts under $FLOW_HOME, the IHP
 SG13G2 kit under $PDK_ROOT and a Python with the klayout module named by $PYTHON_EXE. Only a last line of SIGNOFF PASS means that the design is signed off;
-SIGNOFF OPEN means that everything that failed stands in signoff/pending. The planted fault
-(tests/faults/array_strap_swapped.patch) is caught at every corner of residual_overshoot (33.2,
-53.8 and 42.1 mV at typ, slow and fast, CI-style run on ed7c27e).
+SIGNOFF OPEN means that everything that failed stands in signoff/pending. Four planted faults
+are [[fault]] entries, each a patch in tests/faults/:
+
+| fault | slip | row that must catch it |
+|---|---|---|
+| array_strap_swapped | the positive output's array strapped like the negative one's | residual_overshoot |
+| charge_leg_narrow | the bias's fast-speed charge leg drawn a third as wide | sndr_fast (model) |
+| reversal_count_off_by_one | the search ends on its fifth reversal | logic_bench |
+| detector_pair_drain_swapped | two input-pair drains wired to the wrong output in the layout script | crossing_detector's LVS |
 
 ```
 ./setup.sh      # make, pytest and numpy; checks the tools and the flow; builds the RTL for co-simulation
