@@ -137,7 +137,7 @@ corner. A row that is not met stands in signoff/pending with its reason.
 
 .. results: written by python3 -m duiramp.results_table
 
-Figures from the CI-style run of `make test` on ed7c27e.
+Figures from the CI-style run of `make test` on d46e2e1 (clean clone, empty HOME, 8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -150,22 +150,22 @@ Figures from the CI-style run of `make test` on ed7c27e.
      - status
    * - sndr_fast
      - >= 60 dB
-     - none
+     - 67.4 (typ), 68.7 (slow), 66.7 (fast)
      - model, block parameters simulated at the corner
      - model_fast
-     - pending
+     - met
    * - sndr_slow
      - >= 60 dB
-     - none
+     - 67.8 (typ), 68 (slow), 66.8 (fast)
      - model, block parameters simulated at the corner
      - model_slow
-     - pending
+     - met
    * - sndr_fast_stretch
      - >= 66 dB (stretch)
-     - none
+     - 67.4 (typ), 68.7 (slow), 66.7 (fast)
      - model, block parameters simulated at the corner
      - model_fast
-     - not measured (stretch)
+     - met (stretch)
    * - residual_overshoot
      - <= 3 mV
      - 1.28 (typ), 2.66 (slow), 0.282 (fast)
@@ -246,40 +246,40 @@ Figures from the CI-style run of `make test` on ed7c27e.
      - pending
    * - model_tracking
      - <= 3 mV
-     - none
+     - 2.61 (typ), 71.9 (slow), 9.2 (fast)
      - extracted core against the model
      - tracking
      - pending
    * - logic_bench
      - <= 0 failures
-     - none
+     - 0 (typ)
      - RTL, Verilator
      - logic_bench
-     - pending
+     - met
    * - logic_reset
      - <= 0 outputs
-     - none
+     - 0 (typ)
      - RTL, Icarus
      - logic_reset
-     - pending
+     - met
    * - logic_setup_slack
      - >= 0 ns
-     - none
+     - 6.04 (typ)
      - routed netlist
      - logic_flow
-     - pending
+     - met
    * - logic_hold_slack
      - >= 0 ns
-     - none
+     - 0.03 (typ)
      - routed netlist
      - logic_flow
-     - pending
+     - met
    * - logic_violations
      - <= 0 violations
-     - none
+     - 0 (typ)
      - routed netlist
      - logic_flow
-     - pending
+     - met
    * - bias_charge_current
      - >= 36.4 uA
      - 41.9 (typ), 37.4 (slow), 45.5 (fast)
@@ -294,7 +294,7 @@ Figures from the CI-style run of `make test` on ed7c27e.
      - pending
    * - source_bias_shift
      - <= 5 mV
-     - 0.0174 (typ), 0.0265 (slow), 0.0118 (fast)
+     - 0.0216 (typ), 0.0264 (slow), 0.0166 (fast)
      - schematic
      - source_shared
      - met

@@ -40,22 +40,22 @@ the switched-capacitor CMFB, ramp_control and a StrongARM latch for its residual
 
 ## Results
 
-Figures from the CI-style run of `make test` (clean clone, empty HOME, 8 cores) on commit ed7c27e,
-whose circuits and decks are those of this tree (the run on 4724f40, with a shorter calibration
-deck, printed the same figures). The first integrator's detector, charge sources
+The results below are written by duiramp/results_table.py from one run. The whole-modulator figures
+are the same as in the earlier run on ed7c27e, because the circuits did not change. The first
+integrator's detector, charge sources
 and correction array are simulated from their extracted layout, fingers merged into the drawn
 PCells, in both integrators (source "extracted core"); every other cell is the schematic with
 estimated wire loads. signoff marks such rows "met on the schematic" because the bench still holds
 schematic cells. Every row not met stands in signoff/pending with its reason.
 
 <!-- results: written by python3 -m duiramp.results_table -->
-Figures from the CI-style run of `make test` on ed7c27e.
+Figures from the CI-style run of `make test` on d46e2e1 (clean clone, empty HOME, 8 cores).
 
 | row | limit | figure | source | bench | status |
 |---|---|---|---|---|---|
-| sndr_fast | >= 60 dB | none | model, block parameters simulated at the corner | model_fast | pending |
-| sndr_slow | >= 60 dB | none | model, block parameters simulated at the corner | model_slow | pending |
-| sndr_fast_stretch | >= 66 dB (stretch) | none | model, block parameters simulated at the corner | model_fast | not measured (stretch) |
+| sndr_fast | >= 60 dB | 67.4 (typ), 68.7 (slow), 66.7 (fast) | model, block parameters simulated at the corner | model_fast | met |
+| sndr_slow | >= 60 dB | 67.8 (typ), 68 (slow), 66.8 (fast) | model, block parameters simulated at the corner | model_slow | met |
+| sndr_fast_stretch | >= 66 dB (stretch) | 67.4 (typ), 68.7 (slow), 66.7 (fast) | model, block parameters simulated at the corner | model_fast | met (stretch) |
 | residual_overshoot | <= 3 mV | 1.28 (typ), 2.66 (slow), 0.282 (fast) | extracted core, schematic rest | calibration | met |
 | overshoot_before_trim | reported | 58.3 (typ), 45.7 (slow), 74.2 (fast) | extracted core, schematic rest | calibration | reported |
 | calibration_clocks | <= 128 clocks | 28 (typ), 28 (slow), 29 (fast) | extracted core, schematic rest | calibration | met |
@@ -69,15 +69,15 @@ Figures from the CI-style run of `make test` on ed7c27e.
 | function_mismatch | <= 10 mV | 2.91 (slow sample 1), 5.97 (slow sample 2), 1.73 (fast sample 1), 1.35 (fast sample 2) | extracted core, schematic rest | modulator_fast | met |
 | cmfb_settling | <= 64 clocks | 4 (typ), 4 (slow), 4 (fast) | extracted core, schematic rest | cmfb_step | met |
 | startup | <= 8 us | none | extracted core, schematic rest | modulator_fast | pending |
-| model_tracking | <= 3 mV | none | extracted core against the model | tracking | pending |
-| logic_bench | <= 0 failures | none | RTL, Verilator | logic_bench | pending |
-| logic_reset | <= 0 outputs | none | RTL, Icarus | logic_reset | pending |
-| logic_setup_slack | >= 0 ns | none | routed netlist | logic_flow | pending |
-| logic_hold_slack | >= 0 ns | none | routed netlist | logic_flow | pending |
-| logic_violations | <= 0 violations | none | routed netlist | logic_flow | pending |
+| model_tracking | <= 3 mV | 2.61 (typ), 71.9 (slow), 9.2 (fast) | extracted core against the model | tracking | pending |
+| logic_bench | <= 0 failures | 0 (typ) | RTL, Verilator | logic_bench | met |
+| logic_reset | <= 0 outputs | 0 (typ) | RTL, Icarus | logic_reset | met |
+| logic_setup_slack | >= 0 ns | 6.04 (typ) | routed netlist | logic_flow | met |
+| logic_hold_slack | >= 0 ns | 0.03 (typ) | routed netlist | logic_flow | met |
+| logic_violations | <= 0 violations | 0 (typ) | routed netlist | logic_flow | met |
 | bias_charge_current | >= 36.4 uA | 41.9 (typ), 37.4 (slow), 45.5 (fast) | schematic | bias_op | met |
 | source_ramp_slope | >= 44.7 mV/ns | 53.1 (typ), 43.9 (slow), 62.4 (fast) | extracted core, schematic rest | source_ramp | pending |
-| source_bias_shift | <= 5 mV | 0.0174 (typ), 0.0265 (slow), 0.0118 (fast) | schematic | source_shared | met |
+| source_bias_shift | <= 5 mV | 0.0216 (typ), 0.0264 (slow), 0.0166 (fast) | schematic | source_shared | met |
 | bias_startup | <= 1000 ns | 717 (typ), 790 (slow), 655 (fast) | schematic | bias_op | met |
 | quantizer_decision | <= 3 ns | 0.606 (typ), 2.52 (slow), 0.39 (fast) | schematic | quantizer_decide | met |
 | bootstrap_resistance | <= 1000 ohm | 555 (typ), 823 (slow), 477 (fast) | schematic | bootstrap_track | met |
@@ -236,8 +236,7 @@ reference at a third of its width, and sndr_fast must catch it.
 
 The calibration logic (rtl/overshoot_calibration.sv, rtl/code_search.sv) has three benches of its
 own besides the co-simulation. Each is a `make` target that signoff/duiramp.toml runs once, with no
-process corner. The logic_bench and logic_reset rows above were read with `signoff sim` on 1094dfd,
-and the flow rows in the same way.
+process corner. The logic rows above come from the same CI-style run as the rest of the table.
 
 | bench | target | tool | what it checks |
 |---|---|---|---|
@@ -339,94 +338,181 @@ stops of review finding R8 need, and modulator_slow runs at 0.2 ns (doc/design_n
 long step across the detector's flip stops the run"). The whole-modulator decks and cmfb_step run
 chgtol = 5e-14, while the calibration benches keep ngspice's 1e-14 for their residual.
 
-The table is the CI-style run of `make test` on commit ed7c27e (clean clone, empty HOME, 8 cores,
-nothing else running), every ngspice run of every configuration, the planted fault's reruns
+The table is the CI-style run of `make test` on commit d46e2e1 (clean clone, empty HOME, 8 cores,
+nothing else running), every ngspice run of every configuration, the planted faults' reruns
 included:
 
 | run | iterations | MOS devices | device-iterations (millions) | CPU s | us per device-iteration |
 |---|---|---|---|---|---|
-| charge_source_n/spec/sink_current/fast | 2631 | 99 | 0.3 | 2 | 6.42 |
-| charge_source_n/spec/sink_current/slow | 2638 | 99 | 0.3 | 2 | 7.44 |
-| charge_source_n/spec/sink_current/typ | 2631 | 99 | 0.3 | 2 | 7.46 |
-| charge_source_p/spec/source_current/fast | 2644 | 91 | 0.2 | 2 | 9.42 |
-| charge_source_p/spec/source_current/slow | 2642 | 91 | 0.2 | 2 | 9.19 |
-| charge_source_p/spec/source_current/typ | 2633 | 91 | 0.2 | 2 | 9.58 |
-| correction_array/spec/array_lsb/fast | 21636 | 134 | 2.9 | 25 | 8.54 |
-| correction_array/spec/array_lsb/slow | 21763 | 134 | 2.9 | 25 | 8.65 |
-| correction_array/spec/array_lsb/typ | 21566 | 134 | 2.9 | 24 | 8.38 |
-| crossing_detector/spec/detector_step/fast | 5859 | 131 | 0.8 | 8 | 10.05 |
-| crossing_detector/spec/detector_step/slow | 5911 | 131 | 0.8 | 7 | 9.61 |
-| crossing_detector/spec/detector_step/typ | 5909 | 131 | 0.8 | 7 | 8.70 |
-| duiramp/faults/array_strap_swapped/run/spec/calibration/fast | 144265 | 546 | 78.8 | 600 | 7.62 |
-| duiramp/faults/array_strap_swapped/run/spec/calibration/slow | 155132 | 546 | 84.7 | 644 | 7.60 |
-| duiramp/faults/array_strap_swapped/run/spec/calibration/typ | 147632 | 546 | 80.6 | 618 | 7.66 |
-| duiramp/spec/bias_op/fast | 7102 | 92 | 0.7 | 7 | 10.87 |
-| duiramp/spec/bias_op/slow | 7546 | 92 | 0.7 | 9 | 12.54 |
-| duiramp/spec/bias_op/typ | 7280 | 92 | 0.7 | 6 | 8.82 |
-| duiramp/spec/bootstrap_track/fast | 21093 | 44 | 0.9 | 6 | 6.19 |
-| duiramp/spec/bootstrap_track/slow | 21276 | 44 | 0.9 | 6 | 6.48 |
-| duiramp/spec/bootstrap_track/typ | 21137 | 44 | 0.9 | 6 | 6.29 |
-| duiramp/spec/calibration/fast | 154098 | 546 | 84.1 | 802 | 9.53 |
-| duiramp/spec/calibration/slow | 157890 | 546 | 86.2 | 834 | 9.68 |
-| duiramp/spec/calibration/typ | 158699 | 546 | 86.6 | 809 | 9.34 |
-| duiramp/spec/cmfb_step/fast | 83161 | 546 | 45.4 | 389 | 8.58 |
-| duiramp/spec/cmfb_step/slow | 82272 | 546 | 44.9 | 412 | 9.17 |
-| duiramp/spec/cmfb_step/typ | 83087 | 546 | 45.4 | 427 | 9.40 |
-| duiramp/spec/cmfb_unit/fast | 83053 | 27 | 2.2 | 14 | 6.28 |
-| duiramp/spec/cmfb_unit/slow | 83788 | 27 | 2.3 | 14 | 6.28 |
-| duiramp/spec/cmfb_unit/typ | 82295 | 27 | 2.2 | 14 | 6.30 |
-| duiramp/spec/cosim_logic/fast | 31833 | 44 | 1.4 | 9 | 6.38 |
-| duiramp/spec/cosim_logic/slow | 31738 | 44 | 1.4 | 9 | 6.24 |
-| duiramp/spec/cosim_logic/typ | 31278 | 44 | 1.4 | 9 | 6.21 |
-| duiramp/spec/detector_delay/slow_temp_-40 | 5851 | 117 | 0.7 | 8 | 12.07 |
-| duiramp/spec/detector_delay/slow_temp_85 | 5454 | 117 | 0.6 | 4 | 6.81 |
-| duiramp/spec/detector_noise/fast | 1098 | 109 | 0.1 | 1 | 9.87 |
-| duiramp/spec/detector_noise/slow | 2436 | 109 | 0.3 | 2 | 6.39 |
-| duiramp/spec/detector_noise/typ | 1314 | 109 | 0.1 | 1 | 7.86 |
-| duiramp/spec/modulator_fast/fast | 363694 | 787 | 286.2 | 2765 | 9.66 |
-| duiramp/spec/modulator_fast/fast_sample_1 | 363769 | 787 | 286.3 | 2546 | 8.89 |
-| duiramp/spec/modulator_fast/fast_sample_2 | 368892 | 787 | 290.3 | 2640 | 9.09 |
-| duiramp/spec/modulator_fast/slow | 346242 | 787 | 272.5 | 2638 | 9.68 |
-| duiramp/spec/modulator_fast/slow_sample_1 | 346287 | 787 | 272.5 | 2599 | 9.54 |
-| duiramp/spec/modulator_fast/slow_sample_2 | 342062 | 787 | 269.2 | 2492 | 9.26 |
-| duiramp/spec/modulator_fast/typ | 364704 | 787 | 287.0 | 2742 | 9.55 |
-| duiramp/spec/modulator_slow/typ | 209049 | 787 | 164.5 | 1572 | 9.55 |
-| duiramp/spec/phase_timing/fast | 44644 | 76 | 3.4 | 21 | 6.21 |
-| duiramp/spec/phase_timing/slow | 36290 | 76 | 2.8 | 17 | 6.22 |
-| duiramp/spec/phase_timing/typ | 41757 | 76 | 3.2 | 20 | 6.18 |
-| duiramp/spec/quantizer_decide/fast | 285243 | 31 | 8.8 | 54 | 6.11 |
-| duiramp/spec/quantizer_decide/slow | 279152 | 31 | 8.7 | 54 | 6.23 |
-| duiramp/spec/quantizer_decide/typ | 280973 | 31 | 8.7 | 55 | 6.27 |
-| duiramp/spec/ramp_timing/fast | 30116 | 64 | 1.9 | 12 | 6.21 |
-| duiramp/spec/ramp_timing/slow | 30738 | 64 | 2.0 | 12 | 6.26 |
-| duiramp/spec/ramp_timing/typ | 30345 | 64 | 1.9 | 12 | 6.16 |
-| duiramp/spec/source_ramp/fast | 6489 | 50 | 0.3 | 2 | 7.06 |
-| duiramp/spec/source_ramp/slow | 6441 | 50 | 0.3 | 2 | 7.20 |
-| duiramp/spec/source_ramp/typ | 6511 | 50 | 0.3 | 4 | 11.83 |
-| duiramp/spec/source_shared/fast | 100430 | 76 | 7.6 | 52 | 6.78 |
-| duiramp/spec/source_shared/slow | 96416 | 76 | 7.3 | 53 | 7.17 |
-| duiramp/spec/source_shared/typ | 96127 | 76 | 7.3 | 58 | 7.89 |
-| all 61 runs | | | 2860.1 | 26189 | 9.16 |
+| charge_source_n/spec/sink_current/fast | 2631 | 99 | 0.3 | 2 | 6.18 |
+| charge_source_n/spec/sink_current/slow | 2638 | 99 | 0.3 | 2 | 6.32 |
+| charge_source_n/spec/sink_current/typ | 2631 | 99 | 0.3 | 2 | 6.41 |
+| charge_source_p/spec/source_current/fast | 2644 | 91 | 0.2 | 1 | 6.18 |
+| charge_source_p/spec/source_current/slow | 2642 | 91 | 0.2 | 1 | 6.16 |
+| charge_source_p/spec/source_current/typ | 2633 | 91 | 0.2 | 2 | 6.30 |
+| correction_array/spec/array_lsb/fast | 21636 | 134 | 2.9 | 18 | 6.18 |
+| correction_array/spec/array_lsb/slow | 21763 | 134 | 2.9 | 20 | 6.71 |
+| correction_array/spec/array_lsb/typ | 21566 | 134 | 2.9 | 18 | 6.26 |
+| crossing_detector/spec/detector_step/fast | 5859 | 131 | 0.8 | 5 | 6.92 |
+| crossing_detector/spec/detector_step/slow | 5911 | 131 | 0.8 | 5 | 6.99 |
+| crossing_detector/spec/detector_step/typ | 5909 | 131 | 0.8 | 5 | 6.90 |
+| duiramp/faults/array_strap_swapped/run/spec/calibration/fast | 144265 | 546 | 78.8 | 627 | 7.96 |
+| duiramp/faults/array_strap_swapped/run/spec/calibration/slow | 155132 | 546 | 84.7 | 675 | 7.97 |
+| duiramp/faults/array_strap_swapped/run/spec/calibration/typ | 147632 | 546 | 80.6 | 616 | 7.64 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/array_lsb | 21706 | 98 | 2.1 | 14 | 6.74 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/detector_delay | 8139 | 117 | 1.0 | 7 | 7.05 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/detector_input | 364 | 109 | 0.0 | 0 | 5.52 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/detector_noise | 1098 | 109 | 0.1 | 1 | 6.20 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/phases | 43578 | 76 | 3.3 | 20 | 6.19 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/quantizer | 98545 | 31 | 3.1 | 18 | 6.00 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/sources | 5946 | 100 | 0.6 | 4 | 6.94 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/array_lsb | 21775 | 98 | 2.1 | 16 | 7.36 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/detector_delay | 8139 | 117 | 1.0 | 7 | 6.98 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/detector_input | 810 | 109 | 0.1 | 1 | 5.86 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/detector_noise | 2430 | 109 | 0.3 | 2 | 6.29 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/phases | 46063 | 76 | 3.5 | 23 | 6.50 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/quantizer | 96521 | 31 | 3.0 | 20 | 6.78 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/sources | 10210 | 100 | 1.0 | 7 | 6.60 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/array_lsb | 21651 | 98 | 2.1 | 14 | 6.74 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/detector_delay | 8092 | 117 | 0.9 | 7 | 7.00 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/detector_input | 472 | 109 | 0.1 | 0 | 5.69 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/detector_noise | 1314 | 109 | 0.1 | 1 | 6.15 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/phases | 43050 | 76 | 3.3 | 22 | 6.60 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/quantizer | 96993 | 31 | 3.0 | 19 | 6.41 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/sources | 5950 | 100 | 0.6 | 4 | 6.98 |
+| duiramp/spec/bias_op/fast | 7102 | 92 | 0.7 | 5 | 7.44 |
+| duiramp/spec/bias_op/slow | 7546 | 92 | 0.7 | 5 | 7.46 |
+| duiramp/spec/bias_op/typ | 7280 | 92 | 0.7 | 5 | 7.42 |
+| duiramp/spec/bootstrap_track/fast | 21093 | 44 | 0.9 | 9 | 9.59 |
+| duiramp/spec/bootstrap_track/slow | 21276 | 44 | 0.9 | 6 | 6.51 |
+| duiramp/spec/bootstrap_track/typ | 21137 | 44 | 0.9 | 7 | 8.02 |
+| duiramp/spec/calibration/fast | 154098 | 546 | 84.1 | 704 | 8.37 |
+| duiramp/spec/calibration/slow | 157890 | 546 | 86.2 | 712 | 8.26 |
+| duiramp/spec/calibration/typ | 158699 | 546 | 86.6 | 710 | 8.20 |
+| duiramp/spec/cmfb_step/fast | 83161 | 546 | 45.4 | 419 | 9.24 |
+| duiramp/spec/cmfb_step/slow | 82272 | 546 | 44.9 | 477 | 10.62 |
+| duiramp/spec/cmfb_step/typ | 83087 | 546 | 45.4 | 456 | 10.06 |
+| duiramp/spec/cmfb_unit/fast | 83053 | 27 | 2.2 | 15 | 6.81 |
+| duiramp/spec/cmfb_unit/slow | 83788 | 27 | 2.3 | 15 | 6.71 |
+| duiramp/spec/cmfb_unit/typ | 82295 | 27 | 2.2 | 15 | 6.85 |
+| duiramp/spec/cosim_logic/fast | 31833 | 44 | 1.4 | 10 | 7.04 |
+| duiramp/spec/cosim_logic/slow | 31738 | 44 | 1.4 | 10 | 7.21 |
+| duiramp/spec/cosim_logic/typ | 31278 | 44 | 1.4 | 10 | 7.19 |
+| duiramp/spec/detector_delay/slow_temp_-40 | 5851 | 117 | 0.7 | 5 | 7.25 |
+| duiramp/spec/detector_delay/slow_temp_85 | 5454 | 117 | 0.6 | 4 | 6.58 |
+| duiramp/spec/detector_noise/fast | 1098 | 109 | 0.1 | 1 | 6.08 |
+| duiramp/spec/detector_noise/slow | 2436 | 109 | 0.3 | 2 | 6.33 |
+| duiramp/spec/detector_noise/typ | 1314 | 109 | 0.1 | 1 | 5.99 |
+| duiramp/spec/model_fast/fast/blocks/array_lsb | 21706 | 98 | 2.1 | 21 | 9.85 |
+| duiramp/spec/model_fast/fast/blocks/detector_delay | 8139 | 117 | 1.0 | 10 | 10.16 |
+| duiramp/spec/model_fast/fast/blocks/detector_input | 364 | 109 | 0.0 | 0 | 5.55 |
+| duiramp/spec/model_fast/fast/blocks/detector_noise | 1098 | 109 | 0.1 | 1 | 6.11 |
+| duiramp/spec/model_fast/fast/blocks/phases | 43578 | 76 | 3.3 | 23 | 7.05 |
+| duiramp/spec/model_fast/fast/blocks/quantizer | 98545 | 31 | 3.1 | 25 | 8.30 |
+| duiramp/spec/model_fast/fast/blocks/sources | 5924 | 100 | 0.6 | 4 | 6.60 |
+| duiramp/spec/model_fast/slow/blocks/array_lsb | 21775 | 98 | 2.1 | 15 | 7.02 |
+| duiramp/spec/model_fast/slow/blocks/detector_delay | 8140 | 117 | 1.0 | 6 | 6.81 |
+| duiramp/spec/model_fast/slow/blocks/detector_input | 812 | 109 | 0.1 | 1 | 5.98 |
+| duiramp/spec/model_fast/slow/blocks/detector_noise | 2436 | 109 | 0.3 | 2 | 6.21 |
+| duiramp/spec/model_fast/slow/blocks/phases | 46063 | 76 | 3.5 | 23 | 6.68 |
+| duiramp/spec/model_fast/slow/blocks/quantizer | 96521 | 31 | 3.0 | 18 | 6.15 |
+| duiramp/spec/model_fast/slow/blocks/sources | 10217 | 100 | 1.0 | 6 | 6.30 |
+| duiramp/spec/model_fast/typ/blocks/array_lsb | 21651 | 98 | 2.1 | 14 | 6.42 |
+| duiramp/spec/model_fast/typ/blocks/detector_delay | 8095 | 117 | 0.9 | 6 | 6.58 |
+| duiramp/spec/model_fast/typ/blocks/detector_input | 452 | 109 | 0.0 | 0 | 5.58 |
+| duiramp/spec/model_fast/typ/blocks/detector_noise | 1314 | 109 | 0.1 | 1 | 5.98 |
+| duiramp/spec/model_fast/typ/blocks/phases | 43050 | 76 | 3.3 | 20 | 6.22 |
+| duiramp/spec/model_fast/typ/blocks/quantizer | 96993 | 31 | 3.0 | 18 | 6.04 |
+| duiramp/spec/model_fast/typ/blocks/sources | 5932 | 100 | 0.6 | 4 | 6.52 |
+| duiramp/spec/model_slow/fast/blocks/array_lsb | 21706 | 98 | 2.1 | 14 | 6.39 |
+| duiramp/spec/model_slow/fast/blocks/detector_delay | 11629 | 117 | 1.4 | 11 | 8.09 |
+| duiramp/spec/model_slow/fast/blocks/detector_input | 364 | 109 | 0.0 | 0 | 9.36 |
+| duiramp/spec/model_slow/fast/blocks/detector_noise | 1098 | 109 | 0.1 | 1 | 9.63 |
+| duiramp/spec/model_slow/fast/blocks/phases | 163576 | 76 | 12.4 | 86 | 6.95 |
+| duiramp/spec/model_slow/fast/blocks/quantizer | 98545 | 31 | 3.1 | 19 | 6.27 |
+| duiramp/spec/model_slow/fast/blocks/sources | 4794 | 100 | 0.5 | 3 | 6.51 |
+| duiramp/spec/model_slow/slow/blocks/array_lsb | 21775 | 98 | 2.1 | 19 | 8.96 |
+| duiramp/spec/model_slow/slow/blocks/detector_delay | 11692 | 117 | 1.4 | 11 | 8.31 |
+| duiramp/spec/model_slow/slow/blocks/detector_input | 812 | 109 | 0.1 | 1 | 9.46 |
+| duiramp/spec/model_slow/slow/blocks/detector_noise | 2436 | 109 | 0.3 | 3 | 9.85 |
+| duiramp/spec/model_slow/slow/blocks/phases | 166070 | 76 | 12.6 | 83 | 6.61 |
+| duiramp/spec/model_slow/slow/blocks/quantizer | 96521 | 31 | 3.0 | 21 | 7.10 |
+| duiramp/spec/model_slow/slow/blocks/sources | 7972 | 100 | 0.8 | 8 | 9.57 |
+| duiramp/spec/model_slow/typ/blocks/array_lsb | 21651 | 98 | 2.1 | 14 | 6.44 |
+| duiramp/spec/model_slow/typ/blocks/detector_delay | 11613 | 117 | 1.4 | 9 | 6.89 |
+| duiramp/spec/model_slow/typ/blocks/detector_input | 452 | 109 | 0.0 | 0 | 5.64 |
+| duiramp/spec/model_slow/typ/blocks/detector_noise | 1314 | 109 | 0.1 | 1 | 6.01 |
+| duiramp/spec/model_slow/typ/blocks/phases | 163043 | 76 | 12.4 | 78 | 6.28 |
+| duiramp/spec/model_slow/typ/blocks/quantizer | 96993 | 31 | 3.0 | 18 | 6.10 |
+| duiramp/spec/model_slow/typ/blocks/sources | 4671 | 100 | 0.5 | 3 | 6.55 |
+| duiramp/spec/modulator_fast/fast | 363694 | 787 | 286.2 | 2776 | 9.70 |
+| duiramp/spec/modulator_fast/fast_sample_1 | 363769 | 787 | 286.3 | 2774 | 9.69 |
+| duiramp/spec/modulator_fast/fast_sample_2 | 368892 | 787 | 290.3 | 2882 | 9.93 |
+| duiramp/spec/modulator_fast/slow | 346242 | 787 | 272.5 | 2579 | 9.46 |
+| duiramp/spec/modulator_fast/slow_sample_1 | 346287 | 787 | 272.5 | 2573 | 9.44 |
+| duiramp/spec/modulator_fast/slow_sample_2 | 342062 | 787 | 269.2 | 2699 | 10.03 |
+| duiramp/spec/modulator_fast/typ | 364704 | 787 | 287.0 | 2704 | 9.42 |
+| duiramp/spec/modulator_slow/typ | 209049 | 787 | 164.5 | 1529 | 9.29 |
+| duiramp/spec/phase_timing/fast | 44644 | 76 | 3.4 | 23 | 6.92 |
+| duiramp/spec/phase_timing/slow | 36290 | 76 | 2.8 | 19 | 6.73 |
+| duiramp/spec/phase_timing/typ | 41757 | 76 | 3.2 | 21 | 6.54 |
+| duiramp/spec/quantizer_decide/fast | 285243 | 31 | 8.8 | 57 | 6.47 |
+| duiramp/spec/quantizer_decide/slow | 279152 | 31 | 8.7 | 84 | 9.74 |
+| duiramp/spec/quantizer_decide/typ | 280973 | 31 | 8.7 | 59 | 6.77 |
+| duiramp/spec/ramp_timing/fast | 30116 | 64 | 1.9 | 13 | 6.58 |
+| duiramp/spec/ramp_timing/slow | 30738 | 64 | 2.0 | 13 | 6.68 |
+| duiramp/spec/ramp_timing/typ | 30345 | 64 | 1.9 | 13 | 6.63 |
+| duiramp/spec/source_ramp/fast | 6489 | 50 | 0.3 | 4 | 12.11 |
+| duiramp/spec/source_ramp/slow | 6441 | 50 | 0.3 | 4 | 12.26 |
+| duiramp/spec/source_ramp/typ | 6511 | 50 | 0.3 | 4 | 12.32 |
+| duiramp/spec/source_shared/fast | 100744 | 76 | 7.7 | 62 | 8.14 |
+| duiramp/spec/source_shared/slow | 95458 | 76 | 7.3 | 55 | 7.52 |
+| duiramp/spec/source_shared/typ | 96111 | 76 | 7.3 | 62 | 8.43 |
+| duiramp/spec/tracking/fast/blocks/array_lsb | 21706 | 98 | 2.1 | 23 | 10.93 |
+| duiramp/spec/tracking/fast/blocks/detector_delay | 8139 | 117 | 1.0 | 11 | 12.01 |
+| duiramp/spec/tracking/fast/blocks/detector_input | 364 | 109 | 0.0 | 0 | 10.33 |
+| duiramp/spec/tracking/fast/blocks/detector_noise | 1098 | 109 | 0.1 | 1 | 10.99 |
+| duiramp/spec/tracking/fast/blocks/phases | 43578 | 76 | 3.3 | 27 | 8.14 |
+| duiramp/spec/tracking/fast/blocks/quantizer | 98545 | 31 | 3.1 | 24 | 7.90 |
+| duiramp/spec/tracking/fast/blocks/sources | 5924 | 100 | 0.6 | 7 | 11.88 |
+| duiramp/spec/tracking/fast/tracking | 264206 | 557 | 147.2 | 1168 | 7.93 |
+| duiramp/spec/tracking/slow/blocks/array_lsb | 21775 | 98 | 2.1 | 16 | 7.39 |
+| duiramp/spec/tracking/slow/blocks/detector_delay | 8140 | 117 | 1.0 | 6 | 6.81 |
+| duiramp/spec/tracking/slow/blocks/detector_input | 812 | 109 | 0.1 | 1 | 6.12 |
+| duiramp/spec/tracking/slow/blocks/detector_noise | 2436 | 109 | 0.3 | 2 | 7.44 |
+| duiramp/spec/tracking/slow/blocks/phases | 46063 | 76 | 3.5 | 26 | 7.54 |
+| duiramp/spec/tracking/slow/blocks/quantizer | 96521 | 31 | 3.0 | 19 | 6.37 |
+| duiramp/spec/tracking/slow/blocks/sources | 10217 | 100 | 1.0 | 7 | 6.54 |
+| duiramp/spec/tracking/slow/tracking | 273059 | 557 | 152.1 | 1247 | 8.20 |
+| duiramp/spec/tracking/typ/blocks/array_lsb | 21651 | 98 | 2.1 | 15 | 6.86 |
+| duiramp/spec/tracking/typ/blocks/detector_delay | 8095 | 117 | 0.9 | 7 | 7.02 |
+| duiramp/spec/tracking/typ/blocks/detector_input | 452 | 109 | 0.0 | 0 | 5.88 |
+| duiramp/spec/tracking/typ/blocks/detector_noise | 1314 | 109 | 0.1 | 1 | 6.23 |
+| duiramp/spec/tracking/typ/blocks/phases | 43050 | 76 | 3.3 | 31 | 9.42 |
+| duiramp/spec/tracking/typ/blocks/quantizer | 96993 | 31 | 3.0 | 24 | 8.08 |
+| duiramp/spec/tracking/typ/blocks/sources | 5932 | 100 | 0.6 | 6 | 10.27 |
+| duiramp/spec/tracking/typ/tracking | 269991 | 557 | 150.4 | 1235 | 8.22 |
+| all 148 runs | | | 3462.9 | 31346 | 9.05 |
 
-The sum is 2.86 billion device-iterations against a budget of 2.0 billion for today's rows
-(signoff/pending, simulation_budget). The seven modulator_fast runs (three corners and the four
-mismatch samples of function_mismatch) take 1.96 billion of it, at about 1980 Newton iterations a
-clock over 184 clocks on 787 devices. modulator_slow takes 0.16 billion, the calibration bench 0.26
-billion and the planted fault's reruns of it another 0.24, cmfb_step 0.14, and the block benches
-together 0.09. The run took 70 minutes of wall time (`make test` with the drawn cells'
-configurations; the modulator check 58 minutes, the fault 11) and 26189 CPU seconds in ngspice,
-9.2 us a device-iteration on this machine with eight runs sharing its 8 cores. On another machine
-the run takes about the sum times that machine's microseconds per device-iteration over its cores,
-but never less than its longest run: at 12 us, 72 minutes on 8 cores (a modulator_fast run alone
-takes 57) and about 4.8 hours on 2.
+The sum is 3.46 billion device-iterations. The rows that existed before the model (everything
+but the model benches, the tracking bench and the charge-leg fault) take 2.86 billion against a
+budget of 2.0 billion, and the model's rows with their fault take 0.60 billion against 0.4
+(signoff/pending, simulation_budget). The seven modulator_fast runs take 1.96 billion, the three
+tracking runs 0.45 (150 million each: about 2700 Newton iterations a clock over 100 clocks on 557
+devices) and their block decks 0.03, modulator_slow 0.16, the calibration bench 0.26 and the strap
+fault's reruns of it 0.24, cmfb_step 0.14, model_fast and model_slow 0.09, the charge-leg fault's
+reruns 0.03 and the block benches together 0.09. The run took 92 minutes of wall time from
+`.ci/run` to its last line, and 31346 CPU seconds in ngspice, 9.1 us a device-iteration on this
+machine with eight runs sharing its 8 cores.
 
 Against each line of the project's simulation budget, in the same run:
 
 | item | budget | this run |
 |---|---|---|
-| whole sign-off, device-iterations | at most 2.0 billion | 2.86 billion, missed |
+| whole sign-off before the model, device-iterations | at most 2.0 billion | 2.86 billion, missed |
+| the model's rows and their fault, device-iterations | at most 0.4 billion more | 0.60 billion, missed |
 | any single run, device-iterations | at most 0.35 billion | 0.29 billion (modulator_fast, fast sample 2) |
-| whole sign-off on 8 cores, wall time | at most 60 minutes | 70 minutes, missed |
+| whole sign-off on 8 cores, wall time | at most 60 minutes | 92 minutes, missed |
 | any single run, CPU | at most 40 minutes | 46 minutes (modulator_fast, typ), missed |
 | modulator_fast at typical, Newton iterations a clock | at most 2100 | 1982 (364704 over 184 clocks) |
 | modulator_fast at typical, CPU a clock | at most 15 s | 14.9 s |
