@@ -35,7 +35,9 @@ def without(params, term):
     changes = {
         "detector_noise": {"detector_noise_v": 0.0},
         "delay": {"delay_s": [0.0] * len(params.delay_s), "turn_off_s": 0.0},
-        "output_resistance": {"slope_p_v_per_s": flat, "slope_n_v_per_s": flat},
+        # the measured level crossings would otherwise still set the ramp
+        "output_resistance": {"slope_p_v_per_s": flat, "slope_n_v_per_s": flat, "ramp_times_p_s": [],
+                              "ramp_times_n_s": []},
         "quantizer_offset": {"quantizer_offset_v": 0.0},
     }[term]
     return dataclasses.replace(params, **changes)
