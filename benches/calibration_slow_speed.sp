@@ -11,12 +11,13 @@ Overshoot calibration of the first integrator, slow speed: prints cal_error_peak
 
 * PARAMETERS
 * The supply ramp and reset span two and three clocks, as in benches/calibration.sp.
-.param fclk=10e6 tramp=0.8u trst=1.2u
+.param fclk=10e6 tramp=0.8u trst=1.2u tgain=4u
 
 * SUPPLY, SOURCES, DUT AND LOAD: first_integrator.inc with speed tied low
 .include integrators.inc
 xspd speed vdd vss sg13g2_tielo
 .include second_absent.inc
+.include detector_gain.inc
 
 * MEASUREMENT
 * The step ceiling is 0.25 ns, at which this bench ran through at the three corners: 0.1 ns on a
@@ -24,7 +25,8 @@ xspd speed vdd vss sg13g2_tielo
 * clk_peak / 2 tells whether cal_error rose.
 .control
 save v(clk) v(rst_n) v(p2e) v(x1p) v(x1n) v(xi1.corr) v(xi1.trip) v(xi1.on) v(timeout1)
-+ v(k1_0) v(k1_1) v(k1_2) v(k1_3) v(k1_4) v(k1_5) v(cal_error)
++ v(k1_0) v(k1_1) v(k1_2) v(k1_3) v(k1_4) v(k1_5) v(k1_h) v(cal_error) v(xi1.dop) v(xi1.don)
++ v(gain_inp) v(gain_inn) v(gain_outp) v(gain_outn)
 tran 400p 7.2u 0 0.25n
 meas tran cal_error_peak max v(cal_error)
 meas tran clk_peak max v(clk)
@@ -43,11 +45,16 @@ let k2 = v(k1_2)
 let k3 = v(k1_3)
 let k4 = v(k1_4)
 let k5 = v(k1_5)
+let kh = v(k1_h)
+let dp = v(xi1.dop)
+let dn = v(xi1.don)
+let gain_in = v(gain_inp) - v(gain_inn)
+let gain_out = v(gain_outp) - v(gain_outn)
 * wrdata writes the simulator's own time points, not a 100 ps grid, because the sources' turn-off
 * and the array's step overlap within a few hundred picoseconds and are read apart.
 set wr_vecnames
 set wr_singlescale
-wrdata calibration.dat clk rst_n tre xp xn corr trip on timeout k0 k1 k2 k3 k4 k5
+wrdata calibration.dat clk rst_n tre xp xn corr trip on timeout k0 k1 k2 k3 k4 k5 kh dp dn gain_in gain_out
 rusage all
 .endc
 .end

@@ -29,7 +29,7 @@ xclk2 clk clk_mid vdd vss sg13g2_inv_1
 * DUT
 .include ../cells/calibration_logic.spice
 xdut vdd vss clk rst_n speed sign1 sign2 timeout timeout
-+ code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code2_0 code2_1 code2_2 code2_3 code2_4 code2_5
++ code1_0 code1_1 code1_2 code1_3 code1_4 code1_5 code2_0 code2_1 code2_2 code2_3 code2_4 code2_5 half1 half2
 + cal cal_b short_int short_b cal_done cal_error calibration_logic
 
 * LOAD

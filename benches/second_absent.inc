@@ -4,7 +4,7 @@
 xs2 sign2 vdd vss sg13g2_tielo
 xt2 timeout2 vdd vss sg13g2_tiehi
 xcal vdd vss clk rst_n speed sign1 sign2 timeout1 timeout2
-+ k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 k2_0 k2_1 k2_2 k2_3 k2_4 k2_5 cal cal_b short short_b cal_done cal_error
++ k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 k2_0 k2_1 k2_2 k2_3 k2_4 k2_5 k1_h k2_h cal cal_b short short_b cal_done cal_error
 + calibration_logic
 
 * LOAD

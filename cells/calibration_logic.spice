@@ -1,5 +1,5 @@
 .subckt calibration_logic vdd vss clk rst_n speed sign1 sign2 timeout1 timeout2
-+ k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 k2_0 k2_1 k2_2 k2_3 k2_4 k2_5 cal cal_b short short_b cal_done cal_error
++ k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 k2_0 k2_1 k2_2 k2_3 k2_4 k2_5 k1_h k2_h cal cal_b short short_b cal_done cal_error
 
 * CO-SIMULATED RTL
 * The RTL (rtl/overshoot_calibration.sv, rtl/code_search.sv) runs in Icarus from the build/rtl/overshoot_calibration.vvp
@@ -17,9 +17,9 @@
 .model calibration d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/overshoot_calibration.vvp"] delay=50p
 ain [clk rst_n speed sign1 sign2 timeout1 timeout2] [d_clk d_rst_n d_speed d_sign1 d_sign2 d_timeout1 d_timeout2] logic_in
 acal [d_clk d_rst_n d_speed d_sign1 d_sign2 d_timeout1 d_timeout2]
-+ [d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 d_cal d_short d_done d_error] calibration
-aout [d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 d_cal d_short d_done d_error]
-+ [r1_5 r1_4 r1_3 r1_2 r1_1 r1_0 r2_5 r2_4 r2_3 r2_2 r2_1 r2_0 r_cal r_short r_done r_error] logic_out
++ [d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 d1_h d2_h d_cal d_short d_done d_error] calibration
+aout [d1_5 d1_4 d1_3 d1_2 d1_1 d1_0 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 d1_h d2_h d_cal d_short d_done d_error]
++ [r1_5 r1_4 r1_3 r1_2 r1_1 r1_0 r2_5 r2_4 r2_3 r2_2 r2_1 r2_0 r1_h r2_h r_cal r_short r_done r_error] logic_out
 aout_true [d_cal d_short] [r_cal_true r_short_true] logic_out_true
 
 * OUTPUT DRIVERS
@@ -35,6 +35,8 @@ xb2_2 k2_2 r2_2 vdd vss sg13g2_inv_2
 xb2_3 k2_3 r2_3 vdd vss sg13g2_inv_2
 xb2_4 k2_4 r2_4 vdd vss sg13g2_inv_2
 xb2_5 k2_5 r2_5 vdd vss sg13g2_inv_2
+xb1_h k1_h r1_h vdd vss sg13g2_inv_1  $ one half-step unit in each array
+xb2_h k2_h r2_h vdd vss sg13g2_inv_1
 xbc cal r_cal vdd vss sg13g2_inv_4  $ switch control gates of both input branches
 xbcb cal_b r_cal_true vdd vss sg13g2_inv_4
 xbs short r_short vdd vss sg13g2_inv_4  $ state-reset switches and preset gating of both integrators

@@ -1,5 +1,5 @@
 .subckt cbsc_integrator vdd vss xp xn yp yn vcm vcmx vbn_det vbref vbn_chg vcas_p vcas_n vpresetn vpresetp
-+ tr tr_b tre hd hd_b pre short short_b cal_b k0 k1 k2 k3 k4 k5 sign timeout cxw=19.4u
++ tr tr_b tre hd hd_b pre short short_b cal_b k0 k1 k2 k3 k4 k5 kh sign timeout cxw=19.4u
 
 * INTEGRATING CAPACITORS
 xc2p xp yp cap_cmim w=23u l=23u  $ C2 = 800 fF; top plate on x, bottom-plate parasitic on the driven output
@@ -31,8 +31,8 @@ xgn preg_b preg vdd vss sg13g2_inv_8  $ about 110 um of preset switch gates
 
 * OVERSHOOT CORRECTION
 xcb corr_b corr vdd vss sg13g2_inv_2  $ inverted strobe straps the positive output's array to pull down
-xap vdd vss yp k0 k1 k2 k3 k4 k5 corr_b correction_array
-xan vdd vss yn k0 k1 k2 k3 k4 k5 corr correction_array
+xap vdd vss yp k0 k1 k2 k3 k4 k5 kh corr_b correction_array
+xan vdd vss yn k0 k1 k2 k3 k4 k5 kh corr correction_array
 
 * COMMON-MODE FEEDBACK
 xcm vdd vss yp yn vcm vbref vbpc tr tr_b hd hd_b common_mode_feedback

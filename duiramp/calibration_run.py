@@ -13,13 +13,38 @@ EDGE = 0.05           # the array's fall starts where the x difference falls at 
 SLOPE = 0.1e-9        # slopes are read over this
 QUIET = 0.1           # before the array switches, x may rise at most this fraction of the ramp's slope
 LSB_FLOOR = 0.5e-3    # a step under this per code means the array did not switch
+GAIN_STEP = 1e-3      # the detector copy's input steps by at least this
+GAIN_FLOOR = 2.0      # a gain under this from x to the latch inputs means the copy does not amplify
+GAIN_SETTLE = 20e-9   # the copy's output is read this long before its input steps
+LINEAR = 20e-3        # x difference up to which the latch inputs follow it linearly
 
 
 def code_per_clock(wave, vdd, times):
-    code = np.zeros(len(times), dtype=int)
+    """The array code in steps; an ended search adds its half step."""
+    code = np.zeros(len(times))
     for bit in range(BITS):
-        code += (sample(wave["time"], wave[f"k{bit}"], times) > vdd / 2).astype(int) << bit
-    return code
+        code += (sample(wave["time"], wave[f"k{bit}"], times) > vdd / 2) * 2.0**bit
+    return code + 0.5 * (sample(wave["time"], wave["kh"], times) > vdd / 2)
+
+
+def detector_gain(wave):
+    """Gain from x to the sign latch's inputs, read from the deck's copy of the detector.
+
+    The copy sits at vcmx and its input steps once, so the gain is its output's step over the input's.
+    """
+    time = wave["time"]
+    steps = crossings(time, wave["gain_in"], 0.0, rising=False)
+    if steps.size != 1:
+        raise WaveformError(f"the detector copy's input crosses zero {steps.size} times, not once")
+    before = sample(time, wave["gain_in"], [steps[0] - GAIN_SETTLE, time[-1]])
+    after = sample(time, wave["gain_out"], [steps[0] - GAIN_SETTLE, time[-1]])
+    step_in = before[0] - before[1]
+    if step_in < GAIN_STEP:
+        raise WaveformError(f"the detector copy's input stepped by {step_in * 1e3:.2f} mV")
+    gain = (after[0] - after[1]) / step_in
+    if abs(gain) < GAIN_FLOOR:
+        raise WaveformError(f"the detector copy's gain to the latch inputs is {gain:.2f}")
+    return float(gain)
 
 
 def before_array(time, difference, trip, stop, off):
@@ -109,6 +134,14 @@ def figures(wave, vdd, cpu_seconds):
     difference = wave["xp"] - wave["xn"]
     left = sample(time, difference, settled - 0.02 * period)
 
+    # The residual is taken against the detector's own balance point, where the latch's inputs
+    # are equal. The rest of the x difference is the detector's static offset, which calibration
+    # cannot see. Beyond the linear range the latch inputs clip, and x is taken as it is.
+    gain = detector_gain(wave)
+    balanced = sample(time, wave["dp"] - wave["dn"], settled - 0.02 * period) / gain
+    linear = np.abs(left) < LINEAR
+    balanced = np.where(linear, balanced, left)
+
     trips = crossings(time, wave["trip"], vdd / 2, rising=True)
     offs = crossings(time, wave["on"], vdd / 2, rising=False)
     delays = [offs[offs > trip][0] - trip for trip in trips if np.any(offs > trip) and trip > clocks[0]]
@@ -122,11 +155,16 @@ def figures(wave, vdd, cpu_seconds):
     found = {
         "clocks": float(last),
         "code": float(code[-1]),
-        "residual_mv": float(np.abs(left).max() * 1e3),
+        "residual_mv": float(np.abs(balanced).max() * 1e3),
+        "x_residual_mv": float(np.abs(left).max() * 1e3),
+        "detector_gain": gain,
         "trip_to_off_ns": float(np.max(delays) * 1e9),
         "timeouts": float(np.count_nonzero(timeouts)),
         "cpu_s_per_clock": cpu_seconds / (time[-1] / period),
     }
+
+    if np.any(linear):
+        found["static_offset_mv"] = float(np.median((left - balanced)[linear]) * 1e3)
 
     # A broken array leaves the residual to judge, so its own figures are refused apart
     try:

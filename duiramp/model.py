@@ -11,6 +11,7 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 CODE_TOP = 63
 CODE_MID = 32
+HALF_STEP = 0.5           # an ended search holds the lower code of its final pair plus half a step
 FIRST_SIGN_CLOCK = 3      # first calibration clock with a valid sign, as in rtl/code_search.sv
 COUNT_FROM_CLOCK = 24     # first clock whose reversals and end stops count
 REVERSALS = 4
@@ -183,7 +184,7 @@ def integrator_step(params, y_prev, x_prev, u, v, code, rng=None, stage=1):
 
 def _transfer(params, tables, y_prev, x_prev, u, v, code, rng, stage):
     c_in, c_int, c_dac, c_x, c_total = stage_capacitors(params, stage)
-    if v not in (-1, 0, 1) or not 0 <= code <= CODE_TOP:
+    if v not in (-1, 0, 1) or not 0 <= code <= CODE_TOP + HALF_STEP:
         raise ModelError(f"bit {v} or code {code} out of range")
     kelvin = params.temp_c + 273.15
 
@@ -254,7 +255,8 @@ def calibrate(params, stage, rng=None, clocks=CALIBRATION_CLOCKS):
         if counted:
             reversals += reversal
             if ends:
-                return {"code": code, "clocks": clock + 1, "error": False, "walk": walk}
+                lower = code if sign or code == 0 else code - 1
+                return {"code": lower + HALF_STEP, "clocks": clock + 1, "error": False, "walk": walk}
             pinned_clocks = pinned_clocks + 1 if pinned else 0
             if pinned_clocks == END_STOP_CLOCKS:
                 return {"code": code, "clocks": clock + 1, "error": True, "walk": walk}

@@ -33,10 +33,13 @@ def stop_time():
 
 
 def tie_cells(code):
-    if not 0 <= code < 2**BITS:
-        raise TrackingError(f"code {code} is outside 0 to {2**BITS - 1}")
+    """Tie cells for a code in steps, which may end in a half step."""
+    halves = round(2 * code)
+    if halves != 2 * code or not 0 <= halves < 2 ** (BITS + 1):
+        raise TrackingError(f"code {code} is not a half step from 0 to {2**BITS - 0.5}")
     cell = {0: "sg13g2_tielo", 1: "sg13g2_tiehi"}
-    return "\n".join(f"xk{bit} k1_{bit} vdd vss {cell[code >> bit & 1]}" for bit in range(BITS))
+    ties = [f"xk{bit} k1_{bit} vdd vss {cell[halves >> (bit + 1) & 1]}" for bit in range(BITS)]
+    return "\n".join(ties + [f"xkh k1_h vdd vss {cell[halves & 1]}"])
 
 
 def write_deck(folder, header, netlist, code):
@@ -154,12 +157,12 @@ def calibrated_code(params, model):
     search = model.calibrate(params, 1)
     if search["error"]:
         raise TrackingError(f"the model's calibration ended in error at code {search['code']}")
-    return int(search["code"])
+    return search["code"]
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--code", type=int, help="freeze this code instead of the model's own calibration")
+    parser.add_argument("--code", type=float, help="freeze this code instead of the model's own calibration")
     options = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])

@@ -13,6 +13,7 @@ module code_search #(
     input  logic       sign,
     input  logic       timeout,
     output logic [5:0] code,
+    output logic       half,        // half a step above code, set when the search ends
     output logic       ended,
     output logic       error
 );
@@ -40,6 +41,7 @@ module code_search #(
             have_sign     <= 1'b0;
             reversals     <= 3'd0;
             pinned_clocks <= 4'd0;
+            half          <= 1'b0;
             ended         <= 1'b0;
             error         <= 1'b0;
         end else if (clear) begin
@@ -48,6 +50,7 @@ module code_search #(
             have_sign     <= 1'b0;
             reversals     <= 3'd0;
             pinned_clocks <= 4'd0;
+            half          <= 1'b0;
             ended         <= 1'b0;
             error         <= 1'b0;
         end else if (use_sign) begin
@@ -56,7 +59,13 @@ module code_search #(
             if (step && !pinned) code <= sign ? code + 6'd1 : code - 6'd1;
             if (counted) begin
                 if (reversal) reversals <= reversals + 3'd1;
-                if (!step) ended <= 1'b1;
+                // The search ends half a step above the lower code of its final pair, the one
+                // that still read a positive residual, so the residual ends within half a step.
+                if (!step) begin
+                    ended <= 1'b1;
+                    half  <= 1'b1;
+                    if (!sign && code != 6'd0) code <= code - 6'd1;
+                end
                 if (pinned) begin
                     pinned_clocks <= pinned_clocks + 4'd1;
                     if (pinned_clocks == END_STOP_CLOCKS - 4'd1) begin

@@ -13,6 +13,8 @@ module overshoot_calibration #(
     input  logic       timeout2,
     output logic [5:0] code1,
     output logic [5:0] code2,
+    output logic       half1,
+    output logic       half2,
     output logic       cal,
     output logic       short_int,
     output logic       cal_done,
@@ -146,12 +148,12 @@ module overshoot_calibration #(
 
     code_search #(.FIRST(3), .COUNT_FROM(HOLDOFF)) search2 (
         .clk(clk), .run_n(run_n), .clear(clear), .search(search), .clock_count(clock_count),
-        .sign(sign2), .timeout(timeout2), .code(code2), .ended(ended2), .error(error2)
+        .sign(sign2), .timeout(timeout2), .code(code2), .half(half2), .ended(ended2), .error(error2)
     );
 
     code_search #(.FIRST(4), .COUNT_FROM(HOLDOFF + 1)) search1 (
         .clk(~clk), .run_n(run_n), .clear(clear), .search(search), .clock_count(clock_count),
-        .sign(sign1), .timeout(timeout1), .code(code1), .ended(ended1), .error(error1)
+        .sign(sign1), .timeout(timeout1), .code(code1), .half(half1), .ended(ended1), .error(error1)
     );
 
 endmodule

@@ -15,6 +15,7 @@ SLOPE = 0.06 / NS
 ZERO, TRIP, STROBE, OFF, STOP = 19.5 * NS, 20.6 * NS, 20.7 * NS, 20.9 * NS, 21.0 * NS
 PLATES, PLATES_END = 21.1 * NS, 21.15 * NS
 LSB = 2.2e-3
+GAIN = 21.0
 OVERSHOOT = SLOPE * (STOP - ZERO)  # 90 mV
 
 
@@ -24,11 +25,12 @@ def codes(frozen_at=30, clocks=60):
     return np.array(walk + [40] * (clocks - frozen_at))
 
 
-def record(code=None, residuals=None, clocks=60, lsb=LSB, tail=False, plates=PLATES):
+def record(code=None, residuals=None, clocks=60, lsb=LSB, tail=False, plates=PLATES, static=0.0, gain=GAIN):
     """Synthetic waves of the first integrator's transfers at a known overshoot and array step.
 
     With tail set the sources fade out linearly from the strobe to 0.3 ns after it instead of
     stopping at once. residuals, where given, shift each clock's transfer to end at that x difference.
+    The detector balances at an x difference of static, and its copy steps from +1 to -1 mV halfway.
     """
     code = codes(clocks=clocks) if code is None else code
     time = np.arange(0, clocks * PERIOD, STEP)
@@ -62,8 +64,14 @@ def record(code=None, residuals=None, clocks=60, lsb=LSB, tail=False, plates=PLA
         "xp": 0.9 + difference / 2,
         "xn": 0.9 - difference / 2,
     }
+    steps = np.floor(code[index]).astype(int)
     for bit in range(6):
-        wave[f"k{bit}"] = ((code[index] >> bit) & 1) * VDD
+        wave[f"k{bit}"] = ((steps >> bit) & 1) * VDD
+    wave["kh"] = (code[index] != steps) * VDD
+    latch = np.clip(gain * (difference - static), -0.5, 0.5)
+    wave["dp"], wave["dn"] = 0.7 + latch / 2, 0.7 - latch / 2
+    wave["gain_in"] = np.where(time < clocks * PERIOD / 2, 1e-3, -1e-3)
+    wave["gain_out"] = gain * wave["gain_in"] + 0.03
     return wave
 
 
@@ -171,3 +179,38 @@ def test_a_second_trip_after_the_array_is_ignored():
     result = figures(wave, VDD, 60.0)
     assert result["untrimmed_mv"] == pytest.approx(90.0, abs=0.05)
     assert result["trip_to_off_ns"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_residual_against_the_balance_point():
+    result = figures(record(static=1.5e-3), VDD, 60.0)
+    assert result["x_residual_mv"] == pytest.approx(2.0, abs=0.01)
+    assert result["residual_mv"] == pytest.approx(0.5, abs=0.01)
+    assert result["static_offset_mv"] == pytest.approx(1.5, abs=0.01)
+    assert result["detector_gain"] == pytest.approx(GAIN, rel=1e-3)
+
+
+def test_half_step_is_read_into_the_code():
+    code = codes().astype(float)
+    code[30:] = 39.5
+    result = figures(record(code=code), VDD, 60.0)
+    assert result["code"] == 39.5
+    assert result["residual_mv"] == pytest.approx(3.1, abs=0.01)
+
+
+def test_detector_copy_that_never_steps_is_refused():
+    wave = record()
+    wave["gain_in"] = np.full_like(wave["time"], 1e-3)
+    with pytest.raises(WaveformError):
+        figures(wave, VDD, 60.0)
+
+
+def test_detector_copy_without_gain_is_refused():
+    wave = record()
+    wave["gain_out"] = 0.5 * wave["gain_in"]
+    with pytest.raises(WaveformError):
+        figures(wave, VDD, 60.0)
+
+
+def test_clipped_latch_inputs_leave_x_as_the_residual(capsys):
+    result = array_refused(record(lsb=0.0), capsys)
+    assert result["residual_mv"] == pytest.approx(OVERSHOOT * 1e3, abs=0.05)

@@ -59,6 +59,15 @@ def test_calibration_finds_the_code_of_the_overshoot():
     assert found["clocks"] <= 128
 
 
+def test_calibration_ends_half_a_step_above_the_lower_code():
+    params = delayed()
+    found = calibrate(params, 1)
+    lower = found["code"] - 0.5
+    assert lower == int(lower)
+    assert integrator_step(params, 0.0, 0.0, 0.0, 0, int(lower)).x > 0
+    assert integrator_step(params, 0.0, 0.0, 0.0, 0, int(lower) + 1).x < 0
+
+
 def test_calibration_pinned_at_the_top_raises_its_error():
     found = calibrate(delayed(delay=3e-9, lsb=0.5e-3), 1)
     assert found["error"] and found["code"] == 63

@@ -36,11 +36,12 @@ module calibration_tb;
     logic       rst_n = 1'b0, speed = 1'b1;
     logic       sign1 = 1'b0, sign2 = 1'b0, timeout1 = 1'b0, timeout2 = 1'b0;
     logic [5:0] code1, code2;
+    logic       half1, half2;
     logic       cal, short_int, cal_done, cal_error;
 
     overshoot_calibration dut (
         .clk, .rst_n, .speed, .sign1, .sign2, .timeout1, .timeout2,
-        .code1, .code2, .cal, .short_int, .cal_done, .cal_error
+        .code1, .code2, .half1, .half2, .cal, .short_int, .cal_done, .cal_error
     );
 
     // FAILURES
@@ -55,21 +56,23 @@ module calibration_tb;
     endtask
 
     // PLANT
-    // The residual after correction is overshoot - code x LSB; the sign latch reports it at the end
-    // of the transfer. A timed-out ramp never crosses, so its latch reads an over-correction (0).
+    // Codes are counted in half steps (2 code + half). The residual after correction is
+    // overshoot - code x LSB; the sign latch reports it at the end of the transfer. A timed-out
+    // ramp never crosses, so its latch reads an over-correction (0).
 
     real overshoot_mv[2] = '{80.0, 80.0};
     real lsb_mv[2] = '{2.0, 2.0};
     bit  timeout_at[2][LAST + 1];
 
-    function automatic bit residual_sign(input int which, input int code);
-        return overshoot_mv[which] - code * lsb_mv[which] > 0.0;
+    function automatic bit residual_sign(input int which, input int halves);
+        return overshoot_mv[which] - halves * lsb_mv[which] / 2.0 > 0.0;
     endfunction
 
     // MODEL
     // plan() runs the search of one integrator transfer by transfer from its entry clock (1).
-    // planned[i][t] is the code that transfer t must use; the search ends on the sign of transfer
-    // ended_at[i], with error set when an end stop ended it.
+    // planned[i][t] is the code that transfer t must use, in half steps; the search ends on the
+    // sign of transfer ended_at[i], with error set when an end stop ended it. A search that ends on
+    // its reversals holds the lower code of its final pair plus half a step.
 
     int planned[2][LAST + 1];
     int ended_at[2];
@@ -81,16 +84,17 @@ module calibration_tb;
         ended_at[which] = NEVER;
         errored[which] = 1'b0;
         for (int t = 1; t <= LAST; t++) begin
-            planned[which][t] = code;
+            planned[which][t] = 2 * code + (ended_at[which] != NEVER && !errored[which]);
             if (ended_at[which] != NEVER || t < FIRST_SIGN || timeout_at[which][t]) continue;
 
-            sign = residual_sign(which, code);
+            sign = residual_sign(which, 2 * code);
             counted = t >= HOLDOFF;
             if (counted && have_sign && sign != last_sign) reversals++;
             last_sign = sign;
             have_sign = 1'b1;
             if (reversals == REVERSALS) begin
                 ended_at[which] = t;
+                if (!sign && code > 0) code--;
                 continue;
             end
 
@@ -144,12 +148,14 @@ module calibration_tb;
         t = clock_now();
         half = half_ns;
         #(0.8 * half);
-        used = int'(code1);
+        used = 2 * int'(code1) + int'(half1);
         if (tracking && clock_now() == t && t >= 1 && t <= check_last) code_checks++;
         if (tracking && clock_now() == t && t >= 1 && t <= check_last && used != planned[0][t])
-            fail($sformatf("transfer %0d: code1 %0d at the correction, model %0d", t, used, planned[0][t]));
+            fail($sformatf("transfer %0d: code1 %0.1f at the correction, model %0.1f", t, used / 2.0,
+                           planned[0][t] / 2.0));
         #(0.19 * half);
-        if (tracking && int'(code1) != used) fail($sformatf("transfer %0d: code1 moved after the correction", t));
+        if (tracking && 2 * int'(code1) + int'(half1) != used)
+            fail($sformatf("transfer %0d: code1 moved after the correction", t));
         @(posedge clk);
         #(0.2);
         timeout1 = tracking && t >= 1 && t <= LAST && timeout_at[0][t];
@@ -163,12 +169,14 @@ module calibration_tb;
         t = clock_now();
         half = half_ns;
         #(0.8 * half);
-        used = int'(code2);
+        used = 2 * int'(code2) + int'(half2);
         if (tracking && clock_now() == t && t >= 1 && t <= check_last) code_checks++;
         if (tracking && clock_now() == t && t >= 1 && t <= check_last && used != planned[1][t])
-            fail($sformatf("transfer %0d: code2 %0d at the correction, model %0d", t, used, planned[1][t]));
+            fail($sformatf("transfer %0d: code2 %0.1f at the correction, model %0.1f", t, used / 2.0,
+                           planned[1][t] / 2.0));
         #(0.19 * half);
-        if (tracking && int'(code2) != used) fail($sformatf("transfer %0d: code2 moved after the correction", t));
+        if (tracking && 2 * int'(code2) + int'(half2) != used)
+            fail($sformatf("transfer %0d: code2 moved after the correction", t));
         @(negedge clk);
         #(0.2);
         timeout2 = tracking && t >= 1 && t <= LAST && timeout_at[1][t];
@@ -178,13 +186,13 @@ module calibration_tb;
     // SIGN-TO-CODE EDGES
     // Each code register takes its integrator's sign on the edge after it: code1 on falling edges,
     // code2 on rising edges, and never anywhere else once reset is released.
-    always @(code1)
+    always @(code1 or half1)
         if (rst_n && tracking && !(clk == 1'b0 && $realtime == fall_time))
-            fail($sformatf("code1 changed to %0d off a falling edge", code1));
+            fail($sformatf("code1 changed to %0d.%0d off a falling edge", code1, 5 * half1));
 
-    always @(code2)
+    always @(code2 or half2)
         if (rst_n && tracking && !(clk == 1'b1 && $realtime == rise_time))
-            fail($sformatf("code2 changed to %0d off a rising edge", code2));
+            fail($sformatf("code2 changed to %0d.%0d off a rising edge", code2, 5 * half2));
 
     // SEQUENCE OUTPUTS
     // Sampled in the middle of each high half. After a speed change the checks start with the

@@ -13,31 +13,32 @@ module reset_tb;
     logic       rst_n = 1'bx, speed = 1'b1;
     logic       sign1 = 1'bx, sign2 = 1'bx, timeout1 = 1'bx, timeout2 = 1'bx;
     logic [5:0] code1, code2;
+    logic       half1, half2;
     logic       cal, short_int, cal_done, cal_error;
 
     overshoot_calibration dut (
         .clk, .rst_n, .speed, .sign1, .sign2, .timeout1, .timeout2,
-        .code1, .code2, .cal, .short_int, .cal_done, .cal_error
+        .code1, .code2, .half1, .half2, .cal, .short_int, .cal_done, .cal_error
     );
 
     // CHECK
     // Every output bit is sampled on both clock edges and between them from the assertion of
     // reset on; a bit counts once however often it is unknown.
 
-    logic [15:0] outputs;
-    logic [15:0] seen_unknown = '0;
+    logic [17:0] outputs;
+    logic [17:0] seen_unknown = '0;
     bit checking = 1'b0;
     int samples = 0;
 
-    assign outputs = {code1, code2, cal, short_int, cal_done, cal_error};
+    assign outputs = {code1, code2, half1, half2, cal, short_int, cal_done, cal_error};
 
     task automatic check(input string when);
         samples++;
-        for (int bit_index = 0; bit_index < 16; bit_index++) begin
+        for (int bit_index = 0; bit_index < 18; bit_index++) begin
             if ($isunknown(outputs[bit_index]) && !seen_unknown[bit_index]) begin
                 seen_unknown[bit_index] = 1'b1;
                 $display("UNKNOWN output bit %0d (%s) = %b at %0.1f ns, %s", bit_index,
-                         bit_index >= 10 ? "code1" : bit_index >= 4 ? "code2" : "flags",
+                         bit_index >= 12 ? "code1" : bit_index >= 6 ? "code2" : bit_index >= 4 ? "half" : "flags",
                          outputs[bit_index], $realtime, when);
             end
         end
