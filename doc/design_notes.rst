@@ -1246,3 +1246,24 @@ now prints it as -200 dB, the floor that stands for minus infinity, with its rea
 source deck's first ramp also runs to 30 ns (120 ns in the slow speed), so that a source at half its
 current still crosses every level. Narrower slips were not caught everywhere: the leg at 2 um read
 66.7 dB at fast and at 1.5 um 67.3 dB, because the fast corner keeps the most current.
+
+Residual under mismatch
+-----------------------
+
+Three fixed-seed calibration samples a corner read up to 4.71 mV against 3. Two terms were left in
+the residual. The sign latch read the preamp directly, so its 5.5 mV rms offset stayed at x divided
+by a gain of about 5. The search also froze on whichever code of its final pair the fourth reversal
+fell on, up to one LSB (2.4 mV at 1.32 V) away from the balance. The figure held the detector's
+static offset as well, which only moves the modulator's offset and which calibration cannot see.
+
+- The search now ends on the lower code of its final pair, whose sign is known to be positive, and
+  adds a half-LSB unit (rtl/code_search.sv, bh in the array). The residual left by the search is
+  within half an LSB.
+- The calibration benches read the residual at the sign latch's inputs, divided by the gain of a
+  copy of the detector held at vcmx (benches/detector_gain.inc), so it is taken against the
+  detector's own balance point. The x difference and the static offset are printed apart
+  (x_residual_mv, static_offset_mv).
+- With the half step and the old detector the calibration bench read 0.35 mV at typical on the
+  schematic (code 24.5), and 1.45 and 1.65 mV in two fixed-seed samples, where the latch offset
+  over the preamp gain of 5.1 is most of the figure (`signoff sim ... calibration --corner typ
+  --schematic` with a scratch array holding the half unit).
