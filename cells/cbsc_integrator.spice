@@ -31,8 +31,8 @@ xgn preg_b preg vdd vss sg13g2_inv_8  $ about 110 um of preset switch gates
 
 * OVERSHOOT CORRECTION
 xcb corr_b corr vdd vss sg13g2_inv_2  $ inverted strobe straps the positive output's array to pull down
-xap vdd vss yp k0 k1 k2 k3 k4 k5 corr_b correction_array
-xan vdd vss yn k0 k1 k2 k3 k4 k5 corr correction_array
+xap vdd vss yp k0 k1 k2 k3 k4 k5 vss corr_b correction_array
+xan vdd vss yn k0 k1 k2 k3 k4 k5 vss corr correction_array
 
 * COMMON-MODE FEEDBACK
 xcm vdd vss yp yn vcm vbref vbpc tr tr_b hd hd_b common_mode_feedback

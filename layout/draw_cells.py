@@ -248,9 +248,10 @@ def top_via(drawing, x, y):
     drawing.square(METAL[5], x, y, 0.62)
 
 
-def bleeder(drawing, x, y, plate, up):
+def bleeder(drawing, x, y, plate, up, mid):
     """The mid-node bleeder under its Metal5 strip, drain straight up at up, gate and a local tie to vss."""
     mos(drawing, x, y, "nmos", 0.15, 0.13, 1, None, "vss", plate, reach=3.0)
+    drawing.pcells[-1] = drawing.pcells[-1][:4] + (mid,) + drawing.pcells[-1][5:]  # several bleeders share a plate
     device = drawing.device
     drawing.stack(up, device["drain"], 2, 5)
     drawing.used.append((up, device["drain"] - 0.5, device["drain"] + 0.5, False, None))
@@ -395,20 +396,80 @@ def crossing_detector(layout):
     return d
 
 
+UNIT = 1.145      # every MIM of the array, the smallest square on the grid that meets MIM.f (1.30 um2)
+PLATE = UNIT / 2 + 0.6  # half width of a MIM's bottom plate
+COLUMN = 3.8      # column pitch, kept from the old array's closest bleeders
+BAND = 5.2        # MIM to MIM within a unit, room for a bleeder
+SPAN = 2.8        # MIM edge to the output bus centre, TopMetal1 spacing to a dummy's pad
+
+
+def half_plate(d, cx, y, sign, net):
+    """The plate tab below a unit's lower MIM, and its terminal."""
+    d.box(METAL[5], cx - PLATE, y(-1.3), cx + PLATE, y(-0.59))
+    if net:
+        d.terminal(net, cx - 1.05, cx + 1.1, y(-1.0), 5)  # starts where a bleeder's source range starts, so both share a riser
+
+
+def mim_pair(d, cx, y):
+    """Lower and upper MIM of a unit, in the row's own coordinates."""
+    for offset in (0.0, UNIT + BAND):
+        capacitor(d, cx - UNIT / 2, min(y(offset), y(offset + UNIT)), UNIT)
+
+
+def band_bleeder(d, cx, y, source, up, mid):
+    """A bleeder in the band between a unit's MIMs, drawn upright in either row."""
+    low = min(y(UNIT + 0.6), y(UNIT + BAND - 0.6))
+    bleeder(d, cx - 1.2, low + 1.2, source, up, mid)
+
+
+def array_unit(d, cx, y, plate, mid, source=None):
+    """Plate to mid to the output bus, optionally with the bit's bleeder."""
+    mim_pair(d, cx, y)
+    half_plate(d, cx, y, None, plate)
+    d.box(METAL[5], cx - 1.0, y(UNIT + 0.9), cx + 1.0, y(UNIT + BAND - 0.59))
+    d.box(METAL[6], cx - 0.82, y(UNIT / 2), cx + 0.82, y(UNIT + 1.84))
+    top_via(d, cx + 0.18, y(UNIT + 1.21))
+    d.box(METAL[6], cx - 0.82, y(UNIT + BAND + UNIT / 2), cx + 0.82, y(2 * UNIT + BAND + SPAN))
+    if source:
+        band_bleeder(d, cx, y, source, cx + 0.18, mid)
+
+
+def half_unit(d, cx, y):
+    """The half step's second unit: tops joined on hm3, hm2 below and plateh above."""
+    mim_pair(d, cx, y)
+    half_plate(d, cx, y, None, None)
+    d.box(METAL[6], cx - 0.82, y(UNIT / 2), cx + 0.82, y(UNIT + BAND + UNIT / 2))
+    d.box(METAL[5], cx - 0.49, y(UNIT + 0.9), cx + 0.13, y(UNIT + 4.0))
+    top_via(d, cx - 0.18, y(UNIT + 1.21))
+    d.box(METAL[5], cx + 0.43, y(UNIT + 2.6), cx + PLATE, y(UNIT + BAND - 0.59))
+    d.terminal("plateh", cx + 0.58, cx + 1.1, y(UNIT + 3.6), 5)
+    band_bleeder(d, cx, y, "plateh", cx - 0.18, "hm3")
+
+
+def solid_dummy(d, cx, y, reach=(-PLATE, PLATE)):
+    """A dummy unit with every plate on one sheet of Metal5, tied to vss."""
+    mim_pair(d, cx, y)
+    d.box(METAL[5], cx + reach[0], y(-0.6), cx + reach[1], y(2 * UNIT + BAND + 0.6))
+    d.box(METAL[6], cx - 0.82, y(UNIT / 2), cx + 0.82, y(UNIT + BAND + UNIT / 2))
+    top_via(d, cx + 0.18, y(UNIT + 1.21))
+
+
 def correction_array(layout):
     d = Drawing(layout, "correction_array")
     d.left = 0.0
-    sizes = [1.305, 1.835, 2.605, 3.69, 5.23, 7.405]
-    drivers = ["sg13g2_inv_1", "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_4"]
+    bits = ["b0", "b1", "b2", "b3", "b4", "b5", "bh"]
+    drivers = ["sg13g2_inv_1", "sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_4",
+               "sg13g2_inv_1"]
+    plates = [f"plate{bit}" for bit in range(6)] + ["plateh"]
 
     # PLATE DRIVERS: one row of kit cells sharing rails
     x = 1.0
-    for bit, driver in enumerate(drivers):
+    for bit, driver, plate in zip(bits, drivers, plates):
         nand, nand_pins = kit_cell(layout, "sg13g2_nand2_1")
         inverter, inverter_pins = kit_cell(layout, driver)
         d.place(nand, x, 0)
         d.terminal("strobe", x + nand_pins["A"][0], x + nand_pins["A"][0], nand_pins["A"][1], 0)
-        d.terminal(f"b{bit}", x + nand_pins["B"][0], x + nand_pins["B"][0], nand_pins["B"][1], 0)
+        d.terminal(bit, x + nand_pins["B"][0], x + nand_pins["B"][0], nand_pins["B"][1], 0)
         select = (x + nand_pins["Y"][0], 2.6)
         x += nand.dbbox_per_layer(layout.layer(189, 4)).width()
         d.place(inverter, x, 0)
@@ -417,62 +478,101 @@ def correction_array(layout):
         d.stack(gate[0], gate[1], 1, 2, bare=True)
         d.box(METAL[2], select[0] - 0.1, select[1] - 0.1, gate[0] + 0.1, select[1] + 0.1)
         d.box(METAL[2], gate[0] - 0.1, gate[1] - 0.145, gate[0] + 0.1, select[1] + 0.1)
-        d.terminal(f"plate{bit}", x + inverter_pins["Y"][0], x + inverter_pins["Y"][0], inverter_pins["Y"][1], 0)
+        d.terminal(plate, x + inverter_pins["Y"][0], x + inverter_pins["Y"][0], inverter_pins["Y"][1], 0)
         x += inverter.dbbox_per_layer(layout.layer(189, 4)).width()
     d.terminal("vss", 1.5, x - 0.5, 0.0, 1)
     d.terminal("vdd", 1.5, x - 0.5, 3.78, 1)
 
-    d.high = max(d.high, 4.3)
+    # COLUMNS: 33 units wide, two rows mirrored about the output bus
+    columns = 33
+    left = 6.0 + COLUMN  # centre of column 0; column -1 and 33 are dummies
+    centre = [left + COLUMN * c for c in range(-1, columns + 1)]
 
-    order = ["vdd", "strobe"] + [f"b{bit}" for bit in range(6)] + [f"plate{bit}" for bit in range(6)] + ["out", "vss"]
+    def cx(c):
+        return centre[c + 1]
+
+    # hm2's bleeder sits in the driver row under the columns of b4, whose risers leave room.
+    mos(d, cx(9) - 1.2, 2.0, "nmos", 0.15, 0.13, 1, "hm2", "vss", "plateh")
+    tap(d, cx(9) - 4.2, 0.0, "ptap1", 3.0, "vss")
+
+    d.high = max(d.high, 4.3)
+    order = ["vdd", "vss", "hm2", "strobe"] + bits + plates + ["", "out"]
     channel, row = d.channel(order)
 
-    # CAPACITORS: bit columns of xcb (plate to mid) under xca (mid to out), a dummy column at each end
-    gap, dummy = 2.2, 2.605
-    x = 0.5
-    columns = [("dummy", dummy)] + [(bit, size) for bit, size in enumerate(sizes)] + [("dummy", dummy)]
-    bus = row + 2 * max(sizes) + 5.2 + 2.5
-    out_right = None
-    for name, size in columns:
-        lower = capacitor(d, x, row, size)
-        upper_y = row + size + 5.2
-        upper = capacitor(d, x, upper_y, size)
-        centre = lower[0]
-        plate = "vss" if name == "dummy" else f"plate{name}"
+    # Bits by column: b5 outermost, b4, b3 and b2 mirrored about the centre; the half step,
+    # b0, b1 and one dummy in the middle three columns. Each entry is (lower row, upper row).
+    layout_bits = {}
+    for c in range(columns):
+        side = min(c, columns - 1 - c)
+        bit = 5 if side < 8 else 4 if side < 12 else 3 if side < 14 else 2
+        layout_bits[c] = (bit, bit)
+    layout_bits[15] = ("hA", 1)
+    layout_bits[16] = ("hB", 0)
+    layout_bits[17] = (1, "spare")
+    bled = {(7, 0): 5, (11, 0): 4, (13, 0): 3, (14, 0): 2, (17, 0): 1, (16, 1): 0}
 
-        # bottom plate of xcb down to its riser
-        reach = size / 2 + 0.45
-        d.box(METAL[5], centre - reach - 0.15, row - 1.3, centre + reach + 0.15, row - 0.59)
-        d.terminal(plate, centre - reach, centre + reach, row - 1.0, 5)
+    y0 = row + 7.0
+    bus = y0 + 2 * UNIT + BAND + SPAN
+    rows = [lambda v: y0 + v, lambda v: 2 * bus - y0 - v]
 
-        # xcb top plate up to xca bottom plate, the mid node straight down to its bleeder
-        island = row + size + 0.9
-        d.box(METAL[5], centre - 0.13, island, centre + 0.49, upper_y - 0.59)  # narrow, the mid node's own load
-        d.box(METAL[6], centre - 0.82, lower[1], centre + 0.82, island + 0.94)
-        top_via(d, centre + 0.18, island + 0.31)
-        if name == "dummy":
-            d.terminal("vss", centre + 0.18, centre + 0.18, island + 1.0, 5)
-        else:
-            bleeder(d, centre - 1.2, island + 0.9, plate, centre + 0.18)
+    # UNITS
+    for c in range(columns):
+        for level, y in enumerate(rows):
+            kind = layout_bits[c][level]
+            if kind == "hA":
+                array_unit(d, cx(c), y, "hm2", "hm1", "plateh")
+            elif kind == "hB":
+                half_unit(d, cx(c), y)
+            elif kind == "spare":
+                solid_dummy(d, cx(c), y)
+                half_plate(d, cx(c), y, None, "vss")
+            else:
+                source = f"plate{kind}" if (c, level) in bled else None
+                array_unit(d, cx(c), y, f"plate{kind}", f"mid{kind}", source)
 
-        # xca top plate up to the output bus, or back to its own bottom plate on a dummy
-        if name == "dummy":
-            d.box(METAL[5], centre - size / 2 - 0.6, upper_y + size + 0.58, centre + size / 2 + 0.6, upper_y + size + 2.5)
-            d.box(METAL[6], centre - 0.82, upper[1], centre + 0.82, upper_y + size + 3.2)
-            top_via(d, centre, upper_y + size + 2.1)
-        else:
-            d.box(METAL[6], centre - 0.82, upper[1], centre + 0.82, bus + 0.82)
-            out_right = centre + 0.82
-        x += size + gap
+    # MID NODES: neighbours of one bit share their upper plates, and a column's two units meet across the bus
+    for level, y in enumerate(rows):
+        for c in range(columns - 1):
+            if layout_bits[c][level] == layout_bits[c + 1][level] and isinstance(layout_bits[c][level], int):
+                d.box(METAL[5], cx(c) + PLATE - 0.05, y(UNIT + BAND - 0.6), cx(c + 1) - PLATE + 0.05,
+                      y(2 * UNIT + BAND + 0.6))
+    d.box(METAL[5], cx(15) + PLATE - 0.05, y0 - 0.6, cx(16) - PLATE + 0.05, y0 + UNIT + 0.6)  # hm2 between the half step's units
+    edge = [rows[0](2 * UNIT + BAND + 0.6), rows[1](2 * UNIT + BAND + 0.6)]
+    for c in range(columns):
+        if layout_bits[c][0] == layout_bits[c][1]:
+            d.box(METAL[5], cx(c) + PLATE - 0.35, edge[0], cx(c) + PLATE, edge[1])
 
-    # output bus over to the left edge, down past the dummy column to keep it off the plates
-    d.box(METAL[6], -2.0, bus - 0.82, out_right, bus + 0.82)
-    d.box(METAL[5], -1.7, bus - 0.31, -0.7, bus + 0.31)
-    top_via(d, -1.2, bus)
-    d.terminal("out", -1.2, -1.2, bus, 5)
+    # The two halves of each bit meet on Metal4 between the rows.
+    joins = [(5, 7, 25, -1.4), (4, 11, 21, -0.7), (1, 17, 15, 0.0), (3, 13, 19, 0.7), (2, 14, 18, 1.4)]
+    for bit, first, second, offset in joins:
+        level = bus + offset
+        d.box(METAL[4], cx(min(first, second)) + PLATE - 0.32, level - 0.15, cx(max(first, second)) + PLATE - 0.03,
+              level + 0.15)
+        for c in (first, second):
+            d.stack(cx(c) + PLATE - 0.175, level, 4, 5)
+    d.box(METAL[5], cx(17) + PLATE - 0.35, edge[0], cx(17) + PLATE, bus + 0.3)
+    d.box(METAL[5], cx(15) + PLATE - 0.35, bus - 0.3, cx(15) + PLATE, edge[1])
+
+    # DUMMY RING: a solid dummy unit at each end of both rows, a row of single MIMs above and below
+    for level, y in enumerate(rows):
+        solid_dummy(d, cx(-1), y, (-3.9, PLATE))
+        solid_dummy(d, cx(columns), y, (-PLATE, 3.9))
+        for c in range(-1, columns + 1):
+            capacitor(d, cx(c) - UNIT / 2, min(y(-2.3 - UNIT), y(-2.3)), UNIT)
+            d.box(METAL[6], cx(c) - 0.82, y(-2.3 - UNIT / 2), cx(c) + 0.82, y(-2.3 - UNIT - 3.2))
+            top_via(d, cx(c), y(-2.3 - UNIT - 2.1))
+        d.box(METAL[5], cx(-1) - 3.9, y(-2.3 - UNIT - 2.5), cx(columns) + 3.9, y(-2.3 - UNIT - 0.58))
+    for x_low in (cx(-1) - 3.9, cx(columns) + 3.3):
+        d.box(METAL[5], x_low, rows[0](-2.3 - UNIT - 2.5), x_low + 0.6, rows[1](-2.3 - UNIT - 2.5))
+    d.terminal("vss", cx(-1) - 3.0, cx(-1) - 1.5, rows[0](-5.0), 5)
+
+    # OUTPUT BUS on TopMetal1 between the rows, down at the left end
+    d.box(METAL[6], cx(-1) - 5.25, bus - 0.82, cx(columns - 1) + 0.82, bus + 0.82)
+    top_via(d, cx(-1) - 4.6, bus)
+    d.terminal("out", cx(-1) - 4.6, cx(-1) - 4.6, bus, 5)
 
     d.wire(channel, order)
-    d.label(["vdd", "vss", "out", "b0", "b1", "b2", "b3", "b4", "b5", "strobe"])
+    d.label(["vdd", "vss", "out", "b0", "b1", "b2", "b3", "b4", "b5", "bh", "strobe"])
     return d
 
 
