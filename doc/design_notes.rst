@@ -1246,3 +1246,33 @@ now prints it as -200 dB, the floor that stands for minus infinity, with its rea
 source deck's first ramp also runs to 30 ns (120 ns in the slow speed), so that a source at half its
 current still crosses every level. Narrower slips were not caught everywhere: the leg at 2 um read
 66.7 dB at fast and at 1.5 um 67.3 dB, because the fast corner keeps the most current.
+
+Correction array from unit cells
+--------------------------------
+
+The array is now 63 equal units and a half step, each unit two MIMs in series, drawn as two rows
+of 33 columns about a TopMetal1 output bus with a ring of dummies. Four things failed on the way.
+
+- Units of two 1.305 um MIMs stepped 2.63 mV at typical, against 2.21 mV for the scaled array
+  before (array_lsb, extracted, typical). The drawn unit couples about 0.65 fF from the output to
+  its mid node besides its 1.38 fF in series, and the array loaded the output with 133 fF instead
+  of 95 fF. We went to the smallest MIM that the kit allows. 1.14 um failed MIM.f (at least
+  1.30 um2 a device), so the unit MIM is 1.145 um, which steps 2.20 mV at typical and loads the
+  output with 113 fF.
+- layout/merge_fingers.py refused the extraction. The half step's three bleeders all have plateh
+  as their source, and bleeder() wrote their drains as undrawn, so one extracted device matched
+  two records. bleeder() now records the mid node that it bleeds.
+- hm2's bleeder found no free riser in the driver row under the half step, where the units'
+  risers come down. It sits under b4's columns, which costs hm2 about 23 um of Metal2 track. The
+  extracted half step still reads 0.52 to 0.55 LSB.
+- The first counted deck read a flat output on the negative strap. Its plates follow the code only
+  between strobes, so with the strobe held high they all stayed low. That array now has a strobe
+  line of its own, held idle while the codes are counted.
+
+The worst step is the one from 31 to 32, 0.62 of the mean at typical (dnl_lsb 0.37 to 0.39 over
+the corners). Per unit, b5 comes out 0.6% below the mean, b0 4% below and b1 5% above. b1, b3
+and b4 have their Metal4 joins under the bus, where they couple the output to their mid nodes.
+Moving every join out beside the bus made it worse (dnl_lsb 0.46 at typical, the same deck on the
+merged extraction), since b5 then stood further below the rest, so we kept the joins under the
+bus. b5's shortfall comes from its 68 um join and the end columns, and balancing the joins is
+still open.
