@@ -11,8 +11,8 @@ vdd vdd 0 {vdd}
 * COUNTED CODES
 * From 60 ns the outputs float and both arrays hold their plates on the code. The negative
 * output's array gets its own strobe line, held at its idle level from then on, because its plates
-* follow the code only between strobes. bh is high from 64 to 67 ns, and code n is held from
-* 67 + 3n ns, each bit a pulse at twice the period of the bit below.
+* follow the code only between strobes. bh is high from 62 to 65 ns, and code n is held from
+* 65 + 2n ns, each bit a pulse at twice the period of the bit below.
 vpre pre_src 0 pwl(0 {vdd} 8n {vdd} 8.1n 0 21n 0 21.1n {vdd} 33n {vdd} 33.1n 0 46n 0 46.1n {vdd}
 + 58n {vdd} 58.1n 0)
 rpre pre_src pre_in 50
@@ -33,13 +33,13 @@ vb2a b2_src b2_count pwl(0 0 22n 0 22.1n {vdd} 47n {vdd} 47.1n 0)
 vb3a b3_src b3_count pwl(0 0 22n 0 22.1n {vdd} 47n {vdd} 47.1n 0)
 vb4a b4_src b4_count pwl(0 0 22n 0 22.1n {vdd} 47n {vdd} 47.1n 0)
 vb5a b5_src b5_count pwl(0 0 22n 0 22.1n {vdd} 47n {vdd} 47.1n 0)
-vb0b b0_count 0 pulse(0 {vdd} 70n 100p 100p 2.9n 6n)
-vb1b b1_count 0 pulse(0 {vdd} 73n 100p 100p 5.9n 12n)
-vb2b b2_count 0 pulse(0 {vdd} 79n 100p 100p 11.9n 24n)
-vb3b b3_count 0 pulse(0 {vdd} 91n 100p 100p 23.9n 48n)
-vb4b b4_count 0 pulse(0 {vdd} 115n 100p 100p 47.9n 96n)
-vb5b b5_count 0 pulse(0 {vdd} 163n 100p 100p 95.9n 192n)
-vbh bh_src 0 pwl(0 0 64n 0 64.1n {vdd} 67n {vdd} 67.1n 0)
+vb0b b0_count 0 pulse(0 {vdd} 67n 100p 100p 1.9n 4n)
+vb1b b1_count 0 pulse(0 {vdd} 69n 100p 100p 3.9n 8n)
+vb2b b2_count 0 pulse(0 {vdd} 73n 100p 100p 7.9n 16n)
+vb3b b3_count 0 pulse(0 {vdd} 81n 100p 100p 15.9n 32n)
+vb4b b4_count 0 pulse(0 {vdd} 97n 100p 100p 31.9n 64n)
+vb5b b5_count 0 pulse(0 {vdd} 129n 100p 100p 63.9n 128n)
+vbh bh_src 0 pwl(0 0 62n 0 62.1n {vdd} 65n {vdd} 65.1n 0)
 rb0 b0_src b0 50
 rb1 b1_src b1 50
 rb2 b2_src b2 50
@@ -68,7 +68,7 @@ xcl_up out_up 0 cap_cmim w=20.2u l=20.2u
 * MEASUREMENT
 .control
 save v(vdd) v(strobe) v(out_dn) v(out_up)
-tran 20p 259n
+tran 20p 193n
 let supply = v(vdd)[0]
 let fails = 0
 
@@ -115,7 +115,7 @@ let level_dn = vector(65)
 let level_up = vector(65)
 let k = 0
 while k lt 65
-  let tm = 66.7n + 3n*k
+  let tm = 64.7n + 2n*k
   let at_dn = -1
   let at_up = -1
   meas tran at_dn find v(out_dn) at=$&tm
@@ -129,8 +129,8 @@ while k lt 65
 end
 let bh_dn = -1
 let bh_up = -1
-meas tran bh_dn find v(out_dn) at=63.7n
-meas tran bh_up find v(out_up) at=63.7n
+meas tran bh_dn find v(out_dn) at=61.7n
+meas tran bh_up find v(out_up) at=61.7n
 if (bh_dn lt 0) or (bh_up lt 0)
   let fails = fails + 1
 end

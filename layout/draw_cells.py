@@ -403,11 +403,12 @@ BAND = 5.2        # MIM to MIM within a unit, room for a bleeder
 SPAN = 2.8        # MIM edge to the output bus centre, TopMetal1 spacing to a dummy's pad
 
 
-def half_plate(d, cx, y, sign, net):
+def plate_tab(d, cx, y, net):
     """The plate tab below a unit's lower MIM, and its terminal."""
     d.box(METAL[5], cx - PLATE, y(-1.3), cx + PLATE, y(-0.59))
     if net:
-        d.terminal(net, cx - 1.05, cx + 1.1, y(-1.0), 5)  # starts where a bleeder's source range starts, so both share a riser
+        # The range starts where a bleeder's source range starts, so the two can share a riser.
+        d.terminal(net, cx - 1.05, cx + 1.1, y(-1.0), 5)
 
 
 def mim_pair(d, cx, y):
@@ -425,7 +426,7 @@ def band_bleeder(d, cx, y, source, up, mid):
 def array_unit(d, cx, y, plate, mid, source=None):
     """Plate to mid to the output bus, optionally with the bit's bleeder."""
     mim_pair(d, cx, y)
-    half_plate(d, cx, y, None, plate)
+    plate_tab(d, cx, y, plate)
     d.box(METAL[5], cx - 1.0, y(UNIT + 0.9), cx + 1.0, y(UNIT + BAND - 0.59))
     d.box(METAL[6], cx - 0.82, y(UNIT / 2), cx + 0.82, y(UNIT + 1.84))
     top_via(d, cx + 0.18, y(UNIT + 1.21))
@@ -437,7 +438,7 @@ def array_unit(d, cx, y, plate, mid, source=None):
 def half_unit(d, cx, y):
     """The half step's second unit: tops joined on hm3, hm2 below and plateh above."""
     mim_pair(d, cx, y)
-    half_plate(d, cx, y, None, None)
+    plate_tab(d, cx, y, None)
     d.box(METAL[6], cx - 0.82, y(UNIT / 2), cx + 0.82, y(UNIT + BAND + UNIT / 2))
     d.box(METAL[5], cx - 0.49, y(UNIT + 0.9), cx + 0.13, y(UNIT + 4.0))
     top_via(d, cx - 0.18, y(UNIT + 1.21))
@@ -525,7 +526,7 @@ def correction_array(layout):
                 half_unit(d, cx(c), y)
             elif kind == "spare":
                 solid_dummy(d, cx(c), y)
-                half_plate(d, cx(c), y, None, "vss")
+                plate_tab(d, cx(c), y, "vss")
             else:
                 source = f"plate{kind}" if (c, level) in bled else None
                 array_unit(d, cx(c), y, f"plate{kind}", f"mid{kind}", source)
