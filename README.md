@@ -288,14 +288,25 @@ stands and one block row at the three corners:
 | crossing_detector | 4251 | detector_step, 1.5 ns at most | benches/detector_step.sp |
 | charge_source_p | 598 | source_current, 36.4 uA at least | benches/source_current.sp |
 | charge_source_n | 525 | sink_current, 36.4 uA at least | benches/sink_current.sp |
-| correction_array | 1794 | dnl_lsb, 1 LSB at most | benches/array_lsb.sp |
+| correction_array | 7260 | array_lsb (dnl_lsb over every code), 1 LSB at most; array_unit_step, 1.75 to 3 mV | benches/array_lsb.sp |
 
 ![detector](doc/layout_crossing_detector.png) ![array](doc/layout_correction_array.png)
 
 ![p source](doc/layout_charge_source_p.png) ![n sink](doc/layout_charge_source_n.png)
 
+The array is drawn from equal unit cells (each unit two 1.145 um MIMs in series, bit k 2^k units
+sharing one mid node, and a half-step unit of four MIMs in series). Two rows of 33 columns are
+mirrored about the output bus, b5 outermost, then b4, b3 and b2, with b0, b1 and the half step in
+the middle, and a ring of dummy units around them. array_lsb counts every code from 0 to 63 and
+prints the worst step as dnl_lsb: 0.378, 0.367 and 0.390 LSB at typ, slow and fast on the
+extracted array (`signoff run signoff/correction_array.toml` on 9662cad), set by the step from 31
+to 32, where b5 is 0.6% low per unit and b0 and b1 are 4 to 5% off through their joins.
+
 The planted layout fault tests/faults/detector_pair_drain_swapped.patch wires the input pair's
-drains to the wrong outputs in the script; LVS of crossing_detector catches it.
+drains to the wrong outputs in the script; LVS of crossing_detector catches it. The fault
+tests/faults/array_unit_doubled.patch draws every unit MIM at twice the area; array_unit_step in
+correction_array's own configuration catches it (3.18 to 3.96 mV a step). The calibration bench does
+not, because the search finds a lower code (1.19 mV at typ, 0.57 mV at slow with the patch).
 
 ## Running
 
