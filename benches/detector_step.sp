@@ -29,7 +29,7 @@ xbias vdd 0 ibias speed vbn_det vbref vbn_chg vcas_p vcas_n vpresetn vpresetp vc
 xdut vdd_det 0 inp inn vbn_det outp outn trip crossing_detector
 
 * LOAD
-* About 10 fF of ramp_control gates on trip and 5 fF of latch input on each preamplifier output.
+* About 10 fF of ramp_control gates on trip and 5 fF of latch input on each sign output.
 xct trip 0 cap_cmim w=2.6u l=2.6u
 xcp outp 0 cap_cmim w=1.8u l=1.8u
 xcn outn 0 cap_cmim w=1.8u l=1.8u

@@ -204,15 +204,15 @@ def tap(drawing, x, y, kind, length, net):
     drawing.terminal(net, x + length / 2 + 0.6, x + length - 0.3, y + 0.5, 1)
 
 
-def resistor(drawing, x, y, length, bottom, top):
-    """A 1 um rppd along y, its end pads widened sideways so both ends get a riser."""
-    master = drawing.layout.create_cell("rppd", "SG13_dev", {"w": "1u", "l": f"{length}u", "b": "0"})
+def resistor(drawing, x, y, length, bottom, top, width=1):
+    """An rppd along y, its end pads widened sideways so both ends get a riser."""
+    master = drawing.layout.create_cell("rppd", "SG13_dev", {"w": f"{width}u", "l": f"{length}u", "b": "0"})
     drawing.place(master, x, y)
     drawing.box(METAL[1], x + 0.02, y - 0.43, x - 0.62, y - 0.13)
-    drawing.box(METAL[1], x + 0.98, y + length + 0.13, x + 1.62, y + length + 0.43)
-    drawing.terminal(bottom, x - 0.47, x + 0.5, y - 0.28, 1)
-    drawing.terminal(top, x + 0.5, x + 1.47, y + length + 0.28, 1)
-    return x + 2.6
+    drawing.box(METAL[1], x + width - 0.02, y + length + 0.13, x + width + 0.62, y + length + 0.43)
+    drawing.terminal(bottom, x - 0.47, x + width / 2, y - 0.28, 1)
+    drawing.terminal(top, x + width / 2, x + width + 0.47, y + length + 0.28, 1)
+    return x + width + 1.6
 
 
 def kit_cell(layout, name, cache={}):
@@ -338,43 +338,57 @@ def crossing_detector(layout):
     d.left = 0.0
     row, gap = 2.0, 2.4
 
-    # LOWER ROW: input pair as ABBA ABBA in quarters with a dummy at each end, then the second stage
+    # LOWER ROW: the sign stage, the input pair as ABBA BAAB in quarters with a dummy at each end, the later stages
+    # Each half of the pair then has one quarter beside a dummy, and the two outputs see the same drain neighbours.
     x = 1.0
-    a = ("outn", "inp", "tail1")
-    b = ("outp", "inn", "tail1")
+    x = mos(d, x, row, "nmos", 32, 0.5, 8, "tail3", "vbn", "tail3c") + gap
+    x = mos(d, x, row, "nmos", 8, 0.5, 4, "outn", "prep", "tail3") + gap
+    x = mos(d, x, row, "nmos", 8, 0.5, 4, "outp", "pren", "tail3") + gap
+    first = x
+    a = ("pren", "inp", "tail1")
+    b = ("prep", "inn", "tail1")
     dummy = ("vss", "vss", "vss")
-    pieces = (dummy, a, b, b, a, a, b, b, a, dummy)
+    pieces = (dummy, a, b, b, a, b, a, a, b, dummy)
     for index, nets in enumerate(pieces):
         # The pair shares one source bar, so tail1 takes a single riser in the middle.
         shared = nets[2] == "tail1" and index != 5
-        x = mos(d, x, row, "nmos", 10, 0.25, 2, nets[0], nets[1], None if shared else nets[2]) + 0.6
+        width, fingers = (10, 2) if nets == dummy else (20, 4)
+        x = mos(d, x, row, "nmos", width, 0.25, fingers, nets[0], nets[1], None if shared else nets[2]) + 0.6
         if index == 1:
             bar_left, bar_y = d.device["left"], d.device["bar"]
         if index == 8:
             d.box(METAL[1], bar_left, bar_y - 0.30, d.device["right"], bar_y)
     x += gap
     stages = x
-    x = mos(d, x, row, "nmos", 4, 0.13, 2, "mirror", "outn", "tail2") + gap
-    x = mos(d, x, row, "nmos", 4, 0.13, 2, "stage2", "outp", "tail2", reach=3.2) + gap
+    x = mos(d, x, row, "nmos", 4, 0.13, 2, "mirror", "pren", "tail2") + gap
+    x = mos(d, x, row, "nmos", 4, 0.13, 2, "stage2", "prep", "tail2", reach=3.2) + gap
     x = mos(d, x, row, "nmos", 0.5, 0.3, 1, "stage3", "stage2", "vss", reach=3.2) + gap
     x = mos(d, x, row, "nmos", 0.5, 0.13, 1, "trip_b", "stage3", "vss", reach=3.2) + gap
     x = mos(d, x, row, "nmos", 1, 0.13, 1, "trip", "trip_b", "vss") + gap
-    x = mos(d, x, row, "nmos", 32, 0.5, 8, "tail2", "vbn", "tail2c") + gap
-    x = mos(d, x, row, "nmos", 112, 0.5, 28, "tail1", "vbn", "tail1c") + gap
+    x = mos(d, x, row, "nmos", 64, 0.5, 16, "tail2", "vbn", "tail2c") + gap
+    x = mos(d, x, row, "nmos", 128, 0.5, 32, "tail1", "vbn", "tail1c") + gap
     nrow_right = x
     tap(d, 0.5, 0.0, "ptap1", nrow_right - 0.5, "vss")
 
     # Consecutive stages of the inverting chain are kept off neighbouring tracks, where coupling acts as Miller load.
-    order = ["tail1", "tail2", "inp", "inn", "vss", "outn", "outp", "r1mid", "r2mid", "mirror", "tail2c", "", "stage2",
-             "", "tail1c", "stage3", "vbn", "trip_b", "trip", "vdd"]
+    # A spare slot keeps the preamplifier outputs apart, whose coupling counts twice for a differential signal.
+    order = ["tail1", "tail2", "tail3", "inp", "inn", "vss", "", "pren", "", "prep", "", "r1mid", "r2mid", "outn", "outp",
+             "r3mid", "r4mid", "mirror", "tail2c", "tail3c", "", "stage2", "", "tail1c", "stage3", "vbn", "trip_b",
+             "trip", "vdd"]
     d.wide = {"stage2", "stage3"}
     channel, prow = d.channel(order)
 
-    # UPPER ROW: the loads as ABBA halves with dummies over the pair, the PMOS over the second stage, the sinks
-    x = 0.3
-    for bottom, top in (("vss", "vss"), ("r1mid", "vdd"), ("r2mid", "vdd"), ("r2mid", "outp"), ("r1mid", "outn"),
+    # UPPER ROW: the sign loads over the sign stage, the preamplifier loads as ABBA halves with dummies
+    # over the pair, the PMOS over the second stage, the sinks
+    # The outputs take the lower ends, next to the channel, so that no riser climbs a resistor's length.
+    x = 1.3
+    for bottom, top in (("vss", "vss"), ("outn", "r3mid"), ("outp", "r4mid"), ("vdd", "r4mid"), ("vdd", "r3mid"),
                         ("vss", "vss")):
-        x = resistor(d, x + 0.7, prow + 0.6, 15, bottom, top)
+        x = resistor(d, x + 0.7, prow + 0.6, 60, bottom, top)
+    x = max(x, first - 1.0)
+    for bottom, top in (("vss", "vss"), ("pren", "r1mid"), ("prep", "r2mid"), ("vdd", "r2mid"), ("vdd", "r1mid"),
+                        ("vss", "vss")):
+        x = resistor(d, x + 0.7, prow + 0.6, 26, bottom, top, width=2)
     x = max(x + 2.5, stages)
     well = x - 1.5
     x = mos(d, x, prow, "pmos", 2, 0.13, 2, "mirror", "mirror", "vdd") + gap
@@ -386,8 +400,9 @@ def crossing_detector(layout):
     nwell(d, well, prow - 1.5, x + 0.5, prow + 6.5)
     x += 2.0
     sinks = x
-    x = mos(d, x, prow, "nmos", 16, 1, 8, "tail2c", "vbn", "vss") + gap
-    x = mos(d, x, prow, "nmos", 56, 1, 28, "tail1c", "vbn", "vss") + gap
+    x = mos(d, x, prow, "nmos", 32, 1, 16, "tail2c", "vbn", "vss") + gap
+    x = mos(d, x, prow, "nmos", 64, 1, 32, "tail1c", "vbn", "vss") + gap
+    x = mos(d, x, prow, "nmos", 16, 1, 8, "tail3c", "vbn", "vss") + gap
     tap(d, sinks, prow + 4.5, "ptap1", x - sinks, "vss")
 
     d.wire(channel, order)
