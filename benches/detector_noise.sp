@@ -1,5 +1,7 @@
 Crossing detector noise at balance, both inputs at the x-node level through 1 kohm
-* prints noise_uv (preamp output noise to 1 GHz over the DC gain), gain, noise_src_uv (the source resistors alone), rppd_ratio (rppd noise over that of an ideal resistor of its value)
+* prints noise_uv (the larger of noise_trip_uv and noise_sign_uv), noise_trip_uv (preamp output noise to 1 GHz over its DC gain, as the
+* trip path sees it), noise_sign_uv (the same at the sign latch inputs), gain_pre, gain, noise_src_uv (the source resistors alone),
+* rppd_ratio (rppd noise over that of an ideal resistor of its value)
 
 .param vx={vdd*5/8}
 
@@ -45,18 +47,45 @@ rideal ideal 0 1k
 .control
 op
 ac dec 1 1k 1k
+let gain_pre = abs(v(xdut.prep) - v(xdut.pren))
 let gain = abs(v(outp) - v(outn))
+
+* trip path, at the preamplifier outputs
 * the summary count makes ngspice keep each device's integrated share
-noise v(outp,outn) vsrc dec 20 1k 1G 1000
+noise v(xdut.prep,xdut.pren) vsrc dec 20 1k 1G 1000
 setplot noise2
-let gain = ac1.gain
+let gain_pre = ac1.gain_pre
 let vn = onoise_total
 let src = sqrt(onoise_total_rinp^2 + onoise_total_rinn^2)
-if gain > 1 & vn > 0
-  let noise_uv = vn/gain*1e6
-  let noise_src_uv = src/gain*1e6
-  print gain noise_uv noise_src_uv
+set noise_trip = 0
+if gain_pre > 1 & vn > 0
+  let noise_trip_uv = vn/gain_pre*1e6
+  let noise_src_uv = src/gain_pre*1e6
+  print gain_pre noise_trip_uv noise_src_uv
+  set noise_trip = "$&noise_trip_uv"
 else
+  echo "noise_trip_uv = failed"
+end
+
+* sign path, at the latch inputs
+noise v(outp,outn) vsrc dec 20 1k 1G 1000
+setplot noise4
+let gain = ac1.gain
+let vn = onoise_total
+if gain > 1 & vn > 0
+  let noise_sign_uv = vn/gain*1e6
+  print gain noise_sign_uv
+  let noise_uv = $noise_trip
+  if noise_sign_uv > noise_uv
+    let noise_uv = noise_sign_uv
+  end
+  if $noise_trip > 0
+    print noise_uv
+  else
+    echo "noise_uv = failed"
+  end
+else
+  echo "noise_sign_uv = failed"
   echo "noise_uv = failed"
 end
 
