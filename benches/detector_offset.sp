@@ -55,7 +55,7 @@ if db > -0.01 & db < 0.01
   let gain = -1
   meas dc gain_pre find dpre at=$&db
   meas dc gain find dout at=$&db
-  if gain_pre > 0 & gain > 0
+  if gain_pre > 1 & gain > 1
     print gain_pre gain
   else
     echo "gain = failed"

@@ -1246,3 +1246,34 @@ now prints it as -200 dB, the floor that stands for minus infinity, with its rea
 source deck's first ramp also runs to 30 ns (120 ns in the slow speed), so that a source at half its
 current still crosses every level. Narrower slips were not caught everywhere: the leg at 2 um read
 66.7 dB at fast and at 1.5 um 67.3 dB, because the fast corner keeps the most current.
+
+Sign stage and the detector's offset
+------------------------------------
+
+The sign latch read the preamp outputs directly, so its 5.5 mV rms offset reached x over a gain of
+only 4 to 5. A second resistively loaded pair now takes the preamp outputs and feeds the latch
+alone, and the trip path still starts from the preamp outputs (pren, prep). The subcircuit keeps its
+ports, with outp and outn now the sign stage's outputs. We met these on the way:
+
+- A larger pair slows the trip path. With the sign stage (16 um by 0.25 um), the input pair
+  doubled to 80 um by 0.25 um and the preamp loads 2 um wide, the schematic's delay at slow, 85 C
+  went from 1.04 to 1.26 ns (detector_delay). The sign stage's gates took 0.09 ns of it, the pair
+  0.11 ns and the wider rppd 0.03 ns. A drawn step between (8 um by 0.25 um sign pair, 90 uA in
+  the preamp) read 1.51 ns extracted. The second stage's tail went from 20 to 40 uA, since stage2
+  slews into its wiring, which brought that cell to 1.28 ns. The sign pair is now 8 um by 0.5 um,
+  which halves its gate-drain overlap on the preamp outputs against 16 um by 0.25 um, and the
+  preamp runs at 80 uA to leave room in the power rows. The drawn cell reads 1.34 and 1.42 ns at
+  slow, -40 and 85 C.
+- The preamp gain falls to 4.3 at the fast corner (hot, bcs resistors), against 7.1 at slow. With
+  a 21 kohm sign load the gain to the latch was only 13 there, and the offset bench read 2.23 mV
+  rms over 16 draws on the schematic, of which 1.46 mV came after the preamp. The sign loads are
+  now 31 kohm.
+- The first layout put the sign stage at the far right, so pren and prep ran across the whole
+  cell on neighbouring tracks: 15.6 fF between them, which counts twice for a differential
+  signal. The sign stage now sits left of the pair and a spare track separates pren from prep
+  (2.7 fF).
+- ABBA ABBA with a dummy at each end put only A quarters (pren) beside the dummies, 11.5 fF of
+  pren to vss against 5.2 fF on prep. The pair is drawn ABBA BAAB, which keeps the common
+  centroid and gives each half one quarter beside a dummy.
+- The outputs of the preamp loads are at the lower ends of the resistors, beside the channel.
+  Before, outn came down a riser the length of its resistor.
