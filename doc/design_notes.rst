@@ -1277,3 +1277,7 @@ ports, with outp and outn now the sign stage's outputs. We met these on the way:
   centroid and gives each half one quarter beside a dummy.
 - The outputs of the preamp loads are at the lower ends of the resistors, beside the channel.
   Before, outn came down a riser the length of its resistor.
+- The larger pair raises the detector's differential input capacitance from 150 to 252 fF at
+  typical (the model's input deck on the extracted cell). The model reads the measured value, but
+  k and the x-node overshoot shrink further than the 7% noted above, and the whole-circuit rows
+  have not been rerun on this cell.
