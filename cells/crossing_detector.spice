@@ -20,7 +20,7 @@ xm10 tail2c vbn vss vss sg13_lv_nmos w=32u l=1u ng=16       $ 32 units
 * SIGN STAGE
 xm17 outn prep tail3 vss sg13_lv_nmos w=8u l=0.5u ng=4      $ 10 uA each, 4 um2, narrow for little Miller load on pren
 xm18 outp pren tail3 vss sg13_lv_nmos w=8u l=0.5u ng=4      $ matched to xm17
-xr3 vdd outn vss rppd w=1u l=120u                           $ 31 kohm, the latch offset over 20 or more at x
+xr3 vdd outn vss rppd w=1u l=120u                           $ 31 kohm, gain to the latch 17 at fast, 26 at typical
 xr4 vdd outp vss rppd w=1u l=120u                           $ matched to xr3
 xm19 tail3 vbn tail3c vss sg13_lv_nmos w=32u l=0.5u ng=8    $ 20 uA
 xm20 tail3c vbn vss vss sg13_lv_nmos w=16u l=1u ng=8        $ 16 units
