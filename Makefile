@@ -5,7 +5,7 @@ PYTHON  ?= python3
 BENCHES := detector_delay detector_noise calibration calibration_second calibration_slow_speed cmfb_step source_ramp source_shared bias_op array_lsb \
            quantizer_decide cmfb_unit bootstrap_track phase_timing ramp_timing cosim_logic
 
-.PHONY: all rtl unit signoff test modulator_fast modulator_slow crossings mismatch_sweep layout merged layout-images $(BENCHES) \
+.PHONY: all rtl unit signoff test modulator_fast modulator_slow speed_change c1_settling trim_drift crossings mismatch_sweep layout merged layout-images $(BENCHES) \
         logic_bench logic_reset logic_flow model_fast model_slow model_records delay_plot
 
 all: rtl
@@ -80,9 +80,40 @@ $(BENCHES): rtl merged
 modulator_fast modulator_slow: rtl merged
 	signoff sim $(LONG) $@ --corner $(CORNER) --samples 0 --out build/signoff/long_$@
 
-# The calibration bench at the crossings of the ranges (design review case 3).
+# A change from the slow to the fast speed from a full-scale state (design review cases 4 and 12),
+# about an hour and a half of CPU
+speed_change: rtl merged
+	signoff sim $(LONG) $@ --corner $(CORNER) --samples 0 --out build/signoff/speed_change
+
+# C1's settling at the fall of p2e near full scale (finding D8), at the slow corner unless CORNER is given
+c1_settling: CORNER = slow
+c1_settling: rtl merged
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/signoff/c1_settling
+
+# A trim found cold and read back hot: the calibration bench at the slow corner at TRIM_FOUND, then
+# its settled code forced into benches/calibration_forced.sp at TRIM_READ. The code is taken from
+# the first run's printed figures, and a run that printed none stops the target.
+TRIM_FOUND ?= -40
+TRIM_READ  ?= 85
+
+trim_drift: rtl merged
+	mkdir -p build/trim_drift
+	signoff sim $(CONFIG) calibration --corner slow --at temp=$(TRIM_FOUND) --out build/signoff/trim_drift_found \
+		> build/trim_drift/found.txt; status=$$?; cat build/trim_drift/found.txt; exit $$status
+	code=$$(sed -n 's/.*[ :]code=\([0-9][0-9]*\).*/\1/p' build/trim_drift/found.txt | head -n 1); \
+	test -n "$$code" || { echo "trim_drift: the calibration run printed no code" >&2; exit 1; }; \
+	signoff sim $(CONFIG) calibration_forced --corner slow --at temp=$(TRIM_READ) --at code1=$$code \
+		--out build/signoff/trim_drift_read
+
+# Each block's shortest bench and the calibration bench at the four crossings of the ranges
+# (design review case 3). One run at a time by default, as the machine's cores are shared.
+CROSSINGS       := slow_cold,slow_hot,fast_cold,fast_hot
+CROSSING_BENCHES := source_ramp bias_op array_lsb quantizer_decide cmfb_unit bootstrap_track phase_timing ramp_timing \
+                    cosim_logic detector_delay calibration
+JOBS            ?= 1
+
 crossings: rtl merged
-	signoff sim sweeps/duiramp_crossings.toml calibration --corner slow_high_wcs,fast_low_bcs --out build/signoff/crossings
+	signoff sim sweeps/duiramp_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(JOBS) --out build/signoff/crossings
 
 # Three fixed-seed mismatch samples at every corner of modulator_fast and the calibration bench,
 # about nine CPU hours.
