@@ -1246,3 +1246,47 @@ now prints it as -200 dB, the floor that stands for minus infinity, with its rea
 source deck's first ramp also runs to 30 ns (120 ns in the slow speed), so that a source at half its
 current still crosses every level. Narrower slips were not caught everywhere: the leg at 2 um read
 66.7 dB at fast and at 1.5 um 67.3 dB, because the fast corner keeps the most current.
+
+C1 does not settle before p2e falls at the slow corner
+------------------------------------------------------
+
+benches/c1_settling.sp runs the extracted first integrator in a first-order loop at 15/16 of full
+scale (+0.375 V), with the code that the co-simulated logic found (25 at the slow corner), and reads
+C1's right plates against x at the fall of p2e (`make c1_settling`, 40 conversion transfers).
+Finding D8 expected about 4.6 time constants after the last correction. The run shows far fewer:
+
+- C1's time constant is 0.56 ns from the settling tail after the strobe and 0.73 ns from the
+  plates' lag behind the x ramp, against the 1.8 kOhm (about 0.37 ns) that input_stage's comment
+  gives for the 10 um PMOS.
+- The correction comes later as y1 rises, because the p source slows at the top of its range
+  (36 to 38 mV/ns a side in this run). A transfer to y1 = +0.17 V strobes 0.60 ns before p2e
+  falls, about one time constant, and leaves 30 mV on C1. A transfer to y1 = -1 mV keeps 2.97 ns.
+- The transfer that a -1 bit sends from y1 = -14 mV towards +0.19 V crosses zero 1.46 ns before
+  p2e falls and times out: it gets no correction, ends at +0.28 V, and the transfer after it
+  strobes 0.23 ns before the fall.
+- Fitting the strobe time against y1, only transfers ending below about y1 = +11 mV keep five
+  time constants.
+
+The charge left on C1 is discarded at the next p1e, so it is an input error of that size in that
+clock, and it depends on the signal. A wider switch cannot close it on its own. Five time
+constants inside the 0.60 ns would need a time constant of 0.12 ns, about 4.6 times less
+resistance. The phase budget has to give the time back instead. Bringing the p source to the
+44.7 mV/ns that the budget assumes would give the +0.17 V transfer about 1.3 ns more. A shorter
+detector delay helps too, since it reads about 1.5 ns at this run's x slope. The switch has not
+been resized.
+
+A trim found cold does not hold hot
+-----------------------------------
+
+`make trim_drift` runs the calibration bench at the slow corner at -40 C and forces the code it
+settles on into benches/calibration_forced.sp, the same integrator with the logic taken out, at the
+slow corner at 85 C. At -40 C the search settled on code 23 with 2.66 mV of residual (45.7 mV of
+overshoot before trim, 1.87 mV a code). At 85 C the same code leaves 15.3 mV (14.3 mV on average
+over the 16 transfers): the overshoot before trim has grown to 54.8 mV and the array's step has
+fallen to 1.72 mV a code, so code 23 corrects only 39.6 mV. Holding 3 mV there would take a code
+from 31 to 33.
+
+The calibration runs only after reset and after a change of speed, so a die that warms after
+start-up keeps its cold code. A recalibration when the temperature has moved, or a search that
+keeps running in the background on idle transfers, would close it. The specification's 3 mV row
+is judged on a fresh calibration at each corner, which this case does not reach.
