@@ -1291,3 +1291,24 @@ The calibration runs only after reset and after a change of speed, so a die that
 start-up keeps its cold code. A recalibration when the temperature has moved, or a search that
 keeps running in the background on idle transfers, would close it. The specification's 3 mV row
 is judged on a fresh calibration at each corner, which this case does not reach.
+
+The first fast clocks after a change of speed time out
+------------------------------------------------------
+
+benches/speed_change.sp (`make speed_change`, typical, extracted core) calibrates in the slow
+speed, converts +0.2 V for 10 slow clocks (y1 up to 151 mV at the ends of its transfers), and
+changes speed and clock to 40 MHz at one rising edge. The sequence works as the architecture
+describes: cal_done falls 3 fast clocks after the change, cal rises with it, the integrators hold
+their state through the four waiting clocks (y1 near 90 mV, y2 near 60 mV, about 5 mV of x residual
+a transfer at code 32), the short at entry clears them, and the search ends 40 clocks after the
+change on codes 34 and 34 (14 and 14 in the slow speed), with residuals of 1.48 and 1.64 mV, no
+timeout in the search and no cal_error. The 128-clock record after it reads 0.96 mV of DC error.
+
+The three fast clocks before cal_done falls are not clean. The charge current takes about three
+clocks to reach its fast-speed value once speed rises: the first fast transfer of each integrator
+ramps at 25 to 50 mV/ns differential against about 90 mV/ns three clocks later. That transfer
+times out in both integrators (y2 ends at -305 mV), while cal_done still marks the bits as valid.
+The calibration does not see it, because cal rises only after these clocks and the short at entry
+clears the state. Either cal_done has to fall at the first edge that sees speed change, with the
+bits of the clocks before it counted as invalid by the host, or the bias has to switch its charge
+current within the first phase. The circuit and the RTL are unchanged.

@@ -89,20 +89,28 @@ def figures(wave, vdd, cpu_seconds):
     found["cal_error_after"] = float(np.any(high(wave, vdd, "cal_error", later)))
     found["cal_error_peak_v"] = float(wave["cal_error"][time > change].max())
 
-    # State at the change and through the four waiting clocks, and timeouts in recalibration
+    # State before and at the change, through the waiting clocks, and timeouts on either side of
+    # cal rising: the first fast clocks still convert, the later ones recalibrate
     found["y1_at_change_mv"] = float(sample(time, wave["y1p"] - wave["y1n"], [just_before])[0] * 1e3)
     found["y2_at_change_mv"] = float(sample(time, wave["y2p"] - wave["y2n"], [just_before])[0] * 1e3)
     shorted = crossings(time, wave["short"], vdd / 2, rising=True)
     entry = shorted[shorted > change]
-    if entry.size == 0:
-        raise WaveformError("the integrators were never shorted after the change")
-    waiting = (time > change) & (time < entry[0])
-    found["y1_peak_waiting_mv"] = float(np.abs(wave["y1p"] - wave["y1n"])[waiting].max() * 1e3)
-    found["y2_peak_waiting_mv"] = float(np.abs(wave["y2p"] - wave["y2n"])[waiting].max() * 1e3)
-    for index, phase in ((1, "p2e"), (2, "p1e")):
+    started = crossings(time, wave["cal"], vdd / 2, rising=True)
+    started = started[started > change]
+    if entry.size == 0 or started.size == 0:
+        raise WaveformError("cal did not rise, or the integrators were not shorted, after the change")
+    for index, phase, plus, minus in ((1, "p2e", "y1p", "y1n"), (2, "p1e", "y2p", "y2n")):
         ends = crossings(time, wave[phase], vdd / 2, rising=False)
-        ends = ends[(ends > change) & (ends + 0.1 * period < redone)]
-        found[f"timeouts{index}"] = float(np.count_nonzero(high(wave, vdd, f"timeout{index}", ends + 0.1 * period)))
+        level = sample(time, wave[plus] - wave[minus], ends - END * period)
+        slow = (ends > before[0]) & (ends < change)
+        waiting = (ends > change) & (ends < entry[0])
+        found[f"y{index}_slow_peak_mv"] = float(np.abs(level[slow]).max() * 1e3)
+        found[f"y{index}_peak_waiting_mv"] = float(np.abs(level[waiting]).max() * 1e3)
+        late = high(wave, vdd, f"timeout{index}", ends + 0.1 * period)
+        converting = (ends > change) & (ends < started[0])
+        recalibrating = (ends > started[0]) & (ends + 0.1 * period < redone)
+        found[f"timeouts{index}_before_cal"] = float(np.count_nonzero(late & converting))
+        found[f"timeouts{index}"] = float(np.count_nonzero(late & recalibrating))
 
     # Residuals after the change, as the calibration bench reads them
     for index, prefix, phase, plus, minus in ((1, "a", "p2e", "x1p", "x1n"), (2, "b", "p1e", "x2p", "x2n")):
