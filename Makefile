@@ -83,7 +83,7 @@ modulator_fast modulator_slow: rtl merged
 # A change from the slow to the fast speed from a full-scale state (design review cases 4 and 12),
 # about an hour and a half of CPU
 speed_change: rtl merged
-	signoff sim $(LONG) $@ --corner $(CORNER) --samples 0 --out build/signoff/speed_change
+	signoff sim $(LONG) $@ --corner $(CORNER) --samples 0 --out build/signoff/speed_change/$(CORNER)
 
 # C1's settling at the fall of p2e near full scale (finding D8), at the slow corner unless CORNER is given
 c1_settling: CORNER = slow
