@@ -1283,8 +1283,8 @@ settles on into benches/calibration_forced.sp, the same integrator with the logi
 slow corner at 85 C. At -40 C the search settled on code 23 with 2.66 mV of residual (45.7 mV of
 overshoot before trim, 1.87 mV a code). At 85 C the same code leaves 15.3 mV (14.3 mV on average
 over the 16 transfers): the overshoot before trim has grown to 54.8 mV and the array's step has
-fallen to 1.72 mV a code, so code 23 corrects only 39.6 mV. Holding 3 mV there would take a code
-from 31 to 33. The forced deck itself reads 2.09 mV with code 23 at -40 C, against the search's
+fallen to 1.72 mV a code, so code 23 corrects only 39.6 mV. The search run at 85 C itself settles
+on code 34 with 0.53 mV of residual. The forced deck itself reads 2.09 mV with code 23 at -40 C, against the search's
 2.66 mV, so the 12.6 mV between the two temperatures is the drift and not the deck.
 
 The calibration runs only after reset and after a change of speed, so a die that warms after
