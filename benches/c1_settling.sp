@@ -51,14 +51,14 @@ xspd speed vdd vss sg13g2_tiehi
 xbias vdd vss ibias speed vbn_det vbref vbn_chg vcas_p vcas_n vpresetn vpresetp vcmx bias
 xin1 vdd vss inp inn vrefp vrefn vcmx x1p x1n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b v v_b cal cal_b input_stage
 xi1 vdd vss x1p x1n y1p y1n vcm vcmx vbn_det vbref vbn_chg vcas_p vcas_n vpresetn vpresetp
-+ p2 p2_b p2e p1 p1_b pre1 short short_b cal_b k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 sign1 timeout1
++ p2 p2_b p2e p1 p1_b pre1 short short_b cal_b k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 k1_h sign1 timeout1
 + cbsc_integrator cxw=19.4u
 xin2 vdd vss y1p y1n vrefp vrefn vcmx x2p x2n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b v v_b cal cal_b coupling_stage
 
 * CALIBRATION LOGIC
 xt2 timeout2 vdd vss sg13g2_tielo
 xcal vdd vss clk rst_n speed sign1 sign2 timeout1 timeout2
-+ k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 k2_0 k2_1 k2_2 k2_3 k2_4 k2_5 cal cal_b short short_b cal_done cal_error
++ k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 k2_0 k2_1 k2_2 k2_3 k2_4 k2_5 k1_h k2_h cal cal_b short short_b cal_done cal_error
 + calibration_logic
 
 * QUANTIZER ON Y1
@@ -76,7 +76,7 @@ xb2n x2n vcmx vss rppd w=0.5u l=38.4u
 * MEASUREMENT
 .control
 save v(clk) v(rst_n) v(p2e) v(cal) v(x1p) v(x1n) v(xin1.rp) v(xin1.rn) v(xi1.corr) v(y1p) v(y1n) v(v)
-+ v(timeout1) v(k1_0) v(k1_1) v(k1_2) v(k1_3) v(k1_4) v(k1_5)
++ v(timeout1) v(k1_0) v(k1_1) v(k1_2) v(k1_3) v(k1_4) v(k1_5) v(k1_h)
 tran 100p 2.1u 0 0.1n
 let clk = v(clk)
 let rst_n = v(rst_n)
@@ -97,9 +97,10 @@ let k2 = v(k1_2)
 let k3 = v(k1_3)
 let k4 = v(k1_4)
 let k5 = v(k1_5)
+let kh = v(k1_h)
 set wr_vecnames
 set wr_singlescale
-wrdata c1_settling.dat clk rst_n tre cal xp xn rp rn corr yp yn bit timeout k0 k1 k2 k3 k4 k5
+wrdata c1_settling.dat clk rst_n tre cal xp xn rp rn corr yp yn bit timeout k0 k1 k2 k3 k4 k5 kh
 rusage all
 .endc
 .end

@@ -23,6 +23,7 @@ vk2 k1_2 0 pwl(0 0 {tramp} {vdd*(floor(code1/4)-2*floor(code1/8))})
 vk3 k1_3 0 pwl(0 0 {tramp} {vdd*(floor(code1/8)-2*floor(code1/16))})
 vk4 k1_4 0 pwl(0 0 {tramp} {vdd*(floor(code1/16)-2*floor(code1/32))})
 vk5 k1_5 0 pwl(0 0 {tramp} {vdd*(floor(code1/32)-2*floor(code1/64))})
+vkh k1_h 0 pwl(0 0 {tramp} {vdd*2*(code1-floor(code1))})  $ code1 may end in a half step
 xcal cal vdd vss sg13g2_tiehi
 xcalb cal_b vdd vss sg13g2_tielo
 xshort short rst_n vdd vss sg13g2_inv_1
@@ -36,7 +37,7 @@ xx2n x2n vss cap_cmim w=26.8u l=26.8u
 * MEASUREMENT
 .control
 save v(clk) v(rst_n) v(p2e) v(x1p) v(x1n) v(xi1.corr) v(xi1.trip) v(xi1.on) v(timeout1)
-+ v(k1_0) v(k1_1) v(k1_2) v(k1_3) v(k1_4) v(k1_5)
++ v(k1_0) v(k1_1) v(k1_2) v(k1_3) v(k1_4) v(k1_5) v(k1_h)
 tran 100p 1.1u 0 0.1n
 let clk = v(clk)
 let rst_n = v(rst_n)
@@ -53,9 +54,10 @@ let k2 = v(k1_2)
 let k3 = v(k1_3)
 let k4 = v(k1_4)
 let k5 = v(k1_5)
+let kh = v(k1_h)
 set wr_vecnames
 set wr_singlescale
-wrdata calibration.dat clk rst_n tre xp xn corr trip on timeout k0 k1 k2 k3 k4 k5
+wrdata calibration.dat clk rst_n tre xp xn corr trip on timeout k0 k1 k2 k3 k4 k5 kh
 rusage all
 .endc
 .end

@@ -63,7 +63,7 @@ save v(clk) v(speed) v(dout) v(cal_done) v(cal_error) v(inp) v(inn) v(vrefp) v(v
 + v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(xdut.p1e) v(xdut.p2e) v(xdut.cal) v(xdut.short) v(xdut.timeout1) v(xdut.timeout2)
 + v(xdut.k1_0) v(xdut.k1_1) v(xdut.k1_2) v(xdut.k1_3) v(xdut.k1_4) v(xdut.k1_5)
-+ v(xdut.k2_0) v(xdut.k2_1) v(xdut.k2_2) v(xdut.k2_3) v(xdut.k2_4) v(xdut.k2_5)
++ v(xdut.k2_0) v(xdut.k2_1) v(xdut.k2_2) v(xdut.k2_3) v(xdut.k2_4) v(xdut.k2_5) v(xdut.k1_h) v(xdut.k2_h)
 tran 100p 9.4u 0 0.1n
 let qvdd = integ(-i(vdd))
 let clk = v(clk)
@@ -96,18 +96,20 @@ let a2 = v(xdut.k1_2)
 let a3 = v(xdut.k1_3)
 let a4 = v(xdut.k1_4)
 let a5 = v(xdut.k1_5)
+let ah = v(xdut.k1_h)
 let b0 = v(xdut.k2_0)
 let b1 = v(xdut.k2_1)
 let b2 = v(xdut.k2_2)
 let b3 = v(xdut.k2_3)
 let b4 = v(xdut.k2_4)
 let b5 = v(xdut.k2_5)
+let bh = v(xdut.k2_h)
 * The residuals are read transfer by transfer, so the simulator's own time points are written, as
 * in benches/calibration.sp.
 set wr_vecnames
 set wr_singlescale
 wrdata speed_change.dat clk speed dout cal_done cal_error inp inn vrefp vrefn qvdd rst_n y1p y1n y2p y2n
-+ x1p x1n x2p x2n p1e p2e cal short timeout1 timeout2 a0 a1 a2 a3 a4 a5 b0 b1 b2 b3 b4 b5
++ x1p x1n x2p x2n p1e p2e cal short timeout1 timeout2 a0 a1 a2 a3 a4 a5 ah b0 b1 b2 b3 b4 b5 bh
 rusage all
 .endc
 .end

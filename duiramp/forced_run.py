@@ -43,7 +43,7 @@ def figures(wave, vdd, cpu_seconds):
         strobes = crossings(time, wave["corr"], vdd / 2, rising=True)
         trips = crossings(time, wave["trip"], vdd / 2, rising=True)
         offs = crossings(time, wave["on"], vdd / 2, rising=False)
-        found.update(array_figures(time, difference, strobes, trips, offs, period, kept, left, int(code[0])))
+        found.update(array_figures(time, difference, strobes, trips, offs, period, kept, left, code[0]))
     except WaveformError as error:
         print(f"forced_run: {error}; untrimmed_mv, correction_mv and lsb_mv not printed", file=sys.stderr)
     return found

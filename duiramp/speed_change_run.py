@@ -13,10 +13,11 @@ END = 0.02            # residuals are read this fraction of a clock before their
 
 
 def codes(wave, vdd, prefix, times):
-    code = np.zeros(len(times), dtype=int)
+    """Array codes in steps, with the half step of an ended search."""
+    code = np.zeros(len(times))
     for bit in range(BITS):
-        code += (sample(wave["time"], wave[f"{prefix}{bit}"], times) > vdd / 2).astype(int) << bit
-    return code
+        code += (sample(wave["time"], wave[f"{prefix}{bit}"], times) > vdd / 2) * 2.0**bit
+    return code + 0.5 * (sample(wave["time"], wave[f"{prefix}h"], times) > vdd / 2)
 
 
 def high(wave, vdd, name, times):
@@ -39,9 +40,9 @@ def settled_residual(wave, vdd, prefix, phase, plus, minus, start, stop, period)
     first = changes[-1] + 1 if changes.size else 0
     kept = ends[first:][calibrating[first:]]
     if kept.size == 0:
-        return None, 0, int(code[-1])
+        return None, 0, float(code[-1])
     difference = sample(time, wave[plus] - wave[minus], kept)
-    return float(np.abs(difference).max()), int(kept.size), int(code[-1])
+    return float(np.abs(difference).max()), int(kept.size), float(code[-1])
 
 
 def figures(wave, vdd, cpu_seconds):

@@ -39,6 +39,7 @@ def record(clocks=24, tau=TAU, leave=4, strobe=True):
     }
     for bit in range(6):
         wave[f"k{bit}"] = high(bit == 1) + 0 * time
+    wave["kh"] = high(True) + 0 * time
     return wave
 
 
@@ -47,7 +48,7 @@ def test_time_constants_from_the_tail():
     assert found["tau_ns"] == pytest.approx(0.4, rel=0.02)
     assert found["time_constants"] == pytest.approx(3.0 / 0.4, rel=0.03)
     assert found["c1_error_mv"] == pytest.approx(KICK * np.exp(-3.0 / 0.4) * 1e3, rel=0.05)
-    assert found["code"] == 2
+    assert found["code"] == 2.5
 
 
 def test_no_strobe_is_refused():
