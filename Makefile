@@ -98,9 +98,9 @@ TRIM_READ  ?= 85
 
 trim_drift: rtl merged
 	mkdir -p build/trim_drift
-	signoff sim $(CONFIG) calibration --corner slow --at temp=$(TRIM_FOUND) --out build/signoff/trim_drift_found \
+	signoff sim $(CONFIG) calibration --corner slow --at temp=$(TRIM_FOUND) --samples 0 --out build/signoff/trim_drift_found \
 		> build/trim_drift/found.txt; status=$$?; cat build/trim_drift/found.txt; exit $$status
-	code=$$(sed -n 's/.*[ :]code=\([0-9][0-9]*\).*/\1/p' build/trim_drift/found.txt | head -n 1); \
+	code=$$(sed -n 's/.*[ :]code=\([0-9][0-9.]*\).*/\1/p' build/trim_drift/found.txt | head -n 1); \
 	test -n "$$code" || { echo "trim_drift: the calibration run printed no code" >&2; exit 1; }; \
 	signoff sim $(CONFIG) calibration_forced --corner slow --at temp=$(TRIM_READ) --at code1=$$code \
 		--out build/signoff/trim_drift_read
