@@ -329,12 +329,17 @@ make test       # unit tests, the layout, then signoff run on each drawn cell an
 ```
 
 `make modulator_fast` runs the whole modulator at typical alone (`CORNER=slow` or `fast` for the
-others), and `make BENCH` does the same for any bench. Benches that no row judges:
-`make calibration_slow_speed` (the calibration bench at 10 MHz with speed low, design review case
-11), `make calibration_second` (the second integrator's calibration), `make crossings` (the
-calibration bench at ss, 1.32 V, -40 C with wcs MIM and rppd, and at ff, 1.08 V, 85 C with bcs, case
-3; sweeps/duiramp_crossings.toml) and `make mismatch_sweep` (three fixed-seed samples of
-modulator_fast and the calibration bench at every corner, about nine CPU hours).
+others), and `make BENCH` does the same for any bench. Runs that no row judges:
+
+| target | what it runs |
+|---|---|
+| calibration_slow_speed | the calibration bench at 10 MHz with speed low (design review case 11) |
+| calibration_second | the second integrator's calibration |
+| speed_change | the whole modulator from the slow speed with +0.2 V in, changed to the fast speed at a clock edge, recalibrated and converting (cases 4 and 12), about 1.1 CPU hours |
+| c1_settling | the first integrator in a first-order loop at +0.375 V after its calibration, C1's right plate against x at the fall of p2e (finding D8), slow corner |
+| trim_drift | the calibration bench at the slow corner at -40 C, then its code forced into benches/calibration_forced.sp at 85 C |
+| crossings | each block's shortest bench and the calibration bench at the four crossings of sweeps/duiramp_crossings.toml (case 3) |
+| mismatch_sweep | three fixed-seed samples of modulator_fast and the calibration bench at every corner, about nine CPU hours |
 
 ## Simulation time
 
