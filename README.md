@@ -143,6 +143,60 @@ mV: typ 0.10, 3.83 and 3.58; slow 1.05, 2.43 and 2.16; fast 1.75, 3.78 and 4.71.
 miss 3 mV. The figure still holds the detector's static offset, which calibration cannot see and
 which only shifts the modulator's offset; it is not yet reported apart (signoff/pending).
 
+### Speed change, C1 settling, crossings and trim drift
+
+These runs were made with `signoff sim` on the extracted core at commits 82e755c to 4f57b7b, whose
+detector and array are those of f5fce81 (the detector before its sign stage, the array before unit
+cells and the half step). They have not been repeated on this tree.
+
+`make speed_change` at typical: the modulator calibrates at 10 MHz (codes 14 and 14), converts +0.2 V
+for ten slow clocks (y1 up to 151 mV), and the speed and the clock change to 40 MHz at the rising
+edge at 4.85 us. cal_done falls three fast clocks later and rises again 40 fast clocks after the
+change, with codes 34 and 34, no timeout in the search and no cal_error. The residuals after the
+recalibration read 1.48 and 1.64 mV (x difference, over the two frozen calibration clocks each
+integrator has before the exit), and the DC error over the 128 clocks after cal_done is 0.96 mV.
+The state held through the four waiting clocks (y1 about 90 mV, y2 about 60 mV) does not run away.
+The first fast transfers fail: for about three clocks the charge current has not reached its fast
+value (25 to 50 mV/ns differential against about 90 settled) and both integrators time out
+(y2 down to -305 mV) while cal_done is still high. Recalibration clears that state, but the
+bitstream of those clocks is flagged valid (signoff/pending).
+
+`make c1_settling` at the slow corner (code 25, 40 clocks at +0.375 V): C1's time constant reads
+0.56 ns from the settling tail after the correction and 0.73 ns from its lag behind the x ramp,
+against the 0.37 ns that the switch's 1.8 kOhm gives. At y1 = +170 mV the correction comes 0.60 ns
+before the fall of p2e, about 1.1 time constants, and leaves 30.4 mV on C1; after a timeout
+(y1 = +284 mV) only 0.23 ns is left. Five time constants are kept only up to y1 of about +11 mV.
+The p source ramps at 36 to 38 mV/ns a side at the top of the range, below the 44.7 of the phase
+budget, so the correction comes late. A wider switch alone would need 4.6 times less resistance;
+the time has to come from the phase budget (signoff/pending).
+
+`make crossings` (ss with bcs passives and ff with wcs at their extreme temperatures; ss at 1.32 V,
+ff at 1.08 V): every row is met at the four crossings.
+
+| row (limit) | ss, -40 C | ss, 85 C | ff, -40 C | ff, 85 C |
+|---|---|---|---|---|
+| residual_overshoot (3 mV at most) | 1.13 | 1.65 | 1.42 | 1.49 |
+| calibration_clocks (128 at most) | 28 | 28 | 28 | 28 |
+| overshoot_before_trim (mV) | 55.4 | 67.0 | 50.1 | 60.4 |
+| detector_delay (1.5 ns at most) | 1.21 | 1.36 | 1.25 | 1.36 |
+| source_ramp_slope (44.7 mV/ns at least) | 56.4 | 58.6 | 48.3 | 50.4 |
+| bias_charge_current (36.4 uA at least) | 40.6 | 42.2 | 41.3 | 43.2 |
+| bias_startup (1000 ns at most) | 759 | 707 | 737 | 687 |
+| quantizer_decision (3 ns at most) | 0.63 | 0.60 | 0.68 | 0.60 |
+| bootstrap_resistance (1000 ohm at most) | 486 | 545 | 603 | 643 |
+| phase_nonoverlap (0.1 ns at least) | 0.180 | 0.197 | 0.203 | 0.204 |
+| ramp_trip_to_off (0.3 ns at most) | 0.108 | 0.118 | 0.118 | 0.118 |
+| cmfb_loop_gain (0.2 to 0.8) | 0.517 | 0.507 | 0.412 | 0.433 |
+| logic_cosim_done (128 clocks at most) | 34 | 34 | 34 | 34 |
+| array_lsb, dnl_lsb (1 LSB at most) | 0.52 | 0.48 | 0.23 | 0.21 |
+
+`make trim_drift`: the search at the slow corner at -40 C ends at code 23 with 2.66 mV. Forced into
+the same integrator at 85 C, code 23 corrects 39.6 mV of a 54.8 mV overshoot and leaves 15.3 mV
+(14.3 mV mean), five times the residual row's 3 mV. The same code forced at -40 C reads 2.09 mV, and
+the search's own code at 85 C is 34 (0.53 mV). A trim therefore holds only near the temperature at
+which it was found; the modulator recalibrates at reset and on a speed change, and a tracking mode
+is not built.
+
 ![calibration at typical](doc/plots/calibration_typ.png)
 
 The plot (schematic, typical, from a `make calibration` run on commit bb62527, before the drawn
