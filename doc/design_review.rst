@@ -318,27 +318,36 @@ covers it; "not yet" means that the test does not exist in the project today.
      - The residual budget does not close under mismatch: latch offset over a preamp gain of 4.2,
        and a search that holds either code of its final pair. Four of nine fixed-seed calibration
        samples read 3.58 to 4.71 mV.
-     - Not yet: gain of about 20 in front of the sign latch or an offset-storing latch, a half-step
-       so that the search ends on a known sign, the residual read against the detector's balance
-       point.
-     - calibration bench with fixed-seed samples at slow and fast
-     - not yet (pending calibration_mismatch)
+     - A sign stage (a second resistively loaded pair that feeds only the sign latch) gives a gain
+       of 17 to 47 from x to the latch across the corners. The search ends on the lower code of
+       its final pair and adds a half-LSB unit. The calibration benches read the residual at the
+       latch inputs over the gain of a copy of the detector (benches/detector_gain.inc), against
+       the detector's own balance point, and print the x difference and the static offset apart.
+     - residual_mismatch (calibration bench, two fixed-seed samples at slow and fast, 3 mV);
+       logic_bench checks the half step against its model; tests/test_calibration_run.py
+     - yes: the row runs in CI; its figures are in the README
    * - D5
      - serious
      - The modulator's DC offset under mismatch is the first detector's static offset, which
        calibration cannot see: 3.2 mV sigma of trip offset at the slow corner, and one draw read
        8.9 mV of DC error against 10.
-     - Not yet: an offset budget of 2 mV rms measured on a short offset bench with 16 draws a
-       corner, then a larger input pair or an offset-storing detector.
-     - offset bench; function_mismatch; make mismatch_sweep
-     - not yet
+     - The input pair is twice the area (80 um by 0.25 um) with 2 um wide loads. benches/detector_offset.sp
+       finds the input at which the sign latch flips behind the detector, with the preamp's
+       balance point and gain printed apart; the detector_offset row holds its sigma over 16
+       fixed-seed draws a corner to the 2 mV rms budget.
+     - detector_offset; function_mismatch; make mismatch_sweep
+     - partly: detector_offset and function_mismatch run in CI; make mismatch_sweep has not been
+       run on this detector (signoff/pending)
    * - D6
      - moderate
      - array_lsb's dnl_lsb never applies the 31 to 32 step, and the array is drawn as one scaled
        MIM pair a bit rather than from unit cells.
-     - Not yet: unit cells with dummies, every code stepped.
-     - correction_array's own configuration
-     - not yet
+     - The array is drawn from equal unit cells with a ring of dummies, the larger bits mirrored
+       about the output bus and the small bits in the middle. array_lsb counts every code from 0
+       to 63 and prints the worst step as dnl_lsb; array_unit_step holds the mean step, and the
+       planted fault array_unit_doubled must fail it.
+     - array_lsb and array_unit_step in correction_array's own configuration
+     - yes: 0.38, 0.37 and 0.39 LSB at typ, slow and fast (README)
    * - D7
      - moderate
      - overshoot_before_trim was sampled 0.1 ns before the correction strobe while the sources ran
@@ -355,16 +364,23 @@ covers it; "not yet" means that the test does not exist in the project today.
      - moderate
      - With the drawn detector (1.34 ns at slow, -40 C) C1's virtual-ground switch keeps about 4.6
        time constants, not 5.8, and the bench that shows C1's charge at the fall of p2e is missing.
-     - Not yet: the closed-loop C1 settling bench at the slow corner with a full-scale input.
-     - that bench
-     - not yet (pending c1_settling_bench)
+     - benches/c1_settling.sp runs the first integrator in a first-order loop at +0.375 V after
+       its calibration. It reads C1's time constant as 0.56 to 0.73 ns and about 1.1 time
+       constants left at y1 = +170 mV (30 mV on C1), so the fix is still open: the time has to
+       come from the phase budget or from a steeper ramp near the top of the range.
+     - make c1_settling
+     - the bench exists; the 5 time constants are not met (signoff/pending)
    * - D9
      - moderate
-     - The drawn detector reads 1.45 ns at slow, 85 C against 1.5 ns (1.04 ns on the schematic):
+     - The drawn detector reads 1.45 ns at slow, 85 C against 1.5 (1.04 ns on the schematic):
        outn carries 7.4 fF against 3.5 fF on outp, trip_b 6.7 fF.
-     - Not yet: symmetric preamp outputs and a tighter output stage, aiming at 1.2 ns extracted.
+     - The detector is redrawn with a spare track between the preamp outputs (their coupling fell
+       from 15.6 to 2.7 fF) and the outputs joined at the resistor ends next to the channel, and
+       the second stage runs at 40 uA. It reads 1.34 ns (-40 C) and 1.42 ns (85 C) at slow,
+       extracted, with the larger input pair, against the 1.2 ns aimed at. trip_b still carries
+       9.7 fF.
      - detector_delay
-     - not yet
+     - yes, but 1.42 ns against the 1.2 ns aimed at (signoff/pending, detector_delay_stretch)
    * - D10
      - moderate
      - CI took 99 of its 120 minutes on one machine and 41 on another for the same run: CPU seconds
