@@ -137,11 +137,30 @@ Every search took 28 clocks. cal_error's highest level over the slow-speed runs 
 0.09 V (typ, slow, fast), below half the supply. The slow-speed bench costs 18.0 to 18.9 CPU s a
 clock, 72 clocks, at a 0.25 ns step ceiling.
 
-The calibration bench with three fixed-seed mismatch samples at each corner (`signoff sim
-signoff/duiramp.toml calibration --samples 3` on b42e3c1, extracted core) read these residuals, in
-mV: typ 0.10, 3.83 and 3.58; slow 1.05, 2.43 and 2.16; fast 1.75, 3.78 and 4.71. Four samples
-miss 3 mV. The figure still holds the detector's static offset, which calibration cannot see and
-which only shifts the modulator's offset; it is not yet reported apart (signoff/pending).
+### Calibration and offset under mismatch
+
+The sign latch now reads a sign stage behind the preamp, with a gain of 17 (fast) to 46 (slow) from
+x to the latch inputs, and the search ends half a step above the lower code of its final pair. The
+calibration benches read the residual at the latch inputs over the gain of a copy of the detector
+held at vcmx, so residual_mv is taken against the detector's own balance point; x_residual_mv is
+the x difference itself and static_offset_mv the detector's offset, which calibration cannot see.
+`signoff sim signoff/duiramp.toml calibration --corner slow,fast` on c3e0632 (extracted core, the
+nominal run and residual_mismatch's two fixed-seed samples a corner) read:
+
+| corner | run | code | residual_mv | x_residual_mv | static_offset_mv | gain | timeouts |
+|---|---|---|---|---|---|---|---|
+| slow | nominal | 22.5 | 2.14 | 1.03 | -1.06 | 46.0 | 5 |
+| slow | samples 1 and 2 | 21.5 to 22.5 | 1.86 to 2.51 | 1.33 to 2.76 | -4.47 to -0.48 | 45.1 to 46.1 | 6 to 7 |
+| fast | nominal | 36.5 | 0.54 | 0.39 | -0.90 | 16.9 | 0 |
+| fast | samples 1 and 2 | 33.5 to 38.5 | 0.75 to 1.04 | 1.07 to 3.73 | -4.33 to 0.03 | 16.6 to 17.0 | 0 |
+
+The old search and latch read up to 4.71 mV in three samples a corner (b42e3c1). The timeouts at
+the slow corner fall in the search; we have not yet traced them.
+
+detector_offset runs benches/detector_offset.sp with 16 fixed-seed draws a corner. Its sigma was
+1.80, 1.83 and 1.85 mV (typ, slow, fast) on the extracted detector in `signoff sim` runs on the
+detector's own branch (0eb8dfe), of which the preamp's balance point alone gives 1.66, 1.75 and
+1.57 mV. `make mismatch_sweep` has not been run on this detector.
 
 ### Speed change, C1 settling, crossings and trim drift
 
