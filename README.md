@@ -154,8 +154,9 @@ nominal run and residual_mismatch's two fixed-seed samples a corner) read:
 | fast | nominal | 36.5 | 0.54 | 0.39 | -0.90 | 16.9 | 0 |
 | fast | samples 1 and 2 | 33.5 to 38.5 | 0.75 to 1.04 | 1.07 to 3.73 | -4.33 to 0.03 | 16.6 to 17.0 | 0 |
 
-The old search and latch read up to 4.71 mV in three samples a corner (b42e3c1). The timeouts at
-the slow corner fall in the search; we have not yet traced them.
+The old search and latch read up to 4.71 mV in three samples a corner (b42e3c1). At the slow corner
+the nominal run's five timeouts fall in the entry clocks and in clocks 6 to 8 after the release,
+where the code holds at 30, long before it settles; we have not traced them yet.
 
 detector_offset runs benches/detector_offset.sp with 16 fixed-seed draws a corner. Its sigma was
 1.80, 1.83 and 1.85 mV (typ, slow, fast) on the extracted detector in `signoff sim` runs on the
