@@ -107,17 +107,22 @@ def array_figures(time, difference, strobes, trips, offs, period, settled, left,
     }
 
 
-def figures(wave, vdd, cpu_seconds):
+def clocks_after_release(wave, vdd):
+    """Rising clock edges after the reset release, the clock period and the release."""
     time = wave["time"]
     rising = crossings(time, wave["clk"], vdd / 2, rising=True)
     if rising.size < KEPT + 4:
         raise WaveformError("too few clock edges in the record")
     period = float(np.median(np.diff(rising)))
-
     release = crossings(time, wave["rst_n"], vdd / 2, rising=True)
     if release.size == 0:
         raise WaveformError("rst_n never rose")
-    clocks = rising[rising > release[0]]
+    return rising[rising > release[0]], period, release[0]
+
+
+def figures(wave, vdd, cpu_seconds):
+    time = wave["time"]
+    clocks, period, release = clocks_after_release(wave, vdd)
     code = code_per_clock(wave, vdd, clocks)
     changes = np.nonzero(np.diff(code))[0]
     if changes.size == 0:

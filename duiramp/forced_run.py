@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from duiramp.calibration_run import KEPT, array_figures, code_per_clock
+from duiramp.calibration_run import KEPT, array_figures, clocks_after_release, code_per_clock
 from duiramp.waveforms import WaveformError, crossings, post, sample
 
 WARM = 12             # clocks after the release before the kept transfers may start
@@ -12,18 +12,13 @@ WARM = 12             # clocks after the release before the kept transfers may s
 
 def figures(wave, vdd, cpu_seconds):
     time = wave["time"]
-    rising = crossings(time, wave["clk"], vdd / 2, rising=True)
-    period = float(np.median(np.diff(rising)))
-    release = crossings(time, wave["rst_n"], vdd / 2, rising=True)
-    if release.size == 0:
-        raise WaveformError("rst_n never rose")
-    clocks = rising[rising > release[0]]
+    clocks, period, release = clocks_after_release(wave, vdd)
     code = code_per_clock(wave, vdd, clocks)
     if np.any(code != code[0]):
         raise WaveformError("the forced code moved")
 
     ends = crossings(time, wave["tre"], vdd / 2, rising=False)
-    ends = ends[ends > release[0] + WARM * period]
+    ends = ends[ends > release + WARM * period]
     if ends.size < KEPT:
         raise WaveformError(f"only {ends.size} transfers after the warm-up, {KEPT} needed")
     kept = ends[-KEPT:]
