@@ -415,14 +415,22 @@ that the results table shows as pending are:
 
 * startup: no start-up time at the slow corner, because y1's common mode scatters by up to 14.5 mV
   about vcm and follows each transfer's step, where the p source's and n sink's slopes part across
-  the output range at 1.08 V. The start-up time is 4.11 us at typical and 1.16 us at fast.
+  the output range at 1.08 V. The start-up time is 4.11 us at typical and 1.16 us at fast (run on
+  d46e2e1).
+* cmfb_settling: at the slow corner the common mode sits 10.5 mV above vcm on average after the
+  kick, just outside the 10 mV band (it was 9.2 mV before the detector's sign stage and the array
+  in unit cells). Typical and fast settle in 4 clocks.
 * source_ramp_slope: 43.9 mV/ns at the slow corner against 44.7. Closing it needs more charge
   current, which the bias sets.
-* model_tracking: met at typical (2.61 mV rms), missed at slow (71.9 mV, where the transistors time
-  out on four transfers and the model does not) and at fast (a steady 9.2 mV). The block parameters
-  are still taken on 700 fF outputs and not on the integrator's own output load.
+* model_tracking: met at typical, missed at slow (the transistors time out where the model does
+  not) and at fast. The block parameters are still taken on 700 fF outputs and not on the
+  integrator's own output load.
 
-The specification's parts not yet built are listed there too: the whole-modulator run with a speed
-change, the residual and the modulator's offset under mismatch, the array in unit cells, the C1
-settling bench and the runs at the crossings of the ranges. The simulation time of the sign-off is
-over its budget (see the README).
+power_slow is met with 1.5 uW to spare (0.598 mW), since the detector now draws 162 uA at typical
+against 103 uA before its sign stage (doc/design_notes.rst).
+
+The runs that no row judges are in the README with their results: the speed change at typical,
+C1's settling at the slow corner (about one time constant left at y1 = +170 mV, where five are
+asked for), the four crossings of the ranges (every row met) and a trim found at -40 C and read at
+85 C (15.3 mV). These, the mismatch sweep that has not been run on the present detector, and the
+simulation time of the sign-off, which is over its budget, stand in signoff/pending.

@@ -319,15 +319,17 @@ process corner. The logic rows above come from the same CI-style run as the rest
 | benches/logic/flow/ | `make logic_flow` | ORFS, OpenROAD | routed at 25 ns with a 5% derate; worst slack at the slow and fast Liberty corners, one corner loaded at a time; detailed-route DRC and antenna counts |
 
 The testbench closes the loop as the integrators do. Each integrator has its own overshoot (from
--3 to 140 mV) and LSB (1.9 to 2.2 mV), and its sign latch reports overshoot - code x LSB just after
+-3 to 140 mV) and LSB (1.9 to 2.2 mV), codes are counted in half steps, and its sign latch reports
+overshoot - code x LSB just after
 its own edge (rising for the first integrator, falling for the second), or 0 with a timeout. The
 model walks the same search transfer by transfer, and the bench expects:
 
 - each code to start at 32 in calibration clock 1 (the entry, shorted) and to take the sign of
   transfer t in transfer t + 1, with signs used from transfer 3 and reversals and end-stop clocks
   counted from transfer 24;
-- the search to end on its fourth counted reversal without a step, or on its eighth counted clock
-  against 0 or 63 with cal_error from two clocks later;
+- the search to end on its fourth counted reversal on the lower code of its final pair with the half
+  step set (the code it holds when the last sign was positive, one below otherwise), or on its
+  eighth counted clock against 0 or 63 with cal_error from two clocks later and no half step;
 - the exit short two clocks after the later search's last transfer, cal falling after it and
   cal_done four clocks later;
 - after a change of speed, the entry seven rising edges after the edge that the change follows (two
