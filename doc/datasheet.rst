@@ -137,7 +137,7 @@ corner. A row that is not met stands in signoff/pending with its reason.
 
 .. results: written by python3 -m duiramp.results_table
 
-Figures from the CI-style run of `make test` on d46e2e1 (clean clone, empty HOME, 8 cores).
+Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME, 8 cores shared with up to seven other runs), which ended SIGNOFF FAIL on cmfb_settling.
 
 .. list-table::
    :header-rows: 1
@@ -150,94 +150,94 @@ Figures from the CI-style run of `make test` on d46e2e1 (clean clone, empty HOME
      - status
    * - sndr_fast
      - >= 60 dB
-     - 67.4 (typ), 68.7 (slow), 66.7 (fast)
+     - 67.2 (typ), 67.7 (slow), 67.4 (fast)
      - model, block parameters simulated at the corner
      - model_fast
      - met
    * - sndr_slow
      - >= 60 dB
-     - 67.8 (typ), 68 (slow), 66.8 (fast)
+     - 67 (typ), 66.7 (slow), 67.1 (fast)
      - model, block parameters simulated at the corner
      - model_slow
      - met
    * - sndr_fast_stretch
      - >= 66 dB (stretch)
-     - 67.4 (typ), 68.7 (slow), 66.7 (fast)
+     - 67.2 (typ), 67.7 (slow), 67.4 (fast)
      - model, block parameters simulated at the corner
      - model_fast
      - met (stretch)
    * - residual_overshoot
      - <= 3 mV
-     - 1.28 (typ), 2.66 (slow), 0.282 (fast)
+     - 0.736 (typ), 2.14 (slow), 0.541 (fast)
      - extracted core, schematic rest
      - calibration
      - met
    * - overshoot_before_trim
      - reported
-     - 58.3 (typ), 45.7 (slow), 74.2 (fast)
+     - 50 (typ), 38.5 (slow), 63.1 (fast)
      - extracted core, schematic rest
      - calibration
      - reported
    * - calibration_clocks
      - <= 128 clocks
-     - 28 (typ), 28 (slow), 29 (fast)
+     - 29 (typ), 29 (slow), 29 (fast)
      - extracted core, schematic rest
      - calibration
      - met
    * - detector_delay
      - <= 1.5 ns
-     - 1.34 (slow temp=-40), 1.45 (slow temp=85)
+     - 1.34 (slow temp=-40), 1.42 (slow temp=85)
      - extracted core, schematic rest
      - detector_delay
      - met
    * - detector_delay_stretch
      - <= 1 ns (stretch)
-     - 1.34 (slow temp=-40), 1.45 (slow temp=85)
+     - 1.34 (slow temp=-40), 1.42 (slow temp=85)
      - extracted core, schematic rest
      - detector_delay
      - missed (stretch)
    * - detector_noise
      - <= 200 uV
-     - 130 (typ), 102 (slow), 157 (fast)
+     - 104 (typ), 80.3 (slow), 127 (fast)
      - extracted detector, .noise estimate
      - detector_noise
      - met
    * - power_fast
      - <= 1.2 mW
-     - 0.733 (typ)
+     - 0.883 (typ)
      - extracted core, schematic rest
      - modulator_fast
      - met
    * - power_slow
      - <= 0.6 mW
-     - 0.454 (typ)
+     - 0.598 (typ)
      - extracted core, schematic rest
      - modulator_slow
      - met
    * - function_typ
      - <= 10 mV
-     - 0.959 (typ)
+     - 0.964 (typ)
      - extracted core, schematic rest
      - modulator_fast
      - met
    * - function
      - <= 10 mV
-     - 0.959 (typ), 1.92 (slow), 1.54 (fast)
+     - 0.964 (typ), 2.11 (slow), 1.73 (fast)
      - extracted core, schematic rest
      - modulator_fast
      - met
    * - function_mismatch
      - <= 10 mV
-     - 2.91 (slow sample 1), 5.97 (slow sample 2), 1.73 (fast sample 1), 1.35 (fast sample 2)
+     - 5.98 (slow sample 1), 1.87 (slow sample 2), 0.963 (fast sample 1), 3.46 (fast sample 2)
      - extracted core, schematic rest
      - modulator_fast
      - met
    * - cmfb_settling
      - <= 64 clocks
-     - 4 (typ), 4 (slow), 4 (fast)
+     - none
      - extracted core, schematic rest
      - cmfb_step
-     - met
+     - error
    * - startup
      - <= 8 us
      - none
@@ -246,7 +246,7 @@ Figures from the CI-style run of `make test` on d46e2e1 (clean clone, empty HOME
      - pending
    * - model_tracking
      - <= 3 mV
-     - 2.61 (typ), 71.9 (slow), 9.2 (fast)
+     - 10.3 (typ), 83.9 (slow), 1.09 (fast)
      - extracted core against the model
      - tracking
      - pending
@@ -280,6 +280,18 @@ Figures from the CI-style run of `make test` on d46e2e1 (clean clone, empty HOME
      - routed netlist
      - logic_flow
      - met
+   * - residual_mismatch
+     - <= 3 mV
+     - 2.51 (slow sample 1), 1.86 (slow sample 2), 0.751 (fast sample 1), 1.04 (fast sample 2)
+     - extracted core, schematic rest
+     - calibration
+     - met
+   * - detector_offset
+     - <= 2 mV
+     - 1.8 (typ, sigma of 16 samples), 1.83 (slow, sigma of 16 samples), 1.85 (fast, sigma of 16 samples)
+     - extracted core, schematic rest
+     - detector_offset
+     - met
    * - bias_charge_current
      - >= 36.4 uA
      - 41.9 (typ), 37.4 (slow), 45.5 (fast)
@@ -300,7 +312,7 @@ Figures from the CI-style run of `make test` on d46e2e1 (clean clone, empty HOME
      - met
    * - bias_startup
      - <= 1000 ns
-     - 717 (typ), 790 (slow), 655 (fast)
+     - 707 (typ), 785 (slow), 634 (fast)
      - schematic
      - bias_op
      - met
@@ -342,7 +354,7 @@ Figures from the CI-style run of `make test` on d46e2e1 (clean clone, empty HOME
      - met
    * - detector_step
      - <= 1.5 ns
-     - 1.35 (typ), 1.39 (slow), 1.41 (fast)
+     - 1.4 (typ), 1.47 (slow), 1.42 (fast)
      - extracted layout of the cell
      - detector_step
      - met
@@ -360,7 +372,13 @@ Figures from the CI-style run of `make test` on d46e2e1 (clean clone, empty HOME
      - met
    * - array_lsb
      - <= 1 LSB
-     - 0.338 (typ), 0.172 (slow), 0.553 (fast)
+     - 0.378 (typ), 0.367 (slow), 0.39 (fast)
+     - extracted layout of the cell
+     - array_lsb
+     - met
+   * - array_unit_step
+     - >= 1.75 and <= 3 mV
+     - 2.2 (typ), 1.94 (slow), 2.47 (fast)
      - extracted layout of the cell
      - array_lsb
      - met

@@ -40,8 +40,7 @@ the switched-capacitor CMFB, ramp_control and a StrongARM latch for its residual
 
 ## Results
 
-The results below are written by duiramp/results_table.py from one run. The whole-modulator figures
-are the same as in the earlier run on ed7c27e, because the circuits did not change. The first
+The results below are written by duiramp/results_table.py from one run. The first
 integrator's detector, charge sources
 and correction array are simulated from their extracted layout, fingers merged into the drawn
 PCells, in both integrators (source "extracted core"); every other cell is the schematic with
@@ -49,65 +48,70 @@ estimated wire loads. signoff marks such rows "met on the schematic" because the
 schematic cells. Every row not met stands in signoff/pending with its reason.
 
 <!-- results: written by python3 -m duiramp.results_table -->
-Figures from the CI-style run of `make test` on d46e2e1 (clean clone, empty HOME, 8 cores).
+Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME, 8 cores shared with up to seven other runs), which ended SIGNOFF FAIL on cmfb_settling.
 
 | row | limit | figure | source | bench | status |
 |---|---|---|---|---|---|
-| sndr_fast | >= 60 dB | 67.4 (typ), 68.7 (slow), 66.7 (fast) | model, block parameters simulated at the corner | model_fast | met |
-| sndr_slow | >= 60 dB | 67.8 (typ), 68 (slow), 66.8 (fast) | model, block parameters simulated at the corner | model_slow | met |
-| sndr_fast_stretch | >= 66 dB (stretch) | 67.4 (typ), 68.7 (slow), 66.7 (fast) | model, block parameters simulated at the corner | model_fast | met (stretch) |
-| residual_overshoot | <= 3 mV | 1.28 (typ), 2.66 (slow), 0.282 (fast) | extracted core, schematic rest | calibration | met |
-| overshoot_before_trim | reported | 58.3 (typ), 45.7 (slow), 74.2 (fast) | extracted core, schematic rest | calibration | reported |
-| calibration_clocks | <= 128 clocks | 28 (typ), 28 (slow), 29 (fast) | extracted core, schematic rest | calibration | met |
-| detector_delay | <= 1.5 ns | 1.34 (slow temp=-40), 1.45 (slow temp=85) | extracted core, schematic rest | detector_delay | met |
-| detector_delay_stretch | <= 1 ns (stretch) | 1.34 (slow temp=-40), 1.45 (slow temp=85) | extracted core, schematic rest | detector_delay | missed (stretch) |
-| detector_noise | <= 200 uV | 130 (typ), 102 (slow), 157 (fast) | extracted detector, .noise estimate | detector_noise | met |
-| power_fast | <= 1.2 mW | 0.733 (typ) | extracted core, schematic rest | modulator_fast | met |
-| power_slow | <= 0.6 mW | 0.454 (typ) | extracted core, schematic rest | modulator_slow | met |
-| function_typ | <= 10 mV | 0.959 (typ) | extracted core, schematic rest | modulator_fast | met |
-| function | <= 10 mV | 0.959 (typ), 1.92 (slow), 1.54 (fast) | extracted core, schematic rest | modulator_fast | met |
-| function_mismatch | <= 10 mV | 2.91 (slow sample 1), 5.97 (slow sample 2), 1.73 (fast sample 1), 1.35 (fast sample 2) | extracted core, schematic rest | modulator_fast | met |
-| cmfb_settling | <= 64 clocks | 4 (typ), 4 (slow), 4 (fast) | extracted core, schematic rest | cmfb_step | met |
+| sndr_fast | >= 60 dB | 67.2 (typ), 67.7 (slow), 67.4 (fast) | model, block parameters simulated at the corner | model_fast | met |
+| sndr_slow | >= 60 dB | 67 (typ), 66.7 (slow), 67.1 (fast) | model, block parameters simulated at the corner | model_slow | met |
+| sndr_fast_stretch | >= 66 dB (stretch) | 67.2 (typ), 67.7 (slow), 67.4 (fast) | model, block parameters simulated at the corner | model_fast | met (stretch) |
+| residual_overshoot | <= 3 mV | 0.736 (typ), 2.14 (slow), 0.541 (fast) | extracted core, schematic rest | calibration | met |
+| overshoot_before_trim | reported | 50 (typ), 38.5 (slow), 63.1 (fast) | extracted core, schematic rest | calibration | reported |
+| calibration_clocks | <= 128 clocks | 29 (typ), 29 (slow), 29 (fast) | extracted core, schematic rest | calibration | met |
+| detector_delay | <= 1.5 ns | 1.34 (slow temp=-40), 1.42 (slow temp=85) | extracted core, schematic rest | detector_delay | met |
+| detector_delay_stretch | <= 1 ns (stretch) | 1.34 (slow temp=-40), 1.42 (slow temp=85) | extracted core, schematic rest | detector_delay | missed (stretch) |
+| detector_noise | <= 200 uV | 104 (typ), 80.3 (slow), 127 (fast) | extracted detector, .noise estimate | detector_noise | met |
+| power_fast | <= 1.2 mW | 0.883 (typ) | extracted core, schematic rest | modulator_fast | met |
+| power_slow | <= 0.6 mW | 0.598 (typ) | extracted core, schematic rest | modulator_slow | met |
+| function_typ | <= 10 mV | 0.964 (typ) | extracted core, schematic rest | modulator_fast | met |
+| function | <= 10 mV | 0.964 (typ), 2.11 (slow), 1.73 (fast) | extracted core, schematic rest | modulator_fast | met |
+| function_mismatch | <= 10 mV | 5.98 (slow sample 1), 1.87 (slow sample 2), 0.963 (fast sample 1), 3.46 (fast sample 2) | extracted core, schematic rest | modulator_fast | met |
+| cmfb_settling | <= 64 clocks | none | extracted core, schematic rest | cmfb_step | error |
 | startup | <= 8 us | none | extracted core, schematic rest | modulator_fast | pending |
-| model_tracking | <= 3 mV | 2.61 (typ), 71.9 (slow), 9.2 (fast) | extracted core against the model | tracking | pending |
+| model_tracking | <= 3 mV | 10.3 (typ), 83.9 (slow), 1.09 (fast) | extracted core against the model | tracking | pending |
 | logic_bench | <= 0 failures | 0 (typ) | RTL, Verilator | logic_bench | met |
 | logic_reset | <= 0 outputs | 0 (typ) | RTL, Icarus | logic_reset | met |
 | logic_setup_slack | >= 0 ns | 6.04 (typ) | routed netlist | logic_flow | met |
 | logic_hold_slack | >= 0 ns | 0.03 (typ) | routed netlist | logic_flow | met |
 | logic_violations | <= 0 violations | 0 (typ) | routed netlist | logic_flow | met |
+| residual_mismatch | <= 3 mV | 2.51 (slow sample 1), 1.86 (slow sample 2), 0.751 (fast sample 1), 1.04 (fast sample 2) | extracted core, schematic rest | calibration | met |
+| detector_offset | <= 2 mV | 1.8 (typ, sigma of 16 samples), 1.83 (slow, sigma of 16 samples), 1.85 (fast, sigma of 16 samples) | extracted core, schematic rest | detector_offset | met |
 | bias_charge_current | >= 36.4 uA | 41.9 (typ), 37.4 (slow), 45.5 (fast) | schematic | bias_op | met |
 | source_ramp_slope | >= 44.7 mV/ns | 53.1 (typ), 43.9 (slow), 62.4 (fast) | extracted core, schematic rest | source_ramp | pending |
 | source_bias_shift | <= 5 mV | 0.0216 (typ), 0.0264 (slow), 0.0166 (fast) | schematic | source_shared | met |
-| bias_startup | <= 1000 ns | 717 (typ), 790 (slow), 655 (fast) | schematic | bias_op | met |
+| bias_startup | <= 1000 ns | 707 (typ), 785 (slow), 634 (fast) | schematic | bias_op | met |
 | quantizer_decision | <= 3 ns | 0.606 (typ), 2.52 (slow), 0.39 (fast) | schematic | quantizer_decide | met |
 | bootstrap_resistance | <= 1000 ohm | 555 (typ), 823 (slow), 477 (fast) | schematic | bootstrap_track | met |
 | phase_nonoverlap | >= 0.1 ns | 0.197 (typ), 0.315 (slow), 0.14 (fast) | schematic | phase_timing | met |
 | ramp_trip_to_off | <= 0.3 ns | 0.116 (typ), 0.188 (slow), 0.0797 (fast) | schematic | ramp_timing | met |
 | cmfb_loop_gain | >= 0.2 and <= 0.8 | 0.458 (typ), 0.435 (slow), 0.496 (fast) | schematic | cmfb_unit | met |
 | logic_cosim_done | <= 128 clocks | 34 (typ), 34 (slow), 34 (fast) | RTL in Icarus behind kit gates | cosim_logic | met |
-| detector_step | <= 1.5 ns | 1.35 (typ), 1.39 (slow), 1.41 (fast) | extracted layout of the cell | detector_step | met |
+| detector_step | <= 1.5 ns | 1.4 (typ), 1.47 (slow), 1.42 (fast) | extracted layout of the cell | detector_step | met |
 | source_current | >= 36.4 uA | 41.7 (typ), 37.4 (slow), 45.1 (fast) | extracted layout of the cell | source_current | met |
 | sink_current | >= 36.4 uA | 42.2 (typ), 37 (slow), 47.1 (fast) | extracted layout of the cell | sink_current | met |
-| array_lsb | <= 1 LSB | 0.338 (typ), 0.172 (slow), 0.553 (fast) | extracted layout of the cell | array_lsb | met |
+| array_lsb | <= 1 LSB | 0.378 (typ), 0.367 (slow), 0.39 (fast) | extracted layout of the cell | array_lsb | met |
+| array_unit_step | >= 1.75 and <= 3 mV | 2.2 (typ), 1.94 (slow), 2.47 (fast) | extracted layout of the cell | array_lsb | met |
 <!-- end of results -->
 
-The CMFB settles within 10 mV of vcm at every corner after the kick (cm_error_mv +0.1, +9.2 and
-+4.7 at typ, slow and fast), but at the slow corner y1's common mode in modulator_fast scatters
-from -12.5 to +14.5 mV about vcm through the record and follows each transfer's step, so no
-start-up time is printed there (doc/design_notes.rst, signoff/pending). At typical it enters the
-band for good at 4.11 us. Switching the sources no longer moves their bias lines: at the slow corner
-vcas_p averages 0.3585 V and vcas_n 0.7574 V through conversion against 0.359 and 0.757 V quiet,
-with 2.8 and 1.4 mV of swing within a clock (0.400 and 0.721 V, about 10 mV of swing, before the
-sources were steered). The ramp slopes at the bottom and top of the output range are still apart
-at slow (p 45.6 and 36.5 mV/ns, n 39.7 and 44.1) and close at typical (p 46.1 and 46.5, n 46.8 and
-48.6). The modulator_fast runs draw 0.586 mW at the slow corner and 0.922 mW at the fast corner,
-and cal_done rises at 1.16 us (typ), 1.21 us (slow) and 1.16 us (fast). Through calibration x1's
-common mode ranged from 0.458 to 0.727 V and x2's from 0.479 to 0.775 V at the slow corner (vcmx
-0.675 V), against 0.638 to 0.663 V for x2 on d6f09b1, which released reset later; we have not yet
-traced which change widened it (signoff/pending). modulator_slow keeps a 32-clock record, enough for
-power and the common mode (y1 6.0 mV below vcm at typical, ready at 3.75 us) but not for the DC
-error. The power figures leave out the calibration logic, which runs in Icarus through d_cosim; the
-kit buffers behind it are counted.
+cmfb_settling gave no value at the slow corner: after the kick y1's common mode sits 9.5 to 11.0 mV
+above vcm (10.5 mV on average) over the last 16 clocks, just outside the 10 mV band, where it sat at
++9.2 mV before the detector's sign stage and the array in unit cells. Typical and fast settle in 4
+clocks (+1.1 and +2.4 mV). The row was not in signoff/pending when the run started, so the run
+ended SIGNOFF FAIL; it now stands there with this figure. In modulator_fast the common mode is
+ready at 1.19 us (typical) and 1.21 us (fast). At the slow corner y1's common mode still strays up
+to 11.3 mV from its mean clock to clock, so no start-up time is printed there (doc/design_notes.rst,
+signoff/pending). The bias lines stay quiet while the sources switch: at the slow corner vcas_p
+averages 0.3585 V and vcas_n 0.7574 V through conversion (0.359 and 0.757 V quiet) with 2.8 and
+1.4 mV of swing within a clock. The p source's slope at slow is 43.6 mV/ns at the bottom of the
+range, and the n sink's 38.2 and 42.7 at the bottom and top. The modulator_fast runs draw
+0.722 mW at the slow corner and 1.10 mW at the fast corner, and cal_done rises at 1.19, 1.16 and
+1.21 us (typ, slow, fast). Through calibration x1's common mode ranged from 0.448 to 0.731 V at the
+slow corner (vcmx 0.675 V), which is not yet traced (signoff/pending). modulator_slow keeps a
+32-clock record, enough for power and the common mode (y1 6.0 mV below vcm at typical, ready at
+3.75 us) but not for the DC error. power_slow reads 0.598 mW against 0.6, met with 1.5 uW to spare,
+because the detector now draws 162 uA at typical against 103 uA before (bias_op's idet_ua,
+doc/design_notes.rst). The power figures leave out the calibration logic, which runs in Icarus
+through d_cosim; the kit buffers behind it are counted.
 
 source_ramp_slope asks the p source for a ramp of at most 8.5 ns over VDD/4 + 0.11 V at 1.08 V and
 is 0.8 mV/ns short at slow (signoff/pending). In the CI-style run source_shared still ended each
