@@ -434,186 +434,242 @@ stops of review finding R8 need, and modulator_slow runs at 0.2 ns (doc/design_n
 long step across the detector's flip stops the run"). The whole-modulator decks and cmfb_step run
 chgtol = 5e-14, while the calibration benches keep ngspice's 1e-14 for their residual.
 
-The table is the CI-style run of `make test` on commit d46e2e1 (clean clone, empty HOME, 8 cores,
-nothing else running), every ngspice run of every configuration, the planted faults' reruns
-included:
+The table is the CI-style run of `make test` on commit 3aa34e5 (clean clone, empty HOME, 8 cores;
+for its first 45 minutes up to seven other ngspice runs shared the machine), every ngspice run of
+every configuration, the planted faults' reruns included:
 
 | run | iterations | MOS devices | device-iterations (millions) | CPU s | us per device-iteration |
 |---|---|---|---|---|---|
-| charge_source_n/spec/sink_current/fast | 2631 | 99 | 0.3 | 2 | 6.18 |
-| charge_source_n/spec/sink_current/slow | 2638 | 99 | 0.3 | 2 | 6.32 |
-| charge_source_n/spec/sink_current/typ | 2631 | 99 | 0.3 | 2 | 6.41 |
-| charge_source_p/spec/source_current/fast | 2644 | 91 | 0.2 | 1 | 6.18 |
-| charge_source_p/spec/source_current/slow | 2642 | 91 | 0.2 | 1 | 6.16 |
-| charge_source_p/spec/source_current/typ | 2633 | 91 | 0.2 | 2 | 6.30 |
-| correction_array/spec/array_lsb/fast | 21636 | 134 | 2.9 | 18 | 6.18 |
-| correction_array/spec/array_lsb/slow | 21763 | 134 | 2.9 | 20 | 6.71 |
-| correction_array/spec/array_lsb/typ | 21566 | 134 | 2.9 | 18 | 6.26 |
-| crossing_detector/spec/detector_step/fast | 5859 | 131 | 0.8 | 5 | 6.92 |
-| crossing_detector/spec/detector_step/slow | 5911 | 131 | 0.8 | 5 | 6.99 |
-| crossing_detector/spec/detector_step/typ | 5909 | 131 | 0.8 | 5 | 6.90 |
-| duiramp/faults/array_strap_swapped/run/spec/calibration/fast | 144265 | 546 | 78.8 | 627 | 7.96 |
-| duiramp/faults/array_strap_swapped/run/spec/calibration/slow | 155132 | 546 | 84.7 | 675 | 7.97 |
-| duiramp/faults/array_strap_swapped/run/spec/calibration/typ | 147632 | 546 | 80.6 | 616 | 7.64 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/array_lsb | 21706 | 98 | 2.1 | 14 | 6.74 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/detector_delay | 8139 | 117 | 1.0 | 7 | 7.05 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/detector_input | 364 | 109 | 0.0 | 0 | 5.52 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/detector_noise | 1098 | 109 | 0.1 | 1 | 6.20 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/phases | 43578 | 76 | 3.3 | 20 | 6.19 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/quantizer | 98545 | 31 | 3.1 | 18 | 6.00 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/sources | 5946 | 100 | 0.6 | 4 | 6.94 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/array_lsb | 21775 | 98 | 2.1 | 16 | 7.36 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/detector_delay | 8139 | 117 | 1.0 | 7 | 6.98 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/detector_input | 810 | 109 | 0.1 | 1 | 5.86 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/detector_noise | 2430 | 109 | 0.3 | 2 | 6.29 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/phases | 46063 | 76 | 3.5 | 23 | 6.50 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/quantizer | 96521 | 31 | 3.0 | 20 | 6.78 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/sources | 10210 | 100 | 1.0 | 7 | 6.60 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/array_lsb | 21651 | 98 | 2.1 | 14 | 6.74 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/detector_delay | 8092 | 117 | 0.9 | 7 | 7.00 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/detector_input | 472 | 109 | 0.1 | 0 | 5.69 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/detector_noise | 1314 | 109 | 0.1 | 1 | 6.15 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/phases | 43050 | 76 | 3.3 | 22 | 6.60 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/quantizer | 96993 | 31 | 3.0 | 19 | 6.41 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/sources | 5950 | 100 | 0.6 | 4 | 6.98 |
-| duiramp/spec/bias_op/fast | 7102 | 92 | 0.7 | 5 | 7.44 |
-| duiramp/spec/bias_op/slow | 7546 | 92 | 0.7 | 5 | 7.46 |
-| duiramp/spec/bias_op/typ | 7280 | 92 | 0.7 | 5 | 7.42 |
-| duiramp/spec/bootstrap_track/fast | 21093 | 44 | 0.9 | 9 | 9.59 |
-| duiramp/spec/bootstrap_track/slow | 21276 | 44 | 0.9 | 6 | 6.51 |
-| duiramp/spec/bootstrap_track/typ | 21137 | 44 | 0.9 | 7 | 8.02 |
-| duiramp/spec/calibration/fast | 154098 | 546 | 84.1 | 704 | 8.37 |
-| duiramp/spec/calibration/slow | 157890 | 546 | 86.2 | 712 | 8.26 |
-| duiramp/spec/calibration/typ | 158699 | 546 | 86.6 | 710 | 8.20 |
-| duiramp/spec/cmfb_step/fast | 83161 | 546 | 45.4 | 419 | 9.24 |
-| duiramp/spec/cmfb_step/slow | 82272 | 546 | 44.9 | 477 | 10.62 |
-| duiramp/spec/cmfb_step/typ | 83087 | 546 | 45.4 | 456 | 10.06 |
-| duiramp/spec/cmfb_unit/fast | 83053 | 27 | 2.2 | 15 | 6.81 |
-| duiramp/spec/cmfb_unit/slow | 83788 | 27 | 2.3 | 15 | 6.71 |
-| duiramp/spec/cmfb_unit/typ | 82295 | 27 | 2.2 | 15 | 6.85 |
-| duiramp/spec/cosim_logic/fast | 31833 | 44 | 1.4 | 10 | 7.04 |
-| duiramp/spec/cosim_logic/slow | 31738 | 44 | 1.4 | 10 | 7.21 |
-| duiramp/spec/cosim_logic/typ | 31278 | 44 | 1.4 | 10 | 7.19 |
-| duiramp/spec/detector_delay/slow_temp_-40 | 5851 | 117 | 0.7 | 5 | 7.25 |
-| duiramp/spec/detector_delay/slow_temp_85 | 5454 | 117 | 0.6 | 4 | 6.58 |
-| duiramp/spec/detector_noise/fast | 1098 | 109 | 0.1 | 1 | 6.08 |
-| duiramp/spec/detector_noise/slow | 2436 | 109 | 0.3 | 2 | 6.33 |
-| duiramp/spec/detector_noise/typ | 1314 | 109 | 0.1 | 1 | 5.99 |
-| duiramp/spec/model_fast/fast/blocks/array_lsb | 21706 | 98 | 2.1 | 21 | 9.85 |
-| duiramp/spec/model_fast/fast/blocks/detector_delay | 8139 | 117 | 1.0 | 10 | 10.16 |
-| duiramp/spec/model_fast/fast/blocks/detector_input | 364 | 109 | 0.0 | 0 | 5.55 |
-| duiramp/spec/model_fast/fast/blocks/detector_noise | 1098 | 109 | 0.1 | 1 | 6.11 |
-| duiramp/spec/model_fast/fast/blocks/phases | 43578 | 76 | 3.3 | 23 | 7.05 |
-| duiramp/spec/model_fast/fast/blocks/quantizer | 98545 | 31 | 3.1 | 25 | 8.30 |
-| duiramp/spec/model_fast/fast/blocks/sources | 5924 | 100 | 0.6 | 4 | 6.60 |
-| duiramp/spec/model_fast/slow/blocks/array_lsb | 21775 | 98 | 2.1 | 15 | 7.02 |
-| duiramp/spec/model_fast/slow/blocks/detector_delay | 8140 | 117 | 1.0 | 6 | 6.81 |
-| duiramp/spec/model_fast/slow/blocks/detector_input | 812 | 109 | 0.1 | 1 | 5.98 |
-| duiramp/spec/model_fast/slow/blocks/detector_noise | 2436 | 109 | 0.3 | 2 | 6.21 |
-| duiramp/spec/model_fast/slow/blocks/phases | 46063 | 76 | 3.5 | 23 | 6.68 |
-| duiramp/spec/model_fast/slow/blocks/quantizer | 96521 | 31 | 3.0 | 18 | 6.15 |
-| duiramp/spec/model_fast/slow/blocks/sources | 10217 | 100 | 1.0 | 6 | 6.30 |
-| duiramp/spec/model_fast/typ/blocks/array_lsb | 21651 | 98 | 2.1 | 14 | 6.42 |
-| duiramp/spec/model_fast/typ/blocks/detector_delay | 8095 | 117 | 0.9 | 6 | 6.58 |
-| duiramp/spec/model_fast/typ/blocks/detector_input | 452 | 109 | 0.0 | 0 | 5.58 |
-| duiramp/spec/model_fast/typ/blocks/detector_noise | 1314 | 109 | 0.1 | 1 | 5.98 |
-| duiramp/spec/model_fast/typ/blocks/phases | 43050 | 76 | 3.3 | 20 | 6.22 |
-| duiramp/spec/model_fast/typ/blocks/quantizer | 96993 | 31 | 3.0 | 18 | 6.04 |
-| duiramp/spec/model_fast/typ/blocks/sources | 5932 | 100 | 0.6 | 4 | 6.52 |
-| duiramp/spec/model_slow/fast/blocks/array_lsb | 21706 | 98 | 2.1 | 14 | 6.39 |
-| duiramp/spec/model_slow/fast/blocks/detector_delay | 11629 | 117 | 1.4 | 11 | 8.09 |
-| duiramp/spec/model_slow/fast/blocks/detector_input | 364 | 109 | 0.0 | 0 | 9.36 |
-| duiramp/spec/model_slow/fast/blocks/detector_noise | 1098 | 109 | 0.1 | 1 | 9.63 |
-| duiramp/spec/model_slow/fast/blocks/phases | 163576 | 76 | 12.4 | 86 | 6.95 |
-| duiramp/spec/model_slow/fast/blocks/quantizer | 98545 | 31 | 3.1 | 19 | 6.27 |
-| duiramp/spec/model_slow/fast/blocks/sources | 4794 | 100 | 0.5 | 3 | 6.51 |
-| duiramp/spec/model_slow/slow/blocks/array_lsb | 21775 | 98 | 2.1 | 19 | 8.96 |
-| duiramp/spec/model_slow/slow/blocks/detector_delay | 11692 | 117 | 1.4 | 11 | 8.31 |
-| duiramp/spec/model_slow/slow/blocks/detector_input | 812 | 109 | 0.1 | 1 | 9.46 |
-| duiramp/spec/model_slow/slow/blocks/detector_noise | 2436 | 109 | 0.3 | 3 | 9.85 |
-| duiramp/spec/model_slow/slow/blocks/phases | 166070 | 76 | 12.6 | 83 | 6.61 |
-| duiramp/spec/model_slow/slow/blocks/quantizer | 96521 | 31 | 3.0 | 21 | 7.10 |
-| duiramp/spec/model_slow/slow/blocks/sources | 7972 | 100 | 0.8 | 8 | 9.57 |
-| duiramp/spec/model_slow/typ/blocks/array_lsb | 21651 | 98 | 2.1 | 14 | 6.44 |
-| duiramp/spec/model_slow/typ/blocks/detector_delay | 11613 | 117 | 1.4 | 9 | 6.89 |
-| duiramp/spec/model_slow/typ/blocks/detector_input | 452 | 109 | 0.0 | 0 | 5.64 |
-| duiramp/spec/model_slow/typ/blocks/detector_noise | 1314 | 109 | 0.1 | 1 | 6.01 |
-| duiramp/spec/model_slow/typ/blocks/phases | 163043 | 76 | 12.4 | 78 | 6.28 |
-| duiramp/spec/model_slow/typ/blocks/quantizer | 96993 | 31 | 3.0 | 18 | 6.10 |
-| duiramp/spec/model_slow/typ/blocks/sources | 4671 | 100 | 0.5 | 3 | 6.55 |
-| duiramp/spec/modulator_fast/fast | 363694 | 787 | 286.2 | 2776 | 9.70 |
-| duiramp/spec/modulator_fast/fast_sample_1 | 363769 | 787 | 286.3 | 2774 | 9.69 |
-| duiramp/spec/modulator_fast/fast_sample_2 | 368892 | 787 | 290.3 | 2882 | 9.93 |
-| duiramp/spec/modulator_fast/slow | 346242 | 787 | 272.5 | 2579 | 9.46 |
-| duiramp/spec/modulator_fast/slow_sample_1 | 346287 | 787 | 272.5 | 2573 | 9.44 |
-| duiramp/spec/modulator_fast/slow_sample_2 | 342062 | 787 | 269.2 | 2699 | 10.03 |
-| duiramp/spec/modulator_fast/typ | 364704 | 787 | 287.0 | 2704 | 9.42 |
-| duiramp/spec/modulator_slow/typ | 209049 | 787 | 164.5 | 1529 | 9.29 |
-| duiramp/spec/phase_timing/fast | 44644 | 76 | 3.4 | 23 | 6.92 |
-| duiramp/spec/phase_timing/slow | 36290 | 76 | 2.8 | 19 | 6.73 |
-| duiramp/spec/phase_timing/typ | 41757 | 76 | 3.2 | 21 | 6.54 |
-| duiramp/spec/quantizer_decide/fast | 285243 | 31 | 8.8 | 57 | 6.47 |
-| duiramp/spec/quantizer_decide/slow | 279152 | 31 | 8.7 | 84 | 9.74 |
-| duiramp/spec/quantizer_decide/typ | 280973 | 31 | 8.7 | 59 | 6.77 |
-| duiramp/spec/ramp_timing/fast | 30116 | 64 | 1.9 | 13 | 6.58 |
-| duiramp/spec/ramp_timing/slow | 30738 | 64 | 2.0 | 13 | 6.68 |
-| duiramp/spec/ramp_timing/typ | 30345 | 64 | 1.9 | 13 | 6.63 |
-| duiramp/spec/source_ramp/fast | 6489 | 50 | 0.3 | 4 | 12.11 |
-| duiramp/spec/source_ramp/slow | 6441 | 50 | 0.3 | 4 | 12.26 |
-| duiramp/spec/source_ramp/typ | 6511 | 50 | 0.3 | 4 | 12.32 |
-| duiramp/spec/source_shared/fast | 100744 | 76 | 7.7 | 62 | 8.14 |
-| duiramp/spec/source_shared/slow | 95458 | 76 | 7.3 | 55 | 7.52 |
-| duiramp/spec/source_shared/typ | 96111 | 76 | 7.3 | 62 | 8.43 |
-| duiramp/spec/tracking/fast/blocks/array_lsb | 21706 | 98 | 2.1 | 23 | 10.93 |
-| duiramp/spec/tracking/fast/blocks/detector_delay | 8139 | 117 | 1.0 | 11 | 12.01 |
-| duiramp/spec/tracking/fast/blocks/detector_input | 364 | 109 | 0.0 | 0 | 10.33 |
-| duiramp/spec/tracking/fast/blocks/detector_noise | 1098 | 109 | 0.1 | 1 | 10.99 |
-| duiramp/spec/tracking/fast/blocks/phases | 43578 | 76 | 3.3 | 27 | 8.14 |
-| duiramp/spec/tracking/fast/blocks/quantizer | 98545 | 31 | 3.1 | 24 | 7.90 |
-| duiramp/spec/tracking/fast/blocks/sources | 5924 | 100 | 0.6 | 7 | 11.88 |
-| duiramp/spec/tracking/fast/tracking | 264206 | 557 | 147.2 | 1168 | 7.93 |
-| duiramp/spec/tracking/slow/blocks/array_lsb | 21775 | 98 | 2.1 | 16 | 7.39 |
-| duiramp/spec/tracking/slow/blocks/detector_delay | 8140 | 117 | 1.0 | 6 | 6.81 |
-| duiramp/spec/tracking/slow/blocks/detector_input | 812 | 109 | 0.1 | 1 | 6.12 |
-| duiramp/spec/tracking/slow/blocks/detector_noise | 2436 | 109 | 0.3 | 2 | 7.44 |
-| duiramp/spec/tracking/slow/blocks/phases | 46063 | 76 | 3.5 | 26 | 7.54 |
-| duiramp/spec/tracking/slow/blocks/quantizer | 96521 | 31 | 3.0 | 19 | 6.37 |
-| duiramp/spec/tracking/slow/blocks/sources | 10217 | 100 | 1.0 | 7 | 6.54 |
-| duiramp/spec/tracking/slow/tracking | 273059 | 557 | 152.1 | 1247 | 8.20 |
-| duiramp/spec/tracking/typ/blocks/array_lsb | 21651 | 98 | 2.1 | 15 | 6.86 |
-| duiramp/spec/tracking/typ/blocks/detector_delay | 8095 | 117 | 0.9 | 7 | 7.02 |
-| duiramp/spec/tracking/typ/blocks/detector_input | 452 | 109 | 0.0 | 0 | 5.88 |
-| duiramp/spec/tracking/typ/blocks/detector_noise | 1314 | 109 | 0.1 | 1 | 6.23 |
-| duiramp/spec/tracking/typ/blocks/phases | 43050 | 76 | 3.3 | 31 | 9.42 |
-| duiramp/spec/tracking/typ/blocks/quantizer | 96993 | 31 | 3.0 | 24 | 8.08 |
-| duiramp/spec/tracking/typ/blocks/sources | 5932 | 100 | 0.6 | 6 | 10.27 |
-| duiramp/spec/tracking/typ/tracking | 269991 | 557 | 150.4 | 1235 | 8.22 |
-| all 148 runs | | | 3462.9 | 31346 | 9.05 |
+| charge_source_n/spec/sink_current/fast | 2631 | 99 | 0.3 | 2 | 8.75 |
+| charge_source_n/spec/sink_current/slow | 2638 | 99 | 0.3 | 2 | 6.24 |
+| charge_source_n/spec/sink_current/typ | 2631 | 99 | 0.3 | 2 | 6.22 |
+| charge_source_p/spec/source_current/fast | 2644 | 91 | 0.2 | 2 | 8.06 |
+| charge_source_p/spec/source_current/slow | 2642 | 91 | 0.2 | 2 | 6.50 |
+| charge_source_p/spec/source_current/typ | 2633 | 91 | 0.2 | 2 | 7.91 |
+| correction_array/faults/array_unit_doubled/run/spec/array_lsb/fast | 27174 | 154 | 4.2 | 34 | 8.16 |
+| correction_array/faults/array_unit_doubled/run/spec/array_lsb/slow | 26280 | 154 | 4.0 | 38 | 9.49 |
+| correction_array/faults/array_unit_doubled/run/spec/array_lsb/typ | 26486 | 154 | 4.1 | 31 | 7.71 |
+| correction_array/spec/array_lsb/fast | 27115 | 154 | 4.2 | 33 | 7.94 |
+| correction_array/spec/array_lsb/slow | 26257 | 154 | 4.0 | 38 | 9.49 |
+| correction_array/spec/array_lsb/typ | 26489 | 154 | 4.1 | 31 | 7.69 |
+| crossing_detector/spec/detector_step/fast | 5979 | 195 | 1.2 | 10 | 8.34 |
+| crossing_detector/spec/detector_step/slow | 6333 | 195 | 1.2 | 9 | 7.32 |
+| crossing_detector/spec/detector_step/typ | 6379 | 195 | 1.2 | 10 | 8.22 |
+| duiramp/faults/array_strap_swapped/run/spec/calibration/fast | 145918 | 592 | 86.4 | 769 | 8.90 |
+| duiramp/faults/array_strap_swapped/run/spec/calibration/slow | 153100 | 592 | 90.6 | 836 | 9.23 |
+| duiramp/faults/array_strap_swapped/run/spec/calibration/typ | 145945 | 592 | 86.4 | 840 | 9.72 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/array_lsb | 27282 | 118 | 3.2 | 27 | 8.48 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/detector_delay | 7902 | 121 | 1.0 | 7 | 7.83 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/detector_input | 566 | 113 | 0.1 | 1 | 10.35 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 2 | 9.59 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/phases | 43578 | 76 | 3.3 | 23 | 6.80 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/quantizer | 98545 | 31 | 3.1 | 20 | 6.67 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/sources | 5946 | 100 | 0.6 | 4 | 7.14 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/array_lsb | 26315 | 118 | 3.1 | 30 | 9.71 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/detector_delay | 7828 | 121 | 0.9 | 7 | 7.09 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/detector_input | 810 | 113 | 0.1 | 1 | 6.26 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/detector_noise | 2842 | 113 | 0.3 | 2 | 6.80 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/phases | 46063 | 76 | 3.5 | 24 | 6.91 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/quantizer | 96521 | 31 | 3.0 | 19 | 6.44 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/sources | 10210 | 100 | 1.0 | 10 | 9.82 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/array_lsb | 26621 | 118 | 3.1 | 28 | 8.98 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/detector_delay | 7690 | 121 | 0.9 | 7 | 7.39 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 5.99 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 6.96 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/phases | 43050 | 76 | 3.3 | 22 | 6.71 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/quantizer | 96993 | 31 | 3.0 | 20 | 6.59 |
+| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/sources | 5950 | 100 | 0.6 | 5 | 7.67 |
+| duiramp/spec/bias_op/fast | 7182 | 96 | 0.7 | 7 | 10.34 |
+| duiramp/spec/bias_op/slow | 7616 | 96 | 0.7 | 6 | 7.82 |
+| duiramp/spec/bias_op/typ | 7453 | 96 | 0.7 | 6 | 8.81 |
+| duiramp/spec/bootstrap_track/fast | 21093 | 44 | 0.9 | 6 | 6.90 |
+| duiramp/spec/bootstrap_track/slow | 21276 | 44 | 0.9 | 6 | 6.47 |
+| duiramp/spec/bootstrap_track/typ | 21137 | 44 | 0.9 | 6 | 6.87 |
+| duiramp/spec/calibration/fast | 154085 | 592 | 91.2 | 1093 | 11.98 |
+| duiramp/spec/calibration/fast_sample_1 | 156063 | 592 | 92.4 | 899 | 9.73 |
+| duiramp/spec/calibration/fast_sample_2 | 155716 | 592 | 92.2 | 1024 | 11.10 |
+| duiramp/spec/calibration/slow | 155028 | 592 | 91.8 | 1049 | 11.42 |
+| duiramp/spec/calibration/slow_sample_1 | 154400 | 592 | 91.4 | 906 | 9.92 |
+| duiramp/spec/calibration/slow_sample_2 | 156442 | 592 | 92.6 | 911 | 9.84 |
+| duiramp/spec/calibration/typ | 156950 | 592 | 92.9 | 1096 | 11.80 |
+| duiramp/spec/cmfb_step/fast | 82636 | 572 | 47.3 | 450 | 9.51 |
+| duiramp/spec/cmfb_step/slow | 81276 | 572 | 46.5 | 559 | 12.02 |
+| duiramp/spec/cmfb_step/typ | 82670 | 572 | 47.3 | 511 | 10.80 |
+| duiramp/spec/cmfb_unit/fast | 83053 | 27 | 2.2 | 15 | 6.70 |
+| duiramp/spec/cmfb_unit/slow | 83788 | 27 | 2.3 | 16 | 6.91 |
+| duiramp/spec/cmfb_unit/typ | 82295 | 27 | 2.2 | 15 | 6.80 |
+| duiramp/spec/cosim_logic/fast | 32000 | 48 | 1.5 | 10 | 6.57 |
+| duiramp/spec/cosim_logic/slow | 31891 | 48 | 1.5 | 11 | 7.36 |
+| duiramp/spec/cosim_logic/typ | 31456 | 48 | 1.5 | 10 | 6.93 |
+| duiramp/spec/detector_delay/slow_temp_-40 | 5812 | 121 | 0.7 | 7 | 10.50 |
+| duiramp/spec/detector_delay/slow_temp_85 | 5715 | 121 | 0.7 | 6 | 8.82 |
+| duiramp/spec/detector_noise/fast | 1981 | 113 | 0.2 | 2 | 8.37 |
+| duiramp/spec/detector_noise/slow | 2849 | 113 | 0.3 | 3 | 7.93 |
+| duiramp/spec/detector_noise/typ | 1337 | 113 | 0.2 | 2 | 13.07 |
+| duiramp/spec/detector_offset/fast_sample_1 | 22850 | 113 | 2.6 | 20 | 7.79 |
+| duiramp/spec/detector_offset/fast_sample_10 | 22806 | 113 | 2.6 | 20 | 7.63 |
+| duiramp/spec/detector_offset/fast_sample_11 | 22904 | 113 | 2.6 | 20 | 7.81 |
+| duiramp/spec/detector_offset/fast_sample_12 | 22800 | 113 | 2.6 | 20 | 7.59 |
+| duiramp/spec/detector_offset/fast_sample_13 | 22853 | 113 | 2.6 | 19 | 7.55 |
+| duiramp/spec/detector_offset/fast_sample_14 | 22732 | 113 | 2.6 | 21 | 8.18 |
+| duiramp/spec/detector_offset/fast_sample_15 | 22680 | 113 | 2.6 | 24 | 9.28 |
+| duiramp/spec/detector_offset/fast_sample_16 | 22924 | 113 | 2.6 | 19 | 7.52 |
+| duiramp/spec/detector_offset/fast_sample_2 | 22771 | 113 | 2.6 | 20 | 7.64 |
+| duiramp/spec/detector_offset/fast_sample_3 | 22951 | 113 | 2.6 | 26 | 10.08 |
+| duiramp/spec/detector_offset/fast_sample_4 | 22938 | 113 | 2.6 | 22 | 8.32 |
+| duiramp/spec/detector_offset/fast_sample_5 | 22871 | 113 | 2.6 | 21 | 8.30 |
+| duiramp/spec/detector_offset/fast_sample_6 | 22720 | 113 | 2.6 | 22 | 8.74 |
+| duiramp/spec/detector_offset/fast_sample_7 | 22605 | 113 | 2.6 | 21 | 8.16 |
+| duiramp/spec/detector_offset/fast_sample_8 | 22859 | 113 | 2.6 | 20 | 7.67 |
+| duiramp/spec/detector_offset/fast_sample_9 | 22837 | 113 | 2.6 | 20 | 7.84 |
+| duiramp/spec/detector_offset/slow_sample_1 | 21777 | 113 | 2.5 | 24 | 9.60 |
+| duiramp/spec/detector_offset/slow_sample_10 | 21580 | 113 | 2.4 | 28 | 11.34 |
+| duiramp/spec/detector_offset/slow_sample_11 | 21896 | 113 | 2.5 | 27 | 10.79 |
+| duiramp/spec/detector_offset/slow_sample_12 | 21773 | 113 | 2.5 | 26 | 10.75 |
+| duiramp/spec/detector_offset/slow_sample_13 | 21846 | 113 | 2.5 | 19 | 7.87 |
+| duiramp/spec/detector_offset/slow_sample_14 | 21699 | 113 | 2.5 | 20 | 8.01 |
+| duiramp/spec/detector_offset/slow_sample_15 | 21688 | 113 | 2.5 | 19 | 7.80 |
+| duiramp/spec/detector_offset/slow_sample_16 | 21431 | 113 | 2.4 | 25 | 10.39 |
+| duiramp/spec/detector_offset/slow_sample_2 | 21578 | 113 | 2.4 | 32 | 13.14 |
+| duiramp/spec/detector_offset/slow_sample_3 | 21609 | 113 | 2.4 | 33 | 13.31 |
+| duiramp/spec/detector_offset/slow_sample_4 | 21628 | 113 | 2.4 | 21 | 8.74 |
+| duiramp/spec/detector_offset/slow_sample_5 | 21664 | 113 | 2.4 | 19 | 7.61 |
+| duiramp/spec/detector_offset/slow_sample_6 | 21988 | 113 | 2.5 | 21 | 8.38 |
+| duiramp/spec/detector_offset/slow_sample_7 | 21897 | 113 | 2.5 | 31 | 12.50 |
+| duiramp/spec/detector_offset/slow_sample_8 | 21985 | 113 | 2.5 | 23 | 9.34 |
+| duiramp/spec/detector_offset/slow_sample_9 | 21922 | 113 | 2.5 | 24 | 9.71 |
+| duiramp/spec/detector_offset/typ_sample_1 | 22397 | 113 | 2.5 | 19 | 7.36 |
+| duiramp/spec/detector_offset/typ_sample_10 | 22214 | 113 | 2.5 | 18 | 7.28 |
+| duiramp/spec/detector_offset/typ_sample_11 | 22259 | 113 | 2.5 | 18 | 7.31 |
+| duiramp/spec/detector_offset/typ_sample_12 | 22318 | 113 | 2.5 | 19 | 7.34 |
+| duiramp/spec/detector_offset/typ_sample_13 | 22353 | 113 | 2.5 | 20 | 7.77 |
+| duiramp/spec/detector_offset/typ_sample_14 | 22409 | 113 | 2.5 | 19 | 7.55 |
+| duiramp/spec/detector_offset/typ_sample_15 | 22249 | 113 | 2.5 | 19 | 7.58 |
+| duiramp/spec/detector_offset/typ_sample_16 | 22317 | 113 | 2.5 | 19 | 7.53 |
+| duiramp/spec/detector_offset/typ_sample_2 | 22379 | 113 | 2.5 | 19 | 7.70 |
+| duiramp/spec/detector_offset/typ_sample_3 | 22173 | 113 | 2.5 | 19 | 7.39 |
+| duiramp/spec/detector_offset/typ_sample_4 | 22049 | 113 | 2.5 | 17 | 7.01 |
+| duiramp/spec/detector_offset/typ_sample_5 | 22232 | 113 | 2.5 | 30 | 11.99 |
+| duiramp/spec/detector_offset/typ_sample_6 | 22323 | 113 | 2.5 | 18 | 7.02 |
+| duiramp/spec/detector_offset/typ_sample_7 | 22283 | 113 | 2.5 | 23 | 8.97 |
+| duiramp/spec/detector_offset/typ_sample_8 | 22482 | 113 | 2.5 | 19 | 7.58 |
+| duiramp/spec/detector_offset/typ_sample_9 | 22257 | 113 | 2.5 | 19 | 7.60 |
+| duiramp/spec/model_fast/fast/blocks/array_lsb | 27282 | 118 | 3.2 | 40 | 12.32 |
+| duiramp/spec/model_fast/fast/blocks/detector_delay | 7911 | 121 | 1.0 | 11 | 11.98 |
+| duiramp/spec/model_fast/fast/blocks/detector_input | 566 | 113 | 0.1 | 1 | 13.74 |
+| duiramp/spec/model_fast/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 2 | 7.44 |
+| duiramp/spec/model_fast/fast/blocks/phases | 43578 | 76 | 3.3 | 28 | 8.43 |
+| duiramp/spec/model_fast/fast/blocks/quantizer | 98545 | 31 | 3.1 | 26 | 8.49 |
+| duiramp/spec/model_fast/fast/blocks/sources | 5924 | 100 | 0.6 | 5 | 8.92 |
+| duiramp/spec/model_fast/slow/blocks/array_lsb | 26315 | 118 | 3.1 | 47 | 15.02 |
+| duiramp/spec/model_fast/slow/blocks/detector_delay | 7830 | 121 | 0.9 | 10 | 10.25 |
+| duiramp/spec/model_fast/slow/blocks/detector_input | 812 | 113 | 0.1 | 1 | 9.19 |
+| duiramp/spec/model_fast/slow/blocks/detector_noise | 2849 | 113 | 0.3 | 3 | 8.88 |
+| duiramp/spec/model_fast/slow/blocks/phases | 46063 | 76 | 3.5 | 25 | 7.27 |
+| duiramp/spec/model_fast/slow/blocks/quantizer | 96521 | 31 | 3.0 | 23 | 7.53 |
+| duiramp/spec/model_fast/slow/blocks/sources | 10217 | 100 | 1.0 | 12 | 11.70 |
+| duiramp/spec/model_fast/typ/blocks/array_lsb | 26621 | 118 | 3.1 | 35 | 11.16 |
+| duiramp/spec/model_fast/typ/blocks/detector_delay | 7690 | 121 | 0.9 | 9 | 9.43 |
+| duiramp/spec/model_fast/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 6.81 |
+| duiramp/spec/model_fast/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 7.57 |
+| duiramp/spec/model_fast/typ/blocks/phases | 43050 | 76 | 3.3 | 28 | 8.49 |
+| duiramp/spec/model_fast/typ/blocks/quantizer | 96993 | 31 | 3.0 | 29 | 9.50 |
+| duiramp/spec/model_fast/typ/blocks/sources | 5932 | 100 | 0.6 | 6 | 9.78 |
+| duiramp/spec/model_slow/fast/blocks/array_lsb | 27282 | 118 | 3.2 | 38 | 11.71 |
+| duiramp/spec/model_slow/fast/blocks/detector_delay | 11993 | 121 | 1.5 | 17 | 11.99 |
+| duiramp/spec/model_slow/fast/blocks/detector_input | 566 | 113 | 0.1 | 0 | 6.20 |
+| duiramp/spec/model_slow/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 2 | 8.37 |
+| duiramp/spec/model_slow/fast/blocks/phases | 163576 | 76 | 12.4 | 115 | 9.28 |
+| duiramp/spec/model_slow/fast/blocks/quantizer | 98545 | 31 | 3.1 | 23 | 7.50 |
+| duiramp/spec/model_slow/fast/blocks/sources | 4794 | 100 | 0.5 | 6 | 12.52 |
+| duiramp/spec/model_slow/slow/blocks/array_lsb | 26315 | 118 | 3.1 | 44 | 14.07 |
+| duiramp/spec/model_slow/slow/blocks/detector_delay | 11681 | 121 | 1.4 | 16 | 11.12 |
+| duiramp/spec/model_slow/slow/blocks/detector_input | 812 | 113 | 0.1 | 1 | 12.26 |
+| duiramp/spec/model_slow/slow/blocks/detector_noise | 2849 | 113 | 0.3 | 2 | 7.37 |
+| duiramp/spec/model_slow/slow/blocks/phases | 166070 | 76 | 12.6 | 111 | 8.81 |
+| duiramp/spec/model_slow/slow/blocks/quantizer | 96521 | 31 | 3.0 | 23 | 7.76 |
+| duiramp/spec/model_slow/slow/blocks/sources | 7972 | 100 | 0.8 | 11 | 14.08 |
+| duiramp/spec/model_slow/typ/blocks/array_lsb | 26621 | 118 | 3.1 | 39 | 12.47 |
+| duiramp/spec/model_slow/typ/blocks/detector_delay | 11597 | 121 | 1.4 | 18 | 12.63 |
+| duiramp/spec/model_slow/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 6.36 |
+| duiramp/spec/model_slow/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 8.29 |
+| duiramp/spec/model_slow/typ/blocks/phases | 163043 | 76 | 12.4 | 114 | 9.20 |
+| duiramp/spec/model_slow/typ/blocks/quantizer | 96993 | 31 | 3.0 | 25 | 8.47 |
+| duiramp/spec/model_slow/typ/blocks/sources | 4671 | 100 | 0.5 | 4 | 8.95 |
+| duiramp/spec/modulator_fast/fast | 357553 | 835 | 298.6 | 3161 | 10.59 |
+| duiramp/spec/modulator_fast/fast_sample_1 | 352081 | 835 | 294.0 | 2956 | 10.05 |
+| duiramp/spec/modulator_fast/fast_sample_2 | 357590 | 835 | 298.6 | 3263 | 10.93 |
+| duiramp/spec/modulator_fast/slow | 326999 | 835 | 273.0 | 3039 | 11.13 |
+| duiramp/spec/modulator_fast/slow_sample_1 | 330436 | 835 | 275.9 | 3065 | 11.11 |
+| duiramp/spec/modulator_fast/slow_sample_2 | 322459 | 835 | 269.3 | 2844 | 10.56 |
+| duiramp/spec/modulator_fast/typ | 351180 | 835 | 293.2 | 3208 | 10.94 |
+| duiramp/spec/modulator_slow/typ | 206116 | 835 | 172.1 | 1976 | 11.48 |
+| duiramp/spec/phase_timing/fast | 44644 | 76 | 3.4 | 24 | 7.16 |
+| duiramp/spec/phase_timing/slow | 36290 | 76 | 2.8 | 19 | 6.85 |
+| duiramp/spec/phase_timing/typ | 41757 | 76 | 3.2 | 22 | 7.00 |
+| duiramp/spec/quantizer_decide/fast | 285243 | 31 | 8.8 | 67 | 7.54 |
+| duiramp/spec/quantizer_decide/slow | 279152 | 31 | 8.7 | 63 | 7.26 |
+| duiramp/spec/quantizer_decide/typ | 280973 | 31 | 8.7 | 58 | 6.67 |
+| duiramp/spec/ramp_timing/fast | 30116 | 64 | 1.9 | 12 | 6.48 |
+| duiramp/spec/ramp_timing/slow | 30738 | 64 | 2.0 | 15 | 7.73 |
+| duiramp/spec/ramp_timing/typ | 30345 | 64 | 1.9 | 13 | 6.79 |
+| duiramp/spec/source_ramp/fast | 6489 | 50 | 0.3 | 2 | 7.59 |
+| duiramp/spec/source_ramp/slow | 6441 | 50 | 0.3 | 2 | 7.35 |
+| duiramp/spec/source_ramp/typ | 6511 | 50 | 0.3 | 2 | 7.24 |
+| duiramp/spec/source_shared/fast | 100744 | 76 | 7.7 | 73 | 9.49 |
+| duiramp/spec/source_shared/slow | 95458 | 76 | 7.3 | 52 | 7.18 |
+| duiramp/spec/source_shared/typ | 96111 | 76 | 7.3 | 66 | 9.04 |
+| duiramp/spec/tracking/fast/blocks/array_lsb | 27282 | 118 | 3.2 | 25 | 7.90 |
+| duiramp/spec/tracking/fast/blocks/detector_delay | 7911 | 121 | 1.0 | 7 | 7.14 |
+| duiramp/spec/tracking/fast/blocks/detector_input | 566 | 113 | 0.1 | 0 | 5.89 |
+| duiramp/spec/tracking/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 1 | 6.48 |
+| duiramp/spec/tracking/fast/blocks/phases | 43578 | 76 | 3.3 | 23 | 6.83 |
+| duiramp/spec/tracking/fast/blocks/quantizer | 98545 | 31 | 3.1 | 20 | 6.65 |
+| duiramp/spec/tracking/fast/blocks/sources | 5924 | 100 | 0.6 | 4 | 7.00 |
+| duiramp/spec/tracking/fast/tracking | 260677 | 583 | 152.0 | 1552 | 10.21 |
+| duiramp/spec/tracking/slow/blocks/array_lsb | 26315 | 118 | 3.1 | 28 | 9.17 |
+| duiramp/spec/tracking/slow/blocks/detector_delay | 7830 | 121 | 0.9 | 7 | 7.64 |
+| duiramp/spec/tracking/slow/blocks/detector_input | 812 | 113 | 0.1 | 1 | 6.28 |
+| duiramp/spec/tracking/slow/blocks/detector_noise | 2849 | 113 | 0.3 | 2 | 6.87 |
+| duiramp/spec/tracking/slow/blocks/phases | 46063 | 76 | 3.5 | 22 | 6.37 |
+| duiramp/spec/tracking/slow/blocks/quantizer | 96521 | 31 | 3.0 | 19 | 6.28 |
+| duiramp/spec/tracking/slow/blocks/sources | 10217 | 100 | 1.0 | 7 | 7.09 |
+| duiramp/spec/tracking/slow/tracking | 267403 | 583 | 155.9 | 1590 | 10.20 |
+| duiramp/spec/tracking/typ/blocks/array_lsb | 26621 | 118 | 3.1 | 31 | 9.77 |
+| duiramp/spec/tracking/typ/blocks/detector_delay | 7690 | 121 | 0.9 | 7 | 7.34 |
+| duiramp/spec/tracking/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 6.90 |
+| duiramp/spec/tracking/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 7.08 |
+| duiramp/spec/tracking/typ/blocks/phases | 43050 | 76 | 3.3 | 21 | 6.35 |
+| duiramp/spec/tracking/typ/blocks/quantizer | 96993 | 31 | 3.0 | 19 | 6.29 |
+| duiramp/spec/tracking/typ/blocks/sources | 5932 | 100 | 0.6 | 4 | 7.44 |
+| duiramp/spec/tracking/typ/tracking | 264667 | 583 | 154.3 | 1475 | 9.56 |
+| all 203 runs | | | 4085.8 | 42450 | 10.39 |
 
-The sum is 3.46 billion device-iterations. The rows that existed before the model (everything
-but the model benches, the tracking bench and the charge-leg fault) take 2.86 billion against a
-budget of 2.0 billion, and the model's rows with their fault take 0.60 billion against 0.4
-(signoff/pending, simulation_budget). The seven modulator_fast runs take 1.96 billion, the three
-tracking runs 0.45 (150 million each: about 2700 Newton iterations a clock over 100 clocks on 557
-devices) and their block decks 0.03, modulator_slow 0.16, the calibration bench 0.26 and the strap
-fault's reruns of it 0.24, cmfb_step 0.14, model_fast and model_slow 0.09, the charge-leg fault's
-reruns 0.03 and the block benches together 0.09. The run took 92 minutes of wall time from
-`.ci/run` to its last line, and 31346 CPU seconds in ngspice, 9.1 us a device-iteration on this
-machine with eight runs sharing its 8 cores.
+The sum is 4.09 billion device-iterations, 0.62 billion more than on d46e2e1. The new rows take
+0.49 billion of it: residual_mismatch's four calibration runs 0.37 and detector_offset's 48 draws
+0.12. The rest comes from the larger netlists (835 MOS devices a modulator against 787, 592 in the
+calibration bench against 546: the sign stage, the array's unit cells and half step, and the
+detector copy that gives the calibration benches their gain). The seven modulator_fast runs take
+2.00 billion, the three tracking runs 0.46 and their block decks 0.03, modulator_slow 0.17, the
+calibration bench's seven runs 0.64 and the strap fault's reruns 0.26, cmfb_step 0.14,
+model_fast and model_slow 0.10, the charge-leg fault's reruns 0.03 and the block benches together
+0.11. The run took 123 minutes of wall time from `.ci/run` to its last line and 42450 CPU seconds
+in ngspice, 10.4 us a device-iteration. Scaled from the 92 minutes of the run on d46e2e1, which had the
+machine to itself, the same sum would take about 110 minutes, close to CI's limit of 120.
 
 Against each line of the project's simulation budget, in the same run:
 
 | item | budget | this run |
 |---|---|---|
-| whole sign-off before the model, device-iterations | at most 2.0 billion | 2.86 billion, missed |
-| the model's rows and their fault, device-iterations | at most 0.4 billion more | 0.60 billion, missed |
-| any single run, device-iterations | at most 0.35 billion | 0.29 billion (modulator_fast, fast sample 2) |
-| whole sign-off on 8 cores, wall time | at most 60 minutes | 92 minutes, missed |
-| any single run, CPU | at most 40 minutes | 46 minutes (modulator_fast, typ), missed |
-| modulator_fast at typical, Newton iterations a clock | at most 2100 | 1982 (364704 over 184 clocks) |
-| modulator_fast at typical, CPU a clock | at most 15 s | 14.9 s |
-| calibration bench at slow, Newton iterations a clock | at most 1600 | 2193 (157890 over 72 clocks), missed |
-| calibration bench at typical, CPU a clock | at most 8 s | 11.2 s, missed |
+| whole sign-off before the model, device-iterations | at most 2.0 billion | 3.46 billion with the new rows, missed |
+| the model's rows and their fault, device-iterations | at most 0.4 billion more | 0.63 billion, missed |
+| any single run, device-iterations | at most 0.35 billion | 0.30 billion (modulator_fast, fast sample 2) |
+| whole sign-off on 8 cores, wall time | at most 60 minutes | 123 minutes on a shared machine, missed |
+| any single run, CPU | at most 40 minutes | 54 minutes (modulator_fast, fast sample 2), missed |
+| modulator_fast at typical, Newton iterations a clock | at most 2100 | 1909 (351180 over 184 clocks) |
+| modulator_fast at typical, CPU a clock | at most 15 s | 17.4 s, missed |
+| calibration bench at slow, Newton iterations a clock | at most 1600 | 2153 (155028 over 72 clocks), missed |
+| calibration bench at typical, CPU a clock | at most 8 s | 15.2 s, missed |
 
 What has been done for the budget, each with its effect:
 
