@@ -1,5 +1,7 @@
 """Clocks for the first integrator's output common mode to settle after its CMFB state is kicked."""
 
+import sys
+
 import numpy as np
 
 from duiramp.waveforms import WaveformError, crossings, post, sample, settled_from
@@ -35,11 +37,9 @@ def figures(wave, vdd, cpu_seconds):
         raise WaveformError(f"the kick moved vbpc by {(state[1] - state[0]) * 1e3:.1f} mV, less than {STEP * 1e3:.0f} mV")
 
     vcm_at_ends = sample(time, wave["vcm"], ends)
-    settled = settled_from(ends, cm, vcm_at_ends, BAND, TAIL)
     final = cm[-TAIL:].mean()
     vcm = vcm_at_ends[-TAIL:].mean()
-    return {
-        "settle_clocks": float(np.count_nonzero(ends < settled)),
+    found = {
         "kick_mv": float((state[1] - state[0]) * 1e3),
         "cm_peak_mv": float(np.max(np.abs(cm - final)) * 1e3),
         "cm_final_v": float(final),
@@ -47,6 +47,16 @@ def figures(wave, vdd, cpu_seconds):
         "cm_before_v": float(before),
         "cpu_s_per_clock": cpu_seconds / (time[-1] / period),
     }
+
+    # A common mode that never stays in the band gets no settling figure, and the row fails on it;
+    # the rest is still printed, so that the miss can be read.
+    try:
+        settled = settled_from(ends, cm, vcm_at_ends, BAND, TAIL)
+    except WaveformError as error:
+        print(f"cmfb_run: common mode {error}, so settle_clocks is not printed", file=sys.stderr)
+        return found
+    found["settle_clocks"] = float(np.count_nonzero(ends < settled))
+    return found
 
 
 if __name__ == "__main__":

@@ -51,8 +51,9 @@ def test_common_mode_error_follows_vcm():
 
 @pytest.mark.parametrize("error", [0.015, -0.015])
 def test_common_mode_beside_vcm_never_settles(error):
-    with pytest.raises(WaveformError):
-        figures(record(error=error), VDD, 800.0)
+    result = figures(record(error=error), VDD, 800.0)
+    assert "settle_clocks" not in result
+    assert result["cm_error_mv"] == pytest.approx(error * 1e3, abs=0.01)
 
 
 def test_missing_vcm_fails():
@@ -73,11 +74,11 @@ def test_no_kick_fails():
 
 
 def test_unsettled_fails():
-    with pytest.raises(WaveformError):
-        figures(record(settle_clocks=200, jump=0.5), VDD, 800.0)
+    assert "settle_clocks" not in figures(record(settle_clocks=200, jump=0.5), VDD, 800.0)
 
 
 def test_a_step_that_never_returns_never_settles():
     """A CMFB with no feedback: the common mode steps by 200 mV at the kick and parks there."""
-    with pytest.raises(WaveformError):
-        figures(record(settle_clocks=1e9, jump=0.2), VDD, 800.0)
+    result = figures(record(settle_clocks=1e9, jump=0.2), VDD, 800.0)
+    assert "settle_clocks" not in result
+    assert abs(result["cm_error_mv"]) == pytest.approx(200, abs=0.01)
