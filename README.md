@@ -365,7 +365,7 @@ stands and one block row at the three corners:
 
 | cell | area, um2 | block row | bench |
 |---|---|---|---|
-| crossing_detector | 4251 | detector_step, 1.5 ns at most | benches/detector_step.sp |
+| crossing_detector | 15053 | detector_step, 1.5 ns at most | benches/detector_step.sp |
 | charge_source_p | 598 | source_current, 36.4 uA at least | benches/source_current.sp |
 | charge_source_n | 525 | sink_current, 36.4 uA at least | benches/sink_current.sp |
 | correction_array | 7260 | array_lsb (dnl_lsb over every code), 1 LSB at most; array_unit_step, 1.75 to 3 mV | benches/array_lsb.sp |
@@ -373,6 +373,12 @@ stands and one block row at the three corners:
 ![detector](doc/layout_crossing_detector.png) ![array](doc/layout_correction_array.png)
 
 ![p source](doc/layout_charge_source_p.png) ![n sink](doc/layout_charge_source_n.png)
+
+The detector holds its sign stage left of the input pair, which is drawn ABBA BAAB with dummies,
+and a spare track runs between the preamp outputs (2.7 fF between them against 15.6 fF in the first
+drawing). Extracted, it reads 1.34 and 1.42 ns at slow, -40 and 85 C, in detector_delay, and
+detector_step 1.40, 1.47 and 1.42 ns (typ, slow, fast) in its own configuration, in the CI-style
+run on 3aa34e5.
 
 The array is drawn from equal unit cells (each unit two 1.145 um MIMs in series, bit k 2^k units
 sharing one mid node, and a half-step unit of four MIMs in series). Two rows of 33 columns are
