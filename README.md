@@ -249,7 +249,7 @@ integrator's code walking down from 32 and freezing at 26 after four reversals c
 | cell | file | bench |
 |---|---|---|
 | bootstrap_switch | cells/bootstrap_switch.spice | benches/bootstrap_track.sp |
-| crossing_detector | cells/crossing_detector.spice | benches/detector_delay.sp, benches/detector_noise.sp |
+| crossing_detector | cells/crossing_detector.spice | benches/detector_delay.sp, benches/detector_noise.sp, benches/detector_offset.sp |
 | charge_source_p, charge_source_n | cells/charge_source_p.spice, cells/charge_source_n.spice | benches/source_ramp.sp, benches/source_shared.sp |
 | correction_array | cells/correction_array.spice | benches/array_lsb.sp |
 | quantizer | cells/quantizer.spice | benches/quantizer_decide.sp |
