@@ -325,7 +325,8 @@ covers it; "not yet" means that the test does not exist in the project today.
        the detector's own balance point, and print the x difference and the static offset apart.
      - residual_mismatch (calibration bench, two fixed-seed samples at slow and fast, 3 mV);
        logic_bench checks the half step against its model; tests/test_calibration_run.py
-     - yes: the row runs in CI; its figures are in the README
+     - yes: in the CI-style run on 3aa34e5 residual_mismatch reads 2.51 and 1.86 mV (slow) and
+       0.75 and 1.04 mV (fast), and residual_overshoot 0.74, 2.14 and 0.54 mV (typ, slow, fast)
    * - D5
      - serious
      - The modulator's DC offset under mismatch is the first detector's static offset, which
@@ -336,8 +337,9 @@ covers it; "not yet" means that the test does not exist in the project today.
        balance point and gain printed apart; the detector_offset row holds its sigma over 16
        fixed-seed draws a corner to the 2 mV rms budget.
      - detector_offset; function_mismatch; make mismatch_sweep
-     - partly: detector_offset and function_mismatch run in CI; make mismatch_sweep has not been
-       run on this detector (signoff/pending)
+     - partly: in the CI-style run on 3aa34e5 detector_offset reads 1.80, 1.83 and 1.85 mV rms
+       (typ, slow, fast) and function_mismatch 5.98 and 1.87 mV (slow) and 0.96 and 3.46 mV (fast);
+       make mismatch_sweep has not been run on this detector (signoff/pending)
    * - D6
      - moderate
      - array_lsb's dnl_lsb never applies the 31 to 32 step, and the array is drawn as one scaled
