@@ -399,7 +399,7 @@ not, because the search finds a lower code (1.19 mV at typ, 0.57 mV at slow with
 The sign-off tool `signoff` must be on the PATH, with ngspice 45, Icarus Verilog 13, Verilator 5,
 OpenROAD and yosys, OpenROAD-flow-scripts under $FLOW_HOME, the IHP
 SG13G2 kit under $PDK_ROOT and a Python with the klayout module named by $PYTHON_EXE. Only a last line of SIGNOFF PASS means that the design is signed off;
-SIGNOFF OPEN means that everything that failed stands in signoff/pending. Four planted faults
+SIGNOFF OPEN means that everything that failed stands in signoff/pending. Five planted faults
 are [[fault]] entries, each a patch in tests/faults/:
 
 | fault | slip | row that must catch it |
@@ -408,6 +408,7 @@ are [[fault]] entries, each a patch in tests/faults/:
 | charge_leg_narrow | the bias's fast-speed charge leg drawn a third as wide | sndr_fast (model) |
 | reversal_count_off_by_one | the search ends on its fifth reversal | logic_bench |
 | detector_pair_drain_swapped | two input-pair drains wired to the wrong output in the layout script | crossing_detector's LVS |
+| array_unit_doubled | every unit MIM of the correction array drawn at twice its area | array_unit_step (correction_array's configuration) |
 
 ```
 ./setup.sh      # make, pytest and numpy; checks the tools and the flow; builds the RTL for co-simulation
