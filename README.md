@@ -162,10 +162,17 @@ The old search and latch read up to 4.71 mV in three samples a corner (b42e3c1).
 the nominal run's five timeouts fall in the entry clocks and in clocks 6 to 8 after the release,
 where the code holds at 30, long before it settles; we have not traced them yet.
 
+The calibration half of the mismatch sweep (`signoff sim sweeps/duiramp_long.toml calibration
+--corner typ,slow,fast --samples 3` on 5ea7d31, the circuit of 3aa34e5) read these residuals against
+the balance point, in mV: typ 1.76, 1.34 and 0.65; slow 2.51, 1.86 and 1.40; fast 0.75, 1.04 and
+0.23. Every sample is within 3 mV. The x differences themselves read up to 5.77 mV (typ sample 1,
+static offset -6.98 mV), which is the detector's offset and moves only the modulator's offset. The
+modulator_fast half of the sweep has not been run on this detector.
+
 detector_offset runs benches/detector_offset.sp with 16 fixed-seed draws a corner. Its sigma was
 1.80, 1.83 and 1.85 mV (typ, slow, fast) on the extracted detector in `signoff sim` runs on the
 detector's own branch (0eb8dfe), of which the preamp's balance point alone gives 1.66, 1.75 and
-1.57 mV. `make mismatch_sweep` has not been run on this detector.
+1.57 mV.
 
 ### Speed change, C1 settling, crossings and trim drift
 
