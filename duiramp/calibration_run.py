@@ -19,12 +19,12 @@ GAIN_SETTLE = 20e-9   # the copy's output is read this long before its input ste
 LINEAR = 20e-3        # x difference up to which the latch inputs follow it linearly
 
 
-def code_per_clock(wave, vdd, times):
-    """The array code in steps; an ended search adds its half step."""
+def code_per_clock(wave, vdd, times, prefix="k"):
+    """The array code in steps from the vectors prefix0 to prefix5; an ended search adds its half step (prefixh)."""
     code = np.zeros(len(times))
     for bit in range(BITS):
-        code += (sample(wave["time"], wave[f"k{bit}"], times) > vdd / 2) * 2.0**bit
-    return code + 0.5 * (sample(wave["time"], wave["kh"], times) > vdd / 2)
+        code += (sample(wave["time"], wave[f"{prefix}{bit}"], times) > vdd / 2) * 2.0**bit
+    return code + 0.5 * (sample(wave["time"], wave[f"{prefix}h"], times) > vdd / 2)
 
 
 def detector_gain(wave):

@@ -5,19 +5,11 @@ import sys
 import numpy as np
 
 from duiramp.bitstream import dc_error_mv
-from duiramp.calibration_run import BITS
+from duiramp.calibration_run import code_per_clock
 from duiramp.modulator_run import RECORD, SKIP
 from duiramp.waveforms import WaveformError, crossings, post, sample
 
 END = 0.02            # residuals are read this fraction of a clock before their transfer ends
-
-
-def codes(wave, vdd, prefix, times):
-    """Array codes in steps, with the half step of an ended search."""
-    code = np.zeros(len(times))
-    for bit in range(BITS):
-        code += (sample(wave["time"], wave[f"{prefix}{bit}"], times) > vdd / 2) * 2.0**bit
-    return code + 0.5 * (sample(wave["time"], wave[f"{prefix}h"], times) > vdd / 2)
 
 
 def high(wave, vdd, name, times):
@@ -34,7 +26,7 @@ def settled_residual(wave, vdd, prefix, phase, plus, minus, start, stop, period)
     ends = ends[(ends > start) & (ends < stop)] - END * period
     if ends.size == 0:
         raise WaveformError(f"no transfer of {phase} between the change and cal_done")
-    code = codes(wave, vdd, prefix, ends)
+    code = code_per_clock(wave, vdd, ends, prefix)
     calibrating = high(wave, vdd, "cal", ends) & ~high(wave, vdd, "short", ends)
     changes = np.nonzero(np.diff(code))[0]
     first = changes[-1] + 1 if changes.size else 0
@@ -81,10 +73,10 @@ def figures(wave, vdd, cpu_seconds):
 
     # Codes before and after, and the calibration error flag on either side
     just_before = change - 0.05 * slow_period
-    found["code1_before"] = float(codes(wave, vdd, "a", [just_before])[0])
-    found["code2_before"] = float(codes(wave, vdd, "b", [just_before])[0])
-    found["code1_after"] = float(codes(wave, vdd, "a", [redone])[0])
-    found["code2_after"] = float(codes(wave, vdd, "b", [redone])[0])
+    found["code1_before"] = float(code_per_clock(wave, vdd, [just_before], "a")[0])
+    found["code2_before"] = float(code_per_clock(wave, vdd, [just_before], "b")[0])
+    found["code1_after"] = float(code_per_clock(wave, vdd, [redone], "a")[0])
+    found["code2_after"] = float(code_per_clock(wave, vdd, [redone], "b")[0])
     found["cal_error_before"] = float(np.any(high(wave, vdd, "cal_error", slow_edges[slow_edges > before[0]])))
     later = fast_edges[fast_edges > change]
     found["cal_error_after"] = float(np.any(high(wave, vdd, "cal_error", later)))
