@@ -117,6 +117,7 @@ def figures(wave, vdd, cpu_seconds):
         if slope < 0:
             found["y1_five_tau_mv"] = float((FIVE * tau - offset) / slope * 1e3)
     found["cpu_s"] = cpu_seconds
+    found["cpu_s_per_clock"] = cpu_seconds / rising.size
     return found
 
 

@@ -126,6 +126,7 @@ def figures(wave, vdd, cpu_seconds):
     found["record_clocks"] = float(RECORD)
     found["dc_error_mv"] = dc_error_mv(bits, vin, vref, RECORD)
     found["cpu_s"] = cpu_seconds
+    found["cpu_s_per_clock"] = cpu_seconds / crossings(wave["time"], wave["clk"], vdd / 2, rising=True).size
     return found
 
 
