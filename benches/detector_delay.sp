@@ -1,4 +1,4 @@
-Crossing detector fed the slowest fast-speed slope through a real source, loaded by ramp_control and the sign latch
+Crossing detector fed 52 mV/ns differential at x through a real source, loaded by ramp_control and the sign latch
 * prints delay_ns (52 mV/ns), delay_slow_ns (13 mV/ns), offset_mv (static trip point), reset_ns, idet_ua, sign
 
 .param a0=-0.15 a1=0.214 t0=2n t1=16n rsrc=1k tend=16n

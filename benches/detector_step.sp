@@ -1,4 +1,4 @@
-Crossing detector alone, fed the slowest fast-speed slope, with its latch and ramp_control loads as MIMs
+Crossing detector alone, fed 52 mV/ns differential at x, with its latch and ramp_control loads as MIMs
 * prints delay_ns, idet_ua
 
 .param vx={vdd*5/8}
