@@ -385,6 +385,24 @@ Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME
 
 .. end of results
 
+Notes on the rows above:
+
+* residual_overshoot, residual_mismatch and overshoot_before_trim are read at the detector's
+  input. The residual is the largest differential x voltage at the end of a transfer, against the
+  detector's own balance point, on the first integrator in calibration mode at zero input over the
+  16 clocks after its search settles. overshoot_before_trim is the x difference itself just before
+  the array switches, once the sources are off. The overshoot at the integrator output is about
+  twice as large (Ctot/C2). In conversion residual_overshoot is not met: the second integrator's
+  residual exceeds 3 mV at typical and at the slow corner, and the first integrator's follows the
+  signal at 1.08 V.
+* sndr_fast at the slow corner, and sndr_fast_stretch with it, is a model figure. At the slow
+  corner the transistors fail the row, because the first integrator's error follows the signal
+  there, which the model does not show.
+* power_fast and power_slow: the calibration logic, which the benches keep in Icarus, is left
+  out. With it power_slow fails.
+* detector_delay is read at 52 mV/ns differential at x. In the modulator at the slow corner the x
+  slope is lower, so the delay there is longer.
+
 Curves
 ------
 
@@ -411,9 +429,10 @@ benches settle at about 35 and at 14 (calibration and calibration_slow_speed, ty
 .. image:: plots/detector_delay_corners.png
 
 The extracted detector's delay against the differential x slope at the three corners, from
-model_fast's block deck (``make delay_plot``, run on 742b64e). At the fast speed's own slope of
-about 50 mV/ns it reads 1.30 ns (typ), 1.34 ns (slow, -40 C) and 1.37 ns (fast, 85 C). The row
-itself is read by detector_delay at the slow corner at -40 and at 85 C.
+model_fast's block deck (``make delay_plot``, run on 742b64e). The middle point of each curve is
+the deck's drive of 52 mV/ns differential at x (about 50 mV/ns measured at the crossing), where it
+reads 1.30 ns (typ), 1.34 ns (slow, -40 C) and 1.37 ns (fast, 85 C). The row itself is read by
+detector_delay at the slow corner at -40 and at 85 C.
 
 .. image:: layout_crossing_detector.png
 .. image:: layout_correction_array.png
@@ -440,12 +459,15 @@ that the results table shows as pending are:
   in unit cells). Typical and fast settle in 4 clocks.
 * source_ramp_slope: 43.9 mV/ns at the slow corner against 44.7. Closing it needs more charge
   current, which the bias sets.
-* model_tracking: met at typical, missed at slow (the transistors time out where the model does
-  not) and at fast. The block parameters are still taken on 700 fF outputs and not on the
-  integrator's own output load.
+* model_tracking: 10.3 mV rms at typical and 83.9 mV at slow against 3 mV, and 1.09 mV at fast.
+  The block parameters are still taken on 700 fF outputs and not on the integrator's own output
+  load.
 
-power_slow is met with 1.5 uW to spare (0.598 mW), since the detector now draws 162 uA at typical
-against 103 uA before its sign stage (doc/design_notes.rst).
+Three rows that the table shows as met are not met outside their benches' conditions, as the notes
+beside the table say: residual_overshoot in conversion, sndr_fast at the slow corner on
+transistors, and power_slow with the calibration logic counted. Each stands in signoff/pending.
+power_slow reads 0.598 mW because the detector draws 162 uA at typical against 103 uA before its
+sign stage (doc/design_notes.rst).
 
 The runs that no row judges are in the README with their results: the speed change at typical,
 C1's settling at the slow corner (about one time constant left at y1 = +170 mV, where five are

@@ -1404,13 +1404,14 @@ Slow-speed power after the sign stage
 
 The detector with its sign stage, larger preamp tail and 40 uA second stage draws 162 uA at
 typical against 103 uA before (bias_op, idet_ua). With two detectors that is 0.14 mW more, and
-modulator_slow at typical reads 0.598 mW against the 0.6 mW row in the CI-style run on 3aa34e5, so
-power_slow is met with almost no margin.
+modulator_slow at typical reads 0.598 mW against the 0.6 mW row in the CI-style run on 3aa34e5.
+That figure leaves out the calibration logic, which the benches keep in Icarus, and with it
+power_slow fails.
 
 We looked at gating the sign stage off outside calibration. Its gates load the preamp outputs with
 more capacitance when it conducts (about 20 fF by hand, two thirds of the 8 um by 0.5 um pair's
 gate oxide, not simulated), so the trip path would be slower in calibration than in
 conversion, and the overshoot that calibration trims would not be the one in conversion. The sign
-stage therefore stays on. Two changes would give the margin back without touching the drawn cell:
-a detector bias that drops at the slow speed, where a transfer has four times the time, or a
-preset ladder at half its current in the slow speed. Neither is built.
+stage therefore stays on. Two changes would lower the slow speed's power without touching the
+drawn cell: a detector bias that drops at the slow speed, where a transfer has four times the
+time, or a preset ladder at half its current in the slow speed. Neither is built.

@@ -87,7 +87,8 @@ covers it; "not yet" means that the test does not exist in the project today.
      - The model steps from the transistors' previous output at each clock.
      - model_tracking row (tracking bench: the first integrator in a first-order loop with its
        code frozen, one model step a clock from the transistors' y1 and x1)
-     - yes; met at typical, missed at slow and fast (signoff/pending)
+     - yes; missed at typical (10.3 mV rms) and slow (83.9 mV), 1.09 mV at fast, in the CI-style
+       run on 3aa34e5 (signoff/pending)
    * - 9
      - serious
      - Sixteen whole-modulator transients of about 300 clocks need 24 to 62 minutes on 8 cores.

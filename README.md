@@ -93,6 +93,18 @@ Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME
 | array_unit_step | >= 1.75 and <= 3 mV | 2.2 (typ), 1.94 (slow), 2.47 (fast) | extracted layout of the cell | array_lsb | met |
 <!-- end of results -->
 
+Three rows of the table hold only in their benches' conditions, and each stands in signoff/pending:
+
+- sndr_fast at the slow corner, and sndr_fast_stretch with it, is a model figure. At the slow
+  corner the transistors fail the row, because the first integrator's error follows the signal
+  there, which the model does not show.
+- residual_overshoot is read at the first integrator's detector input in calibration mode at zero
+  input (doc/datasheet.rst, Results). In conversion it is not met: the second integrator's residual
+  exceeds 3 mV at typical and at the slow corner, and the first integrator's follows the signal at
+  1.08 V.
+- power_fast and power_slow leave out the calibration logic, which the benches keep in Icarus (the
+  kit buffers behind it are counted). With it power_slow fails.
+
 cmfb_settling gave no value at the slow corner: after the kick y1's common mode sits 9.5 to 11.0 mV
 above vcm (10.5 mV on average) over the last 16 clocks, just outside the 10 mV band, where it sat at
 +9.2 mV before the detector's sign stage and the array in unit cells. Typical and fast settle in 4
@@ -108,10 +120,8 @@ range, and the n sink's 38.2 and 42.7 at the bottom and top. The modulator_fast 
 1.21 us (typ, slow, fast). Through calibration x1's common mode ranged from 0.448 to 0.731 V at the
 slow corner (vcmx 0.675 V), which is not yet traced (signoff/pending). modulator_slow keeps a
 32-clock record, enough for power and the common mode (y1 6.0 mV below vcm at typical, ready at
-3.75 us) but not for the DC error. power_slow reads 0.598 mW against 0.6, met with 1.5 uW to spare,
-because the detector now draws 162 uA at typical against 103 uA before (bias_op's idet_ua,
-doc/design_notes.rst). The power figures leave out the calibration logic, which runs in Icarus
-through d_cosim; the kit buffers behind it are counted.
+3.75 us) but not for the DC error. power_slow reads 0.598 mW against 0.6 because the detector now
+draws 162 uA at typical against 103 uA before (bias_op's idet_ua, doc/design_notes.rst).
 
 source_ramp_slope asks the p source for a ramp of at most 8.5 ns over VDD/4 + 0.11 V at 1.08 V and
 is 0.8 mV/ns short at slow (signoff/pending). In the CI-style run source_shared still ended each
@@ -291,7 +301,7 @@ through the corner's header and cell netlist (the drawn cells extracted):
 
 | deck | parameters |
 |---|---|
-| detector_delay | delay at three x slopes about the speed's own |
+| detector_delay | delay at three x slopes: 40, 52 and 64 mV/ns differential in the fast speed, 10, 13 and 16 in the slow |
 | detector_noise, detector_input | input-referred noise (.noise estimate to 1 GHz), input capacitance |
 | sources | preset levels, level crossings and slopes over the output range, ramp start, turn-off |
 | array_lsb | one code's step on a 700 fF output |
