@@ -459,15 +459,15 @@ that the results table shows as pending are:
   in unit cells). Typical and fast settle in 4 clocks.
 * source_ramp_slope: 43.9 mV/ns at the slow corner against 44.7. Closing it needs more charge
   current, which the bias sets.
-* model_tracking: 10.3 mV rms at typical and 83.9 mV at slow against 3 mV, and 1.09 mV at fast.
-  The block parameters are still taken on 700 fF outputs and not on the integrator's own output
+* model_tracking: 10.3 mV rms at typical and 83.9 mV at slow against 3 mV, and 1.09 mV at fast
+  (CI-style run on 3aa34e5). The block parameters are still taken on 700 fF outputs and not on the integrator's own output
   load.
 
 Three rows that the table shows as met are not met outside their benches' conditions, as the notes
 beside the table say: residual_overshoot in conversion, sndr_fast at the slow corner on
 transistors, and power_slow with the calibration logic counted. Each stands in signoff/pending.
-power_slow reads 0.598 mW because the detector draws 162 uA at typical against 103 uA before its
-sign stage (doc/design_notes.rst).
+power_slow reads 0.598 mW (CI-style run on 3aa34e5) because the detector draws 162 uA at typical
+against 103 uA before its sign stage (doc/design_notes.rst).
 
 The runs that no row judges are in the README with their results: the speed change at typical,
 C1's settling at the slow corner (about one time constant left at y1 = +170 mV, where five are
