@@ -1,8 +1,11 @@
-First integrator in a first-order loop for the model's tracking figure, read by duiramp.tracking_run
-* duiramp.tracking_run fills in the header, the cells, the project's root, the code's tie cells and the stop time, and writes the deck into the run's folder. The first integrator runs in conversion with its code
-* frozen. The quantizer decides the sign of y1 at the fall of p2e, after the correction strobe, and
-* its bit drives both DAC paths as in the modulator. The input is a -6 dBFS sine (0.2 V
-* differential), one period over 100 clocks, starting at the release of reset.
+First integrator in a first-order loop: prints rms_mv (the model's tracking) and x_end_max_mv (the x difference left at the end of a transfer) through duiramp.tracking_run
+* duiramp.tracking_run fills in the header, the cells, the project's root, the calibration logic and
+* the stop time, and writes the deck into the run's folder. The first integrator calibrates with the
+* logic co-simulated and then converts at the code that the search found. The quantizer decides the
+* sign of y1 at the fall of p2e, after the correction strobe, and its bit drives both DAC paths as in
+* the modulator. The input is a -6 dBFS sine (0.2 V differential), one period over 100 clocks.
+* The second integrator is absent. Its sign toggles every clock and its timeout is held low, so its
+* search ends with the first one's and the sequence leaves calibration for conversion.
 
 .include @HEADER@
 .include @NETLIST@
@@ -39,6 +42,8 @@ vclk clk_s 0 pulse(0 {vdd} {0.5/fclk} 100p 100p {0.5/fclk-100p} {1/fclk})
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
 rrst rst_s rst_n 1k
+vs2 sign2_s 0 pulse(0 {vdd} 0 100p 100p {1/fclk-100p} {2/fclk})
+rs2 sign2_s sign2 1k
 
 * DUT
 .include @ROOT@/cells/cbsc_integrator.spice
@@ -53,14 +58,12 @@ xi1 vdd vss x1p x1n y1p y1n vcm vcmx vbn_det vbref vbn_chg vcas_p vcas_n vpreset
 + cbsc_integrator cxw=19.4u
 xin2 vdd vss y1p y1n vrefp vrefn vcmx x2p x2n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b v v_b cal cal_b coupling_stage
 
-* CONVERSION, FROZEN CODE
-xcal cal vdd vss sg13g2_tielo
-xcalb cal_b vdd vss sg13g2_tiehi
-@CODE@
-
-* STATE RESET
-xshort short rst_n vdd vss sg13g2_inv_1
-xshortb short_b short vdd vss sg13g2_inv_1
+* CALIBRATION LOGIC
+.include @LOGIC@
+xt2 timeout2 vdd vss sg13g2_tielo
+xcal vdd vss clk rst_n speed sign1 sign2 timeout1 timeout2
++ k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 k2_0 k2_1 k2_2 k2_3 k2_4 k2_5 k1_h k2_h cal cal_b short short_b cal_done cal_error
++ calibration_logic
 
 * QUANTIZER ON Y1
 xq vdd vss y1p y1n p2e_b v v_b quantizer
@@ -77,12 +80,14 @@ xb2n x2n vcmx vss rppd w=0.5u l=38.4u
 
 * MEASUREMENT
 .control
-save v(clk) v(rst_n) v(p1) v(p2e) v(inp) v(inn) v(y1p) v(y1n) v(x1p) v(x1n) v(v) v(timeout1)
+save v(clk) v(rst_n) v(p1) v(p2e) v(cal) v(inp) v(inn) v(y1p) v(y1n) v(x1p) v(x1n) v(v) v(timeout1)
++ v(k1_0) v(k1_1) v(k1_2) v(k1_3) v(k1_4) v(k1_5) v(k1_h)
 tran 100p @TSTOP@ 0 0.1n
 let clk = v(clk)
 let rst_n = v(rst_n)
 let p1 = v(p1)
 let tre = v(p2e)
+let cal = v(cal)
 let up = v(inp)
 let un = v(inn)
 let yp = v(y1p)
@@ -91,9 +96,16 @@ let xp = v(x1p)
 let xn = v(x1n)
 let bit = v(v)
 let timeout = v(timeout1)
+let k0 = v(k1_0)
+let k1 = v(k1_1)
+let k2 = v(k1_2)
+let k3 = v(k1_3)
+let k4 = v(k1_4)
+let k5 = v(k1_5)
+let kh = v(k1_h)
 set wr_vecnames
 set wr_singlescale
-wrdata tracking.dat clk rst_n p1 tre up un yp yn xp xn bit timeout
+wrdata tracking.dat clk rst_n p1 tre cal up un yp yn xp xn bit timeout k0 k1 k2 k3 k4 k5 kh
 rusage all
 .endc
 .end

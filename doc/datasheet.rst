@@ -11,7 +11,7 @@ integrator's own detector sees, at reset release and after every change of speed
 
 The modulator runs at OSR 64 in two speeds. The fast speed samples at 40 MHz with a 312.5 kHz band,
 the slow speed at 10 MHz with a 78.125 kHz band, and the pin ``speed`` scales only the charge
-currents (4:1).
+currents, to about 54 uA a source at the fast speed and 11 uA at the slow speed at typical (bias_op).
 
 Block diagram
 -------------

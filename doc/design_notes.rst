@@ -1415,3 +1415,77 @@ conversion, and the overshoot that calibration trims would not be the one in con
 stage therefore stays on. Two changes would lower the slow speed's power without touching the
 drawn cell: a detector bias that drops at the slow speed, where a transfer has four times the
 time, or a preset ladder at half its current in the slow speed. Neither is built.
+
+The first integrator's residual follows the output at the slow corner
+---------------------------------------------------------------------
+
+A whole-modulator run at the slow corner with a -6 dBFS sine (fast speed, extracted core, logic
+co-simulated, made outside the project's benches) left the first integrator's x difference at the
+end of its conversion transfers between +6.2 mV at y1 = -171 mV and -12.7 mV at y1 = +100 mV. The
+calibration bench reads the residual at zero input, where y1 stays near zero, so no row saw it.
+The tracking bench now calibrates with the logic co-simulated and prints the x difference at the
+end of each conversion transfer, and the row residual_conversion holds its largest value to 3 mV.
+
+We traced the fault in scratch copies of benches/c1_settling.sp at the slow corner (calibration,
+then a +0.375 V DC input in a first-order loop) with zero-volt sources in series with the p source,
+C2, C1's right-plate switch and C3's left-plate switch:
+
+- The p source delivered 32 to 33 uA late in the ramp, against 37.4 uA on the source_current bench.
+  The output carried about 480 fF at the start of a ramp and 960 fF after 4 ns.
+- C3's current rose from -4 to +8.4 uA over those 4 ns while its right plate reached vcmx through
+  its 4.5 kOhm switch. C1's right plate started 113 mV away from x1p, because the preset pulls x1p
+  down to 0.47 V, where C1's PMOS switch hardly conducts, and C1 joined x gradually as x1p rose.
+- The p slope therefore fell along each ramp, from 47 to 50 mV/ns 2 ns after the start to 33 mV/ns
+  before the trip. The slope at the crossing depends on how long the ramp has run, so on the output
+  level, while the correction is one code.
+- A transfer to y1 = +0.26 V ramped for 9.45 ns and tripped 0.85 ns before p2e fell. The correction
+  was not over when C1 was released, and x read +24 to +30 mV at the fall of p2e in every conversion
+  transfer. The loop never gave a -1 bit, and y1 crept upwards.
+
+The changes, each tried on the scratch copies or on the tracking bench at the slow corner:
+
+- Transmission gates (an NMOS on p2e beside each PMOS) for C1's switches and C3's switches to vcmx
+  left the slope along the ramp as it was (44.7 to 33.8 mV/ns) and x at +36 mV. Not kept.
+- A fast-speed charge current 25% higher (the bias replica at 6.25 uA instead of 5 uA) ramped to
+  y1 = +0.14 to +0.18 V in 7.2 to 7.8 ns, tripped 2.5 to 3.1 ns before p2e fell, and left x at
+  -2.7 to -2.8 mV. On the tracking bench the timeouts were gone, but x still ran from +3.9 mV at
+  y1 = -0.12 V to -10.4 mV at y1 = +0.10 V. Kept.
+- C1's switches into x as bootstrapped switches, on top of the current: x from +3.5 mV at
+  y1 = -0.14 V to -2.4 mV at y1 = +0.10 V. Kept.
+- C3's switches to vcmx three times wider (12 um), on top of both: x flat within 1 mV over the
+  range, but at +7.3 to +8.2 mV, because the stand-in that loads y1 in calibration still had its
+  4 um switch, so the search trimmed a different load. The stand-in's switch is now 12 um as well.
+
+The bias now adds 5 uA instead of 3.75 uA at the fast speed, in both the charge reference and the
+p cascode's gate line, and the slow speed's current is unchanged. No drawn cell changed. The
+extra leg first came as four fingers in the charge reference too, and at the slow corner
+ngspice's operating point of source_ramp then settled with vpresetn at 0 V and vcmx at 0.43 V.
+The upper half in two wider fingers gives the same width and a correct operating point.
+
+With the current alone (signoff sim on the working tree, before the commit):
+
+- bias_op: 49.5, 54.1 and 57.9 uA a source at the fast speed (slow, typical, fast corners).
+- source_ramp: slope_p_mv_ns 58.2, 68.8 and 79.7 on 700 fF, so source_ramp_slope is now met at slow.
+- calibration: residual_mv 0.75, 0.75 and 0.88 mV at codes 27.5, 38.5 and 43.5, untrimmed_mv 48.4,
+  60.5 and 75.3 mV.
+- c1_settling at slow: 1.87 mV left on C1 at y1 = +0.16 V and 4.2 time constants between the
+  strobe and the fall of p2e, against 30.4 mV and 1.1 before. No transfer went unstrobed.
+
+With all three changes (signoff sim on the working tree, before the commit; slow, typical, fast):
+
+- tracking: x_end_max_mv 4.26, 1.44 and 0.62 mV, so residual_conversion is met at typical and
+  fast only. At slow x runs from -2.0 to -3.2 mV over y1 from -0.14 to +0.10 V and reaches
+  -4.3 mV at y1 = +0.14 V. The calibration bench puts the detector's static offset at -2.0 mV
+  there (static_offset_mv), and the search trims against the detector's balance point, so x
+  settles near that offset and not at zero. The rest still grows at the top of the range.
+  model_tracking reads 30.1, 8.4 and 3.7 mV at codes 38.5, 41.5 and 44.5, where the model's own
+  search picks 44.5, 42.5 and 44.5.
+- calibration: residual_mv 0.47, 0.41 and 0.09 mV at codes 38.5, 41.5 and 44.5.
+- c1_settling at slow: at most 0.26 mV on C1 at the fall of p2e (y1 = +0.18 V), the strobe at least
+  1.67 ns before it, and no settling tail above 50 uV to fit, so c1_settling_run now prints no
+  time constant in that case instead of stopping.
+- cmfb_step at slow: settled in 4 clocks, 7.9 mV above vcm.
+
+The tracking bench now runs the logic's search before its 100 clocks, so the model is judged at the
+transistors' own code. At the model's own code the residual row would read the model's code error.
+

@@ -6,8 +6,9 @@ requirements and the plan. They worked concrete cases by hand; one operating poi
 NMOS and PMOS was simulated. A second review of the same plan added cases 11 to 13. Findings that
 came up during the first transistor-level work follow (14 to 17), then the review of the first
 whole modulator with its runs at the corners (R1 to R9), and the review of the drawn core is at the
-end (D1 to D11). Each row gives the failing case, its severity, the fix, and the test or run that
-covers it; "not yet" means that the test does not exist in the project today.
+end (D1 to D11, and D12 from later runs at the slow corner). Each row gives the failing case, its
+severity, the fix, and the test or run that covers it; "not yet" means that the test does not
+exist in the project today.
 
 .. list-table::
    :header-rows: 1
@@ -368,11 +369,11 @@ covers it; "not yet" means that the test does not exist in the project today.
      - With the drawn detector (1.34 ns at slow, -40 C) C1's virtual-ground switch keeps about 4.6
        time constants, not 5.8, and the bench that shows C1's charge at the fall of p2e is missing.
      - benches/c1_settling.sp runs the first integrator in a first-order loop at +0.375 V after
-       its calibration. It reads C1's time constant as 0.56 to 0.73 ns and about 1.1 time
-       constants left at y1 = +170 mV (30 mV on C1), so the fix is still open: the time has to
-       come from the phase budget or from a steeper ramp near the top of the range.
+       its calibration. It read 30 mV left on C1 at y1 = +170 mV. The fast-speed current is now
+       25% higher and C1's switches into x are bootstrapped (D12).
      - make c1_settling
-     - the bench exists; the 5 time constants are not met (signoff/pending)
+     - yes: 0.26 mV at most on C1 at the fall of p2e at the slow corner (signoff sim on the
+       working tree)
    * - D9
      - moderate
      - The drawn detector reads 1.45 ns at slow, 85 C against 1.5 (1.04 ns on the schematic):
@@ -413,3 +414,10 @@ covers it; "not yet" means that the test does not exist in the project today.
      - the block rows
      - yes: in the CI-style run on ed7c27e every block row ran at the three corners and all are
        met but source_ramp_slope at slow (43.9 against 44.7 mV/ns, signoff/pending)
+   * - D12
+     - serious
+     - The first integrator's conversion residual followed y1 at the slow corner, +6.2 to -12.7 mV.
+     - Fast-speed current up 25%, C1's switches bootstrapped, C3's switches to vcmx and stand-in
+       three times wider.
+     - residual_conversion
+     - partly: 4.26 mV at slow (signoff/pending)

@@ -86,25 +86,26 @@ def figures(wave, vdd, cpu_seconds):
             tails.append(tail)
     if not gaps:
         raise WaveformError("no correction strobe in the conversion transfers")
-    if not tails:
-        raise WaveformError("no transfer left a settling tail to fit after its correction")
-    tau = float(np.median(tails))
     gaps, levels = np.array(gaps), np.array(levels)
     latest = int(np.argmin(gaps))
 
+    # A plate that has settled below FLOOR before the strobe leaves no tail, and then no time
+    # constant is printed.
     found = {
         "code": float(code_per_clock(wave, vdd, rising[rising > time[0] + period])[-1]),
         "transfers": float(ends.size),
         "c1_error_mv": float(np.abs(at_end).max() * 1e3),
         "y1_at_worst_mv": float(output[int(np.argmax(np.abs(at_end)))] * 1e3),
         "y1_peak_mv": float(np.abs(output).max() * 1e3),
-        "tau_ns": tau * 1e9,
         "tail_transfers": float(len(tails)),
         "strobe_to_end_ns": float(gaps[latest] * 1e9),
         "y1_at_latest_mv": float(levels[latest] * 1e3),
-        "time_constants": float(gaps[latest] / tau),
         "unstrobed": float(len(unstrobed)),
     }
+    if tails:
+        tau = float(np.median(tails))
+        found["tau_ns"] = tau * 1e9
+        found["time_constants"] = float(gaps[latest] / tau)
     if taus:
         found["tau_lag_ns"] = float(np.median(taus) * 1e9)
     if unstrobed:
@@ -112,7 +113,7 @@ def figures(wave, vdd, cpu_seconds):
 
     # The strobe comes later as y1 rises, so a straight line through (y1, gap) gives the largest y1
     # that still leaves five time constants
-    if np.ptp(levels) > 20e-3:
+    if tails and np.ptp(levels) > 20e-3:
         slope, offset = np.polyfit(levels, gaps, 1)
         if slope < 0:
             found["y1_five_tau_mv"] = float((FIVE * tau - offset) / slope * 1e3)

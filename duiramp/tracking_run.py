@@ -8,16 +8,19 @@ from pathlib import Path
 
 import numpy as np
 
+from duiramp.calibration_run import code_per_clock
 from duiramp.run_cost import CostError, log_figures, mos_devices
 from duiramp.waveforms import WaveformError, crossings, read_wrdata, sample
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "tracking.sp"
+LOGIC_CELL = ROOT / "cells" / "calibration_logic.spice"
+LOGIC_RTL = ROOT / "build" / "rtl" / "overshoot_calibration.vvp"
 FCLK = 40e6
 RELEASE = 0.3e-6      # trst of the deck
-SKIP = 4              # transfers after the release that are not judged, past the CMFB's settling
+CALIBRATION = 40      # clocks from the release that the search may take before conversion
+SKIP = 4              # conversion transfers that are not judged, past the CMFB's settling
 CLOCKS = 100
-BITS = 6
 READ_BEFORE = 0.02    # y and x are read this fraction of a period before p2e falls
 
 
@@ -29,20 +32,27 @@ class TrackingError(ValueError):
 
 def stop_time():
     """Just past the end of the last transfer that is read; transfers end half a period after a clock edge."""
-    return RELEASE + (SKIP + CLOCKS + 0.7) / FCLK
+    return RELEASE + (CALIBRATION + SKIP + CLOCKS + 0.7) / FCLK
 
 
-def tie_cells(code):
-    """Tie cells for a code in steps, which may end in a half step."""
-    halves = round(2 * code)
-    if halves != 2 * code or not 0 <= halves < 2 ** (BITS + 1):
-        raise TrackingError(f"code {code} is not a half step from 0 to {2**BITS - 0.5}")
-    cell = {0: "sg13g2_tielo", 1: "sg13g2_tiehi"}
-    ties = [f"xk{bit} k1_{bit} vdd vss {cell[halves >> (bit + 1) & 1]}" for bit in range(BITS)]
-    return "\n".join(ties + [f"xkh k1_h vdd vss {cell[halves & 1]}"])
+def write_logic(folder):
+    """The calibration logic's cell with the RTL linked into folder, as d_cosim takes a short path."""
+    if not LOGIC_RTL.is_file():
+        raise TrackingError(f"{LOGIC_RTL} is missing; make rtl builds it")
+    link = folder / "logic.vvp"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(LOGIC_RTL)
+    text = LOGIC_CELL.read_text()
+    path = "$ROOT/build/rtl/overshoot_calibration.vvp"
+    if text.count(path) != 1:
+        raise TrackingError(f"{LOGIC_CELL}: no single {path} to replace")
+    cell = folder / "calibration_logic.spice"
+    cell.write_text(text.replace(path, "./logic.vvp"))
+    return cell
 
 
-def write_deck(folder, header, netlist, code):
+def write_deck(folder, header, netlist):
     """The deck in folder/run.sp, with its includes relative to it so that run_cost can count its devices."""
     folder.mkdir(parents=True, exist_ok=True)
     stop = stop_time()
@@ -51,7 +61,7 @@ def write_deck(folder, header, netlist, code):
         "@HEADER@": os.path.relpath(header, folder),
         "@NETLIST@": os.path.relpath(netlist, folder),
         "@ROOT@": os.path.relpath(ROOT, folder),
-        "@CODE@": tie_cells(code),
+        "@LOGIC@": write_logic(folder).name,
         "@TSTOP@": f"{stop * 1e6:.4f}u",
     }.items():
         if key not in text:
@@ -75,7 +85,7 @@ def run_ngspice(deck):
 # TRANSISTOR RECORD
 
 def transfers(wave, vdd, skip=SKIP, clocks=CLOCKS):
-    """Per transfer after the release: u sampled at the fall of p1, the bit, and y and x at the end.
+    """Per conversion transfer: u sampled at the fall of p1, the bit, the code, and y and x at the end.
 
     Element 0 is the transfer before the first judged one, so that each judged clock has the
     transistors' previous y and x. Every transfer must have exactly one fall of p1 before it.
@@ -84,6 +94,10 @@ def transfers(wave, vdd, skip=SKIP, clocks=CLOCKS):
     release = crossings(time, wave["rst_n"], vdd / 2, rising=True)
     if release.size == 0:
         raise WaveformError("rst_n never rose")
+    converting = crossings(time, wave["cal"], vdd / 2, rising=False)
+    converting = converting[converting > release[0]]
+    if converting.size == 0:
+        raise WaveformError("the sequence never left calibration")
     rising = crossings(time, wave["clk"], vdd / 2, rising=True)
     if rising.size < 3:
         raise WaveformError("too few clock edges in the record")
@@ -92,10 +106,10 @@ def transfers(wave, vdd, skip=SKIP, clocks=CLOCKS):
         raise WaveformError("a clock period is missing or out of place in the record")
 
     ends = crossings(time, wave["tre"], vdd / 2, rising=False)
-    ends = ends[ends > release[0]]
+    ends = ends[ends > converting[0]]
     wanted = skip + clocks + 1
     if ends.size < wanted:
-        raise WaveformError(f"only {ends.size} transfers after the release, {wanted} needed")
+        raise WaveformError(f"only {ends.size} transfers after calibration, {wanted} needed")
     ends = ends[skip:wanted]
     if np.any(np.abs(np.diff(ends) - period) > 0.05 * period):
         raise WaveformError("a transfer is missing or out of place in the record")
@@ -112,8 +126,14 @@ def transfers(wave, vdd, skip=SKIP, clocks=CLOCKS):
     bits = sample(time, wave["bit"], read)
     if np.any(np.abs(bits - vdd / 2) < 0.25 * vdd):
         raise WaveformError("the quantizer's bit is between the rails at the end of a transfer")
+    if np.any(sample(time, wave["cal"], read) > vdd / 2):
+        raise WaveformError("the sequence went back to calibration during the record")
+    codes = code_per_clock(wave, vdd, read)
+    if np.any(codes != codes[0]):
+        raise WaveformError(f"the code moves in conversion, from {codes.min()} to {codes.max()}")
     return {
         "period": period,
+        "code": float(codes[0]),
         "u": np.array([np.nan] + u),
         "v": np.where(bits > vdd / 2, 1, -1),
         "y": sample(time, wave["yp"] - wave["yn"], read),
@@ -147,13 +167,23 @@ def error_figures(predicted, measured):
     }
 
 
-def calibrated_code(params, model):
-    """The code of the model's own noise-free search at this corner.
+def residual_figures(record):
+    """The x difference left at the end of each judged transfer, against zero, where the trimmed
+    correction should leave it whatever the output level."""
+    x = record["x"][1:]
+    if x.size != CLOCKS or not np.all(np.isfinite(x)):
+        raise TrackingError(f"{x.size} finite x readings, {CLOCKS} needed")
+    worst = int(np.argmax(np.abs(x)))
+    return {
+        "x_end_max_mv": float(np.abs(x[worst]) * 1e3),
+        "x_end_worst_mv": float(x[worst] * 1e3),
+        "x_end_mean_mv": float(np.mean(x) * 1e3),
+        "x_end_rms_mv": float(np.sqrt(np.mean(x**2)) * 1e3),
+    }
 
-    The transistors' code is frozen there, so the integrator runs near its trim and the model is
-    judged at the code that it would pick itself. The logic's search is not co-simulated, because
-    it would cost about 30 clocks more.
-    """
+
+def calibrated_code(params, model):
+    """The code of the model's own noise-free search at this corner, printed beside the logic's."""
     search = model.calibrate(params, 1)
     if search["error"]:
         raise TrackingError(f"the model's calibration ended in error at code {search['code']}")
@@ -162,8 +192,7 @@ def calibrated_code(params, model):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--code", type=float, help="freeze this code instead of the model's own calibration")
-    options = parser.parse_args()
+    parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -171,17 +200,19 @@ def main():
     from duiramp import block_parameters, model
 
     params = block_parameters.measure("fast", folder / "blocks")
-    code = options.code if options.code is not None else calibrated_code(params, model)
-    deck = write_deck(folder / "tracking", header, netlist, code)
+    deck = write_deck(folder / "tracking", header, netlist)
     log = run_ngspice(deck)
     record = transfers(read_wrdata(deck.with_name("tracking.dat")), vdd)
+    code = record["code"]
     found = error_figures(predictions(params, record, code, model.integrator_step), record["y"][1:])
+    found |= residual_figures(record)
 
     iterations, seconds = log_figures(log)
     devices = mos_devices(deck)
     simulated = stop_time() * FCLK
     found |= {
         "code": code,
+        "model_code": calibrated_code(params, model),
         "clocks": CLOCKS,
         "timeouts": int(np.count_nonzero(record["timeout"][1:])),
         "iterations": iterations,

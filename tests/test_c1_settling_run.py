@@ -51,6 +51,19 @@ def test_time_constants_from_the_tail():
     assert found["code"] == 2.5
 
 
+def test_a_settled_plate_prints_no_time_constant():
+    found = figures(record(tau=0.02 * NS), VDD, 100.0)
+    assert found["tail_transfers"] == 0
+    assert "tau_ns" not in found and "time_constants" not in found
+    assert found["c1_error_mv"] < 0.05
+
+
+def test_a_slow_plate_fails_five_time_constants():
+    found = figures(record(tau=1.0 * NS), VDD, 100.0)
+    assert found["time_constants"] < 5
+    assert found["c1_error_mv"] > 1
+
+
 def test_no_strobe_is_refused():
     with pytest.raises(WaveformError):
         figures(record(strobe=False), VDD, 100.0)

@@ -4,7 +4,7 @@ from typing import NamedTuple
 import numpy as np
 import pytest
 
-from duiramp.tracking_run import CLOCKS, SKIP, TrackingError, error_figures, predictions, transfers
+from duiramp.tracking_run import CLOCKS, SKIP, TrackingError, error_figures, predictions, residual_figures, transfers
 from duiramp.waveforms import WaveformError, read_wrdata
 
 CASE = Path(__file__).parent / "cases" / "tracking_record.dat"
@@ -12,9 +12,12 @@ VDD = 1.2
 PERIOD = 25e-9
 EDGE = 0.1e-9
 RELEASE = 0.3e-6
-TRANSFERS = 112
+TRANSFERS = 120
 ROWS = 12             # rows a clock
-NAMES = ["time", "clk", "rst_n", "p1", "tre", "up", "un", "yp", "yn", "xp", "xn", "bit", "timeout"]
+NAMES = ["time", "clk", "rst_n", "p1", "tre", "cal", "up", "un", "yp", "yn", "xp", "xn", "bit", "timeout",
+         "k0", "k1", "k2", "k3", "k4", "k5", "kh"]
+CALIBRATION_END = RELEASE + 8 * PERIOD
+CODE = 22.5           # bits 1, 2 and 4 and the half step
 
 # Known error of the transistors' y against the stand-in model: 2 mV mean, 1 mV alternating,
 # so 2.236 mV rms and 3 mV at worst.
@@ -44,11 +47,12 @@ def known_error(k):
 
 def write_record(path):
     """Clocks of 25 ns: p1 in the clock's high half, p2e from 2% to 48% of the period, y settled
-    from 40%. The input is a 0.2 V sine of 20 clocks, so a read at the wrong edge is far off."""
+    from 40%. The input is a 0.2 V sine of 20 clocks, so a read at the wrong edge is far off.
+    Calibration ends eight clocks after the release at CODE."""
     rows, y, x, v = [], 0.0, 0.0, 1
     for clock in range(TRANSFERS + 12):
         start = clock * PERIOD
-        released = clock >= round(RELEASE / PERIOD)
+        released = clock >= round(CALIBRATION_END / PERIOD)
         sampled = start - 0.5 * EDGE                     # p1 of the previous half period falls here
         u = float(input_at(sampled))
         y_new, x_new = y, x
@@ -59,9 +63,12 @@ def write_record(path):
 
         def row(time, clk, p1, tre, y_out, x_out, bit):
             level = input_at(time)
-            rows.append([time, clk, VDD * (time > RELEASE), p1, tre, 0.6 + level / 2, 0.6 - level / 2,
+            cal = VDD * (time < CALIBRATION_END - 0.3 * PERIOD)
+            halves = round(2 * CODE)
+            code = [VDD * (halves >> (bit + 1) & 1) for bit in range(6)] + [VDD * (halves & 1)]
+            rows.append([time, clk, VDD * (time > RELEASE), p1, tre, cal, 0.6 + level / 2, 0.6 - level / 2,
                          0.6 + y_out / 2, 0.6 - y_out / 2, 0.7 + x_out / 2, 0.7 - x_out / 2,
-                         VDD * (bit > 0), 0.0])
+                         VDD * (bit > 0), 0.0] + code)
 
         # p1 falls at the start of the period, the transfer runs in the low half
         row(start - EDGE, VDD, VDD, 0, y, x, v)
@@ -82,8 +89,11 @@ def write_record(path):
     path.write_text("\n".join(lines) + "\n")
 
 
+FIRST = round(CALIBRATION_END / PERIOD) + SKIP + 1   # clock of the first judged transfer
+
+
 def expected():
-    errors = np.array([known_error(k) for k in range(12 + SKIP + 1, 12 + SKIP + 1 + CLOCKS)])
+    errors = np.array([known_error(k) for k in range(FIRST, FIRST + CLOCKS)])
     return np.sqrt(np.mean(errors**2)) * 1e3, np.mean(errors) * 1e3
 
 
@@ -98,6 +108,24 @@ def test_known_error():
     assert found["rms_mv"] == pytest.approx(rms, rel=0.02)
     assert found["mean_error_mv"] == pytest.approx(mean, rel=0.02)
     assert found["worst_error_mv"] == pytest.approx(3.0, rel=0.02)
+
+
+def test_logic_code():
+    assert transfers(read_wrdata(CASE), VDD)["code"] == CODE
+
+
+def test_moving_code_refused():
+    wave = read_wrdata(CASE)
+    wave["k0"] = np.where(wave["time"] > CALIBRATION_END + 50 * PERIOD, VDD, 0.0)
+    with pytest.raises(WaveformError):
+        transfers(wave, VDD)
+
+
+def test_no_conversion_refused():
+    wave = read_wrdata(CASE)
+    wave["cal"] = np.full_like(wave["time"], VDD)
+    with pytest.raises(WaveformError):
+        transfers(wave, VDD)
 
 
 def test_missing_clock_refused(tmp_path):
@@ -124,6 +152,28 @@ def test_short_record_refused(tmp_path):
     broken.write_text("\n".join(lines[: 1 + ROWS * 100]))
     with pytest.raises(WaveformError):
         figures(broken)
+
+
+def test_known_residual():
+    found = residual_figures(transfers(read_wrdata(CASE), VDD))
+    clocks = np.arange(FIRST, FIRST + CLOCKS)
+    assert found["x_end_max_mv"] == pytest.approx(np.max(np.abs(0.5 * np.cos(clocks))), rel=0.02)
+    assert found["x_end_max_mv"] < 3
+
+
+def test_residual_following_the_output_fails_its_row(tmp_path):
+    """A record whose x difference at the end of each transfer follows y1 by 5%, as a correction
+    that holds at one output level only would leave it, must read well over the row's 3 mV."""
+    wave = read_wrdata(CASE)
+    y = wave["yp"] - wave["yn"]
+    wave["xp"], wave["xn"] = 0.7 + 0.025 * y, 0.7 - 0.025 * y
+    found = residual_figures(transfers(wave, VDD))
+    assert found["x_end_max_mv"] > 3
+
+
+def test_too_few_residuals_refused():
+    with pytest.raises(TrackingError):
+        residual_figures({"x": np.zeros(CLOCKS)})
 
 
 def test_too_few_errors_refused():

@@ -280,8 +280,9 @@ The parents are cells/cbsc_integrator.spice, cells/input_stage.spice (C1 and its
 cells/coupling_stage.spice (C3 and C5), cells/calibration_logic.spice (the RTL through d_cosim
 behind kit buffers) and cells/duiramp.spice; the decks include them. The whole-circuit benches are
 benches/calibration.sp, benches/calibration_second.sp (the second integrator's calibration, run
-by `make calibration_second`), benches/cmfb_step.sp, benches/modulator_fast.sp and
-benches/modulator_slow.sp, and their figures are computed from the waveforms by the Python
+by `make calibration_second`), benches/cmfb_step.sp, benches/tracking.sp (the first integrator
+calibrated and then converting a sine), benches/modulator_fast.sp and benches/modulator_slow.sp,
+and their figures are computed from the waveforms by the Python
 modules in duiramp/.
 
 ## Model
@@ -317,10 +318,12 @@ one. It refuses a truncated or non-binary stream and one whose tone is in antiph
 input. A stream that holds no tone at all, such as a loop stuck at one level, reads -200 dB.
 
 The tracking bench (duiramp/tracking_run.py, benches/tracking.sp) runs the first integrator, its
-drawn cells extracted, in a first-order loop closed by the quantizer on y1, with a -6 dBFS sine
-and the code frozen at the model's own trim. For each of 100 clocks the model steps once from the
-transistors' y1 and x1 residual with the same input, bit and code, and the rms of its error is
-model_tracking.
+drawn cells extracted, through its calibration with the logic co-simulated and then in a
+first-order loop closed by the quantizer on y1, with a -6 dBFS sine. For each of 100 conversion
+clocks the model steps once from the transistors' y1 and x1 residual with the same input, bit and
+code (the code that the logic found), and the rms of its error is model_tracking. The bench prints
+the model's own code beside it (model_code), and the largest x difference left at the end of a
+transfer (x_end_max_mv), which the row residual_conversion holds to 3 mV.
 
 `make model_records` draws the spectrum, SNDR against level and the calibration walk from the
 typical parameters (doc/plots/), and `make delay_plot` the detector delay at the three corners.
