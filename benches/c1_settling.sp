@@ -1,4 +1,4 @@
-Settling of C1 through its virtual-ground switch, first integrator in a first-order loop: prints c1_error_mv, tau_ns and time_constants through duiramp.c1_settling_run
+Settling of C1 through its virtual-ground switch, first integrator in a first-order loop: prints c1_error_mv, and tau_ns and time_constants where a settling tail is left, through duiramp.c1_settling_run
 * Design review finding D8. The first integrator calibrates with the logic co-simulated, then
 * converts a DC input of 15/16 of full scale (+0.375 V differential) in a first-order loop with the
 * quantizer on y1, as in benches/tracking.sp. About every 31 clocks a -1 bit moves 0.775 V onto

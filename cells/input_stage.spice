@@ -9,11 +9,8 @@ xwln ln vss cparasitic c=5f
 * RIGHT PLATES
 xr1p rp p1e_b vcmx vdd sg13_lv_pmos w=4u l=0.13u  $ 4.5 kOhm at ss, -40 C with vcmx at 5/8 VDD
 xr1n rn p1e_b vcmx vdd sg13_lv_pmos w=4u l=0.13u
-* The preset pulls x 0.2 V below vcmx, where a PMOS hardly conducts at the slow corner. A plain switch
-* would join C1 to x gradually through the ramp and slow it by the output level, so the trimmed
-* correction would hold at one level only.
-xx1p vdd vss xp rp p2e p2e_b bootstrap_switch
-xx1n vdd vss xn rn p2e p2e_b bootstrap_switch
+xx1p rp p2e_b xp vdd sg13_lv_pmos w=10u l=0.13u  $ 1.8 kOhm at ss, -40 C: 6 tau between the last correction and p2e falling
+xx1n rn p2e_b xn vdd sg13_lv_pmos w=10u l=0.13u
 
 * LEFT PLATES
 xbip vdd vss inp lp ein ein_b bootstrap_switch

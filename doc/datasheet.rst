@@ -11,7 +11,7 @@ integrator's own detector sees, at reset release and after every change of speed
 
 The modulator runs at OSR 64 in two speeds. The fast speed samples at 40 MHz with a 312.5 kHz band,
 the slow speed at 10 MHz with a 78.125 kHz band, and the pin ``speed`` scales only the charge
-currents, to about 54 uA a source at the fast speed and 11 uA at the slow speed at typical (bias_op).
+currents (4:1).
 
 Block diagram
 -------------
@@ -392,12 +392,17 @@ Notes on the rows above:
   detector's own balance point, on the first integrator in calibration mode at zero input over the
   16 clocks after its search settles. overshoot_before_trim is the x difference itself just before
   the array switches, once the sources are off. The overshoot at the integrator output is about
-  twice as large (Ctot/C2). In conversion residual_overshoot is not met: the second integrator's
-  residual exceeds 3 mV at typical and at the slow corner, and the first integrator's follows the
-  signal at 1.08 V.
-* sndr_fast at the slow corner, and sndr_fast_stretch with it, is a model figure. At the slow
-  corner the transistors fail the row, because the first integrator's error follows the signal
-  there, which the model does not show.
+  twice as large (Ctot/C2).
+* residual_conversion reads the first integrator's x difference at the end of each transfer in
+  conversion, against zero, on the tracking bench (calibration with the logic co-simulated, then a
+  -6 dBFS sine in a first-order loop). At the slow corner about 2 mV of it is the detector's static
+  offset, against which the search trims. The second integrator's residual in conversion exceeded
+  3 mV at typical and at the slow corner in runs outside the project's benches, and no row reads it
+  yet.
+* sndr_fast at the slow corner, and sndr_fast_stretch with it, is a model figure, and
+  model_tracking does not hold there, so it does not rest on block parameters that track the
+  transistors. The transistors' SNDR at the slow corner has not been measured since the first
+  integrator was mended (doc/design_notes.rst).
 * power_fast and power_slow: the calibration logic, which the benches keep in Icarus, is left
   out. With it power_slow fails.
 * detector_delay is read at 52 mV/ns differential at x. In the modulator at the slow corner the x

@@ -1478,8 +1478,11 @@ With all three changes (signoff sim on the working tree, before the commit; slow
   -4.3 mV at y1 = +0.14 V. The calibration bench puts the detector's static offset at -2.0 mV
   there (static_offset_mv), and the search trims against the detector's balance point, so x
   settles near that offset and not at zero. The rest still grows at the top of the range.
-  model_tracking reads 30.1, 8.4 and 3.7 mV at codes 38.5, 41.5 and 44.5, where the model's own
-  search picks 44.5, 42.5 and 44.5.
+  In the slow run the x slope over the last nanosecond before the crossing stays within 40.7 to
+  41.5 mV/ns over the range (a scratch script on its waveforms), and the outputs ramp at 44.5 to
+  47.3 (p) and 47.9 to 49.5 mV/ns (n) there, where the model's sources deck reads 57 to 59 mV/ns
+  on 700 fF. model_tracking reads 30.1, 8.4 and 3.7 mV at codes 38.5, 41.5 and 44.5, where the
+  model's own search picks 44.5, 42.5 and 44.5.
 - calibration: residual_mv 0.47, 0.41 and 0.09 mV at codes 38.5, 41.5 and 44.5.
 - c1_settling at slow: at most 0.26 mV on C1 at the fall of p2e (y1 = +0.18 V), the strobe at least
   1.67 ns before it, and no settling tail above 50 uV to fit, so c1_settling_run now prints no
