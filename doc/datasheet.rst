@@ -395,14 +395,12 @@ Notes on the rows above:
   twice as large (Ctot/C2).
 * residual_conversion reads the first integrator's x difference at the end of each transfer in
   conversion, against zero, on the tracking bench (calibration with the logic co-simulated, then a
-  -6 dBFS sine in a first-order loop). At the slow corner about 2 mV of it is the detector's static
-  offset, against which the search trims. The second integrator's residual in conversion exceeded
-  3 mV at typical and at the slow corner in runs outside the project's benches, and no row reads it
-  yet.
-* sndr_fast at the slow corner, and sndr_fast_stretch with it, is a model figure, and
-  model_tracking does not hold there, so it does not rest on block parameters that track the
-  transistors. The transistors' SNDR at the slow corner has not been measured since the first
-  integrator was mended (doc/design_notes.rst).
+  -6 dBFS sine in a first-order loop). At the slow corner it follows the signal and is not met.
+  The second integrator's residual in conversion exceeded 3 mV at typical and at the slow corner in
+  runs outside the project's benches, and no row reads it yet.
+* sndr_fast at the slow corner, and sndr_fast_stretch with it, is a model figure. At the slow
+  corner the transistors fail the row, because the first integrator's error follows the signal
+  there, which the model does not show.
 * power_fast and power_slow: the calibration logic, which the benches keep in Icarus, is left
   out. With it power_slow fails.
 * detector_delay is read at 52 mV/ns differential at x. In the modulator at the slow corner the x

@@ -1425,6 +1425,7 @@ end of its conversion transfers between +6.2 mV at y1 = -171 mV and -12.7 mV at 
 calibration bench reads the residual at zero input, where y1 stays near zero, so no row saw it.
 The tracking bench now calibrates with the logic co-simulated and prints the x difference at the
 end of each conversion transfer, and the row residual_conversion holds its largest value to 3 mV.
+The row is missed at the slow corner, and the mend below was taken back.
 
 We traced the fault in scratch copies of benches/c1_settling.sp at the slow corner (calibration,
 then a +0.375 V DC input in a first-order loop) with zero-volt sources in series with the p source,
@@ -1449,20 +1450,21 @@ The changes, each tried on the scratch copies or on the tracking bench at the sl
 - A fast-speed charge current 25% higher (the bias replica at 6.25 uA instead of 5 uA) ramped to
   y1 = +0.14 to +0.18 V in 7.2 to 7.8 ns, tripped 2.5 to 3.1 ns before p2e fell, and left x at
   -2.7 to -2.8 mV. On the tracking bench the timeouts were gone, but x still ran from +3.9 mV at
-  y1 = -0.12 V to -10.4 mV at y1 = +0.10 V. Kept.
+  y1 = -0.12 V to -10.4 mV at y1 = +0.10 V.
 - C1's switches into x as bootstrapped switches, on top of the current: x from +3.5 mV at
-  y1 = -0.14 V to -2.4 mV at y1 = +0.10 V. Kept.
+  y1 = -0.14 V to -2.4 mV at y1 = +0.10 V.
 - C3's switches to vcmx three times wider (12 um), on top of both: x flat within 1 mV over the
   range, but at +7.3 to +8.2 mV, because the stand-in that loads y1 in calibration still had its
-  4 um switch, so the search trimmed a different load. The stand-in's switch is now 12 um as well.
+  4 um switch, so the search trimmed a different load. The stand-in's switch was widened to match,
+  and the last three changes together went into 588a05a.
 
-The bias now adds 5 uA instead of 3.75 uA at the fast speed, in both the charge reference and the
-p cascode's gate line, and the slow speed's current is unchanged. No drawn cell changed. The
-extra leg first came as four fingers in the charge reference too, and at the slow corner
-ngspice's operating point of source_ramp then settled with vpresetn at 0 V and vcmx at 0.43 V.
-The upper half in two wider fingers gives the same width and a correct operating point.
+The current came from the bias, which added 5 uA instead of 3.75 uA at the fast speed in both the
+charge reference and the p cascode's gate line, with the slow speed's current unchanged. No drawn
+cell changed. The extra leg first came as four fingers in the charge reference too, and at the
+slow corner ngspice's operating point of source_ramp then settled with vpresetn at 0 V and vcmx at
+0.43 V. The upper half in two wider fingers gave the same width and a correct operating point.
 
-With the current alone (signoff sim on the working tree, before the commit):
+With the current alone (signoff sim on the working tree before 588a05a):
 
 - bias_op: 49.5, 54.1 and 57.9 uA a source at the fast speed (slow, typical, fast corners).
 - source_ramp: slope_p_mv_ns 58.2, 68.8 and 79.7 on 700 fF, so source_ramp_slope is now met at slow.
@@ -1471,7 +1473,7 @@ With the current alone (signoff sim on the working tree, before the commit):
 - c1_settling at slow: 1.87 mV left on C1 at y1 = +0.16 V and 4.2 time constants between the
   strobe and the fall of p2e, against 30.4 mV and 1.1 before. No transfer went unstrobed.
 
-With all three changes (signoff sim on the working tree, before the commit; slow, typical, fast):
+With all three changes (signoff sim on the working tree before 588a05a; slow, typical, fast):
 
 - tracking: x_end_max_mv 4.26, 1.44 and 0.62 mV, so residual_conversion is met at typical and
   fast only. At slow x runs from -2.0 to -3.2 mV over y1 from -0.14 to +0.10 V and reaches
@@ -1485,10 +1487,23 @@ With all three changes (signoff sim on the working tree, before the commit; slow
   model's own search picks 44.5, 42.5 and 44.5.
 - calibration: residual_mv 0.47, 0.41 and 0.09 mV at codes 38.5, 41.5 and 44.5.
 - c1_settling at slow: at most 0.26 mV on C1 at the fall of p2e (y1 = +0.18 V), the strobe at least
-  1.67 ns before it, and no settling tail above 50 uV to fit, so c1_settling_run now prints no
-  time constant in that case instead of stopping.
+  1.67 ns before it, and no settling tail above 50 uV to fit. c1_settling_run now prints no time
+  constant in that case instead of stopping.
 - cmfb_step at slow: settled in 4 clocks, 7.9 mV above vcm.
 
 The tracking bench now runs the logic's search before its 100 clocks, so the model is judged at the
 transistors' own code. At the model's own code the residual row would read the model's code error.
 
+The CI-style run on 588a05a (clean clone, empty HOME) confirmed these figures and met startup,
+source_ramp_slope and cmfb_settling at the slow corner, but it ended SIGNOFF FAIL. The DC error of
+modulator_fast rose at every corner (2.69, 5.02 and 1.92 mV at typical, slow and fast, against
+0.96, 2.11 and 1.73 on 3aa34e5), function_mismatch read 10.2 and 10.4 mV at the two slow samples
+(5.98 and 1.87 before, limit 10), and cmfb_step at the fast corner no longer stayed in its 10 mV
+band (9.3 mV on average, 4 clocks before). In that run's typical waveforms (a scratch script) x1
+at the end of the first integrator's transfers averaged -2.0 mV (-2.8 to -1.2 mV), where the
+whole-modulator runs outside the project's benches left -0.9 to -0.1 mV on the circuit before the
+mend at the same +0.2 V input. The
+DC error follows that offset, since x1 at the end of a transfer enters C1's next charge as an input
+error, but why the trim left x1 further from zero in conversion is not traced. The mend broke rows
+that held, so the bias and the cells are back as they were, and residual_conversion stands in
+signoff/pending.

@@ -369,11 +369,11 @@ exist in the project today.
      - With the drawn detector (1.34 ns at slow, -40 C) C1's virtual-ground switch keeps about 4.6
        time constants, not 5.8, and the bench that shows C1's charge at the fall of p2e is missing.
      - benches/c1_settling.sp runs the first integrator in a first-order loop at +0.375 V after
-       its calibration. It read 30 mV left on C1 at y1 = +170 mV. The fast-speed current is now
-       25% higher and C1's switches into x are bootstrapped (D12).
+       its calibration. It reads C1's time constant as 0.56 to 0.73 ns and about 1.1 time
+       constants left at y1 = +170 mV (30 mV on C1), so the fix is still open: the time has to
+       come from the phase budget or from a steeper ramp near the top of the range.
      - make c1_settling
-     - yes: 0.26 mV at most on C1 at the fall of p2e at the slow corner (signoff sim on the
-       working tree)
+     - the bench exists; the 5 time constants are not met (signoff/pending)
    * - D9
      - moderate
      - The drawn detector reads 1.45 ns at slow, 85 C against 1.5 (1.04 ns on the schematic):
@@ -417,7 +417,6 @@ exist in the project today.
    * - D12
      - serious
      - The first integrator's conversion residual followed y1 at the slow corner, +6.2 to -12.7 mV.
-     - Fast-speed current up 25%, C1's switches bootstrapped, C3's switches to vcmx and stand-in
-       three times wider.
+     - Faster ramp, bootstrapped C1 switches: 4.26 mV, but function_mismatch broke; taken back.
      - residual_conversion
-     - partly: 4.26 mV at slow (signoff/pending)
+     - the row exists; missed at slow (signoff/pending)

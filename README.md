@@ -95,13 +95,14 @@ Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME
 
 Three rows of the table hold only in their benches' conditions, and each stands in signoff/pending:
 
-- sndr_fast at the slow corner, and sndr_fast_stretch with it, is a model figure, and
-  model_tracking does not hold there. The transistors' SNDR at the slow corner has not been
-  measured since the first integrator was mended.
+- sndr_fast at the slow corner, and sndr_fast_stretch with it, is a model figure. At the slow
+  corner the transistors fail the row, because the first integrator's error follows the signal
+  there, which the model does not show.
 - residual_overshoot is read at the first integrator's detector input in calibration mode at zero
-  input (doc/datasheet.rst, Results), and residual_conversion reads the same integrator in
-  conversion on the tracking bench. The second integrator's residual in conversion exceeded 3 mV
-  at typical and at the slow corner in runs outside the project's benches, and no row reads it.
+  input (doc/datasheet.rst, Results). residual_conversion reads the same integrator in conversion
+  on the tracking bench and is missed at the slow corner. The second integrator's residual in
+  conversion exceeded 3 mV at typical and at the slow corner in runs outside the project's
+  benches, and no row reads it.
 - power_fast and power_slow leave out the calibration logic, which the benches keep in Icarus (the
   kit buffers behind it are counted). With it power_slow fails.
 
@@ -202,11 +203,14 @@ value (25 to 50 mV/ns differential against about 90 settled) and both integrator
 (y2 down to -305 mV) while cal_done is still high. Recalibration clears that state, but the
 bitstream of those clocks is flagged valid (signoff/pending).
 
-`make c1_settling` at the slow corner (signoff sim on 588a05a's tree, code 38.5, 40 clocks at
-+0.375 V): at most 0.26 mV is left on C1 at the fall of p2e (y1 = +0.18 V), the correction strobes
-at least 1.67 ns before that fall, and no transfer leaves a settling tail above 50 uV, so no time
-constant is printed. Before the fast-speed current was raised and C1's switches bootstrapped
-(doc/design_notes.rst) it left 30.4 mV, about 1.1 time constants, at y1 = +170 mV.
+`make c1_settling` at the slow corner (code 25, 40 clocks at +0.375 V): C1's time constant reads
+0.56 ns from the settling tail after the correction and 0.73 ns from its lag behind the x ramp,
+against the 0.37 ns that the switch's 1.8 kOhm gives. At y1 = +170 mV the correction comes 0.60 ns
+before the fall of p2e, about 1.1 time constants, and leaves 30.4 mV on C1; after a timeout
+(y1 = +284 mV) only 0.23 ns is left. Five time constants are kept only up to y1 of about +11 mV.
+The p source ramps at 36 to 38 mV/ns a side at the top of the range, below the 44.7 of the phase
+budget, so the correction comes late. A wider switch alone would need 4.6 times less resistance;
+the time has to come from the phase budget (signoff/pending).
 
 `make crossings` (ss with bcs passives and ff with wcs at their extreme temperatures; ss at 1.32 V,
 ff at 1.08 V): every row is met at the four crossings.
