@@ -462,9 +462,11 @@ that the results table shows as pending are:
   in unit cells). Typical and fast settle in 4 clocks.
 * source_ramp_slope: 43.9 mV/ns at the slow corner against 44.7. Closing it needs more charge
   current, which the bias sets.
-* model_tracking: 10.3 mV rms at typical and 83.9 mV at slow against 3 mV, and 1.09 mV at fast
-  (CI-style run on 3aa34e5). The block parameters are still taken on 700 fF outputs and not on the integrator's own output
-  load.
+* model_tracking: 12.0 mV rms at typical, 50.2 mV at slow and 2.33 mV at fast against 3 mV
+  (CI-style run on 9004f39, the model judged at the logic's code). The block parameters are still
+  taken on 700 fF outputs and not on the integrator's own output load.
+* residual_conversion: 36.3 mV at the slow corner, 1.58 mV at typical and 2.03 mV at fast (same
+  run). At slow the first integrator's residual follows y1 (doc/design_notes.rst).
 
 Three rows that the table shows as met are not met outside their benches' conditions, as the notes
 beside the table say: residual_overshoot in conversion, sndr_fast at the slow corner on
