@@ -398,9 +398,10 @@ Notes on the rows above:
   -6 dBFS sine in a first-order loop). At the slow corner it follows the signal and is not met.
   The second integrator's residual in conversion exceeded 3 mV at typical and at the slow corner in
   runs outside the project's benches, and no row reads it yet.
-* sndr_fast at the slow corner, and sndr_fast_stretch with it, is a model figure. At the slow
-  corner the transistors fail the row, because the first integrator's error follows the signal
-  there, which the model does not show.
+* sndr_fast at the slow corner, and sndr_fast_stretch with it, is a model figure. With its
+  sources, turn-off and array step read on the first integrator's own load the model reads 46.3 dB
+  there, because transfers that trip close to the end of the window leave the array's step unmade,
+  as the transistors do (doc/design_notes.rst).
 * power_fast and power_slow: the calibration logic, which the benches keep in Icarus, is left
   out. With it power_slow fails.
 * detector_delay is read at 52 mV/ns differential at x. In the modulator at the slow corner the x
@@ -462,9 +463,10 @@ that the results table shows as pending are:
   in unit cells). Typical and fast settle in 4 clocks.
 * source_ramp_slope: 43.9 mV/ns at the slow corner against 44.7. Closing it needs more charge
   current, which the bias sets.
-* model_tracking: 12.0 mV rms at typical, 50.2 mV at slow and 2.33 mV at fast against 3 mV
-  (CI-style run on 9004f39, the model judged at the logic's code). The block parameters are still
-  taken on 700 fF outputs and not on the integrator's own output load.
+* model_tracking: 1.67 mV rms at typical, 7.13 mV at slow and 2.02 mV at fast against 3 mV
+  (signoff sim on the working tree after 6a22013, the model judged at the logic's code), with the
+  sources, turn-off and array step read on the first integrator's own cells. It read 12.0, 50.2 and
+  2.33 mV with them on 700 fF outputs.
 * residual_conversion: 36.3 mV at the slow corner, 1.58 mV at typical and 2.03 mV at fast (same
   run). At slow the first integrator's residual follows y1 (doc/design_notes.rst).
 

@@ -1183,12 +1183,24 @@ scatter.
 We read the integrator's own transfers from the bench's record and compared them with the model's
 terms:
 
-| term (x difference) | integrator | model |
-|---|---|---|
-| overshoot before correction | 64.2 mV | 97.9 mV |
-| x slope at the crossing | 41.5 mV/ns | 50 mV/ns |
-| overshoot over slope (delay and turn-off) | 1.55 ns | 1.97 ns |
-| correction a code | 1.79 mV | 2.04 mV |
+.. list-table::
+   :header-rows: 1
+
+   * - term (x difference)
+     - integrator
+     - model
+   * - overshoot before correction
+     - 64.2 mV
+     - 97.9 mV
+   * - x slope at the crossing
+     - 41.5 mV/ns
+     - 50 mV/ns
+   * - overshoot over slope (delay and turn-off)
+     - 1.55 ns
+     - 1.97 ns
+   * - correction a code
+     - 1.79 mV
+     - 2.04 mV
 
 Both the ramp and the array are measured by the model's decks on 700 fF outputs, while each
 output of the integrator carries C2 in series with the x node, C3, the array and the CMFB. The
@@ -1210,6 +1222,84 @@ merged tree, codes 34, 34 and 38). At slow the transistors timed out on four tra
 from -0.20 to +0.30 V and the model did not, so the error reaches 380 mV on those clocks. At fast
 the model sits a steady 9.2 mV below the integrator. The slopes and the LSB are still taken on
 700 fF outputs rather than on the integrator's own output load, which is the next change to try.
+
+The model's decks on the integrator's own load
+----------------------------------------------
+
+The sources deck and the array deck are gone from the model's parameters. One deck
+(duiramp/block_parameters.py, INTEGRATOR) runs the first integrator's own cells as
+benches/tracking.sp instantiates them, with levels in place of the logic, the quantizer and the sine,
+and reads the ramp, the turn-off and the array step on the integrator's real output load.
+
+- The whole circuit's operating point does not converge, and from a supply ramp the bias lines'
+  picofarads take microseconds. Switches hold the bias lines and the CMFB gate on the bias's own
+  operating levels (a 24-device deck) through the first reset and then open.
+- One transfer at code 32 after the reset brings the x nodes' common mode down from vcmx (0.675 V)
+  towards where conversion holds it (0.647 V on the tracking bench at slow). It reads 0.663 to
+  0.653 V over the transfers that follow. The ramp depends on it: with the bias lines released at
+  10 ns, vcmx sagged to 0.63 V and the ramp ran later than on the tracking bench.
+- The ramp tables come from one transfer that runs through the range, as far as both outputs ramp
+  before its trip or its phase ends. That transfer takes one step of the input, as conversion does.
+  Two steps at code 0 start x lower and ramp faster at the top, and with such a table the slow
+  record of the tracking bench, judged again offline, read 19.6 mV rms instead of 7.1. At the slow speed one step trips
+  early in the 45 ns window, so a step at code 0 comes first there.
+- Four transfers tripped near mid-range, at either bit and at codes 0 and 32, give the turn-off and
+  the array step as the least-squares pair with which the model's own step, through the detector
+  delay table, ends each of them where the transistors read y. At the slow corner x crosses zero
+  up to 17 mV of y away from where the charge balances, since C1 joins x late, and after the trip
+  C1 and the detector's recovery still move y. The turn-off so comes out at -0.44 ns at slow.
+- The array's step comes about 1.1 ns after the trip at slow (0.66 at typical, 0.45 at fast). A trip
+  in the last nanosecond before y is read leaves the step unmade, which the tracking bench showed at
+  slow as y1 80 mV above the model on every transfer with a target above 0.11 V. The model now
+  applies the step in proportion to how much of it is made by the read, 2% of a period before the
+  transfer phase ends (correction_made in duiramp/model.py).
+- The ramp window starts at the shortest preset-to-ramp delay of those transfers. After an
+  overshoot left uncorrected at code 0 the detector falls back late and arms the ramp up to 0.3 ns
+  later, which the trimmed loop does not see.
+
+The deck costs 9.3 to 9.8 million device-iterations at the fast speed and 13.2 to 14.1 million at the
+slow speed (512 MOS devices). On the integrator's load the slopes at slow run from 38 to 33 mV/ns (p)
+and 36 to 41 mV/ns (n) over the range, against 44 on 700 fF, and the array step is 1.69 mV against
+1.94.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model_tracking before
+     - after
+     - model code before
+     - after
+     - logic's code
+   * - slow
+     - 50.2 mV
+     - 7.13 mV
+     - 35.5
+     - 20.5
+     - 23.5
+   * - typical
+     - 12.0 mV
+     - 1.67 mV
+     - 34.5
+     - 32.5
+     - 32.5
+   * - fast
+     - 2.33 mV
+     - 2.02 mV
+     - 36.5
+     - 35.5
+     - 37.5
+
+At slow the errors left are about -10 mV on transfers with targets below -0.08 V and +10 to +20 mV
+on those between +0.08 and +0.11 V, where the trip comes close to the read. The model's offset does
+not yet depend on the level at which x crosses zero.
+
+The model's SNDR at the fast speed then falls to 46.3 dB at the slow corner (67.5 dB at typical and
+65.6 dB at fast), so sndr_fast is missed there. In the modulator y1 reaches 0.29 V, and at 1.08 V the
+sources cannot carry the outputs that far and still leave the array's step time before the read.
+With the window 5 ns longer the same parameters read 67.5 dB, and without the step's timing 54.9
+dB. The transistors show the same on the tracking bench, so the earlier 67.7 dB was the model's
+optimism at 700 fF. The slow speed reads 68.0, 67.9 and 66.3 dB (slow, typical, fast).
 
 Spectrum of the model without a window
 --------------------------------------

@@ -11,11 +11,13 @@ import numpy as np
 
 from duiramp.model import BlockParameters
 from duiramp.run_cost import log_figures, mos_devices
+from duiramp.waveforms import crossings, read_wrdata, sample
 
 ROOT = Path(__file__).resolve().parent.parent
 CLOCK_HZ = {"fast": 40e6, "slow": 10e6}
 X_SLOPES_V_PER_NS = {"fast": (40, 52, 64), "slow": (10, 13, 16)}
-LEVEL_OFFSETS_V = (-0.16, -0.096, -0.032, 0.032, 0.096, 0.16)  # about VDD/2, inside both presets at 1.08 V
+LEVELS = 6                # of the slope tables
+LEVEL_MARGIN = 0.03       # inside the range that both outputs ramp through
 CMIM_AREA = 1.5e-15       # F/um2, the kit's nominal cap_cmim
 CMIM_PERIMETER = 40e-18   # F/um
 BLOCKS = ["crossing_detector", "charge_source_p", "charge_source_n", "correction_array", "bias", "quantizer",
@@ -123,133 +125,123 @@ rusage all
 .end
 """
 
-SOURCES = """Charge source and sink ramping 700 fF outputs through the output range, stopped by ramp_control
+BIAS_LEVELS = """Bias lines at the operating point, the start levels of the first integrator's deck
 .include ../header.spice
 .include ../cells.spice
-.param fast=@FAST@ ttrip=@TTRIP@
-@RSHUNT@
+.param fast=@FAST@
 
-* SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 iib 0 ibias 10u
 rib ibias 0 1meg
 cib ibias 0 1p
-vspeed speed_in 0 {vdd*fast}
-rspeed speed_in speed 50
+vspeed speed 0 {vdd*fast}
 xbias vdd 0 ibias speed vbn_det vbref vbn_chg vcas_p vcas_n vpresetn vpresetp vcmx bias
 
-* CONTROL
-* A preset from 1.6 to 2.2 ns, the ramp set by ramp_control, and a trip after tramp.
-vphase phase_src 0 pwl(0 0 1n 0 1.1n {vdd})
-rphase phase_src phase_in 50
-xi1 phase_b phase_in vdd 0 sg13g2_inv_1
-xi2 phase phase_b vdd 0 sg13g2_inv_2
-vpre pre_src 0 pwl(0 0 1.5n 0 1.6n {vdd} 2.1n {vdd} 2.2n 0)
-rpre pre_src pre_in 50
-xi3 pre_a pre_in vdd 0 sg13g2_inv_1
-xi4 pre_c pre_a vdd 0 sg13g2_inv_4
-xi5 pre_b pre_c vdd 0 sg13g2_inv_8
-xi6 pre pre_b vdd 0 sg13g2_inv_8
-vtrip trip_src 0 pwl(0 0 {ttrip} 0 {ttrip+0.1n} {vdd})
-rtrip trip_src trip_in 50
-xi7 trip_b trip_in vdd 0 sg13g2_inv_1
-xi8 trip trip_b vdd 0 sg13g2_inv_1
-xramp vdd 0 phase pre pre_b trip on on_b corr timeout ramp_control
-
-* DUT
-xsp vdd 0 outp vg vcas_p on on_b pre pre_b vpresetn charge_source_p
-xsn vdd 0 outn vbn_chg vcas_n on on_b pre pre_b vpresetp charge_source_n
-
-* LOAD
-* The p source gate is held like the CMFB node: sampled from vbref while off, left on 75 fF while on.
-xg1 vbref on_b vg 0 sg13_lv_nmos w=0.3u l=0.13u
-xg2 vbref on vg vdd sg13_lv_pmos w=0.3u l=0.13u
-xcg vg vdd cap_cmim w=7u l=7u
-xcp outp 0 cap_cmim w=21.4u l=21.4u
-xcn outn 0 cap_cmim w=21.4u l=21.4u
-xccorr corr 0 cap_cmim w=2.5u l=2.5u
-
 .control
-save v(vdd) v(outp) v(outn) v(on) v(pre) v(trip)
-tran @STEP@ @TSTOP@
-let vh = v(vdd)[0]
-let half = vh/2
-
-* ramp start and preset levels
-let tpre = -1
-let ton = -1
-meas tran tpre when v(pre)=$&half fall=1
-if tpre > 0
-  meas tran ton when v(on)=$&half rise=1 td=$&tpre
-end
-if tpre > 0 & ton > tpre
-  let set_delay = ton - tpre
-  meas tran preset_p find v(outp) at=$&ton
-  meas tran preset_n find v(outn) at=$&ton
-  print set_delay preset_p preset_n
-else
-  echo "set_delay = failed"
-end
-
-* slopes at each level
-@LEVELS@
-
-* trip to stop, as time at the slope just before the trip, from a ramp tripped near VDD/2
-alterparam ttrip=@TTRIP_MID@
-reset
-tran @STEP@ @TSTOP_MID@
-let vh = v(vdd)[0]
-let half = vh/2
-let ttr = -1
-meas tran ttr when v(trip)=$&half rise=1
-if ttr > 0
-  let tstart = ttr - @SPAN@
-  let tbefore = ttr - 0.1n
-  let tafter = ttr + @TSETTLE@
-  meas tran p_trip find v(outp) at=$&ttr
-  meas tran n_trip find v(outn) at=$&ttr
-  meas tran p_end find v(outp) at=$&tafter
-  meas tran n_end find v(outn) at=$&tafter
-  meas tran p_start find v(outp) at=$&tstart
-  meas tran n_start find v(outn) at=$&tstart
-  meas tran p_before find v(outp) at=$&tbefore
-  meas tran n_before find v(outn) at=$&tbefore
-  let sp_trip = (p_before - p_start)/(tbefore - tstart)
-  let sn_trip = (n_start - n_before)/(tbefore - tstart)
-  let turn_off = ((p_end - p_trip) + (n_trip - n_end))/(sp_trip + sn_trip)
-  print p_trip n_trip turn_off
-else
-  echo "turn_off = failed"
-end
+op
+print @LINES@
 rusage all
 .endc
 .end
 """
 
-LEVEL = """let level_{index} = half {offset:+}
-let below_{index} = level_{index} - 0.02
-let above_{index} = level_{index} + 0.02
-let tpa_{index} = -1
-let tpb_{index} = -1
-let tna_{index} = -1
-let tnb_{index} = -1
-meas tran tpa_{index} when v(outp)=$&below_{index} rise=1 td=$&ton
-meas tran tpb_{index} when v(outp)=$&above_{index} rise=1 td=$&ton
-meas tran tna_{index} when v(outn)=$&above_{index} fall=1 td=$&ton
-meas tran tnb_{index} when v(outn)=$&below_{index} fall=1 td=$&ton
-let tpm_{index} = -1
-let tnm_{index} = -1
-meas tran tpm_{index} when v(outp)=$&level_{index} rise=1 td=$&ton
-meas tran tnm_{index} when v(outn)=$&level_{index} fall=1 td=$&ton
-if tpa_{index} > 0 & tpb_{index} > tpa_{index} & tna_{index} > 0 & tnb_{index} > tna_{index} & tpm_{index} > ton & tnm_{index} > ton
-  let slope_p_{index} = 0.04/(tpb_{index} - tpa_{index})
-  let slope_n_{index} = 0.04/(tnb_{index} - tna_{index})
-  let ramp_p_{index} = tpm_{index} - ton
-  let ramp_n_{index} = tnm_{index} - ton
-  print level_{index} slope_p_{index} slope_n_{index} ramp_p_{index} ramp_n_{index}
-else
-  echo "slope_p_{index} = failed"
-end
+INTEGRATOR = """First integrator on its own output load: ramp, turn-off and array step of its transfers
+* The cells are those of benches/tracking.sp, at the speed's clock, with the calibration logic, the
+* quantizer and the input sine replaced by levels that change in phase 1 of each clock, as
+* SEQUENCE in duiramp/block_parameters.py sets them.
+.include ../header.spice
+.include ../cells.spice
+
+* OPTIONS
+* Those of the whole-circuit benches, with ngspice's default chgtol as the tracking bench keeps it.
+.include @ROOT@/benches/whole_circuit_options.inc
+.option chgtol=1e-14
+
+* CELLS
+.include @ROOT@/cells/cbsc_integrator.spice
+.include @ROOT@/cells/input_stage.spice
+.include @ROOT@/cells/coupling_stage.spice
+.param fclk=@FCLK@ fast=@FAST@
+
+* SUPPLY
+vdd vdd 0 pwl(0 0 1n {vdd})
+vss vss 0 0
+
+* START
+* The whole circuit's operating point does not converge, and the bias lines' picofarads would take
+* microseconds to charge from a supply ramp. Switches hold them and the CMFB gate on the levels of
+* the bias's own operating point through the first reset, while the x nodes and plates charge.
+vstart start 0 pwl(0 1 {1.5/fclk} 1 {1.5/fclk+0.1n} 0)
+.model startup sw vt=0.5 vh=0.1 ron=10 roff=1e12
+@START@
+
+* BENCH SOURCES
+vcm0 vcm_s 0 pwl(0 0 1n {vdd/2})
+rcm vcm_s vcm 50
+vinp inp_s 0 pwl(@INP@)
+rinp inp_s inp 50
+vinn inn_s 0 pwl(@INN@)
+rinn inn_s inn 50
+vrp vrefp_s 0 pwl(0 0 1n {vdd/2+0.2})
+rrp vrefp_s vrefp 50
+vrn vrefn_s 0 pwl(0 0 1n {vdd/2-0.2})
+rrn vrefn_s vrefn 50
+iib 0 ibias 10u
+rib ibias 0 1meg
+cib ibias 0 1p
+vspeed speed 0 pwl(0 0 1n {vdd*fast})
+vclk clk_s 0 pulse(0 {vdd} {0.5/fclk} 100p 100p {0.5/fclk-100p} {1/fclk})
+rclk clk_s clk 50
+
+* SEQUENCE
+vshort short 0 pwl(@SHORT@)
+vshortb short_b 0 pwl(@SHORT_B@)
+vv v 0 pwl(@V@)
+vvb v_b 0 pwl(@V_B@)
+vk0 k1_0 0 0
+vk1 k1_1 0 0
+vk2 k1_2 0 0
+vk3 k1_3 0 0
+vk4 k1_4 0 0
+vk5 k1_5 0 pwl(@K5@)
+vkh k1_h 0 0
+vcal cal 0 0
+vcalb cal_b 0 pwl(0 0 1n {vdd})
+
+* DUT
+xpg vdd vss clk p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b pre1 pre1_b pre2 pre2_b phase_generator
+xbias vdd vss ibias speed vbn_det vbref vbn_chg vcas_p vcas_n vpresetn vpresetp vcmx bias
+xin1 vdd vss inp inn vrefp vrefn vcmx x1p x1n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b v v_b cal cal_b input_stage
+xi1 vdd vss x1p x1n y1p y1n vcm vcmx vbn_det vbref vbn_chg vcas_p vcas_n vpresetn vpresetp
++ p2 p2_b p2e p1 p1_b pre1 short short_b cal_b k1_0 k1_1 k1_2 k1_3 k1_4 k1_5 k1_h sign1 timeout1
++ cbsc_integrator cxw=19.4u
+xin2 vdd vss y1p y1n vrefp vrefn vcmx x2p x2n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b v v_b cal cal_b coupling_stage
+
+* LOAD
+* x nodes of the absent second integrator, bled to vcmx as in benches/tracking.sp
+xx2p x2p vss cap_cmim w=26.8u l=26.8u
+xx2n x2n vss cap_cmim w=26.8u l=26.8u
+xb2p x2p vcmx vss rppd w=0.5u l=38.4u
+xb2n x2n vcmx vss rppd w=0.5u l=38.4u
+
+.control
+save v(vdd) v(pre1) v(p2e) v(y1p) v(y1n) v(x1p) v(x1n) v(xi1.on) v(xi1.trip)
+tran @STEP@ @TSTOP@ 0 @STEP_MAX@
+let vh = v(vdd)
+let pre = v(pre1)
+let tre = v(p2e)
+let yp = v(y1p)
+let yn = v(y1n)
+let xp = v(x1p)
+let xn = v(x1n)
+let on = v(xi1.on)
+let trip = v(xi1.trip)
+set wr_vecnames
+set wr_singlescale
+wrdata integrator.dat vh pre tre yp yn xp xn on trip
+rusage all
+.endc
+.end
 """
 
 QUANTIZER = """Quantizer offset, a slow ramp of -4 to +4 mV at VDD/2 over 32 clocks
@@ -335,12 +327,6 @@ rusage all
 """
 
 
-def array_deck():
-    """The array_lsb bench as it stands, with the corner's header and cells."""
-    lines = (ROOT / "benches/array_lsb.sp").read_text().split("\n")
-    return "\n".join([lines[0], ".include ../header.spice", ".include ../cells.spice", *lines[1:]])
-
-
 def noise_deck():
     lines = (ROOT / "benches/detector_noise.sp").read_text().split("\n")
     return "\n".join([lines[0], ".include ../header.spice", ".include ../cells.spice", *lines[1:]])
@@ -355,24 +341,204 @@ def delay_deck(speed):
     return DETECTOR_DELAY.replace("@FAST@", "1" if speed == "fast" else "0").replace("@RUNS@", "\n".join(runs))
 
 
-# At the slow corner the operating point fails on the bias's ibias node with the speed pin low, and
-# 1 Tohm from every node to ground lets it converge. The fast speed converges without it and fails
-# with it, so only the slow speed's deck carries it.
-RSHUNT = ".option rshunt=1e12"
+# INTEGRATOR DECK
+# One row a clock: what the first integrator does, and the input, bit and code it does it at. Levels
+# change a quarter period before their clock, in the phase 1 that comes before it.
+# After the reset one transfer brings the x nodes' common mode near where conversion holds it. The
+# ramp's shape depends on how low x starts, so the transfer that runs through the range takes one
+# step of the input, as conversion does. At the slow speed such a step trips early in the window,
+# and a step at code 0 comes first.
+READ_CLOCKS = (("reset", 0.0, 0, 0), ("reset", 0.0, 0, 0), ("settle", 0.0, 1, 32), ("read", 0.0, 0, 0),
+               ("read", 0.0, 1, 32), ("read", 0.0, 0, 32), ("read", 0.0, 1, 0))
+SEQUENCE = {"fast": READ_CLOCKS + (("through", 0.2, 0, 0),),
+            "slow": READ_CLOCKS + (("rise", 0.2, 0, 0), ("through", 0.2, 0, 0))}
+CORRECTION_CODE = 32                            # k5 alone
+SET_LEAD = 0.25                                 # of a period
+EDGE = 0.1e-9
+START_LINES = ("vbn_det", "vbref", "vbn_chg", "vcas_p", "vcas_n", "vpresetn", "vpresetp", "vcmx")
+SLOPE_SPAN = {"fast": 0.6e-9, "slow": 2.1e-9}   # before a trip, over which its slope is read
+READ_BEFORE = 0.02                              # of a period before the phase ends, where y is read
+VREF = 0.4                                      # differential, vrefp - vrefn of the deck
+SLOPE_STEP = 0.01                               # either side of a level, for its slope
 
 
-def sources_deck(speed):
-    levels = "\n".join(LEVEL.format(index=index, offset=offset) for index, offset in enumerate(LEVEL_OFFSETS_V))
-    fast = speed == "fast"
-    # The first ramp runs past the top level, with room for a source at half its current, and the
-    # second is tripped near VDD/2 + 0.05 V.
-    ramp, ramp_mid, settle = (30e-9, 6.5e-9, 3e-9) if fast else (120e-9, 26e-9, 8e-9)
-    trip, trip_mid = 2.3e-9 + ramp, 2.3e-9 + ramp_mid
-    return (SOURCES.replace("@FAST@", "1" if fast else "0").replace("@TTRIP@", f"{trip:.4g}")
-            .replace("@TSTOP@", f"{trip:.4g}").replace("@TSETTLE@", f"{settle:.4g}")
-            .replace("@TTRIP_MID@", f"{trip_mid:.4g}").replace("@TSTOP_MID@", f"{trip_mid + settle + 1e-9:.4g}")
-            .replace("@STEP@", "5p" if fast else "20p").replace("@LEVELS@", levels)
-            .replace("@RSHUNT@", "" if fast else RSHUNT).replace("@SPAN@", "0.6n" if fast else "2.1n"))
+def bias_levels_deck(speed):
+    lines = " ".join(f"v({name})" for name in START_LINES)
+    return BIAS_LEVELS.replace("@FAST@", "1" if speed == "fast" else "0").replace("@LINES@", lines)
+
+
+def _levels(period, values):
+    """A pwl through one level a clock, each set SET_LEAD of a period before its clock."""
+    points = [(0.0, "0"), (1e-9, values[0])]
+    for clock in range(1, len(values)):
+        if values[clock] != values[clock - 1]:
+            at = (clock - SET_LEAD) * period
+            points += [(at, values[clock - 1]), (at + EDGE, values[clock])]
+    return " ".join(f"{time:.4g} {value}" for time, value in points)
+
+
+def integrator_deck(speed, root, start):
+    """The INTEGRATOR deck at the speed's clock; start holds the bias lines' operating levels."""
+    period, sequence = 1 / CLOCK_HZ[speed], SEQUENCE[speed]
+    reset = [step == "reset" for step, *_ in sequence]
+    u = [value for _, value, _, _ in sequence]
+    bit = [value for _, _, value, _ in sequence]
+    code = [value for *_, value in sequence]
+    if any(value not in (0, CORRECTION_CODE) for value in code):
+        raise MeasureError(f"the deck's array codes are 0 or {CORRECTION_CODE}")
+    switches = []
+    for index, (name, level) in enumerate([*start.items(), ("xi1.vbpc", start["vbref"])]):
+        switches.append(f"vstart{index} start{index} 0 pwl(0 0 1n {level:.6g})")
+        switches.append(f"sstart{index} {name} start{index} start 0 startup")
+    fields = {
+        "@ROOT@": str(root), "@FCLK@": f"{CLOCK_HZ[speed]:.6g}",
+        "@FAST@": "1" if speed == "fast" else "0", "@START@": "\n".join(switches),
+        "@INP@": _levels(period, [f"{{vdd/2{value / 2:+.4g}}}" for value in u]),
+        "@INN@": _levels(period, [f"{{vdd/2{-value / 2:+.4g}}}" for value in u]),
+        "@SHORT@": _levels(period, ["{vdd}" if value else "0" for value in reset]),
+        "@SHORT_B@": _levels(period, ["0" if value else "{vdd}" for value in reset]),
+        "@V@": _levels(period, ["{vdd}" if value else "0" for value in bit]),
+        "@V_B@": _levels(period, ["0" if value else "{vdd}" for value in bit]),
+        "@K5@": _levels(period, ["{vdd}" if value else "0" for value in code]),
+        "@STEP@": "100p" if speed == "fast" else "200p", "@STEP_MAX@": "0.1n" if speed == "fast" else "0.2n",
+        "@TSTOP@": f"{(len(sequence) - 0.45) * period:.4g}",
+    }
+    text = INTEGRATOR
+    for key, value in fields.items():
+        if key not in text:
+            raise MeasureError(f"the integrator deck has no {key}")
+        text = text.replace(key, value)
+    return text
+
+
+def _one(times, what):
+    if times.size != 1:
+        raise MeasureError(f"{times.size} {what}, one expected")
+    return float(times[0])
+
+
+def _clock_events(wave, period, clock):
+    """Ramp start, the preset's end before it, the trip or infinity, and the time y is read, in one clock."""
+    time, half = wave["time"], wave["vh"][-1] / 2
+
+    def inside(found, low, high):
+        return found[(found > low) & (found < high)]
+
+    start = _one(inside(crossings(time, wave["on"], half, rising=True), clock * period, (clock + 0.5) * period),
+                 f"ramp starts in clock {clock}")
+    preset = _one(inside(crossings(time, wave["pre"], half, rising=False), clock * period, start),
+                  f"preset ends before the ramp of clock {clock}")
+    read = _one(inside(crossings(time, wave["tre"], half, rising=False), start, (clock + 1) * period),
+                f"ends of the transfer phase in clock {clock}") - READ_BEFORE * period
+    trips = inside(crossings(time, wave["trip"], half, rising=True), start, read)
+    return start, preset, float(trips[0]) if trips.size else np.inf, read
+
+
+def _tripped(wave, period, clock, speed, balance):
+    """Differential slope before the trip of a transfer read in the deck, how far its y ends above the
+    output at which the charge would balance, and its trip and read times.
+
+    balance maps the previous transfer's y and x, u and the bit to that output.
+    """
+    start, _, trip, read = _clock_events(wave, period, clock)
+    if trip - SLOPE_SPAN[speed] < start or trip + SLOPE_SPAN[speed] > read:
+        raise MeasureError(f"the transfer of clock {clock} trips too early or too late to be read")
+    *_, previous = _clock_events(wave, period, clock - 1)
+    time, difference, residual = wave["time"], wave["yp"] - wave["yn"], wave["xp"] - wave["xn"]
+    y_previous, x_previous = (float(sample(time, value, [previous])[0]) for value in (difference, residual))
+    _, u, v, _ = SEQUENCE[speed][clock]
+    early, late, end = sample(time, difference, [trip - SLOPE_SPAN[speed], trip - 0.1e-9, read])
+    slope = (late - early) / (SLOPE_SPAN[speed] - 0.1e-9)
+    if slope <= 0:
+        raise MeasureError(f"the transfer of clock {clock} does not ramp up before its trip")
+    return slope, float(end - balance(y_previous, x_previous, u, 1 if v else -1)), trip, read
+
+
+def _correction_timing(wave, trip, read):
+    """Trip to the middle of the array's step, and the step's rise from 10 to 90% over 0.8.
+
+    The step is taken from the level at the trip to the level where y is read.
+    """
+    time, difference = wave["time"], wave["yp"] - wave["yn"]
+    at_trip, at_read = sample(time, difference, [trip, read])
+    after = (time > trip) & (time < read)
+    fraction = (at_trip - difference[after]) / (at_trip - at_read)
+    early, late = (crossings(time[after], fraction, level, rising=True) for level in (0.1, 0.9))
+    if early.size == 0 or late.size == 0:
+        raise MeasureError("the array's step does not settle before y is read")
+    return (early[0] + late[0]) / 2 - trip, (late[0] - early[0]) / 0.8
+
+
+def _ramp_tables(wave, start, end):
+    """Levels that both outputs ramp through between start and end, with each output's slope and time
+    from start at each level."""
+    time = wave["time"]
+    ramping = (time > start) & (time < end)
+    low = max(float(wave["yp"][ramping][0]), float(wave["yn"][ramping].min())) + LEVEL_MARGIN
+    high = min(float(wave["yp"][ramping].max()), float(wave["yn"][ramping][0])) - LEVEL_MARGIN
+    if high - low < 2 * SLOPE_STEP * (LEVELS - 1):
+        raise MeasureError(f"the outputs share only {(high - low) * 1e3:.0f} mV of ramp")
+    levels = [float(level) for level in np.linspace(low, high, LEVELS)]
+    table = {"levels": levels}
+    for side, rising in (("p", True), ("n", False)):
+        sign = 1 if rising else -1
+        slopes, times = [], []
+        for level in levels:
+            found = []
+            for target in (level - sign * SLOPE_STEP, level, level + sign * SLOPE_STEP):
+                cross = crossings(time, wave["y" + side], target, rising=rising)
+                cross = cross[(cross > start) & (cross < end)]
+                if cross.size == 0:
+                    raise MeasureError(f"y{side} does not cross {target:.3f} V in the ramp through the range")
+                found.append(float(cross[0]))
+            if not found[0] < found[1] < found[2]:
+                raise MeasureError(f"y{side} does not ramp steadily through {level:.3f} V")
+            slopes.append(2 * SLOPE_STEP / (found[2] - found[0]))
+            times.append(found[1] - start)
+        table["slope_" + side], table["times_" + side] = slopes, times
+    return table
+
+
+def integrator_figures(wave, period, speed, balance, share, delay):
+    """Ramp tables, presets, set delay, turn-off and array step from the integrator deck's record.
+
+    The turn-off and the array step are the least-squares pair with which the model's own step, at
+    the x slope share times the output slope and the detector delay that delay gives for it, ends
+    the read transfers where the transistors end them. They therefore hold what the detector delay
+    table leaves out, and what C1 and the detector's recovery move after the trip.
+    """
+    steps = [name for name, *_ in SEQUENCE[speed]]
+    start, preset, trip, read = _clock_events(wave, period, steps.index("through"))
+    ramp = _ramp_tables(wave, start, min(trip, read))
+
+    # turn-off and array step
+    rows, above, timing = [], [], None
+    for clock in (index for index, name in enumerate(steps) if name == "read"):
+        slope, above_balance, trip, read = _tripped(wave, period, clock, speed, balance)
+        code = SEQUENCE[speed][clock][3]
+        rows.append([slope, -2 * code])
+        above.append(above_balance - slope * delay(share * slope))
+        if code:
+            timing = (trip, read)
+    if timing is None or len({row[1] for row in rows}) < 2:
+        raise MeasureError("the read transfers need codes 0 and 32")
+    (turn_off, lsb), *_ = np.linalg.lstsq(np.array(rows), np.array(above), rcond=None)
+    correction_delay, correction_rise = _correction_timing(wave, *timing)
+
+    # ramp start
+    # The shortest delay from the preset's end stands for all. After an overshoot left uncorrected
+    # at code 0 the detector falls back late and arms the ramp later, which a trimmed loop does not see.
+    set_delay = start - preset
+    for clock in (index for index, name in enumerate(steps) if name == "read"):
+        ramp_start, preset_end, *_ = _clock_events(wave, period, clock)
+        set_delay = min(set_delay, ramp_start - preset_end)
+
+    time = wave["time"]
+    return ramp | {
+        "preset_p": float(sample(time, wave["yp"], [start])[0]), "preset_n": float(sample(time, wave["yn"], [start])[0]),
+        "set_delay": set_delay, "turn_off": float(turn_off), "lsb": float(lsb),
+        "correction_delay": correction_delay, "correction_rise": correction_rise,
+    }
 
 
 def phases_deck(speed):
@@ -471,37 +637,47 @@ def measure(speed, workdir):
     noise = figure(run_deck(workdir, "detector_noise", noise_deck()), "noise_uv") * 1e-6
     detector_input = figure(run_deck(workdir, "detector_input", DETECTOR_INPUT), "cin")
 
-    # sources, ramp control and turn-off
-    text = run_deck(workdir, "sources", sources_deck(speed))
-    levels = [figure(text, f"level_{index}") for index in range(len(LEVEL_OFFSETS_V))]
-    slopes_p = [figure(text, f"slope_p_{index}") for index in range(len(LEVEL_OFFSETS_V))]
-    slopes_n = [figure(text, f"slope_n_{index}") for index in range(len(LEVEL_OFFSETS_V))]
-    times_p = [figure(text, f"ramp_p_{index}") for index in range(len(LEVEL_OFFSETS_V))]
-    times_n = [figure(text, f"ramp_n_{index}") for index in range(len(LEVEL_OFFSETS_V))]
-    set_delay, turn_off = figure(text, "set_delay"), figure(text, "turn_off")
-    preset_p, preset_n = figure(text, "preset_p"), figure(text, "preset_n")
-
-    # array, quantizer and phases
-    lsb = figure(run_deck(workdir, "array_lsb", array_deck()), "lsb_mv") * 1e-3
-    offset = figure(run_deck(workdir, "quantizer", QUANTIZER), "offset")
-    text = run_deck(workdir, "phases", phases_deck(speed))
-    window = min(figure(text, "window_first"), figure(text, "window_second")) - set_delay
-
-    order = np.argsort(x_slopes)
-    if min(x_slopes) <= 0 or min(slopes_p + slopes_n) <= 0 or lsb <= 0 or lsb > 0.1 or window <= 0:
-        raise MeasureError("a slope, the LSB or the ramp window came out of range")
-
     # capacitors, scaled to the corner's MIM
     caps = netlist_capacitors()
     scale = cap_scale(header_text)
     cx1, cx2 = (value * scale + detector_input for value in caps["cx_mim_wire"])
+    c1, c2 = caps["c1"] * scale, caps["c2"] * scale
+
+    # sources, ramp control, turn-off and array on the first integrator's output load
+    text = run_deck(workdir, "bias_levels", bias_levels_deck(speed))
+    start = {name: figure(text, f"v({name})") for name in START_LINES}
+    folder = workdir / "integrator"
+    run_deck(workdir, "integrator", integrator_deck(speed, os.path.relpath(ROOT, folder), start))
+    order = np.argsort(x_slopes)
+    delay_slopes, delay_table = [x_slopes[i] for i in order], [delays[i] for i in order]
+
+    def balance(y_previous, x_previous, u, bit):
+        return y_previous + (c1 / c2) * (u - bit * VREF) - ((c2 + cx1) / c2) * x_previous
+
+    def delay(x_slope):
+        return float(np.interp(x_slope, delay_slopes, delay_table))
+
+    ramp = integrator_figures(read_wrdata(folder / "integrator.dat"), 1 / CLOCK_HZ[speed], speed, balance,
+                              c2 / (c1 + c2 + cx1), delay)
+
+    # quantizer and phases
+    offset = figure(run_deck(workdir, "quantizer", QUANTIZER), "offset")
+    text = run_deck(workdir, "phases", phases_deck(speed))
+    window = min(figure(text, "window_first"), figure(text, "window_second")) - ramp["set_delay"]
+
+    if min(x_slopes) <= 0 or min(ramp["slope_p"] + ramp["slope_n"]) <= 0 or not 0 < ramp["lsb"] <= 0.1 \
+            or window <= 0:
+        raise MeasureError("a slope, the LSB or the ramp window came out of range")
+
     params = BlockParameters(
-        vdd=vdd, temp_c=temp, speed=speed, fs_hz=CLOCK_HZ[speed], output_levels_v=levels,
-        slope_p_v_per_s=slopes_p, slope_n_v_per_s=slopes_n, preset_p_v=preset_p, preset_n_v=preset_n,
-        delay_slopes_v_per_s=[x_slopes[i] for i in order], delay_s=[delays[i] for i in order],
-        turn_off_s=turn_off, lsb_v=lsb, detector_noise_v=noise, quantizer_offset_v=offset, ramp_window_s=window,
-        c1=caps["c1"] * scale, c2=caps["c2"] * scale, cx1=cx1, c3=caps["c3"] * scale, c4=caps["c4"] * scale,
-        c5=caps["c5"] * scale, cx2=cx2, ramp_times_p_s=times_p, ramp_times_n_s=times_n,
+        vdd=vdd, temp_c=temp, speed=speed, fs_hz=CLOCK_HZ[speed], output_levels_v=ramp["levels"],
+        slope_p_v_per_s=ramp["slope_p"], slope_n_v_per_s=ramp["slope_n"], preset_p_v=ramp["preset_p"],
+        preset_n_v=ramp["preset_n"], delay_slopes_v_per_s=delay_slopes, delay_s=delay_table,
+        turn_off_s=ramp["turn_off"], lsb_v=ramp["lsb"],
+        detector_noise_v=noise, quantizer_offset_v=offset, ramp_window_s=window,
+        c1=c1, c2=c2, cx1=cx1, c3=caps["c3"] * scale, c4=caps["c4"] * scale,
+        c5=caps["c5"] * scale, cx2=cx2, ramp_times_p_s=ramp["times_p"], ramp_times_n_s=ramp["times_n"],
+        correction_delay_s=ramp["correction_delay"], correction_rise_s=ramp["correction_rise"],
         source={"corner": os.environ.get("SIGNOFF_CORNER", ""), "blocks": "ngspice decks in " + str(workdir),
                 "capacitors": "cap_cmim sizes and x wire estimates of cells/*.spice; x nodes add the detector "
                               "input measured by ac, and leave out the switch junctions",

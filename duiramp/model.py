@@ -18,6 +18,7 @@ REVERSALS = 4
 END_STOP_CLOCKS = 8
 CALIBRATION_CLOCKS = 128  # a search that has not ended by then counts as failed
 RAMP_POINTS = 20001
+READ_BEFORE = 0.02        # y is read this fraction of a period before the transfer phase ends
 
 
 class ModelError(ValueError):
@@ -37,8 +38,8 @@ class BlockParameters:
     preset_n_v: float              # negative output where its ramp starts
     delay_slopes_v_per_s: list     # differential x slope of each delay point
     delay_s: list                  # detector delay, x crossing to trip
-    turn_off_s: float              # trip to sources off, as time at the full slope
-    lsb_v: float                   # one array unit's step on a 700 fF output
+    turn_off_s: float              # trip to where y ends, as time at the slope before the trip
+    lsb_v: float                   # one array unit's step on the integrator's output
     detector_noise_v: float        # input-referred rms, .noise estimate
     quantizer_offset_v: float      # y2 at which the quantizer flips
     ramp_window_s: float           # ramp start to the end of the transfer phase
@@ -52,6 +53,8 @@ class BlockParameters:
     vref: float = 0.4              # differential reference
     ramp_times_p_s: list = field(default_factory=list)  # ramp start to the p output crossing each level
     ramp_times_n_s: list = field(default_factory=list)  # ramp start to the n output crossing each level
+    correction_delay_s: float = 0.0  # trip to the middle of the array's step
+    correction_rise_s: float = 0.0   # the array's step from start to end
     source: dict = field(default_factory=dict)
 
     def to_json(self):
@@ -88,6 +91,8 @@ class BlockParameters:
             raise ModelError("x slopes of the delay table must rise")
         if self.ramp_window_s <= 0 or self.fs_hz <= 0 or self.lsb_v < 0:
             raise ModelError("window, clock and LSB must be positive")
+        if self.correction_delay_s < 0 or self.correction_rise_s < 0:
+            raise ModelError("the array's step cannot come before the trip or take negative time")
         for name in ("vdd", "temp_c", "turn_off_s", "detector_noise_v", "quantizer_offset_v", "lsb_v"):
             if not np.isfinite(getattr(self, name)):
                 raise ModelError(f"{name} is not finite")
@@ -222,10 +227,18 @@ def _transfer(params, tables, y_prev, x_prev, u, v, code, rng, stage):
     stopped = float(np.interp(t_stop, times, difference))
     overshoot = share * (stopped - target)
 
-    # correction
-    y = stopped if timeout else stopped - 2 * code * params.lsb_v
+    # correction, as far as the array has moved when y is read
+    y = stopped if timeout else stopped - correction_made(params, t_trip) * 2 * code * params.lsb_v
     x = share * (y - target)
     return Step(y, x, overshoot, bool(timeout))
+
+
+def correction_made(params, t_trip):
+    """Fraction of the array's step made by the time y is read, for a trip t_trip after the ramp start."""
+    left = params.ramp_window_s - READ_BEFORE / params.fs_hz - t_trip - params.correction_delay_s
+    if params.correction_rise_s == 0:
+        return float(left >= 0)
+    return float(np.clip(left / params.correction_rise_s + 0.5, 0.0, 1.0))
 
 
 # CALIBRATION

@@ -122,3 +122,17 @@ def test_measured_ramp_holds_a_slow_start():
     assert step.y == pytest.approx(-0.1, abs=1e-4)
     with pytest.raises(ModelError, match="ramp times"):
         dataclasses.replace(params, ramp_times_n_s=[1e-9]).check()
+
+
+def test_correction_counts_only_as_far_as_the_array_has_moved_at_the_read():
+    # target -0.1 V: a trip 5 ns into the ideal ramp, and y read at 24.5 ns, 0.5 ns before the window ends
+    params = delayed(delay=0.0, turn_off=0.0)
+    early = integrator_step(dataclasses.replace(params, correction_delay_s=10e-9), 0.0, 0.0, 0.0, 1, 10)
+    assert early.y == pytest.approx(-0.1 - 2 * 10 * 2e-3, abs=1e-4)
+    late = integrator_step(dataclasses.replace(params, correction_delay_s=20e-9), 0.0, 0.0, 0.0, 1, 10)
+    assert late.y == pytest.approx(-0.1, abs=1e-4) and not late.timeout
+    half = integrator_step(dataclasses.replace(params, correction_delay_s=19.5e-9, correction_rise_s=1e-9),
+                           0.0, 0.0, 0.0, 1, 10)
+    assert half.y == pytest.approx(-0.1 - 10 * 2e-3, abs=1e-4)
+    with pytest.raises(ModelError, match="array's step"):
+        dataclasses.replace(params, correction_rise_s=-1e-9).check()

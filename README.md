@@ -95,9 +95,10 @@ Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME
 
 Three rows of the table hold only in their benches' conditions, and each stands in signoff/pending:
 
-- sndr_fast at the slow corner, and sndr_fast_stretch with it, is a model figure. At the slow
-  corner the transistors fail the row, because the first integrator's error follows the signal
-  there, which the model does not show.
+- sndr_fast at the slow corner, and sndr_fast_stretch with it, is a model figure. With its
+  sources, turn-off and array step read on the first integrator's own load the model reads 46.3 dB
+  there, because transfers that trip close to the end of the window leave the array's step unmade,
+  as the transistors do (doc/design_notes.rst).
 - residual_overshoot is read at the first integrator's detector input in calibration mode at zero
   input (doc/datasheet.rst, Results). residual_conversion reads the same integrator in conversion
   on the tracking bench and is missed at the slow corner. The second integrator's residual in
