@@ -398,10 +398,10 @@ Notes on the rows above:
   -6 dBFS sine in a first-order loop). At the slow corner it follows the signal and is not met.
   The second integrator's residual in conversion exceeded 3 mV at typical and at the slow corner in
   runs outside the project's benches, and no row reads it yet.
-* sndr_fast at the slow corner, and sndr_fast_stretch with it, is a model figure. With its
-  sources, turn-off and array step read on the first integrator's own load the model reads 46.3 dB
-  there, because transfers that trip close to the end of the window leave the array's step unmade,
-  as the transistors do (doc/design_notes.rst).
+* sndr_fast is missed at the slow corner on the model, and sndr_fast_stretch at the slow and fast
+  corners. With its sources, turn-off and array step read on the first integrator's own load the
+  model shows what the transistors do there: transfers that trip close to the end of the window
+  leave the array's step unmade.
 * power_fast and power_slow: the calibration logic, which the benches keep in Icarus, is left
   out. With it power_slow fails.
 * detector_delay is read at 52 mV/ns differential at x. In the modulator at the slow corner the x
@@ -412,7 +412,8 @@ Curves
 
 The model's curves are made by ``make model_records`` (duiramp/model_records.py) from the block
 parameters that ``signoff sim`` measured at typical with model_fast and model_slow. The plots in
-doc/plots/ were made so on commit 742b64e, whose block decks measure what those of this tree do.
+doc/plots/ were made so on the working tree after a91624e, whose model and block decks are those of
+this tree.
 
 .. image:: plots/model_spectrum.png
 
@@ -421,13 +422,13 @@ on bin 31, so its second to fourth harmonics fall inside the band.
 
 .. image:: plots/model_sndr_level.png
 
-SNDR against input level (model, typical). It peaks at 67.6 dB (fast speed) and 69.1 dB (slow
-speed) at -5 dBFS, and the loop overloads at 0 dBFS (about 38 dB).
+SNDR against input level (model, typical). It peaks at 67.1 dB (fast speed) and 68.4 dB (slow
+speed) at -5 dBFS, and the loop overloads at 0 dBFS (27 and 39 dB).
 
 .. image:: plots/model_calibration.png
 
-The calibration walk of both integrators from mid-code (model, typical). The codes settle at 34 in
-the fast speed and 14 in the slow speed, 28 to 30 clocks after reset release. The transistor
+The calibration walk of both integrators from mid-code (model, typical). The codes settle at 31.5 and
+32.5 in the fast speed and 13.5 in the slow speed, 28 to 29 clocks after reset release. The transistor
 benches settle at about 35 and at 14 (calibration and calibration_slow_speed, typical).
 
 .. image:: plots/detector_delay_corners.png

@@ -1597,3 +1597,60 @@ DC error follows that offset, since x1 at the end of a transfer enters C1's next
 error, but why the trim left x1 further from zero in conversion is not traced. The mend broke rows
 that held, so the bias and the cells are back as they were, and residual_conversion stands in
 signoff/pending.
+
+We then ran the mend's parts apart, each with signoff sim on a copy of 6a22013 with only those
+cells changed (the current is the bias change above, the bootstrap C1's switches into x, and C3
+the 12 um switches to vcmx with their stand-in):
+
+.. list-table::
+   :header-rows: 1
+
+   * - parts
+     - modulator_fast dc_error_mv, typical
+     - slow
+     - slow samples 1 and 2
+     - tracking x_end_max_mv, slow
+     - cmfb_step, fast
+   * - none (CI-style run on 9004f39)
+     - 0.96
+     - 2.11
+     - 5.98, 1.87
+     - 36.3
+     - 4 clocks, +2.4 mV
+   * - current
+     - 0.77
+     - not run
+     - not run
+     - not run
+     - not run
+   * - current and bootstrap
+     - 0.19
+     - 4.44
+     - 7.70, 8.49
+     - 3.5 (attempt above)
+     - no settle_clocks, +11.0 mV
+   * - current and C3
+     - 1.35
+     - 5.02
+     - 6.56, 7.31
+     - 9.65
+     - 4 clocks, +1.5 mV
+   * - bootstrap alone
+     - not run
+     - not run
+     - not run
+     - 40.7
+     - no settle_clocks, +12.1 mV
+   * - all three (CI-style run on 588a05a)
+     - 2.69
+     - 5.02
+     - 10.2, 10.4
+     - 4.26
+     - no settle_clocks, +9.3 mV
+
+The bootstrapped switch is what moves cmfb_step at the fast corner out of its 10 mV band, with or
+without the extra current, while the current and C3 leave it at +1.5 mV. At 1.08 V it only pays with the extra current, since on its own the
+ramps still trip late in the window. Both runs with the extra current at the slow corner read about
+twice the DC error of the circuit without it (4.44 and 5.02 mV against 2.11), and with the bootstrap
+and C3 together the mismatch samples pass 10 mV. The current was not run alone at the slow corner,
+so its own share is not known. None of the combinations keeps every row, so none was taken in.

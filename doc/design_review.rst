@@ -416,7 +416,8 @@ exist in the project today.
        met but source_ramp_slope at slow (43.9 against 44.7 mV/ns, signoff/pending)
    * - D12
      - serious
-     - The first integrator's conversion residual followed y1 at the slow corner, +6.2 to -12.7 mV.
-     - Faster ramp, bootstrapped C1 switches: 4.26 mV, but function_mismatch broke; taken back.
-     - residual_conversion
-     - the row exists; missed at slow (signoff/pending)
+     - At the slow corner the first integrator's conversion residual followed y1 (+6.2 to -12.7 mV).
+       The model's 700 fF decks hid it.
+     - Model decks on the integrator's own load. The circuit mends tried broke held rows.
+     - residual_conversion, model_tracking
+     - missed at slow (signoff/pending)

@@ -93,12 +93,13 @@ Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME
 | array_unit_step | >= 1.75 and <= 3 mV | 2.2 (typ), 1.94 (slow), 2.47 (fast) | extracted layout of the cell | array_lsb | met |
 <!-- end of results -->
 
-Three rows of the table hold only in their benches' conditions, and each stands in signoff/pending:
+sndr_fast is missed at the slow corner on the model (46.3 dB), and sndr_fast_stretch at the slow and
+fast corners. With its sources, turn-off and array step read on the first integrator's own load the
+model shows what the transistors do there: transfers that trip close to the end of the window leave
+the array's step unmade (doc/design_notes.rst, signoff/pending).
 
-- sndr_fast at the slow corner, and sndr_fast_stretch with it, is a model figure. With its
-  sources, turn-off and array step read on the first integrator's own load the model reads 46.3 dB
-  there, because transfers that trip close to the end of the window leave the array's step unmade,
-  as the transistors do (doc/design_notes.rst).
+Two rows of the table hold only in their benches' conditions, and each stands in signoff/pending:
+
 - residual_overshoot is read at the first integrator's detector input in calibration mode at zero
   input (doc/datasheet.rst, Results). residual_conversion reads the same integrator in conversion
   on the tracking bench and is missed at the slow corner. The second integrator's residual in
@@ -291,25 +292,32 @@ modules in duiramp/.
 
 duiramp/model.py steps both integrators clock by clock from charge conservation at their x nodes.
 Each transfer ramps the outputs from the measured preset levels through the measured level
-crossings of the p source and n sink, so the slope follows the output level as the sources'
-output resistance sets it. The detector trips after its measured delay at the x slope of that
-transfer, with the .noise estimate of its input noise turned into jitter by the slope, and the
-sources stop after the measured turn-off. The array then removes its code times the measured LSB,
-and what is left on x enters the next transfer. A ramp that has not tripped by the end of its
-window stops there and is counted as a timeout. kT/C of C1, C3 and C5 is drawn each clock, and the
-quantizer has its measured offset. The model runs the same search as the logic before it converts.
+crossings of the p source and n sink, so the slope follows the output level as the integrator's
+own load and the sources' output resistance set it. The detector trips after its measured delay at
+the x slope of that transfer, with the .noise estimate of its input noise turned into jitter by the
+slope, and the sources stop after the measured turn-off. The array then removes its code times the
+measured step, as far as that step is made when y is read: a trip close to the end of the window
+leaves part of it unmade. What is left on x enters the next transfer. A ramp that has not tripped
+by the end of its window stops there and is counted as a timeout. kT/C of C1, C3 and C5 is drawn
+each clock, and the quantizer has its measured offset. The model runs the same search as the logic
+before it converts.
 
-No parameter is fitted. duiramp/block_parameters.py measures them with small decks at the corner
-through the corner's header and cell netlist (the drawn cells extracted):
+duiramp/block_parameters.py measures the parameters with small decks at the corner through the
+corner's header and cell netlist (the drawn cells extracted):
 
 | deck | parameters |
 |---|---|
 | detector_delay | delay at three x slopes: 40, 52 and 64 mV/ns differential in the fast speed, 10, 13 and 16 in the slow |
 | detector_noise, detector_input | input-referred noise (.noise estimate to 1 GHz), input capacitance |
-| sources | preset levels, level crossings and slopes over the output range, ramp start, turn-off |
-| array_lsb | one code's step on a 700 fF output |
+| bias_levels | operating levels of the bias lines, which hold the integrator deck's lines through its first reset |
+| integrator | the first integrator's own cells at the speed's clock: preset levels, level crossings and slopes from a transfer that runs through the range, ramp start, and the timing of the array's step |
 | quantizer | offset, from a slow ramp over 32 clocks |
 | phases | ramp window of each transfer phase |
+
+The turn-off and the array's step are the one fitted pair. They come from four transfers of the
+integrator deck that trip near mid-range, at either bit and at codes 0 and 32, as the least-squares
+pair with which the model's own step ends those transfers where the transistors end them, so they
+also hold what C1 and the detector's recovery move after the trip.
 
 The capacitors come from the cells' cap_cmim sizes, scaled to the corner's MIM. model_fast and
 model_slow (duiramp/model_bench.py) measure the blocks, run the model at -6 dBFS over 2^14 samples
@@ -329,8 +337,10 @@ transfer (x_end_max_mv), which the row residual_conversion holds to 3 mV.
 
 `make model_records` draws the spectrum, SNDR against level and the calibration walk from the
 typical parameters (doc/plots/), and `make delay_plot` the detector delay at the three corners.
-The planted fault tests/faults/charge_leg_narrow.patch draws the fast-speed leg of the bias's charge
-reference at a third of its width, and sndr_fast must catch it.
+Both need matplotlib, which setup.sh does not install. The planted fault
+tests/faults/charge_leg_narrow.patch draws the fast-speed leg of the bias's charge reference at a
+third of its width. The integrator deck then ramps through too little of the range to read its
+tables, model_fast gives no SNDR, and sndr_fast fails.
 
 ## Calibration logic
 
