@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from duiramp.model import BlockParameters
+from duiramp.model import READ_BEFORE, BlockParameters
 from duiramp.run_cost import log_figures, mos_devices
 from duiramp.waveforms import crossings, read_wrdata, sample
 
@@ -357,7 +357,6 @@ SET_LEAD = 0.25                                 # of a period
 EDGE = 0.1e-9
 START_LINES = ("vbn_det", "vbref", "vbn_chg", "vcas_p", "vcas_n", "vpresetn", "vpresetp", "vcmx")
 SLOPE_SPAN = {"fast": 0.6e-9, "slow": 2.1e-9}   # before a trip, over which its slope is read
-READ_BEFORE = 0.02                              # of a period before the phase ends, where y is read
 VREF = 0.4                                      # differential, vrefp - vrefn of the deck
 SLOPE_STEP = 0.01                               # either side of a level, for its slope
 
