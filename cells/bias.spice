@@ -14,8 +14,8 @@ xw2 vbn_det vss cparasitic c=40f                         $ wire estimate, to bot
 * Self-cascode mirrors keep their ratio although vbref sits far above the diode.
 xm3 vbref ibias nb2 vss sg13_lv_nmos w=2u l=0.5u         $ upper half
 xm4 nb2 ibias vss vss sg13_lv_nmos w=1u l=1u             $ 1.25 uA, always on
-xm5 nf1 ibias nb3 vss sg13_lv_nmos w=6u l=0.5u ng=3      $ upper half
-xm6 nb3 ibias vss vss sg13_lv_nmos w=3u l=1u ng=3        $ 3.75 uA more at fast speed
+xm5 nf1 ibias nb3 vss sg13_lv_nmos w=8u l=0.5u ng=2      $ upper half, two wide fingers: four left source_ramp's slow op on a wrong root
+xm6 nb3 ibias vss vss sg13_lv_nmos w=4u l=1u ng=4        $ 5 uA more at fast speed, so the ramp trips early enough at 1.08 V
 xm7 vbref speed nf1 vss sg13_lv_nmos w=1u l=0.13u        $ speed switch
 xm8 pr1 vbref vdd vdd sg13_lv_pmos w=2.5u l=0.13u        $ one finger of the p source main device
 xm9 vbref vcas_p pr1 vdd sg13_lv_pmos w=2.5u l=0.13u     $ one finger of the p source cascode
@@ -33,8 +33,8 @@ xw4 vbn_chg vss cparasitic c=40f                         $ wire estimate, to bot
 * P CASCODE GATE
 xm14 vcas_p ibias nb4 vss sg13_lv_nmos w=2u l=0.5u       $ upper half
 xm15 nb4 ibias vss vss sg13_lv_nmos w=1u l=1u            $ 1.25 uA, always on
-xm16 nf2 ibias nb5 vss sg13_lv_nmos w=6u l=0.5u ng=3     $ upper half
-xm17 nb5 ibias vss vss sg13_lv_nmos w=3u l=1u ng=3       $ 3.75 uA more at fast speed
+xm16 nf2 ibias nb5 vss sg13_lv_nmos w=8u l=0.5u ng=4     $ upper half
+xm17 nb5 ibias vss vss sg13_lv_nmos w=4u l=1u ng=4       $ 5 uA more at fast speed, as the charge reference
 xm18 vcas_p speed nf2 vss sg13_lv_nmos w=1u l=0.13u      $ speed switch
 xm19 pc1 vcas_p vdd vdd sg13_lv_pmos w=0.5u l=0.13u      $ in triode, its drop sets the main device vds
 xm20 vcas_p vcas_p pc1 vdd sg13_lv_pmos w=2.5u l=0.13u   $ cascode finger at the same density

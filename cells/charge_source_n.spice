@@ -4,8 +4,8 @@
 * CURRENT SINK
 * Both devices conduct all the time and only the current is steered, so switching takes no charge
 * from vg or vcas.
-xm1 mid vg vss vss sg13_lv_nmos w=8u l=0.13u ng=8        $ 40 uA, 8 x the bias replica
-xm2 steer vcas mid vss sg13_lv_nmos w=8u l=0.13u ng=8    $ cascode, 0.13 V Vdsat at 40 uA
+xm1 mid vg vss vss sg13_lv_nmos w=8u l=0.13u ng=8        $ 50 uA at fast speed, 8 x the bias replica
+xm2 steer vcas mid vss sg13_lv_nmos w=8u l=0.13u ng=8    $ cascode, 0.15 V Vdsat at 50 uA
 
 * STEERING
 xm3 out on steer vss sg13_lv_nmos w=4u l=0.13u ng=2      $ passes the current while on, 27 mV at the bottom of the range (slow)

@@ -4,8 +4,8 @@
 * CURRENT SOURCE
 * Both devices conduct all the time and only the current is steered, so switching takes no charge
 * from vg or vcas.
-xm1 mid vg vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8       $ 40 uA, 8 x the bias replica
-xm2 steer vcas mid vdd sg13_lv_pmos w=20u l=0.13u ng=8   $ cascode, 0.12 V Vdsat at 40 uA
+xm1 mid vg vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8       $ 50 uA at fast speed, 8 x the bias replica
+xm2 steer vcas mid vdd sg13_lv_pmos w=20u l=0.13u ng=8   $ cascode, 0.13 V Vdsat at 50 uA
 
 * STEERING
 xm3 out on_b steer vdd sg13_lv_pmos w=6u l=0.13u ng=2    $ passes the current while on, 43 mV at the top of the range (slow)

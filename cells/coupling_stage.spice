@@ -21,15 +21,15 @@ xk3p l3p cal_b vcmx vdd sg13_lv_pmos w=2u l=0.13u  $ holds the plate, moves no c
 xk3n l3n cal_b vcmx vdd sg13_lv_pmos w=2u l=0.13u
 xd3p y1p d3p cap_cmim w=11.5u l=11.5u  $ as C3
 xd3n y1n d3n cap_cmim w=11.5u l=11.5u
-xs3p d3p cal_b vcmx vdd sg13_lv_pmos w=4u l=0.13u  $ as C3's switch to vcmx
-xs3n d3n cal_b vcmx vdd sg13_lv_pmos w=4u l=0.13u
+xs3p d3p cal_b vcmx vdd sg13_lv_pmos w=12u l=0.13u  $ as C3's switch to vcmx, so the search trims the load of conversion
+xs3n d3n cal_b vcmx vdd sg13_lv_pmos w=12u l=0.13u
 
 * RIGHT PLATES
-xr3p r3p g3c vcmx vdd sg13_lv_pmos w=4u l=0.13u  $ 4.5 kOhm at ss, -40 C with vcmx at 5/8 VDD
-xr3n r3n g3c vcmx vdd sg13_lv_pmos w=4u l=0.13u
+xr3p r3p g3c vcmx vdd sg13_lv_pmos w=12u l=0.13u  $ 1.5 kOhm at ss, -40 C with vcmx at 5/8 VDD: C3 reaches vcmx early in the ramp, so y1's load does not grow along it
+xr3n r3n g3c vcmx vdd sg13_lv_pmos w=12u l=0.13u
 xx3p r3p g3x xp vdd sg13_lv_pmos w=10u l=0.13u  $ as C1's, into the virtual ground
 xx3n r3n g3x xn vdd sg13_lv_pmos w=10u l=0.13u
-xr5p r5p g3c vcmx vdd sg13_lv_pmos w=1u l=0.13u  $ a quarter, for a quarter of the capacitance
+xr5p r5p g3c vcmx vdd sg13_lv_pmos w=1u l=0.13u  $ 18 kOhm at ss, -40 C: 0.9 ns on C5's 50 fF
 xr5n r5n g3c vcmx vdd sg13_lv_pmos w=1u l=0.13u
 xx5p r5p g3x xp vdd sg13_lv_pmos w=2.5u l=0.13u
 xx5n r5n g3x xn vdd sg13_lv_pmos w=2.5u l=0.13u
