@@ -137,7 +137,7 @@ corner. A row that is not met stands in signoff/pending with its reason.
 
 .. results: written by python3 -m duiramp.results_table
 
-Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME, 8 cores shared with up to seven other runs), which ended SIGNOFF FAIL on cmfb_settling.
+Figures from the CI-style run of `make test` on 5d71675 (clean clone, empty HOME, 8 cores), which ended SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -150,31 +150,31 @@ Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME
      - status
    * - sndr_fast
      - >= 60 dB
-     - 67.2 (typ), 67.7 (slow), 67.4 (fast)
+     - 67.8 (typ), 68.1 (slow), 67.1 (fast)
      - model, block parameters simulated at the corner
      - model_fast
      - met
    * - sndr_slow
      - >= 60 dB
-     - 67 (typ), 66.7 (slow), 67.1 (fast)
+     - 68.1 (typ), 68.2 (slow), 66.5 (fast)
      - model, block parameters simulated at the corner
      - model_slow
      - met
    * - sndr_fast_stretch
      - >= 66 dB (stretch)
-     - 67.2 (typ), 67.7 (slow), 67.4 (fast)
+     - 67.8 (typ), 68.1 (slow), 67.1 (fast)
      - model, block parameters simulated at the corner
      - model_fast
      - met (stretch)
    * - residual_overshoot
      - <= 3 mV
-     - 0.736 (typ), 2.14 (slow), 0.541 (fast)
+     - 0.828 (typ), 1.49 (slow), 0.553 (fast)
      - extracted core, schematic rest
      - calibration
      - met
    * - overshoot_before_trim
      - reported
-     - 50 (typ), 38.5 (slow), 63.1 (fast)
+     - 63.3 (typ), 50 (slow), 76.8 (fast)
      - extracted core, schematic rest
      - calibration
      - reported
@@ -204,31 +204,31 @@ Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME
      - met
    * - power_fast
      - <= 1.2 mW
-     - 0.883 (typ)
+     - 0.961 (typ)
      - extracted core, schematic rest
      - modulator_fast
      - met
    * - power_slow
      - <= 0.6 mW
-     - 0.598 (typ)
+     - 0.597 (typ)
      - extracted core, schematic rest
      - modulator_slow
      - met
    * - function_typ
      - <= 10 mV
-     - 0.964 (typ)
+     - 1.35 (typ)
      - extracted core, schematic rest
      - modulator_fast
      - met
    * - function
      - <= 10 mV
-     - 0.964 (typ), 2.11 (slow), 1.73 (fast)
+     - 1.35 (typ), 5.02 (slow), 0.578 (fast)
      - extracted core, schematic rest
      - modulator_fast
      - met
    * - function_mismatch
      - <= 10 mV
-     - 5.98 (slow sample 1), 1.87 (slow sample 2), 0.963 (fast sample 1), 3.46 (fast sample 2)
+     - 6.56 (slow sample 1), 7.31 (slow sample 2), 2.69 (fast sample 1), 2.69 (fast sample 2)
      - extracted core, schematic rest
      - modulator_fast
      - met
@@ -237,16 +237,16 @@ Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME
      - none
      - extracted core, schematic rest
      - cmfb_step
-     - error
+     - pending
    * - startup
      - <= 8 us
-     - none
+     - 1.21 (typ), 1.19 (slow), 1.16 (fast)
      - extracted core, schematic rest
      - modulator_fast
-     - pending
+     - met
    * - model_tracking
      - <= 3 mV
-     - 10.3 (typ), 83.9 (slow), 1.09 (fast)
+     - 2.56 (typ), 4.1 (slow), 2.22 (fast)
      - extracted core against the model
      - tracking
      - pending
@@ -282,10 +282,16 @@ Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME
      - met
    * - residual_mismatch
      - <= 3 mV
-     - 2.51 (slow sample 1), 1.86 (slow sample 2), 0.751 (fast sample 1), 1.04 (fast sample 2)
+     - 0.791 (slow sample 1), 0.579 (slow sample 2), 0.249 (fast sample 1), 0.331 (fast sample 2)
      - extracted core, schematic rest
      - calibration
      - met
+   * - residual_conversion
+     - <= 3 mV
+     - 2.36 (typ), 9.65 (slow), 0.862 (fast)
+     - extracted core against the model
+     - tracking
+     - pending
    * - detector_offset
      - <= 2 mV
      - 1.8 (typ, sigma of 16 samples), 1.83 (slow, sigma of 16 samples), 1.85 (fast, sigma of 16 samples)
@@ -294,25 +300,25 @@ Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME
      - met
    * - bias_charge_current
      - >= 36.4 uA
-     - 41.9 (typ), 37.4 (slow), 45.5 (fast)
+     - 54.1 (typ), 49.5 (slow), 57.9 (fast)
      - schematic
      - bias_op
      - met
    * - source_ramp_slope
      - >= 44.7 mV/ns
-     - 53.1 (typ), 43.9 (slow), 62.4 (fast)
+     - 68.8 (typ), 58.2 (slow), 79.7 (fast)
      - extracted core, schematic rest
      - source_ramp
-     - pending
+     - met
    * - source_bias_shift
      - <= 5 mV
-     - 0.0216 (typ), 0.0264 (slow), 0.0166 (fast)
+     - 0.0145 (typ), 0.0186 (slow), 0.0114 (fast)
      - schematic
      - source_shared
      - met
    * - bias_startup
      - <= 1000 ns
-     - 707 (typ), 785 (slow), 634 (fast)
+     - 712 (typ), 807 (slow), 636 (fast)
      - schematic
      - bias_op
      - met
@@ -360,13 +366,13 @@ Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME
      - met
    * - source_current
      - >= 36.4 uA
-     - 41.7 (typ), 37.4 (slow), 45.1 (fast)
+     - 53.9 (typ), 49.5 (slow), 57.5 (fast)
      - extracted layout of the cell
      - source_current
      - met
    * - sink_current
      - >= 36.4 uA
-     - 42.2 (typ), 37 (slow), 47.1 (fast)
+     - 54.4 (typ), 49.1 (slow), 59.7 (fast)
      - extracted layout of the cell
      - sink_current
      - met
@@ -395,13 +401,11 @@ Notes on the rows above:
   twice as large (Ctot/C2).
 * residual_conversion reads the first integrator's x difference at the end of each transfer in
   conversion, against zero, on the tracking bench (calibration with the logic co-simulated, then a
-  -6 dBFS sine in a first-order loop). At the slow corner it follows the signal and is not met.
-  The second integrator's residual in conversion exceeded 3 mV at typical and at the slow corner in
-  runs outside the project's benches, and no row reads it yet.
-* sndr_fast is missed at the slow corner on the model, and sndr_fast_stretch at the slow and fast
-  corners. With its sources, turn-off and array step read on the first integrator's own load the
-  model shows what the transistors do there: transfers that trip close to the end of the window
-  leave the array's step unmade.
+  -6 dBFS sine in a first-order loop). At the slow corner it still follows the signal and is not
+  met. The second integrator's residual in conversion exceeded 3 mV at typical and at the slow
+  corner in runs outside the project's benches, and no row reads it yet.
+* sndr_fast and sndr_slow come from the model with its sources, turn-off and array step read on
+  the first integrator's own cells at each corner.
 * power_fast and power_slow: the calibration logic, which the benches keep in Icarus, is left
   out. With it power_slow fails.
 * detector_delay is read at 52 mV/ns differential at x. In the modulator at the slow corner the x
@@ -411,9 +415,8 @@ Curves
 ------
 
 The model's curves are made by ``make model_records`` (duiramp/model_records.py) from the block
-parameters that ``signoff sim`` measured at typical with model_fast and model_slow. The plots in
-doc/plots/ were made so on the working tree after a91624e, whose model and block decks are those of
-this tree.
+parameters that model_fast and model_slow measured at typical. The plots in doc/plots/ were drawn
+from the parameters of the CI-style run on 5d71675.
 
 .. image:: plots/model_spectrum.png
 
@@ -422,14 +425,15 @@ on bin 31, so its second to fourth harmonics fall inside the band.
 
 .. image:: plots/model_sndr_level.png
 
-SNDR against input level (model, typical). It peaks at 67.1 dB (fast speed) and 68.4 dB (slow
-speed) at -5 dBFS, and the loop overloads at 0 dBFS (27 and 39 dB).
+SNDR against input level (model, typical). It peaks at 67.9 dB (fast speed) and 67.6 dB (slow
+speed) at -5 dBFS, and the loop overloads at 0 dBFS (38.4 and 38.2 dB).
 
 .. image:: plots/model_calibration.png
 
-The calibration walk of both integrators from mid-code (model, typical). The codes settle at 31.5 and
-32.5 in the fast speed and 13.5 in the slow speed, 28 to 29 clocks after reset release. The transistor
-benches settle at about 35 and at 14 (calibration and calibration_slow_speed, typical).
+The calibration walk of both integrators from mid-code (model, typical). The codes settle at 40.5 in
+the fast speed and 13.5 in the slow speed, 28 clocks after reset release. The transistor bench
+settles at 40.5 in the fast speed (calibration, typical, same run); calibration_slow_speed has not
+been rerun with the fast-speed current, which does not reach the slow speed.
 
 .. image:: plots/detector_delay_corners.png
 
@@ -453,29 +457,20 @@ Not met
 -------
 
 Every open item stands in signoff/pending with its reason, and the sign-off prints it. The rows
-that the results table shows as pending are:
+that the results table shows as pending are (figures from the run of the table):
 
-* startup: no start-up time at the slow corner, because y1's common mode scatters by up to 14.5 mV
-  about vcm and follows each transfer's step, where the p source's and n sink's slopes part across
-  the output range at 1.08 V. The start-up time is 4.11 us at typical and 1.16 us at fast (run on
-  d46e2e1).
-* cmfb_settling: at the slow corner the common mode sits 10.5 mV above vcm on average after the
-  kick, just outside the 10 mV band (it was 9.2 mV before the detector's sign stage and the array
-  in unit cells). Typical and fast settle in 4 clocks.
-* source_ramp_slope: 43.9 mV/ns at the slow corner against 44.7. Closing it needs more charge
-  current, which the bias sets.
-* model_tracking: 1.67 mV rms at typical, 7.13 mV at slow and 2.02 mV at fast against 3 mV
-  (signoff sim on the working tree after 6a22013, the model judged at the logic's code), with the
-  sources, turn-off and array step read on the first integrator's own cells. It read 12.0, 50.2 and
-  2.33 mV with them on 700 fF outputs.
-* residual_conversion: 36.3 mV at the slow corner, 1.58 mV at typical and 2.03 mV at fast (same
-  run). At slow the first integrator's residual follows y1 (doc/design_notes.rst).
+* cmfb_settling: at the slow corner the common mode ends 10.7 mV above vcm after the kick, just
+  outside the 10 mV band. Typical and fast settle in 4 clocks.
+* model_tracking: 2.56 mV rms at typical, 4.10 mV at slow and 2.22 mV at fast against 3 mV, with
+  the sources, turn-off and array step read on the first integrator's own cells.
+* residual_conversion: 9.65 mV at the slow corner, 2.36 mV at typical and 0.86 mV at fast. At slow
+  the first integrator's residual still follows y1, since C1 joins x late through its PMOS switch
+  (doc/design_notes.rst).
 
-Three rows that the table shows as met are not met outside their benches' conditions, as the notes
-beside the table say: residual_overshoot in conversion, sndr_fast at the slow corner on
-transistors, and power_slow with the calibration logic counted. Each stands in signoff/pending.
-power_slow reads 0.598 mW (CI-style run on 3aa34e5) because the detector draws 162 uA at typical
-against 103 uA before its sign stage (doc/design_notes.rst).
+Two rows that the table shows as met are not met outside their benches' conditions, as the notes
+beside the table say: residual_overshoot in conversion, and power_slow with the calibration logic
+counted. Each stands in signoff/pending. power_slow reads 0.597 mW because the detector draws
+162 uA at typical against 103 uA before its sign stage (doc/design_notes.rst).
 
 The runs that no row judges are in the README with their results: the speed change at typical,
 C1's settling at the slow corner (about one time constant left at y1 = +170 mV, where five are

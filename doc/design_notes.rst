@@ -1337,6 +1337,15 @@ source deck's first ramp also runs to 30 ns (120 ns in the slow speed), so that 
 current still crosses every level. Narrower slips were not caught everywhere: the leg at 2 um read
 66.7 dB at fast and at 1.5 um 67.3 dB, because the fast corner keeps the most current.
 
+Since the fast-speed leg grew to 5 uA (four 1 um units), a leg drawn 1 um wide takes about half of
+the current (source_current at typical, 53.9 to 25.6 uA), and the model's integrator deck stops,
+since the outputs share too little of the ramp to read its tables. signoff does not count a run
+that gives no value as a catch, so the fault now draws the leg 3 um wide, as it was before it grew:
+53.9 to 45.0 uA, which source_current still accepts, and model_fast reads 44.5 dB at the slow
+corner (67.5 and 67.7 dB at typical and fast; signoff sim with the patch applied to 5d71675). At
+2 um it read 65.9 dB at fast and stopped at typical and slow (on a tree with C1's switches as
+transmission gates).
+
 Residual under mismatch
 -----------------------
 
@@ -1515,7 +1524,8 @@ end of its conversion transfers between +6.2 mV at y1 = -171 mV and -12.7 mV at 
 calibration bench reads the residual at zero input, where y1 stays near zero, so no row saw it.
 The tracking bench now calibrates with the logic co-simulated and prints the x difference at the
 end of each conversion transfer, and the row residual_conversion holds its largest value to 3 mV.
-The row is missed at the slow corner, and the mend below was taken back.
+The first mend below was taken back; its parts run apart led to the one that went in, at the end of
+this section.
 
 We traced the fault in scratch copies of benches/c1_settling.sp at the slow corner (calibration,
 then a +0.375 V DC input in a first-order loop) with zero-volt sources in series with the p source,
@@ -1653,4 +1663,59 @@ without the extra current, while the current and C3 leave it at +1.5 mV. At 1.08
 ramps still trip late in the window. Both runs with the extra current at the slow corner read about
 twice the DC error of the circuit without it (4.44 and 5.02 mV against 2.11), and with the bootstrap
 and C3 together the mismatch samples pass 10 mV. The current was not run alone at the slow corner,
-so its own share is not known. None of the combinations keeps every row, so none was taken in.
+so its own share is not known. None of the combinations keeps every row, so none was taken in
+then.
+
+The current and C3 kept every row that was run, and went in (33cb771). Its CI-style run (clean
+clone, empty HOME) met startup and source_ramp_slope at every corner, read residual_conversion
+9.65, 2.36 and 0.86 mV (slow, typical, fast), model_tracking 4.10, 2.56 and 2.22 mV, the model's
+sndr_fast 68.1, 67.8 and 67.1 dB, and modulator_fast's DC error 5.02, 1.35 and 0.58 mV. It ended
+SIGNOFF FAIL only on the planted fault charge_leg_narrow (see "A planted fault that kills the
+model's loop").
+
+What is left at the slow corner is C1: the preset leaves x near 0.47 V, where C1's PMOS switch into
+x hardly conducts at 1.08 V and -40 C, so C1 still joins x late in the ramp. An NMOS on p2e beside
+each PMOS conducts best there, and the gate's two devices inject charge of opposite sign, where the
+bootstrapped switch's NMOS alone shifted the common mode. With signoff sim on the current and C3
+with the gates (tracking, slow corner unless named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - C1's switch into x
+     - x_end_max_mv
+     - x_end_mean_mv
+     - model_tracking rms_mv (mean error)
+     - cmfb_step
+   * - PMOS 10 um
+     - 9.65 (2.36 typ, 0.86 fast)
+     - not read
+     - 4.10 (2.56 typ, 2.22 fast)
+     - fast 4 clocks, +1.5 mV; slow +10.7 mV
+   * - and NMOS 4 um
+     - 3.78 (2.18 typ, 0.64 fast)
+     - -1.44
+     - 3.54 (3.43); 2.39 typ, 2.27 fast
+     - fast 4 clocks, +3.0 mV; slow +9.8 mV
+   * - and NMOS 8 um
+     - 2.96 (1.95 typ, 0.45 fast)
+     - -1.05
+     - 4.23 (4.06); 2.48 typ, 2.42 fast
+     - fast 4 clocks, +6.3 mV; slow +9.7 mV
+
+The 8 um gate met residual_conversion at every corner in signoff sim, and a CI-style run of the tree
+with it (clean clone, stopped once the whole-modulator runs had ended) read modulator_fast's DC
+error 0.58, 0.78 and 1.16 mV (typical, slow, fast) and 5.40, 4.24, 3.08 and 2.12 mV in the mismatch
+samples. But at the fast corner modulator_fast printed no ready_us, so startup, met there at 1.16 us
+without the gate, was lost: y2's common mode sat 7.4 mV above vcm with 3.4 mV of scatter, against
+5.2 and 3.7 mV without it. The gate was therefore not taken in. Why the gate on C1 moves the second
+integrator's common mode at the fast corner is not traced. One path, not checked: C1's charge
+injection into x1 reaches y1, and through C3 the second integrator, and the NMOS's share grows with
+the fast corner's lower threshold.
+
+With the gate, model_tracking grew: at the logic's code the model's output sits about 4 mV from the
+transistors' on every clock with little spread (rms 4.23 against a mean of 4.06 mV). The model
+fits its turn-off and array step on four tripped transfers of the integrator deck as a pair
+(slope times a time, and the code times a step), so a constant offset, such as the detector's
+static offset that the search trims against, can only enter through that pair. A third, constant
+term in that fit is the next step for model_tracking; it is not built.

@@ -412,12 +412,13 @@ exist in the project today.
        sink_current in the drawn cells' configurations). bias_op reads the detector's supply
        current instead of its tail device.
      - the block rows
-     - yes: in the CI-style run on ed7c27e every block row ran at the three corners and all are
-       met but source_ramp_slope at slow (43.9 against 44.7 mV/ns, signoff/pending)
+     - yes: in the CI-style run on 5d71675 every block row ran at the three corners and all are
+       met
    * - D12
      - serious
      - At the slow corner the first integrator's conversion residual followed y1 (+6.2 to -12.7 mV).
        The model's 700 fF decks hid it.
-     - Model decks on the integrator's own load. The circuit mends tried broke held rows.
+     - Model decks on the integrator's own load; fast-speed current 25% higher, C3's switches to
+       vcmx 12 um.
      - residual_conversion, model_tracking
-     - missed at slow (signoff/pending)
+     - missed at slow: 9.65 and 4.10 mV (signoff/pending)

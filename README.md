@@ -48,38 +48,39 @@ estimated wire loads. signoff marks such rows "met on the schematic" because the
 schematic cells. Every row not met stands in signoff/pending with its reason.
 
 <!-- results: written by python3 -m duiramp.results_table -->
-Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME, 8 cores shared with up to seven other runs), which ended SIGNOFF FAIL on cmfb_settling.
+Figures from the CI-style run of `make test` on 5d71675 (clean clone, empty HOME, 8 cores), which ended SIGNOFF OPEN.
 
 | row | limit | figure | source | bench | status |
 |---|---|---|---|---|---|
-| sndr_fast | >= 60 dB | 67.2 (typ), 67.7 (slow), 67.4 (fast) | model, block parameters simulated at the corner | model_fast | met |
-| sndr_slow | >= 60 dB | 67 (typ), 66.7 (slow), 67.1 (fast) | model, block parameters simulated at the corner | model_slow | met |
-| sndr_fast_stretch | >= 66 dB (stretch) | 67.2 (typ), 67.7 (slow), 67.4 (fast) | model, block parameters simulated at the corner | model_fast | met (stretch) |
-| residual_overshoot | <= 3 mV | 0.736 (typ), 2.14 (slow), 0.541 (fast) | extracted core, schematic rest | calibration | met |
-| overshoot_before_trim | reported | 50 (typ), 38.5 (slow), 63.1 (fast) | extracted core, schematic rest | calibration | reported |
+| sndr_fast | >= 60 dB | 67.8 (typ), 68.1 (slow), 67.1 (fast) | model, block parameters simulated at the corner | model_fast | met |
+| sndr_slow | >= 60 dB | 68.1 (typ), 68.2 (slow), 66.5 (fast) | model, block parameters simulated at the corner | model_slow | met |
+| sndr_fast_stretch | >= 66 dB (stretch) | 67.8 (typ), 68.1 (slow), 67.1 (fast) | model, block parameters simulated at the corner | model_fast | met (stretch) |
+| residual_overshoot | <= 3 mV | 0.828 (typ), 1.49 (slow), 0.553 (fast) | extracted core, schematic rest | calibration | met |
+| overshoot_before_trim | reported | 63.3 (typ), 50 (slow), 76.8 (fast) | extracted core, schematic rest | calibration | reported |
 | calibration_clocks | <= 128 clocks | 29 (typ), 29 (slow), 29 (fast) | extracted core, schematic rest | calibration | met |
 | detector_delay | <= 1.5 ns | 1.34 (slow temp=-40), 1.42 (slow temp=85) | extracted core, schematic rest | detector_delay | met |
 | detector_delay_stretch | <= 1 ns (stretch) | 1.34 (slow temp=-40), 1.42 (slow temp=85) | extracted core, schematic rest | detector_delay | missed (stretch) |
 | detector_noise | <= 200 uV | 104 (typ), 80.3 (slow), 127 (fast) | extracted detector, .noise estimate | detector_noise | met |
-| power_fast | <= 1.2 mW | 0.883 (typ) | extracted core, schematic rest | modulator_fast | met |
-| power_slow | <= 0.6 mW | 0.598 (typ) | extracted core, schematic rest | modulator_slow | met |
-| function_typ | <= 10 mV | 0.964 (typ) | extracted core, schematic rest | modulator_fast | met |
-| function | <= 10 mV | 0.964 (typ), 2.11 (slow), 1.73 (fast) | extracted core, schematic rest | modulator_fast | met |
-| function_mismatch | <= 10 mV | 5.98 (slow sample 1), 1.87 (slow sample 2), 0.963 (fast sample 1), 3.46 (fast sample 2) | extracted core, schematic rest | modulator_fast | met |
-| cmfb_settling | <= 64 clocks | none | extracted core, schematic rest | cmfb_step | error |
-| startup | <= 8 us | none | extracted core, schematic rest | modulator_fast | pending |
-| model_tracking | <= 3 mV | 10.3 (typ), 83.9 (slow), 1.09 (fast) | extracted core against the model | tracking | pending |
+| power_fast | <= 1.2 mW | 0.961 (typ) | extracted core, schematic rest | modulator_fast | met |
+| power_slow | <= 0.6 mW | 0.597 (typ) | extracted core, schematic rest | modulator_slow | met |
+| function_typ | <= 10 mV | 1.35 (typ) | extracted core, schematic rest | modulator_fast | met |
+| function | <= 10 mV | 1.35 (typ), 5.02 (slow), 0.578 (fast) | extracted core, schematic rest | modulator_fast | met |
+| function_mismatch | <= 10 mV | 6.56 (slow sample 1), 7.31 (slow sample 2), 2.69 (fast sample 1), 2.69 (fast sample 2) | extracted core, schematic rest | modulator_fast | met |
+| cmfb_settling | <= 64 clocks | none | extracted core, schematic rest | cmfb_step | pending |
+| startup | <= 8 us | 1.21 (typ), 1.19 (slow), 1.16 (fast) | extracted core, schematic rest | modulator_fast | met |
+| model_tracking | <= 3 mV | 2.56 (typ), 4.1 (slow), 2.22 (fast) | extracted core against the model | tracking | pending |
 | logic_bench | <= 0 failures | 0 (typ) | RTL, Verilator | logic_bench | met |
 | logic_reset | <= 0 outputs | 0 (typ) | RTL, Icarus | logic_reset | met |
 | logic_setup_slack | >= 0 ns | 6.04 (typ) | routed netlist | logic_flow | met |
 | logic_hold_slack | >= 0 ns | 0.03 (typ) | routed netlist | logic_flow | met |
 | logic_violations | <= 0 violations | 0 (typ) | routed netlist | logic_flow | met |
-| residual_mismatch | <= 3 mV | 2.51 (slow sample 1), 1.86 (slow sample 2), 0.751 (fast sample 1), 1.04 (fast sample 2) | extracted core, schematic rest | calibration | met |
+| residual_mismatch | <= 3 mV | 0.791 (slow sample 1), 0.579 (slow sample 2), 0.249 (fast sample 1), 0.331 (fast sample 2) | extracted core, schematic rest | calibration | met |
+| residual_conversion | <= 3 mV | 2.36 (typ), 9.65 (slow), 0.862 (fast) | extracted core against the model | tracking | pending |
 | detector_offset | <= 2 mV | 1.8 (typ, sigma of 16 samples), 1.83 (slow, sigma of 16 samples), 1.85 (fast, sigma of 16 samples) | extracted core, schematic rest | detector_offset | met |
-| bias_charge_current | >= 36.4 uA | 41.9 (typ), 37.4 (slow), 45.5 (fast) | schematic | bias_op | met |
-| source_ramp_slope | >= 44.7 mV/ns | 53.1 (typ), 43.9 (slow), 62.4 (fast) | extracted core, schematic rest | source_ramp | pending |
-| source_bias_shift | <= 5 mV | 0.0216 (typ), 0.0264 (slow), 0.0166 (fast) | schematic | source_shared | met |
-| bias_startup | <= 1000 ns | 707 (typ), 785 (slow), 634 (fast) | schematic | bias_op | met |
+| bias_charge_current | >= 36.4 uA | 54.1 (typ), 49.5 (slow), 57.9 (fast) | schematic | bias_op | met |
+| source_ramp_slope | >= 44.7 mV/ns | 68.8 (typ), 58.2 (slow), 79.7 (fast) | extracted core, schematic rest | source_ramp | met |
+| source_bias_shift | <= 5 mV | 0.0145 (typ), 0.0186 (slow), 0.0114 (fast) | schematic | source_shared | met |
+| bias_startup | <= 1000 ns | 712 (typ), 807 (slow), 636 (fast) | schematic | bias_op | met |
 | quantizer_decision | <= 3 ns | 0.606 (typ), 2.52 (slow), 0.39 (fast) | schematic | quantizer_decide | met |
 | bootstrap_resistance | <= 1000 ohm | 555 (typ), 823 (slow), 477 (fast) | schematic | bootstrap_track | met |
 | phase_nonoverlap | >= 0.1 ns | 0.197 (typ), 0.315 (slow), 0.14 (fast) | schematic | phase_timing | met |
@@ -87,53 +88,46 @@ Figures from the CI-style run of `make test` on 3aa34e5 (clean clone, empty HOME
 | cmfb_loop_gain | >= 0.2 and <= 0.8 | 0.458 (typ), 0.435 (slow), 0.496 (fast) | schematic | cmfb_unit | met |
 | logic_cosim_done | <= 128 clocks | 34 (typ), 34 (slow), 34 (fast) | RTL in Icarus behind kit gates | cosim_logic | met |
 | detector_step | <= 1.5 ns | 1.4 (typ), 1.47 (slow), 1.42 (fast) | extracted layout of the cell | detector_step | met |
-| source_current | >= 36.4 uA | 41.7 (typ), 37.4 (slow), 45.1 (fast) | extracted layout of the cell | source_current | met |
-| sink_current | >= 36.4 uA | 42.2 (typ), 37 (slow), 47.1 (fast) | extracted layout of the cell | sink_current | met |
+| source_current | >= 36.4 uA | 53.9 (typ), 49.5 (slow), 57.5 (fast) | extracted layout of the cell | source_current | met |
+| sink_current | >= 36.4 uA | 54.4 (typ), 49.1 (slow), 59.7 (fast) | extracted layout of the cell | sink_current | met |
 | array_lsb | <= 1 LSB | 0.378 (typ), 0.367 (slow), 0.39 (fast) | extracted layout of the cell | array_lsb | met |
 | array_unit_step | >= 1.75 and <= 3 mV | 2.2 (typ), 1.94 (slow), 2.47 (fast) | extracted layout of the cell | array_lsb | met |
 <!-- end of results -->
 
-sndr_fast is missed at the slow corner on the model (46.3 dB), and sndr_fast_stretch at the slow and
-fast corners. With its sources, turn-off and array step read on the first integrator's own load the
-model shows what the transistors do there: transfers that trip close to the end of the window leave
-the array's step unmade (doc/design_notes.rst, signoff/pending).
+The figures below come from the run of the table unless another is named.
 
 Two rows of the table hold only in their benches' conditions, and each stands in signoff/pending:
 
 - residual_overshoot is read at the first integrator's detector input in calibration mode at zero
   input (doc/datasheet.rst, Results). residual_conversion reads the same integrator in conversion
-  on the tracking bench and is missed at the slow corner. The second integrator's residual in
-  conversion exceeded 3 mV at typical and at the slow corner in runs outside the project's
-  benches, and no row reads it.
+  on the tracking bench: 2.36 mV at typical and 0.86 mV at fast, but 9.65 mV at slow, where C1
+  still joins x late through its PMOS switch. The second integrator's residual in conversion
+  exceeded 3 mV at typical and at the slow corner in runs outside the project's benches, and no
+  row reads it.
 - power_fast and power_slow leave out the calibration logic, which the benches keep in Icarus (the
   kit buffers behind it are counted). With it power_slow fails.
 
-cmfb_settling gave no value at the slow corner: after the kick y1's common mode sits 9.5 to 11.0 mV
-above vcm (10.5 mV on average) over the last 16 clocks, just outside the 10 mV band, where it sat at
-+9.2 mV before the detector's sign stage and the array in unit cells. Typical and fast settle in 4
-clocks (+1.1 and +2.4 mV). The row was not in signoff/pending when the run started, so the run
-ended SIGNOFF FAIL; it now stands there with this figure. In modulator_fast the common mode is
-ready at 1.19 us (typical) and 1.21 us (fast). At the slow corner y1's common mode still strays up
-to 11.3 mV from its mean clock to clock, so no start-up time is printed there (doc/design_notes.rst,
-signoff/pending). The bias lines stay quiet while the sources switch: at the slow corner vcas_p
-averages 0.3585 V and vcas_n 0.7574 V through conversion (0.359 and 0.757 V quiet) with 2.8 and
-1.4 mV of swing within a clock. The p source's slope at slow is 43.6 mV/ns at the bottom of the
-range, and the n sink's 38.2 and 42.7 at the bottom and top. The modulator_fast runs draw
-0.722 mW at the slow corner and 1.10 mW at the fast corner, and cal_done rises at 1.19, 1.16 and
-1.21 us (typ, slow, fast). Through calibration x1's common mode ranged from 0.448 to 0.731 V at the
-slow corner (vcmx 0.675 V), which is not yet traced (signoff/pending). modulator_slow keeps a
-32-clock record, enough for power and the common mode (y1 6.0 mV below vcm at typical, ready at
-3.75 us) but not for the DC error. power_slow reads 0.598 mW against 0.6 because the detector now
-draws 162 uA at typical against 103 uA before (bias_op's idet_ua, doc/design_notes.rst).
+The fast-speed charge current is 50 uA a source (the bias replica at 6.25 uA), and C3's switches to
+vcmx are 12 um, so that at 1.08 V the first integrator's ramps trip early enough in the window for
+the array's step (doc/design_notes.rst).
 
-source_ramp_slope asks the p source for a ramp of at most 8.5 ns over VDD/4 + 0.11 V at 1.08 V and
-is 0.8 mV/ns short at slow (signoff/pending). In the CI-style run source_shared still ended each
-ramp with a behavioural comparator in place of the detector (0.017, 0.026 and 0.012 mV); it now
-times its enables, and the figures above are from `signoff sim` runs of that deck (519e12c).
+cmfb_settling gave no value at the slow corner: after the kick y1's common mode ends 10.7 mV above
+vcm over the last 16 clocks, just outside the 10 mV band. Typical and fast settle in 4 clocks
+(+0.2 and +1.5 mV). In modulator_fast the common mode is ready at 1.21 us (typical), 1.19 us (slow)
+and 1.16 us (fast). The bias lines stay quiet while the sources switch: at the slow corner vcas_p
+averages 0.3379 V and vcas_n 0.7862 V through conversion with 2.9 and 1.5 mV of swing within a
+clock. At slow the p source ramps at 51.1 mV/ns at the bottom of the range and 42.7 at the top,
+the n sink at 48.8 and 51.8. The modulator_fast runs draw 0.774 mW at the slow corner and 1.19 mW
+at the fast corner. Through calibration x1's common mode ranged from 0.444 to 0.715 V at the slow
+corner (vcmx 0.675 V), which is not yet traced (signoff/pending). modulator_slow keeps a 32-clock
+record, enough for power and the common mode (y1 5.6 mV below vcm at typical, ready at 3.95 us)
+but not for the DC error. power_slow reads 0.597 mW against 0.6 because the detector draws 162 uA
+at typical against 103 uA before its sign stage (bias_op's idet_ua, doc/design_notes.rst).
+
 signoff notes that source_shared's operating point converged only through ngspice's transient
-fallback (gmin and source stepping fail), with either deck; its figures are taken after eight clocks of
-switching, and we have not checked the start for a floating node. source_shared, bias_op and the
-block rows run the bias and gates from the schematic.
+fallback (gmin and source stepping fail); its figures are taken after eight clocks of switching,
+and we have not checked the start for a floating node. source_shared, bias_op and the block rows
+run the bias and gates from the schematic.
 
 Benches that no row judges, run with `signoff sim` on commit 3fa5a7a (calibration_second on
 b1834ef, the same circuit; extracted core, up to eight runs sharing the cores). These runs predate
@@ -338,9 +332,10 @@ transfer (x_end_max_mv), which the row residual_conversion holds to 3 mV.
 `make model_records` draws the spectrum, SNDR against level and the calibration walk from the
 typical parameters (doc/plots/), and `make delay_plot` the detector delay at the three corners.
 Both need matplotlib, which setup.sh does not install. The planted fault
-tests/faults/charge_leg_narrow.patch draws the fast-speed leg of the bias's charge reference at a
-third of its width. The integrator deck then ramps through too little of the range to read its
-tables, model_fast gives no SNDR, and sndr_fast fails.
+tests/faults/charge_leg_narrow.patch draws the lower half of the fast-speed leg of the bias's
+charge reference 3 um wide instead of 4 um, about a sixth less current, which the block rows still
+accept. At 1.08 V the first integrator's ramps then trip too late to leave time for the array's
+step, and sndr_fast fails at the slow corner on the model.
 
 ## Calibration logic
 
@@ -437,7 +432,7 @@ are [[fault]] entries, each a patch in tests/faults/:
 | fault | slip | row that must catch it |
 |---|---|---|
 | array_strap_swapped | the positive output's array strapped like the negative one's | residual_overshoot |
-| charge_leg_narrow | the bias's fast-speed charge leg drawn a third as wide | sndr_fast (model) |
+| charge_leg_narrow | the bias's fast-speed charge leg drawn 3 um wide instead of 4 um | sndr_fast (model) |
 | reversal_count_off_by_one | the search ends on its fifth reversal | logic_bench |
 | detector_pair_drain_swapped | two input-pair drains wired to the wrong output in the layout script | crossing_detector's LVS |
 | array_unit_doubled | every unit MIM of the correction array drawn at twice its area | array_unit_step (correction_array's configuration) |
@@ -473,242 +468,218 @@ stops of review finding R8 need, and modulator_slow runs at 0.2 ns (doc/design_n
 long step across the detector's flip stops the run"). The whole-modulator decks and cmfb_step run
 chgtol = 5e-14, while the calibration benches keep ngspice's 1e-14 for their residual.
 
-The table is the CI-style run of `make test` on commit 3aa34e5 (clean clone, empty HOME, 8 cores;
-for its first 45 minutes up to seven other ngspice runs shared the machine), every ngspice run of
-every configuration, the planted faults' reruns included:
+The table is the CI-style run of `make test` on commit 5d71675 (clean clone, empty HOME, 8 cores;
+for its last ten minutes three other ngspice runs shared the machine), every ngspice run of every
+configuration and the array-strap fault's reruns. The charge-leg fault's reruns are left out:
+their integrator decks include a file of the temporary copy in which signoff applied the patch,
+which no longer exists, so run_cost cannot count their devices.
 
 | run | iterations | MOS devices | device-iterations (millions) | CPU s | us per device-iteration |
 |---|---|---|---|---|---|
-| charge_source_n/spec/sink_current/fast | 2631 | 99 | 0.3 | 2 | 8.75 |
-| charge_source_n/spec/sink_current/slow | 2638 | 99 | 0.3 | 2 | 6.24 |
-| charge_source_n/spec/sink_current/typ | 2631 | 99 | 0.3 | 2 | 6.22 |
-| charge_source_p/spec/source_current/fast | 2644 | 91 | 0.2 | 2 | 8.06 |
-| charge_source_p/spec/source_current/slow | 2642 | 91 | 0.2 | 2 | 6.50 |
-| charge_source_p/spec/source_current/typ | 2633 | 91 | 0.2 | 2 | 7.91 |
-| correction_array/faults/array_unit_doubled/run/spec/array_lsb/fast | 27174 | 154 | 4.2 | 34 | 8.16 |
-| correction_array/faults/array_unit_doubled/run/spec/array_lsb/slow | 26280 | 154 | 4.0 | 38 | 9.49 |
-| correction_array/faults/array_unit_doubled/run/spec/array_lsb/typ | 26486 | 154 | 4.1 | 31 | 7.71 |
-| correction_array/spec/array_lsb/fast | 27115 | 154 | 4.2 | 33 | 7.94 |
-| correction_array/spec/array_lsb/slow | 26257 | 154 | 4.0 | 38 | 9.49 |
-| correction_array/spec/array_lsb/typ | 26489 | 154 | 4.1 | 31 | 7.69 |
-| crossing_detector/spec/detector_step/fast | 5979 | 195 | 1.2 | 10 | 8.34 |
-| crossing_detector/spec/detector_step/slow | 6333 | 195 | 1.2 | 9 | 7.32 |
-| crossing_detector/spec/detector_step/typ | 6379 | 195 | 1.2 | 10 | 8.22 |
-| duiramp/faults/array_strap_swapped/run/spec/calibration/fast | 145918 | 592 | 86.4 | 769 | 8.90 |
-| duiramp/faults/array_strap_swapped/run/spec/calibration/slow | 153100 | 592 | 90.6 | 836 | 9.23 |
-| duiramp/faults/array_strap_swapped/run/spec/calibration/typ | 145945 | 592 | 86.4 | 840 | 9.72 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/array_lsb | 27282 | 118 | 3.2 | 27 | 8.48 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/detector_delay | 7902 | 121 | 1.0 | 7 | 7.83 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/detector_input | 566 | 113 | 0.1 | 1 | 10.35 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 2 | 9.59 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/phases | 43578 | 76 | 3.3 | 23 | 6.80 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/quantizer | 98545 | 31 | 3.1 | 20 | 6.67 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/fast/blocks/sources | 5946 | 100 | 0.6 | 4 | 7.14 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/array_lsb | 26315 | 118 | 3.1 | 30 | 9.71 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/detector_delay | 7828 | 121 | 0.9 | 7 | 7.09 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/detector_input | 810 | 113 | 0.1 | 1 | 6.26 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/detector_noise | 2842 | 113 | 0.3 | 2 | 6.80 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/phases | 46063 | 76 | 3.5 | 24 | 6.91 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/quantizer | 96521 | 31 | 3.0 | 19 | 6.44 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/slow/blocks/sources | 10210 | 100 | 1.0 | 10 | 9.82 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/array_lsb | 26621 | 118 | 3.1 | 28 | 8.98 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/detector_delay | 7690 | 121 | 0.9 | 7 | 7.39 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 5.99 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 6.96 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/phases | 43050 | 76 | 3.3 | 22 | 6.71 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/quantizer | 96993 | 31 | 3.0 | 20 | 6.59 |
-| duiramp/faults/charge_leg_narrow/run/spec/model_fast/typ/blocks/sources | 5950 | 100 | 0.6 | 5 | 7.67 |
-| duiramp/spec/bias_op/fast | 7182 | 96 | 0.7 | 7 | 10.34 |
-| duiramp/spec/bias_op/slow | 7616 | 96 | 0.7 | 6 | 7.82 |
-| duiramp/spec/bias_op/typ | 7453 | 96 | 0.7 | 6 | 8.81 |
-| duiramp/spec/bootstrap_track/fast | 21093 | 44 | 0.9 | 6 | 6.90 |
-| duiramp/spec/bootstrap_track/slow | 21276 | 44 | 0.9 | 6 | 6.47 |
-| duiramp/spec/bootstrap_track/typ | 21137 | 44 | 0.9 | 6 | 6.87 |
-| duiramp/spec/calibration/fast | 154085 | 592 | 91.2 | 1093 | 11.98 |
-| duiramp/spec/calibration/fast_sample_1 | 156063 | 592 | 92.4 | 899 | 9.73 |
-| duiramp/spec/calibration/fast_sample_2 | 155716 | 592 | 92.2 | 1024 | 11.10 |
-| duiramp/spec/calibration/slow | 155028 | 592 | 91.8 | 1049 | 11.42 |
-| duiramp/spec/calibration/slow_sample_1 | 154400 | 592 | 91.4 | 906 | 9.92 |
-| duiramp/spec/calibration/slow_sample_2 | 156442 | 592 | 92.6 | 911 | 9.84 |
-| duiramp/spec/calibration/typ | 156950 | 592 | 92.9 | 1096 | 11.80 |
-| duiramp/spec/cmfb_step/fast | 82636 | 572 | 47.3 | 450 | 9.51 |
-| duiramp/spec/cmfb_step/slow | 81276 | 572 | 46.5 | 559 | 12.02 |
-| duiramp/spec/cmfb_step/typ | 82670 | 572 | 47.3 | 511 | 10.80 |
-| duiramp/spec/cmfb_unit/fast | 83053 | 27 | 2.2 | 15 | 6.70 |
-| duiramp/spec/cmfb_unit/slow | 83788 | 27 | 2.3 | 16 | 6.91 |
-| duiramp/spec/cmfb_unit/typ | 82295 | 27 | 2.2 | 15 | 6.80 |
-| duiramp/spec/cosim_logic/fast | 32000 | 48 | 1.5 | 10 | 6.57 |
-| duiramp/spec/cosim_logic/slow | 31891 | 48 | 1.5 | 11 | 7.36 |
-| duiramp/spec/cosim_logic/typ | 31456 | 48 | 1.5 | 10 | 6.93 |
-| duiramp/spec/detector_delay/slow_temp_-40 | 5812 | 121 | 0.7 | 7 | 10.50 |
-| duiramp/spec/detector_delay/slow_temp_85 | 5715 | 121 | 0.7 | 6 | 8.82 |
-| duiramp/spec/detector_noise/fast | 1981 | 113 | 0.2 | 2 | 8.37 |
-| duiramp/spec/detector_noise/slow | 2849 | 113 | 0.3 | 3 | 7.93 |
-| duiramp/spec/detector_noise/typ | 1337 | 113 | 0.2 | 2 | 13.07 |
-| duiramp/spec/detector_offset/fast_sample_1 | 22850 | 113 | 2.6 | 20 | 7.79 |
-| duiramp/spec/detector_offset/fast_sample_10 | 22806 | 113 | 2.6 | 20 | 7.63 |
-| duiramp/spec/detector_offset/fast_sample_11 | 22904 | 113 | 2.6 | 20 | 7.81 |
-| duiramp/spec/detector_offset/fast_sample_12 | 22800 | 113 | 2.6 | 20 | 7.59 |
-| duiramp/spec/detector_offset/fast_sample_13 | 22853 | 113 | 2.6 | 19 | 7.55 |
-| duiramp/spec/detector_offset/fast_sample_14 | 22732 | 113 | 2.6 | 21 | 8.18 |
-| duiramp/spec/detector_offset/fast_sample_15 | 22680 | 113 | 2.6 | 24 | 9.28 |
-| duiramp/spec/detector_offset/fast_sample_16 | 22924 | 113 | 2.6 | 19 | 7.52 |
-| duiramp/spec/detector_offset/fast_sample_2 | 22771 | 113 | 2.6 | 20 | 7.64 |
-| duiramp/spec/detector_offset/fast_sample_3 | 22951 | 113 | 2.6 | 26 | 10.08 |
-| duiramp/spec/detector_offset/fast_sample_4 | 22938 | 113 | 2.6 | 22 | 8.32 |
-| duiramp/spec/detector_offset/fast_sample_5 | 22871 | 113 | 2.6 | 21 | 8.30 |
-| duiramp/spec/detector_offset/fast_sample_6 | 22720 | 113 | 2.6 | 22 | 8.74 |
-| duiramp/spec/detector_offset/fast_sample_7 | 22605 | 113 | 2.6 | 21 | 8.16 |
-| duiramp/spec/detector_offset/fast_sample_8 | 22859 | 113 | 2.6 | 20 | 7.67 |
-| duiramp/spec/detector_offset/fast_sample_9 | 22837 | 113 | 2.6 | 20 | 7.84 |
-| duiramp/spec/detector_offset/slow_sample_1 | 21777 | 113 | 2.5 | 24 | 9.60 |
-| duiramp/spec/detector_offset/slow_sample_10 | 21580 | 113 | 2.4 | 28 | 11.34 |
-| duiramp/spec/detector_offset/slow_sample_11 | 21896 | 113 | 2.5 | 27 | 10.79 |
-| duiramp/spec/detector_offset/slow_sample_12 | 21773 | 113 | 2.5 | 26 | 10.75 |
-| duiramp/spec/detector_offset/slow_sample_13 | 21846 | 113 | 2.5 | 19 | 7.87 |
-| duiramp/spec/detector_offset/slow_sample_14 | 21699 | 113 | 2.5 | 20 | 8.01 |
-| duiramp/spec/detector_offset/slow_sample_15 | 21688 | 113 | 2.5 | 19 | 7.80 |
-| duiramp/spec/detector_offset/slow_sample_16 | 21431 | 113 | 2.4 | 25 | 10.39 |
-| duiramp/spec/detector_offset/slow_sample_2 | 21578 | 113 | 2.4 | 32 | 13.14 |
-| duiramp/spec/detector_offset/slow_sample_3 | 21609 | 113 | 2.4 | 33 | 13.31 |
-| duiramp/spec/detector_offset/slow_sample_4 | 21628 | 113 | 2.4 | 21 | 8.74 |
-| duiramp/spec/detector_offset/slow_sample_5 | 21664 | 113 | 2.4 | 19 | 7.61 |
-| duiramp/spec/detector_offset/slow_sample_6 | 21988 | 113 | 2.5 | 21 | 8.38 |
-| duiramp/spec/detector_offset/slow_sample_7 | 21897 | 113 | 2.5 | 31 | 12.50 |
-| duiramp/spec/detector_offset/slow_sample_8 | 21985 | 113 | 2.5 | 23 | 9.34 |
-| duiramp/spec/detector_offset/slow_sample_9 | 21922 | 113 | 2.5 | 24 | 9.71 |
-| duiramp/spec/detector_offset/typ_sample_1 | 22397 | 113 | 2.5 | 19 | 7.36 |
-| duiramp/spec/detector_offset/typ_sample_10 | 22214 | 113 | 2.5 | 18 | 7.28 |
-| duiramp/spec/detector_offset/typ_sample_11 | 22259 | 113 | 2.5 | 18 | 7.31 |
-| duiramp/spec/detector_offset/typ_sample_12 | 22318 | 113 | 2.5 | 19 | 7.34 |
-| duiramp/spec/detector_offset/typ_sample_13 | 22353 | 113 | 2.5 | 20 | 7.77 |
-| duiramp/spec/detector_offset/typ_sample_14 | 22409 | 113 | 2.5 | 19 | 7.55 |
-| duiramp/spec/detector_offset/typ_sample_15 | 22249 | 113 | 2.5 | 19 | 7.58 |
-| duiramp/spec/detector_offset/typ_sample_16 | 22317 | 113 | 2.5 | 19 | 7.53 |
-| duiramp/spec/detector_offset/typ_sample_2 | 22379 | 113 | 2.5 | 19 | 7.70 |
-| duiramp/spec/detector_offset/typ_sample_3 | 22173 | 113 | 2.5 | 19 | 7.39 |
-| duiramp/spec/detector_offset/typ_sample_4 | 22049 | 113 | 2.5 | 17 | 7.01 |
-| duiramp/spec/detector_offset/typ_sample_5 | 22232 | 113 | 2.5 | 30 | 11.99 |
-| duiramp/spec/detector_offset/typ_sample_6 | 22323 | 113 | 2.5 | 18 | 7.02 |
-| duiramp/spec/detector_offset/typ_sample_7 | 22283 | 113 | 2.5 | 23 | 8.97 |
-| duiramp/spec/detector_offset/typ_sample_8 | 22482 | 113 | 2.5 | 19 | 7.58 |
-| duiramp/spec/detector_offset/typ_sample_9 | 22257 | 113 | 2.5 | 19 | 7.60 |
-| duiramp/spec/model_fast/fast/blocks/array_lsb | 27282 | 118 | 3.2 | 40 | 12.32 |
-| duiramp/spec/model_fast/fast/blocks/detector_delay | 7911 | 121 | 1.0 | 11 | 11.98 |
-| duiramp/spec/model_fast/fast/blocks/detector_input | 566 | 113 | 0.1 | 1 | 13.74 |
-| duiramp/spec/model_fast/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 2 | 7.44 |
-| duiramp/spec/model_fast/fast/blocks/phases | 43578 | 76 | 3.3 | 28 | 8.43 |
-| duiramp/spec/model_fast/fast/blocks/quantizer | 98545 | 31 | 3.1 | 26 | 8.49 |
-| duiramp/spec/model_fast/fast/blocks/sources | 5924 | 100 | 0.6 | 5 | 8.92 |
-| duiramp/spec/model_fast/slow/blocks/array_lsb | 26315 | 118 | 3.1 | 47 | 15.02 |
-| duiramp/spec/model_fast/slow/blocks/detector_delay | 7830 | 121 | 0.9 | 10 | 10.25 |
-| duiramp/spec/model_fast/slow/blocks/detector_input | 812 | 113 | 0.1 | 1 | 9.19 |
-| duiramp/spec/model_fast/slow/blocks/detector_noise | 2849 | 113 | 0.3 | 3 | 8.88 |
-| duiramp/spec/model_fast/slow/blocks/phases | 46063 | 76 | 3.5 | 25 | 7.27 |
-| duiramp/spec/model_fast/slow/blocks/quantizer | 96521 | 31 | 3.0 | 23 | 7.53 |
-| duiramp/spec/model_fast/slow/blocks/sources | 10217 | 100 | 1.0 | 12 | 11.70 |
-| duiramp/spec/model_fast/typ/blocks/array_lsb | 26621 | 118 | 3.1 | 35 | 11.16 |
-| duiramp/spec/model_fast/typ/blocks/detector_delay | 7690 | 121 | 0.9 | 9 | 9.43 |
-| duiramp/spec/model_fast/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 6.81 |
-| duiramp/spec/model_fast/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 7.57 |
-| duiramp/spec/model_fast/typ/blocks/phases | 43050 | 76 | 3.3 | 28 | 8.49 |
-| duiramp/spec/model_fast/typ/blocks/quantizer | 96993 | 31 | 3.0 | 29 | 9.50 |
-| duiramp/spec/model_fast/typ/blocks/sources | 5932 | 100 | 0.6 | 6 | 9.78 |
-| duiramp/spec/model_slow/fast/blocks/array_lsb | 27282 | 118 | 3.2 | 38 | 11.71 |
-| duiramp/spec/model_slow/fast/blocks/detector_delay | 11993 | 121 | 1.5 | 17 | 11.99 |
-| duiramp/spec/model_slow/fast/blocks/detector_input | 566 | 113 | 0.1 | 0 | 6.20 |
-| duiramp/spec/model_slow/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 2 | 8.37 |
-| duiramp/spec/model_slow/fast/blocks/phases | 163576 | 76 | 12.4 | 115 | 9.28 |
-| duiramp/spec/model_slow/fast/blocks/quantizer | 98545 | 31 | 3.1 | 23 | 7.50 |
-| duiramp/spec/model_slow/fast/blocks/sources | 4794 | 100 | 0.5 | 6 | 12.52 |
-| duiramp/spec/model_slow/slow/blocks/array_lsb | 26315 | 118 | 3.1 | 44 | 14.07 |
-| duiramp/spec/model_slow/slow/blocks/detector_delay | 11681 | 121 | 1.4 | 16 | 11.12 |
-| duiramp/spec/model_slow/slow/blocks/detector_input | 812 | 113 | 0.1 | 1 | 12.26 |
-| duiramp/spec/model_slow/slow/blocks/detector_noise | 2849 | 113 | 0.3 | 2 | 7.37 |
-| duiramp/spec/model_slow/slow/blocks/phases | 166070 | 76 | 12.6 | 111 | 8.81 |
-| duiramp/spec/model_slow/slow/blocks/quantizer | 96521 | 31 | 3.0 | 23 | 7.76 |
-| duiramp/spec/model_slow/slow/blocks/sources | 7972 | 100 | 0.8 | 11 | 14.08 |
-| duiramp/spec/model_slow/typ/blocks/array_lsb | 26621 | 118 | 3.1 | 39 | 12.47 |
-| duiramp/spec/model_slow/typ/blocks/detector_delay | 11597 | 121 | 1.4 | 18 | 12.63 |
-| duiramp/spec/model_slow/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 6.36 |
-| duiramp/spec/model_slow/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 8.29 |
-| duiramp/spec/model_slow/typ/blocks/phases | 163043 | 76 | 12.4 | 114 | 9.20 |
-| duiramp/spec/model_slow/typ/blocks/quantizer | 96993 | 31 | 3.0 | 25 | 8.47 |
-| duiramp/spec/model_slow/typ/blocks/sources | 4671 | 100 | 0.5 | 4 | 8.95 |
-| duiramp/spec/modulator_fast/fast | 357553 | 835 | 298.6 | 3161 | 10.59 |
-| duiramp/spec/modulator_fast/fast_sample_1 | 352081 | 835 | 294.0 | 2956 | 10.05 |
-| duiramp/spec/modulator_fast/fast_sample_2 | 357590 | 835 | 298.6 | 3263 | 10.93 |
-| duiramp/spec/modulator_fast/slow | 326999 | 835 | 273.0 | 3039 | 11.13 |
-| duiramp/spec/modulator_fast/slow_sample_1 | 330436 | 835 | 275.9 | 3065 | 11.11 |
-| duiramp/spec/modulator_fast/slow_sample_2 | 322459 | 835 | 269.3 | 2844 | 10.56 |
-| duiramp/spec/modulator_fast/typ | 351180 | 835 | 293.2 | 3208 | 10.94 |
-| duiramp/spec/modulator_slow/typ | 206116 | 835 | 172.1 | 1976 | 11.48 |
-| duiramp/spec/phase_timing/fast | 44644 | 76 | 3.4 | 24 | 7.16 |
-| duiramp/spec/phase_timing/slow | 36290 | 76 | 2.8 | 19 | 6.85 |
-| duiramp/spec/phase_timing/typ | 41757 | 76 | 3.2 | 22 | 7.00 |
-| duiramp/spec/quantizer_decide/fast | 285243 | 31 | 8.8 | 67 | 7.54 |
-| duiramp/spec/quantizer_decide/slow | 279152 | 31 | 8.7 | 63 | 7.26 |
-| duiramp/spec/quantizer_decide/typ | 280973 | 31 | 8.7 | 58 | 6.67 |
-| duiramp/spec/ramp_timing/fast | 30116 | 64 | 1.9 | 12 | 6.48 |
-| duiramp/spec/ramp_timing/slow | 30738 | 64 | 2.0 | 15 | 7.73 |
-| duiramp/spec/ramp_timing/typ | 30345 | 64 | 1.9 | 13 | 6.79 |
-| duiramp/spec/source_ramp/fast | 6489 | 50 | 0.3 | 2 | 7.59 |
-| duiramp/spec/source_ramp/slow | 6441 | 50 | 0.3 | 2 | 7.35 |
-| duiramp/spec/source_ramp/typ | 6511 | 50 | 0.3 | 2 | 7.24 |
-| duiramp/spec/source_shared/fast | 100744 | 76 | 7.7 | 73 | 9.49 |
-| duiramp/spec/source_shared/slow | 95458 | 76 | 7.3 | 52 | 7.18 |
-| duiramp/spec/source_shared/typ | 96111 | 76 | 7.3 | 66 | 9.04 |
-| duiramp/spec/tracking/fast/blocks/array_lsb | 27282 | 118 | 3.2 | 25 | 7.90 |
-| duiramp/spec/tracking/fast/blocks/detector_delay | 7911 | 121 | 1.0 | 7 | 7.14 |
-| duiramp/spec/tracking/fast/blocks/detector_input | 566 | 113 | 0.1 | 0 | 5.89 |
-| duiramp/spec/tracking/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 1 | 6.48 |
-| duiramp/spec/tracking/fast/blocks/phases | 43578 | 76 | 3.3 | 23 | 6.83 |
-| duiramp/spec/tracking/fast/blocks/quantizer | 98545 | 31 | 3.1 | 20 | 6.65 |
-| duiramp/spec/tracking/fast/blocks/sources | 5924 | 100 | 0.6 | 4 | 7.00 |
-| duiramp/spec/tracking/fast/tracking | 260677 | 583 | 152.0 | 1552 | 10.21 |
-| duiramp/spec/tracking/slow/blocks/array_lsb | 26315 | 118 | 3.1 | 28 | 9.17 |
-| duiramp/spec/tracking/slow/blocks/detector_delay | 7830 | 121 | 0.9 | 7 | 7.64 |
-| duiramp/spec/tracking/slow/blocks/detector_input | 812 | 113 | 0.1 | 1 | 6.28 |
-| duiramp/spec/tracking/slow/blocks/detector_noise | 2849 | 113 | 0.3 | 2 | 6.87 |
-| duiramp/spec/tracking/slow/blocks/phases | 46063 | 76 | 3.5 | 22 | 6.37 |
-| duiramp/spec/tracking/slow/blocks/quantizer | 96521 | 31 | 3.0 | 19 | 6.28 |
-| duiramp/spec/tracking/slow/blocks/sources | 10217 | 100 | 1.0 | 7 | 7.09 |
-| duiramp/spec/tracking/slow/tracking | 267403 | 583 | 155.9 | 1590 | 10.20 |
-| duiramp/spec/tracking/typ/blocks/array_lsb | 26621 | 118 | 3.1 | 31 | 9.77 |
-| duiramp/spec/tracking/typ/blocks/detector_delay | 7690 | 121 | 0.9 | 7 | 7.34 |
-| duiramp/spec/tracking/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 6.90 |
-| duiramp/spec/tracking/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 7.08 |
-| duiramp/spec/tracking/typ/blocks/phases | 43050 | 76 | 3.3 | 21 | 6.35 |
-| duiramp/spec/tracking/typ/blocks/quantizer | 96993 | 31 | 3.0 | 19 | 6.29 |
-| duiramp/spec/tracking/typ/blocks/sources | 5932 | 100 | 0.6 | 4 | 7.44 |
-| duiramp/spec/tracking/typ/tracking | 264667 | 583 | 154.3 | 1475 | 9.56 |
-| all 203 runs | | | 4085.8 | 42450 | 10.39 |
+| charge_source_n/spec/sink_current/fast | 2630 | 99 | 0.3 | 1 | 4.08 |
+| charge_source_n/spec/sink_current/slow | 2645 | 99 | 0.3 | 1 | 4.11 |
+| charge_source_n/spec/sink_current/typ | 2630 | 99 | 0.3 | 1 | 4.12 |
+| charge_source_p/spec/source_current/fast | 2636 | 91 | 0.2 | 1 | 4.36 |
+| charge_source_p/spec/source_current/slow | 2641 | 91 | 0.2 | 1 | 4.19 |
+| charge_source_p/spec/source_current/typ | 2629 | 91 | 0.2 | 1 | 4.18 |
+| correction_array/faults/array_unit_doubled/run/spec/array_lsb/fast | 27174 | 154 | 4.2 | 19 | 4.59 |
+| correction_array/faults/array_unit_doubled/run/spec/array_lsb/slow | 26280 | 154 | 4.0 | 21 | 5.15 |
+| correction_array/faults/array_unit_doubled/run/spec/array_lsb/typ | 26486 | 154 | 4.1 | 19 | 4.62 |
+| correction_array/spec/array_lsb/fast | 27115 | 154 | 4.2 | 18 | 4.43 |
+| correction_array/spec/array_lsb/slow | 26257 | 154 | 4.0 | 20 | 5.06 |
+| correction_array/spec/array_lsb/typ | 26489 | 154 | 4.1 | 19 | 4.56 |
+| crossing_detector/spec/detector_step/fast | 5979 | 195 | 1.2 | 5 | 4.13 |
+| crossing_detector/spec/detector_step/slow | 6334 | 195 | 1.2 | 5 | 4.18 |
+| crossing_detector/spec/detector_step/typ | 6379 | 195 | 1.2 | 5 | 4.11 |
+| duiramp/faults/array_strap_swapped/run/spec/calibration/fast | 147934 | 592 | 87.6 | 639 | 7.29 |
+| duiramp/faults/array_strap_swapped/run/spec/calibration/slow | 153182 | 592 | 90.7 | 593 | 6.54 |
+| duiramp/faults/array_strap_swapped/run/spec/calibration/typ | 148498 | 592 | 87.9 | 546 | 6.21 |
+| duiramp/spec/bias_op/fast | 7174 | 96 | 0.7 | 3 | 4.70 |
+| duiramp/spec/bias_op/slow | 7724 | 96 | 0.7 | 4 | 4.76 |
+| duiramp/spec/bias_op/typ | 7431 | 96 | 0.7 | 3 | 4.84 |
+| duiramp/spec/bootstrap_track/fast | 21093 | 44 | 0.9 | 4 | 4.30 |
+| duiramp/spec/bootstrap_track/slow | 21276 | 44 | 0.9 | 4 | 4.34 |
+| duiramp/spec/bootstrap_track/typ | 21137 | 44 | 0.9 | 4 | 4.44 |
+| duiramp/spec/calibration/fast | 153247 | 592 | 90.7 | 422 | 4.65 |
+| duiramp/spec/calibration/fast_sample_1 | 155434 | 592 | 92.0 | 438 | 4.76 |
+| duiramp/spec/calibration/fast_sample_2 | 154626 | 592 | 91.5 | 445 | 4.86 |
+| duiramp/spec/calibration/slow | 156182 | 592 | 92.5 | 418 | 4.52 |
+| duiramp/spec/calibration/slow_sample_1 | 157697 | 592 | 93.4 | 442 | 4.73 |
+| duiramp/spec/calibration/slow_sample_2 | 158706 | 592 | 94.0 | 441 | 4.70 |
+| duiramp/spec/calibration/typ | 156771 | 592 | 92.8 | 423 | 4.55 |
+| duiramp/spec/cmfb_step/fast | 82452 | 572 | 47.2 | 214 | 4.54 |
+| duiramp/spec/cmfb_step/slow | 81066 | 572 | 46.4 | 231 | 4.97 |
+| duiramp/spec/cmfb_step/typ | 82070 | 572 | 46.9 | 221 | 4.70 |
+| duiramp/spec/cmfb_unit/fast | 83053 | 27 | 2.2 | 11 | 5.03 |
+| duiramp/spec/cmfb_unit/slow | 83788 | 27 | 2.3 | 12 | 5.14 |
+| duiramp/spec/cmfb_unit/typ | 82295 | 27 | 2.2 | 11 | 4.93 |
+| duiramp/spec/cosim_logic/fast | 32000 | 48 | 1.5 | 7 | 4.74 |
+| duiramp/spec/cosim_logic/slow | 31891 | 48 | 1.5 | 9 | 5.89 |
+| duiramp/spec/cosim_logic/typ | 31456 | 48 | 1.5 | 7 | 4.73 |
+| duiramp/spec/detector_delay/slow_temp_-40 | 5812 | 121 | 0.7 | 3 | 4.84 |
+| duiramp/spec/detector_delay/slow_temp_85 | 5715 | 121 | 0.7 | 4 | 5.44 |
+| duiramp/spec/detector_noise/fast | 1981 | 113 | 0.2 | 1 | 4.58 |
+| duiramp/spec/detector_noise/slow | 2856 | 113 | 0.3 | 2 | 5.58 |
+| duiramp/spec/detector_noise/typ | 1337 | 113 | 0.2 | 1 | 4.77 |
+| duiramp/spec/detector_offset/fast_sample_1 | 22816 | 113 | 2.6 | 14 | 5.58 |
+| duiramp/spec/detector_offset/fast_sample_10 | 22918 | 113 | 2.6 | 12 | 4.67 |
+| duiramp/spec/detector_offset/fast_sample_11 | 22922 | 113 | 2.6 | 12 | 4.59 |
+| duiramp/spec/detector_offset/fast_sample_12 | 22804 | 113 | 2.6 | 12 | 4.47 |
+| duiramp/spec/detector_offset/fast_sample_13 | 22864 | 113 | 2.6 | 12 | 4.61 |
+| duiramp/spec/detector_offset/fast_sample_14 | 22870 | 113 | 2.6 | 11 | 4.41 |
+| duiramp/spec/detector_offset/fast_sample_15 | 22799 | 113 | 2.6 | 11 | 4.36 |
+| duiramp/spec/detector_offset/fast_sample_16 | 22923 | 113 | 2.6 | 12 | 4.59 |
+| duiramp/spec/detector_offset/fast_sample_2 | 22768 | 113 | 2.6 | 13 | 4.93 |
+| duiramp/spec/detector_offset/fast_sample_3 | 22867 | 113 | 2.6 | 13 | 5.06 |
+| duiramp/spec/detector_offset/fast_sample_4 | 22886 | 113 | 2.6 | 12 | 4.47 |
+| duiramp/spec/detector_offset/fast_sample_5 | 22872 | 113 | 2.6 | 11 | 4.45 |
+| duiramp/spec/detector_offset/fast_sample_6 | 22842 | 113 | 2.6 | 12 | 4.62 |
+| duiramp/spec/detector_offset/fast_sample_7 | 22820 | 113 | 2.6 | 12 | 4.80 |
+| duiramp/spec/detector_offset/fast_sample_8 | 22872 | 113 | 2.6 | 13 | 4.93 |
+| duiramp/spec/detector_offset/fast_sample_9 | 22800 | 113 | 2.6 | 13 | 5.22 |
+| duiramp/spec/detector_offset/slow_sample_1 | 21681 | 113 | 2.4 | 11 | 4.69 |
+| duiramp/spec/detector_offset/slow_sample_10 | 21501 | 113 | 2.4 | 12 | 4.91 |
+| duiramp/spec/detector_offset/slow_sample_11 | 21904 | 113 | 2.5 | 12 | 4.94 |
+| duiramp/spec/detector_offset/slow_sample_12 | 21815 | 113 | 2.5 | 14 | 5.54 |
+| duiramp/spec/detector_offset/slow_sample_13 | 21784 | 113 | 2.5 | 12 | 4.94 |
+| duiramp/spec/detector_offset/slow_sample_14 | 21603 | 113 | 2.4 | 12 | 4.81 |
+| duiramp/spec/detector_offset/slow_sample_15 | 21708 | 113 | 2.5 | 12 | 5.09 |
+| duiramp/spec/detector_offset/slow_sample_16 | 21521 | 113 | 2.4 | 13 | 5.40 |
+| duiramp/spec/detector_offset/slow_sample_2 | 21594 | 113 | 2.4 | 12 | 4.79 |
+| duiramp/spec/detector_offset/slow_sample_3 | 21677 | 113 | 2.4 | 12 | 5.07 |
+| duiramp/spec/detector_offset/slow_sample_4 | 21661 | 113 | 2.4 | 13 | 5.40 |
+| duiramp/spec/detector_offset/slow_sample_5 | 21844 | 113 | 2.5 | 12 | 4.80 |
+| duiramp/spec/detector_offset/slow_sample_6 | 21926 | 113 | 2.5 | 12 | 4.75 |
+| duiramp/spec/detector_offset/slow_sample_7 | 22065 | 113 | 2.5 | 13 | 5.02 |
+| duiramp/spec/detector_offset/slow_sample_8 | 21905 | 113 | 2.5 | 12 | 4.98 |
+| duiramp/spec/detector_offset/slow_sample_9 | 21979 | 113 | 2.5 | 12 | 4.96 |
+| duiramp/spec/detector_offset/typ_sample_1 | 22421 | 113 | 2.5 | 11 | 4.48 |
+| duiramp/spec/detector_offset/typ_sample_10 | 22241 | 113 | 2.5 | 11 | 4.44 |
+| duiramp/spec/detector_offset/typ_sample_11 | 22212 | 113 | 2.5 | 11 | 4.42 |
+| duiramp/spec/detector_offset/typ_sample_12 | 22264 | 113 | 2.5 | 11 | 4.38 |
+| duiramp/spec/detector_offset/typ_sample_13 | 22477 | 113 | 2.5 | 12 | 4.67 |
+| duiramp/spec/detector_offset/typ_sample_14 | 22374 | 113 | 2.5 | 12 | 4.71 |
+| duiramp/spec/detector_offset/typ_sample_15 | 22244 | 113 | 2.5 | 12 | 4.81 |
+| duiramp/spec/detector_offset/typ_sample_16 | 22277 | 113 | 2.5 | 13 | 4.97 |
+| duiramp/spec/detector_offset/typ_sample_2 | 22377 | 113 | 2.5 | 11 | 4.38 |
+| duiramp/spec/detector_offset/typ_sample_3 | 22222 | 113 | 2.5 | 11 | 4.41 |
+| duiramp/spec/detector_offset/typ_sample_4 | 22116 | 113 | 2.5 | 11 | 4.42 |
+| duiramp/spec/detector_offset/typ_sample_5 | 22231 | 113 | 2.5 | 11 | 4.49 |
+| duiramp/spec/detector_offset/typ_sample_6 | 22243 | 113 | 2.5 | 11 | 4.43 |
+| duiramp/spec/detector_offset/typ_sample_7 | 22270 | 113 | 2.5 | 11 | 4.39 |
+| duiramp/spec/detector_offset/typ_sample_8 | 22573 | 113 | 2.6 | 12 | 4.64 |
+| duiramp/spec/detector_offset/typ_sample_9 | 22263 | 113 | 2.5 | 11 | 4.44 |
+| duiramp/spec/model_fast/fast/blocks/bias_levels | 145 | 24 | 0.0 | 0 | 4.40 |
+| duiramp/spec/model_fast/fast/blocks/detector_delay | 7893 | 121 | 1.0 | 4 | 4.32 |
+| duiramp/spec/model_fast/fast/blocks/detector_input | 566 | 113 | 0.1 | 0 | 3.94 |
+| duiramp/spec/model_fast/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 1 | 4.43 |
+| duiramp/spec/model_fast/fast/blocks/integrator | 18031 | 512 | 9.2 | 42 | 4.53 |
+| duiramp/spec/model_fast/fast/blocks/phases | 43578 | 76 | 3.3 | 16 | 4.84 |
+| duiramp/spec/model_fast/fast/blocks/quantizer | 98545 | 31 | 3.1 | 12 | 4.09 |
+| duiramp/spec/model_fast/slow/blocks/bias_levels | 367 | 24 | 0.0 | 0 | 4.24 |
+| duiramp/spec/model_fast/slow/blocks/detector_delay | 7831 | 121 | 0.9 | 4 | 4.42 |
+| duiramp/spec/model_fast/slow/blocks/detector_input | 814 | 113 | 0.1 | 0 | 4.01 |
+| duiramp/spec/model_fast/slow/blocks/detector_noise | 2856 | 113 | 0.3 | 1 | 4.37 |
+| duiramp/spec/model_fast/slow/blocks/integrator | 19081 | 512 | 9.8 | 44 | 4.52 |
+| duiramp/spec/model_fast/slow/blocks/phases | 46063 | 76 | 3.5 | 16 | 4.49 |
+| duiramp/spec/model_fast/slow/blocks/quantizer | 96521 | 31 | 3.0 | 13 | 4.19 |
+| duiramp/spec/model_fast/typ/blocks/bias_levels | 147 | 24 | 0.0 | 0 | 4.40 |
+| duiramp/spec/model_fast/typ/blocks/detector_delay | 7690 | 121 | 0.9 | 4 | 4.31 |
+| duiramp/spec/model_fast/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 3.99 |
+| duiramp/spec/model_fast/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 4.67 |
+| duiramp/spec/model_fast/typ/blocks/integrator | 18373 | 512 | 9.4 | 41 | 4.38 |
+| duiramp/spec/model_fast/typ/blocks/phases | 43050 | 76 | 3.3 | 15 | 4.56 |
+| duiramp/spec/model_fast/typ/blocks/quantizer | 96993 | 31 | 3.0 | 13 | 4.25 |
+| duiramp/spec/model_slow/fast/blocks/bias_levels | 146 | 24 | 0.0 | 0 | 4.47 |
+| duiramp/spec/model_slow/fast/blocks/detector_delay | 11914 | 121 | 1.4 | 7 | 4.58 |
+| duiramp/spec/model_slow/fast/blocks/detector_input | 566 | 113 | 0.1 | 0 | 4.00 |
+| duiramp/spec/model_slow/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 1 | 4.51 |
+| duiramp/spec/model_slow/fast/blocks/integrator | 25633 | 512 | 13.1 | 59 | 4.47 |
+| duiramp/spec/model_slow/fast/blocks/phases | 163576 | 76 | 12.4 | 58 | 4.69 |
+| duiramp/spec/model_slow/fast/blocks/quantizer | 98545 | 31 | 3.1 | 14 | 4.54 |
+| duiramp/spec/model_slow/slow/blocks/bias_levels | 255 | 24 | 0.0 | 0 | 4.27 |
+| duiramp/spec/model_slow/slow/blocks/detector_delay | 11681 | 121 | 1.4 | 6 | 4.47 |
+| duiramp/spec/model_slow/slow/blocks/detector_input | 814 | 113 | 0.1 | 0 | 4.78 |
+| duiramp/spec/model_slow/slow/blocks/detector_noise | 2856 | 113 | 0.3 | 1 | 4.55 |
+| duiramp/spec/model_slow/slow/blocks/integrator | 27630 | 512 | 14.1 | 63 | 4.47 |
+| duiramp/spec/model_slow/slow/blocks/phases | 166070 | 76 | 12.6 | 58 | 4.58 |
+| duiramp/spec/model_slow/slow/blocks/quantizer | 96521 | 31 | 3.0 | 14 | 4.60 |
+| duiramp/spec/model_slow/typ/blocks/bias_levels | 146 | 24 | 0.0 | 0 | 4.86 |
+| duiramp/spec/model_slow/typ/blocks/detector_delay | 11597 | 121 | 1.4 | 6 | 4.40 |
+| duiramp/spec/model_slow/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 3.98 |
+| duiramp/spec/model_slow/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 5.01 |
+| duiramp/spec/model_slow/typ/blocks/integrator | 26227 | 512 | 13.4 | 63 | 4.72 |
+| duiramp/spec/model_slow/typ/blocks/phases | 163043 | 76 | 12.4 | 59 | 4.73 |
+| duiramp/spec/model_slow/typ/blocks/quantizer | 96993 | 31 | 3.0 | 13 | 4.39 |
+| duiramp/spec/modulator_fast/fast | 353389 | 835 | 295.1 | 1508 | 5.11 |
+| duiramp/spec/modulator_fast/fast_sample_1 | 352523 | 835 | 294.4 | 1495 | 5.08 |
+| duiramp/spec/modulator_fast/fast_sample_2 | 356122 | 835 | 297.4 | 1530 | 5.15 |
+| duiramp/spec/modulator_fast/slow | 331921 | 835 | 277.2 | 1413 | 5.10 |
+| duiramp/spec/modulator_fast/slow_sample_1 | 332418 | 835 | 277.6 | 1401 | 5.05 |
+| duiramp/spec/modulator_fast/slow_sample_2 | 331949 | 835 | 277.2 | 1405 | 5.07 |
+| duiramp/spec/modulator_fast/typ | 349944 | 835 | 292.2 | 1474 | 5.05 |
+| duiramp/spec/modulator_slow/typ | 207585 | 835 | 173.3 | 882 | 5.09 |
+| duiramp/spec/phase_timing/fast | 44644 | 76 | 3.4 | 16 | 4.84 |
+| duiramp/spec/phase_timing/slow | 36290 | 76 | 2.8 | 12 | 4.41 |
+| duiramp/spec/phase_timing/typ | 41757 | 76 | 3.2 | 14 | 4.54 |
+| duiramp/spec/quantizer_decide/fast | 285243 | 31 | 8.8 | 44 | 4.96 |
+| duiramp/spec/quantizer_decide/slow | 279152 | 31 | 8.7 | 40 | 4.57 |
+| duiramp/spec/quantizer_decide/typ | 280973 | 31 | 8.7 | 38 | 4.36 |
+| duiramp/spec/ramp_timing/fast | 30116 | 64 | 1.9 | 9 | 4.68 |
+| duiramp/spec/ramp_timing/slow | 30738 | 64 | 2.0 | 10 | 5.03 |
+| duiramp/spec/ramp_timing/typ | 30345 | 64 | 1.9 | 8 | 4.32 |
+| duiramp/spec/source_ramp/fast | 6489 | 50 | 0.3 | 1 | 4.59 |
+| duiramp/spec/source_ramp/slow | 6441 | 50 | 0.3 | 1 | 4.62 |
+| duiramp/spec/source_ramp/typ | 6409 | 50 | 0.3 | 2 | 4.87 |
+| duiramp/spec/source_shared/fast | 102181 | 76 | 7.8 | 35 | 4.56 |
+| duiramp/spec/source_shared/slow | 97951 | 76 | 7.4 | 35 | 4.75 |
+| duiramp/spec/source_shared/typ | 100787 | 76 | 7.7 | 36 | 4.65 |
+| duiramp/spec/tracking/fast/blocks/bias_levels | 145 | 24 | 0.0 | 0 | 4.64 |
+| duiramp/spec/tracking/fast/blocks/detector_delay | 7893 | 121 | 1.0 | 4 | 4.50 |
+| duiramp/spec/tracking/fast/blocks/detector_input | 566 | 113 | 0.1 | 0 | 4.20 |
+| duiramp/spec/tracking/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 1 | 4.66 |
+| duiramp/spec/tracking/fast/blocks/integrator | 18031 | 512 | 9.2 | 41 | 4.44 |
+| duiramp/spec/tracking/fast/blocks/phases | 43578 | 76 | 3.3 | 14 | 4.37 |
+| duiramp/spec/tracking/fast/blocks/quantizer | 98545 | 31 | 3.1 | 12 | 4.04 |
+| duiramp/spec/tracking/fast/tracking | 353854 | 587 | 207.7 | 1028 | 4.95 |
+| duiramp/spec/tracking/slow/blocks/bias_levels | 367 | 24 | 0.0 | 0 | 4.73 |
+| duiramp/spec/tracking/slow/blocks/detector_delay | 7831 | 121 | 0.9 | 4 | 4.43 |
+| duiramp/spec/tracking/slow/blocks/detector_input | 814 | 113 | 0.1 | 0 | 4.36 |
+| duiramp/spec/tracking/slow/blocks/detector_noise | 2856 | 113 | 0.3 | 1 | 4.57 |
+| duiramp/spec/tracking/slow/blocks/integrator | 19081 | 512 | 9.8 | 45 | 4.61 |
+| duiramp/spec/tracking/slow/blocks/phases | 46063 | 76 | 3.5 | 14 | 4.12 |
+| duiramp/spec/tracking/slow/blocks/quantizer | 96521 | 31 | 3.0 | 13 | 4.39 |
+| duiramp/spec/tracking/slow/tracking | 371300 | 587 | 218.0 | 1109 | 5.09 |
+| duiramp/spec/tracking/typ/blocks/bias_levels | 147 | 24 | 0.0 | 0 | 4.75 |
+| duiramp/spec/tracking/typ/blocks/detector_delay | 7690 | 121 | 0.9 | 4 | 4.69 |
+| duiramp/spec/tracking/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 4.87 |
+| duiramp/spec/tracking/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 4.80 |
+| duiramp/spec/tracking/typ/blocks/integrator | 18373 | 512 | 9.4 | 43 | 4.55 |
+| duiramp/spec/tracking/typ/blocks/phases | 43050 | 76 | 3.3 | 14 | 4.40 |
+| duiramp/spec/tracking/typ/blocks/quantizer | 96993 | 31 | 3.0 | 12 | 4.08 |
+| duiramp/spec/tracking/typ/tracking | 362420 | 587 | 212.7 | 1016 | 4.78 |
+| all 182 runs | | | 4305.4 | 21718 | 5.04 |
 
-The sum is 4.09 billion device-iterations, 0.62 billion more than on d46e2e1. The new rows take
-0.49 billion of it: residual_mismatch's four calibration runs 0.37 and detector_offset's 48 draws
-0.12. The rest comes from the larger netlists (835 MOS devices a modulator against 787, 592 in the
-calibration bench against 546: the sign stage, the array's unit cells and half step, and the
-detector copy that gives the calibration benches their gain). The seven modulator_fast runs take
-2.00 billion, the three tracking runs 0.46 and their block decks 0.03, modulator_slow 0.17, the
-calibration bench's seven runs 0.64 and the strap fault's reruns 0.26, cmfb_step 0.14,
-model_fast and model_slow 0.10, the charge-leg fault's reruns 0.03 and the block benches together
-0.11. The run took 123 minutes of wall time from `.ci/run` to its last line and 42450 CPU seconds
-in ngspice, 10.4 us a device-iteration. Scaled from the 92 minutes of the run on d46e2e1, which had the
-machine to itself, the same sum would take about 110 minutes, close to CI's limit of 120.
+The sum is 4.31 billion device-iterations. The seven modulator_fast runs take 2.01 billion, the
+calibration bench's seven runs 0.65 and the strap fault's reruns 0.27, the three tracking runs
+0.64 and their block decks 0.05, modulator_slow 0.17, model_fast and model_slow 0.14, cmfb_step
+0.14, detector_offset's 48 draws 0.12 and the other block benches together 0.11. The run took 68
+minutes of wall time from `.ci/run` to its last line and 21718 CPU seconds in ngspice, 5.0 us a
+device-iteration.
 
 Against each line of the project's simulation budget, in the same run:
 
 | item | budget | this run |
 |---|---|---|
-| whole sign-off before the model, device-iterations | at most 2.0 billion | 3.46 billion with the new rows, missed |
-| the model's rows and their fault, device-iterations | at most 0.4 billion more | 0.63 billion, missed |
+| whole sign-off before the model, device-iterations | at most 2.0 billion | 3.47 billion, missed |
+| the model's rows and their fault, device-iterations | at most 0.4 billion more | 0.83 billion without the charge-leg fault's reruns, missed |
 | any single run, device-iterations | at most 0.35 billion | 0.30 billion (modulator_fast, fast sample 2) |
-| whole sign-off on 8 cores, wall time | at most 60 minutes | 123 minutes on a shared machine, missed |
-| any single run, CPU | at most 40 minutes | 54 minutes (modulator_fast, fast sample 2), missed |
-| modulator_fast at typical, Newton iterations a clock | at most 2100 | 1909 (351180 over 184 clocks) |
-| modulator_fast at typical, CPU a clock | at most 15 s | 17.4 s, missed |
-| calibration bench at slow, Newton iterations a clock | at most 1600 | 2153 (155028 over 72 clocks), missed |
-| calibration bench at typical, CPU a clock | at most 8 s | 15.2 s, missed |
+| whole sign-off on 8 cores, wall time | at most 60 minutes | 68 minutes, missed |
+| any single run, CPU | at most 40 minutes | 25.5 minutes (modulator_fast, fast sample 2) |
+| modulator_fast at typical, Newton iterations a clock | at most 2100 | 1902 (349944 over 184 clocks) |
+| modulator_fast at typical, CPU a clock | at most 15 s | 8.0 s |
+| calibration bench at slow, Newton iterations a clock | at most 1600 | 2169 (156182 over 72 clocks), missed |
+| calibration bench at typical, CPU a clock | at most 8 s | 5.9 s |
 
 What has been done for the budget, each with its effect:
 
