@@ -433,7 +433,7 @@ speed) at -5 dBFS, and the loop overloads at 0 dBFS (38.4 and 38.2 dB).
 The calibration walk of both integrators from mid-code (model, typical). The codes settle at 40.5 in
 the fast speed and 13.5 in the slow speed, 28 clocks after reset release. The transistor bench
 settles at 40.5 in the fast speed (calibration, typical, same run); calibration_slow_speed has not
-been rerun with the fast-speed current, which does not reach the slow speed.
+been rerun on this circuit.
 
 .. image:: plots/detector_delay_corners.png
 

@@ -1675,9 +1675,10 @@ model's loop").
 
 What is left at the slow corner is C1: the preset leaves x near 0.47 V, where C1's PMOS switch into
 x hardly conducts at 1.08 V and -40 C, so C1 still joins x late in the ramp. An NMOS on p2e beside
-each PMOS conducts best there, and the gate's two devices inject charge of opposite sign, where the
-bootstrapped switch's NMOS alone shifted the common mode. With signoff sim on the current and C3
-with the gates (tracking, slow corner unless named):
+each PMOS conducts best there, and the gate's two devices inject charge of opposite sign, which we
+expected to spare the common mode that the bootstrapped switch had moved. With signoff sim on the
+current and C3 with the gates (tracking, slow corner unless named; cmfb_step at slow with the 8 um
+gate from the CI-style run below):
 
 .. list-table::
    :header-rows: 1

@@ -469,7 +469,7 @@ long step across the detector's flip stops the run"). The whole-modulator decks 
 chgtol = 5e-14, while the calibration benches keep ngspice's 1e-14 for their residual.
 
 The table is the CI-style run of `make test` on commit 5d71675 (clean clone, empty HOME, 8 cores;
-for its last ten minutes three other ngspice runs shared the machine), every ngspice run of every
+for about 20 of its minutes one or two other ngspice runs shared the machine), every ngspice run of every
 configuration and the array-strap fault's reruns. The charge-leg fault's reruns are left out:
 their integrator decks include a file of the temporary copy in which signoff applied the patch,
 which no longer exists, so run_cost cannot count their devices.
