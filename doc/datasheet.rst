@@ -153,7 +153,7 @@ Figures from the CI-style run of `make test` on 5d71675 (clean clone, empty HOME
      - 67.8 (typ), 68.1 (slow), 67.1 (fast)
      - model, block parameters simulated at the corner
      - model_fast
-     - met
+     - met; at the slow corner: model figure; the model leaves out C1 joining x late at the slow corner, where the first integrator's residual follows the input (residual_conversion), and the modulator on transistors fails this row there
    * - sndr_slow
      - >= 60 dB
      - 68.1 (typ), 68.2 (slow), 66.5 (fast)
@@ -165,7 +165,7 @@ Figures from the CI-style run of `make test` on 5d71675 (clean clone, empty HOME
      - 67.8 (typ), 68.1 (slow), 67.1 (fast)
      - model, block parameters simulated at the corner
      - model_fast
-     - met (stretch)
+     - met (stretch); at the slow corner: model figure; the model leaves out C1 joining x late at the slow corner, where the first integrator's residual follows the input (residual_conversion), and the modulator on transistors fails this row there
    * - residual_overshoot
      - <= 3 mV
      - 0.828 (typ), 1.49 (slow), 0.553 (fast)
@@ -405,7 +405,9 @@ Notes on the rows above:
   met. The second integrator's residual in conversion exceeded 3 mV at typical and at the slow
   corner in runs outside the project's benches, and no row reads it yet.
 * sndr_fast and sndr_slow come from the model with its sources, turn-off and array step read on
-  the first integrator's own cells at each corner.
+  the first integrator's own cells at each corner. The model leaves out C1 joining x late at the
+  slow corner, where the first integrator's residual follows the input (residual_conversion), and
+  the modulator on transistors fails sndr_fast there.
 * power_fast and power_slow: the calibration logic, which the benches keep in Icarus, is left
   out. With it power_slow fails.
 * detector_delay is read at 52 mV/ns differential at x. In the modulator at the slow corner the x
@@ -457,7 +459,8 @@ Not met
 -------
 
 Every open item stands in signoff/pending with its reason, and the sign-off prints it. The rows
-that the results table shows as pending are (figures from the run of the table):
+that the results table shows as pending, and sndr_fast at the slow corner, are (figures from the
+run of the table):
 
 * cmfb_settling: at the slow corner the common mode ends 10.7 mV above vcm after the kick, just
   outside the 10 mV band. Typical and fast settle in 4 clocks.
@@ -466,6 +469,9 @@ that the results table shows as pending are (figures from the run of the table):
 * residual_conversion: 9.65 mV at the slow corner, 2.36 mV at typical and 0.86 mV at fast. At slow
   the first integrator's residual still follows y1, since C1 joins x late through its PMOS switch
   (doc/design_notes.rst).
+* sndr_fast at the slow corner: the table prints the model's 68.1 dB as met, but the model leaves
+  out C1 joining x late at the slow corner, where the first integrator's residual follows the
+  input (residual_conversion), and the modulator on transistors fails this row there.
 
 Two rows that the table shows as met are not met outside their benches' conditions, as the notes
 beside the table say: residual_overshoot in conversion, and power_slow with the calibration logic

@@ -26,6 +26,14 @@ SOURCES = {
 SCHEMATIC_ONLY = {"bias_op", "quantizer_decide", "cmfb_unit", "bootstrap_track", "phase_timing", "ramp_timing",
                   "source_shared"}
 
+# Words printed beside a row's status where its figure is not the modulator's. The model leaves out
+# C1 joining x late at the slow corner, so the SNDR rows there are the model's alone; these words
+# stay until a run shows the rows met on transistors at that corner.
+SLOW_SNDR = ("at the slow corner: model figure; the model leaves out C1 joining x late at the slow corner, where "
+             "the first integrator's residual follows the input (residual_conversion), and the modulator on "
+             "transistors fails this row there")
+CAVEATS = {"sndr_fast": SLOW_SNDR, "sndr_fast_stretch": SLOW_SNDR}
+
 BEGIN = {"md": "<!-- results: written by python3 -m duiramp.results_table -->",
          "rst": ".. results: written by python3 -m duiramp.results_table"}
 END = {"md": "<!-- end of results -->", "rst": ".. end of results"}
@@ -146,8 +154,11 @@ def table(run_dirs, configs):
         for row in read_rows(config):
             item = status.get(row["name"])
             entries = values.get(row["name"], [])
+            status_words = status_text(item)
+            if row["name"] in CAVEATS:
+                status_words += "; " + CAVEATS[row["name"]]
             lines.append((row["name"], limit_text(row), figure_text(entries) or "none",
-                          source_text(row, Path(config).stem), row["figure"].split(".")[0], status_text(item)))
+                          source_text(row, Path(config).stem), row["figure"].split(".")[0], status_words))
     return lines
 
 

@@ -14,8 +14,10 @@ def test_rows_in_order_with_signoff_status():
     residual, sndr, stretch, trip = lines
     assert residual[1:3] == ("<= 3 mV", "1.28 (typ), 3.5 (slow)")
     assert residual[5] == "pending"
-    assert sndr[1] == ">= 60 dB" and sndr[3].startswith("model") and sndr[5] == "met"
-    assert stretch[1] == ">= 66 dB (stretch)" and stretch[5] == "missed (stretch)"
+    assert sndr[1] == ">= 60 dB" and sndr[3].startswith("model")
+    assert sndr[5] == "met; " + results_table.SLOW_SNDR
+    assert stretch[1] == ">= 66 dB (stretch)" and stretch[5] == "missed (stretch); " + results_table.SLOW_SNDR
+    assert residual[5] == "pending" and trip[5] == "fail"
     assert trip[5] == "fail"
 
 

@@ -52,9 +52,9 @@ Figures from the CI-style run of `make test` on 5d71675 (clean clone, empty HOME
 
 | row | limit | figure | source | bench | status |
 |---|---|---|---|---|---|
-| sndr_fast | >= 60 dB | 67.8 (typ), 68.1 (slow), 67.1 (fast) | model, block parameters simulated at the corner | model_fast | met |
+| sndr_fast | >= 60 dB | 67.8 (typ), 68.1 (slow), 67.1 (fast) | model, block parameters simulated at the corner | model_fast | met; at the slow corner: model figure; the model leaves out C1 joining x late at the slow corner, where the first integrator's residual follows the input (residual_conversion), and the modulator on transistors fails this row there |
 | sndr_slow | >= 60 dB | 68.1 (typ), 68.2 (slow), 66.5 (fast) | model, block parameters simulated at the corner | model_slow | met |
-| sndr_fast_stretch | >= 66 dB (stretch) | 67.8 (typ), 68.1 (slow), 67.1 (fast) | model, block parameters simulated at the corner | model_fast | met (stretch) |
+| sndr_fast_stretch | >= 66 dB (stretch) | 67.8 (typ), 68.1 (slow), 67.1 (fast) | model, block parameters simulated at the corner | model_fast | met (stretch); at the slow corner: model figure; the model leaves out C1 joining x late at the slow corner, where the first integrator's residual follows the input (residual_conversion), and the modulator on transistors fails this row there |
 | residual_overshoot | <= 3 mV | 0.828 (typ), 1.49 (slow), 0.553 (fast) | extracted core, schematic rest | calibration | met |
 | overshoot_before_trim | reported | 63.3 (typ), 50 (slow), 76.8 (fast) | extracted core, schematic rest | calibration | reported |
 | calibration_clocks | <= 128 clocks | 29 (typ), 29 (slow), 29 (fast) | extracted core, schematic rest | calibration | met |
