@@ -54,6 +54,7 @@ xle error_pad cal_error vdd vss sg13g2_inv_1
 save v(clk) v(dout) v(cal_done) v(cal_error) v(inp) v(inn) v(vrefp) v(vrefn) i(vdd)
 + v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(rst_n) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 + v(vcm) v(xdut.vcas_p) v(xdut.vcas_n) v(xdut.vbn_chg) v(xdut.vbref) v(xdut.xi1.on) v(xdut.xi1.vbpc)
++ v(xdut.p1e) v(xdut.p2e) v(xdut.v)
 tran 100p 4.6u 0 0.1n
 let qvdd = integ(-i(vdd))
 let clk = v(clk)
@@ -80,10 +81,13 @@ let vbn_chg = v(xdut.vbn_chg)
 let vbref = v(xdut.vbref)
 let on1 = v(xdut.xi1.on)
 let vbpc1 = v(xdut.xi1.vbpc)
-linearize clk dout cal_done cal_error inp inn vrefp vrefn qvdd y1p y1n y2p y2n rst_n x1p x1n x2p x2n vcm vcas_p vcas_n vbn_chg vbref on1 vbpc1
+let p1e = v(xdut.p1e)
+let p2e = v(xdut.p2e)
+let bit = v(xdut.v)
+linearize clk dout cal_done cal_error inp inn vrefp vrefn qvdd y1p y1n y2p y2n rst_n x1p x1n x2p x2n vcm vcas_p vcas_n vbn_chg vbref on1 vbpc1 p1e p2e bit
 set wr_vecnames
 set wr_singlescale
-wrdata modulator.dat clk dout cal_done cal_error inp inn vrefp vrefn qvdd y1p y1n y2p y2n rst_n x1p x1n x2p x2n vcm vcas_p vcas_n vbn_chg vbref on1 vbpc1
+wrdata modulator.dat clk dout cal_done cal_error inp inn vrefp vrefn qvdd y1p y1n y2p y2n rst_n x1p x1n x2p x2n vcm vcas_p vcas_n vbn_chg vbref on1 vbpc1 p1e p2e bit
 rusage all
 .endc
 .end

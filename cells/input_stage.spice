@@ -11,6 +11,10 @@ xr1p rp p1e_b vcmx vdd sg13_lv_pmos w=4u l=0.13u  $ 4.5 kOhm at ss, -40 C with v
 xr1n rn p1e_b vcmx vdd sg13_lv_pmos w=4u l=0.13u
 xx1p rp p2e_b xp vdd sg13_lv_pmos w=10u l=0.13u  $ 1.8 kOhm at ss, -40 C: 6 tau between the last correction and p2e falling
 xx1n rn p2e_b xn vdd sg13_lv_pmos w=10u l=0.13u
+xy1p rp p2e xp vss sg13_lv_nmos w=8u l=0.13u  $ at 1.08 V the preset leaves x near 0.52 V and a 0.3 V DAC step pulls the plate below it, where the PMOS hardly conducts; 16 um left more residual
+xy1n rn p2e xn vss sg13_lv_nmos w=8u l=0.13u
+xz1p xp p2e_b xp vss sg13_lv_nmos w=4u l=0.13u  $ dummy, half the NMOS: takes back the half of its channel charge that reaches x as p2e falls
+xz1n xn p2e_b xn vss sg13_lv_nmos w=4u l=0.13u
 
 * LEFT PLATES
 xbip vdd vss inp lp ein ein_b bootstrap_switch

@@ -1720,3 +1720,70 @@ fits its turn-off and array step on four tripped transfers of the integrator dec
 (slope times a time, and the code times a step), so a constant offset, such as the detector's
 static offset that the search trims against, can only enter through that pair. A third, constant
 term in that fit is the next step for model_tracking; it is not built.
+
+The residual in the whole modulator, and what it costs the SNDR
+---------------------------------------------------------------
+
+The model's 68.1 dB at the slow corner was not the modulator's. Its block parameters leave out C1
+joining x late, and the tracking bench's first-order loop makes smaller transfers than the
+modulator, so no row carried the residual into the SNDR. Two readings now do:
+
+- modulator_fast prints the x difference of each integrator 2% of a period before its transfer
+  phase ends, over its 128 conversion clocks, with the mean and the largest value for each bit
+  (residual_conversion_modulator holds the first integrator's to 3 mV at every corner).
+- modulator_sine runs the whole modulator with a -6 dBFS sine over 100 conversion clocks at the
+  slow corner (residual_conversion_sine), and duiramp/residual_loop.py runs the model's loop with
+  the first integrator ending each transfer where the transistors end it, as a cubic in the input
+  for each bit (sndr_fast_residual, at least 60 dB).
+
+The residual loop first fitted y1's step as a free linear map of the input, the bit and the two
+x differences, on the tracking bench's record. The share of x that stays in the integrator came
+out at 0.24 on one record and 0.83 on another, since in 100 clocks of a first-order loop the x
+difference moves almost in step with the input and the bit. The share is now C1/C2, from charge
+conservation at x as in the model's own step. Fitted on the tracking record, the residual
+also read 66.7 dB at the slow corner where the whole modulator's transfers cost 10 dB, because the
+first-order loop's transfers are smaller (the low-bit residual at +0.2 V input reads -9 mV there
+and -14 mV in the whole modulator); the fit is therefore taken from modulator_sine.
+
+On the circuit of 5d71675 (signoff sim, slow corner) modulator_fast read x1_end_max_mv 17.5 mV,
+-14.2 mV on average over the low-bit transfers and -0.8 mV over the high-bit ones, and
+modulator_sine 14.5 mV and 56.4 dB (67.7 dB with the residual taken out). The error grows with the
+DAC's step: on a low-bit transfer at +0.2 V input C1's left plates move by 0.3 V, the preset has
+left x1p near 0.52 V, and C1's positive plate is pulled below it, where its PMOS switch into x
+hardly conducts at 1.08 V and -40 C. The negative side's plate is pushed above x1n, where the PMOS
+conducts well. At high bit the same input moves the plates by 0.1 V.
+
+Each change below in signoff sim on the circuit of 5d71675, modulator_fast at the slow corner
+unless named (x1_end_max_mv, with the low-bit and high-bit means, and dc_error_mv):
+
+.. list-table::
+   :header-rows: 1
+
+   * - C1's switches
+     - x1_end_max_mv (low, high mean)
+     - dc_error_mv
+     - other
+   * - PMOS 10 um into x
+     - 17.5 (-14.2, -0.8)
+     - 5.02
+     - fast: y2 5.2 mV above vcm, 3.7 mV scatter, ready 1.16 us
+   * - and an NMOS 8 um on p2e
+     - 4.44 (-2.0, -0.4)
+     - 0.78
+     - fast: y2 7.4 mV above vcm, 3.4 mV scatter, no ready_us; modulator_sine 3.80 mV, 65.0 dB
+   * - and an NMOS 16 um
+     - 8.20 (-3.0, -2.1)
+     - 2.90
+     - common mode settled at 4.2 us
+   * - NMOS 8 um and DAC switches twice as wide
+     - 5.55 (-3.4, -2.0)
+     - 2.90
+     -
+   * - DAC switches twice as wide alone
+     - 15.1 (-13.3, -0.4)
+     - 4.63
+     -
+   * - NMOS 8 um and a 4 um dummy on x, gate p2e_b
+     - 2.76 (-1.9, -0.2)
+     - 0.78
+     - fast: y2 4.4 mV above vcm, 3.9 mV scatter, ready 1.21 us, x1 2.20 mV

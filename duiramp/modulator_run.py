@@ -1,4 +1,5 @@
-"""Figures of a whole-modulator transient: DC error, supply power, start-up time and CPU time per clock."""
+"""Figures of a whole-modulator transient: DC error, supply power, start-up time, the x residual at the
+end of each integrator's transfers in conversion, and CPU time per clock."""
 
 import argparse
 import sys
@@ -17,9 +18,13 @@ CM_TAIL = 16          # clocks inside the band that must follow
 RAMP_OFFSET = 0.09    # slope windows at vcm - 0.09 V and vcm + 0.09 V
 RAMP_BAND = 20e-3     # half-width of a slope window
 RAMP_COUNT = 5        # ramps that must cross a window for its slope to be printed
+READ_BEFORE = 0.02    # x is read this fraction of a period before the transfer's early phase falls
 BIAS_LINES = ("vcas_p", "vcas_n", "vbn_chg", "vbref", "vbpc1")
 VECTORS = ("time", "clk", "dout", "cal_done", "cal_error", "inp", "inn", "vrefp", "vrefn", "qvdd",
-           "y1p", "y1n", "y2p", "y2n", "rst_n", "x1p", "x1n", "x2p", "x2n", "vcm", "on1") + BIAS_LINES
+           "y1p", "y1n", "y2p", "y2n", "rst_n", "x1p", "x1n", "x2p", "x2n", "vcm", "on1", "p1e", "p2e", "bit") + BIAS_LINES
+# (x node, early phase that ends its transfer) of each integrator: the first transfers in phase 2,
+# the second in phase 1
+TRANSFERS = {"x1": ("x1", "p2e"), "x2": ("x2", "p1e")}
 
 # (output, window side) of each slope figure; n slopes are printed as magnitudes
 SLOPES = {
@@ -75,6 +80,37 @@ def ramp_slopes(wave, vdd, start, stop):
             continue
         slope = float(np.median(slopes))
         found[name] = (slope if output == "y1p" else -slope) * 1e-6
+    return found
+
+
+def residual_figures(wave, vdd, period, start, stop):
+    """The x difference of each integrator at the end of its transfers in the conversion record,
+    against zero, where the trimmed correction should leave it at every level, overall and by the
+    bit that the transfer's DAC carried."""
+    time = wave["time"]
+    found = {}
+    for name, (node, phase) in TRANSFERS.items():
+        ends = crossings(time, wave[phase], vdd / 2, rising=False)
+        ends = ends[(ends > start) & (ends <= stop)]
+        wanted = round((stop - start) / period)
+        if abs(ends.size - wanted) > 1:
+            raise WaveformError(f"{ends.size} falls of {phase} in a record of {wanted} clocks")
+        read = ends - READ_BEFORE * period
+        x = sample(time, wave[f"{node}p"] - wave[f"{node}n"], read)
+        bits = sample(time, wave["bit"], read)
+        if np.any(np.abs(bits - vdd / 2) < 0.25 * vdd):
+            raise WaveformError(f"the bit is between the rails at the end of a {name} transfer")
+        high = bits > vdd / 2
+        worst = int(np.argmax(np.abs(x)))
+        found |= {
+            f"{name}_end_max_mv": float(np.abs(x[worst]) * 1e3),
+            f"{name}_end_worst_mv": float(x[worst] * 1e3),
+            f"{name}_end_mean_mv": float(np.mean(x) * 1e3),
+        }
+        for label, chosen in (("high", high), ("low", ~high)):
+            if np.any(chosen):
+                found[f"{name}_end_mean_bit_{label}_mv"] = float(np.mean(x[chosen]) * 1e3)
+                found[f"{name}_end_max_bit_{label}_mv"] = float(np.max(np.abs(x[chosen])) * 1e3)
     return found
 
 
@@ -155,6 +191,7 @@ def figures(wave, vdd, cpu_seconds, record=RECORD):
     for line in ("vcas_p", "vcas_n"):
         found[f"{line}_swing_mv"] = float(peak_to_peak(time, wave[line], edges, period).max() * 1e3)
 
+    found.update(residual_figures(wave, vdd, period, start, stop))
     found.update(ramp_slopes(wave, vdd, start, stop))
     found["cpu_s_per_clock"] = cpu_seconds / (time[-1] / period)
 

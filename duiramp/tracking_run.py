@@ -52,11 +52,11 @@ def write_logic(folder):
     return cell
 
 
-def write_deck(folder, header, netlist):
+def write_deck(folder, header, netlist, template=TEMPLATE, stop=None):
     """The deck in folder/run.sp, with its includes relative to it so that run_cost can count its devices."""
     folder.mkdir(parents=True, exist_ok=True)
-    stop = stop_time()
-    text = TEMPLATE.read_text()
+    stop = stop_time() if stop is None else stop
+    text = template.read_text()
     for key, value in {
         "@HEADER@": os.path.relpath(header, folder),
         "@NETLIST@": os.path.relpath(netlist, folder),
@@ -65,7 +65,7 @@ def write_deck(folder, header, netlist):
         "@TSTOP@": f"{stop * 1e6:.4f}u",
     }.items():
         if key not in text:
-            raise TrackingError(f"{TEMPLATE}: no {key} to fill in")
+            raise TrackingError(f"{template}: no {key} to fill in")
         text = text.replace(key, value)
     deck = folder / "run.sp"
     deck.write_text(text)

@@ -55,10 +55,13 @@ def record(clocks=200, done_clock=40, bits=None, current=500e-6, cm_step_clock=2
         "qvdd": current * time,
         "y1p": y1p, "y1n": y1n, "y2p": cm, "y2n": cm.copy(), "on1": np.where(on, VDD, 0.0),
         "rst_n": np.where(index >= 4, VDD, 0.0), "vcm": np.full_like(time, VCM),
-        "x1p": np.full_like(time, 0.76), "x1n": np.full_like(time, 0.74),
+        "x1p": np.full_like(time, 0.7505), "x1n": np.full_like(time, 0.7495),
         "x2p": np.where(index < 10, 0.4, 0.75), "x2n": np.where(index < 10, 0.4, 0.75),
         "vcas_p": np.where(index < START - 2, 0.5, 0.40), "vcas_n": np.where(index < START - 2, 0.6, 0.72),
         "vbn_chg": np.full_like(time, 0.45), "vbref": np.full_like(time, 0.55), "vbpc1": np.full_like(time, 0.62),
+        "p1e": np.where((phase >= 0.02) & (phase < 0.47), VDD, 0.0),
+        "p2e": np.where((phase >= 0.52) & (phase < 0.97), VDD, 0.0),
+        "bit": held * VDD,
     }
 
 
@@ -80,6 +83,8 @@ def test_known_run():
     assert result["y1_cm_error_mv"] == pytest.approx(0, abs=0.01)
     assert result["y1_cm_scatter_mv"] == pytest.approx(0, abs=0.01)
     assert result["cpu_s_per_clock"] == pytest.approx(0.5, rel=0.01)
+    assert result["x1_end_max_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert result["x2_end_max_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_bits_are_taken_before_the_rising_edge():
@@ -217,5 +222,52 @@ def test_a_short_record_gives_power_but_no_dc_error():
     result = figures(wave, VDD, 100.0, record=32)
     assert "dc_error_mv" not in result
     assert result["power_mw"] == pytest.approx(0.6, rel=1e-3)
+    with pytest.raises(WaveformError):
+        figures(wave, VDD, 100.0)
+
+
+def end_window(wave, phase_from, phase_to):
+    phase = (wave["time"] % PERIOD) / PERIOD
+    return (phase >= phase_from) & (phase < phase_to)
+
+
+def test_a_residual_that_follows_the_bit_is_read_at_the_end_of_the_transfer():
+    """A first integrator that leaves 16 mV at x at the end of every transfer with the low bit, as
+    one whose C1 joins x late does, reads 16 mV against the 3 mV of the residual row."""
+    wave = record()
+    low = wave["bit"] < VDD / 2
+    late = end_window(wave, 0.9, 0.97) & low
+    wave["x1p"] = np.where(late, wave["x1p"] - 0.0085, wave["x1p"])
+    wave["x1n"] = np.where(late, wave["x1n"] + 0.0085, wave["x1n"])
+    result = figures(wave, VDD, 100.0)
+    assert result["x1_end_max_mv"] == pytest.approx(16.0, abs=1e-6)
+    assert result["x1_end_worst_mv"] == pytest.approx(-16.0, abs=1e-6)
+    assert result["x1_end_mean_bit_low_mv"] == pytest.approx(-16.0, abs=1e-6)
+    assert result["x1_end_max_bit_high_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert result["x2_end_max_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_x_before_the_end_and_after_the_phase_does_not_count():
+    wave = record()
+    ramping = end_window(wave, 0.55, 0.9) | end_window(wave, 0.97, 1.0)
+    wave["x1p"] = np.where(ramping, wave["x1p"] + 0.05, wave["x1p"])
+    second = end_window(wave, 0.0, 0.4)
+    wave["x2p"] = np.where(second, wave["x2p"] + 0.004, wave["x2p"])
+    result = figures(wave, VDD, 100.0)
+    assert result["x1_end_max_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert result["x2_end_max_mv"] == pytest.approx(0.0, abs=1e-6)
+    wave["x2p"] = np.where(end_window(wave, 0.0, 0.47), wave["x2p"] + 0.004, wave["x2p"])
+    assert figures(wave, VDD, 100.0)["x2_end_max_mv"] == pytest.approx(4.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("broken", ["p2e stuck", "p1e missing", "bit between the rails"])
+def test_unreadable_transfers_fail(broken):
+    wave = record()
+    if broken == "p2e stuck":
+        wave["p2e"] = np.zeros_like(wave["time"])
+    elif broken == "p1e missing":
+        del wave["p1e"]
+    else:
+        wave["bit"] = np.full_like(wave["time"], VDD / 2)
     with pytest.raises(WaveformError):
         figures(wave, VDD, 100.0)

@@ -329,6 +329,22 @@ code (the code that the logic found), and the rms of its error is model_tracking
 the model's own code beside it (model_code), and the largest x difference left at the end of a
 transfer (x_end_max_mv), which the row residual_conversion holds to 3 mV.
 
+In the whole modulator the first integrator's transfers are larger than in that first-order loop,
+and the residual with them. modulator_fast prints the x difference of each integrator 2% of a
+period before its transfer phase ends, over its 128 conversion clocks (x1_end_max_mv, held to 3 mV
+by residual_conversion_modulator, and x2_end_max_mv), with the mean and the largest value for each
+feedback bit. The modulator_sine bench (duiramp/sine_run.py, benches/modulator_sine.sp) runs the
+whole modulator, drawn cells extracted and logic co-simulated, with a -6 dBFS sine over 100
+conversion clocks at the slow corner, and reads the first integrator's transfers as the tracking
+bench does (x_end_max_mv, row residual_conversion_sine). duiramp/residual_loop.py then fits the x
+difference at the end of each transfer as a cubic in the input for each feedback bit, and runs the
+model's loop with its first integrator ending every transfer there, charge conservation at x
+carrying it into y1 (C1/C2 of it stays in the integrator), with the model's own second integrator,
+kT/C and detector noise. Its SNDR at -6 dBFS is sndr_residual_db (row sndr_fast_residual, at least
+60 dB), printed beside the same loop with the residual taken out. The fit from the tracking bench
+is not used for this, since the first-order loop's smaller transfers leave a residual of another
+shape.
+
 `make model_records` draws the spectrum, SNDR against level and the calibration walk from the
 typical parameters (doc/plots/), and `make delay_plot` the detector delay at the three corners.
 Both need matplotlib, which setup.sh does not install. The planted fault
