@@ -1,4 +1,4 @@
-Duiramp whole modulator, fast speed: prints dc_error_mv, power_mw, ready_us and cpu_s_per_clock through duiramp.modulator_run
+Duiramp whole modulator, fast speed: prints dc_error_mv, power_mw, ready_us, x1_end_max_mv, x2_end_max_mv and cpu_s_per_clock through duiramp.modulator_run
 * The supply ramps from 0 over 0.2 us, rst_n is released at 0.3 us, calibration runs to cal_done and
 * the bitstream of a -6 dBFS DC input (+0.2 V differential) is read over the 128 clocks after it.
 * cal_done rises about 0.91 us after the release at every corner, so the record ends near 4.47 us;

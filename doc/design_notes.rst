@@ -1787,3 +1787,23 @@ unless named (x1_end_max_mv, with the low-bit and high-bit means, and dc_error_m
      - 2.76 (-1.9, -0.2)
      - 0.78
      - fast: y2 4.4 mV above vcm, 3.9 mV scatter, ready 1.21 us, x1 2.20 mV
+
+The NMOS is what brings C1 in at 1.08 V: with it the low-bit mean falls from -14.2 to -2.0 mV.
+Twice as wide, it left both bits about 2 to 3 mV low and the common mode slow to settle, and wider
+DAC switches did not help with it or without it. The 8 um NMOS alone cost the fast corner its
+start-up: y2's common mode sat 7.4 mV above vcm with 3.4 mV of scatter, outside the 10 mV band.
+A dummy of half its width on x, switched on p2e_b, takes back the half of the NMOS's channel
+charge that reaches x as p2e falls, and brought y2's common mode back to 4.4 mV above vcm (5.2
+without the gate). So the NMOS's charge released into x1 was what moved it; its path from x1 to y2
+is not traced. With the dummy, in signoff sim:
+
+- modulator_sine at slow: 2.22 mV and 67.6 dB (68.3 dB with the residual taken out), against
+  14.5 mV and 56.4 dB before.
+- modulator_fast: x1_end_max_mv 1.62, 2.76 and 2.20 mV; dc_error_mv 0.58, 0.78 and 0.96 mV;
+  ready_us 1.19, 1.21 and 1.21 us (typical, slow, fast).
+- cmfb_step: 4 clocks and +3.9 mV at fast; at slow 10.1 mV above vcm, no settle_clocks (10.7 mV
+  before).
+- tracking at slow: x_end_max_mv 3.73 mV (9.65 before) and model_tracking 3.09 mV (4.10 before).
+  The tracking bench's first-order loop still misses 3 mV: what is left grows with the DAC's step,
+  up to -3.7 mV on low-bit transfers at the top of the input, while the whole modulator, whose
+  levels the second-order loop sets, stays within 2.8 mV.

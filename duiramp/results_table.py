@@ -26,12 +26,11 @@ SOURCES = {
 SCHEMATIC_ONLY = {"bias_op", "quantizer_decide", "cmfb_unit", "bootstrap_track", "phase_timing", "ramp_timing",
                   "source_shared"}
 
-# Words printed beside a row's status where its figure is not the modulator's. The model leaves out
-# C1 joining x late at the slow corner, so the SNDR rows there are the model's alone; these words
-# stay until a run shows the rows met on transistors at that corner.
-SLOW_SNDR = ("at the slow corner: model figure; the model leaves out C1 joining x late at the slow corner, where "
-             "the first integrator's residual follows the input (residual_conversion), and the modulator on "
-             "transistors fails this row there")
+# Words printed beside a row's status where its figure is not the whole story. The model's block
+# parameters leave out the first integrator's residual in conversion, which the row
+# sndr_fast_residual carries into the loop from the whole modulator on transistors.
+SLOW_SNDR = ("model figure; at the slow corner the model leaves out the first integrator's residual in conversion, "
+             "which sndr_fast_residual reads from the whole modulator on transistors")
 CAVEATS = {"sndr_fast": SLOW_SNDR, "sndr_fast_stretch": SLOW_SNDR}
 
 BEGIN = {"md": "<!-- results: written by python3 -m duiramp.results_table -->",

@@ -190,38 +190,48 @@ def calibrated_code(params, model):
     return search["code"]
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args()
+def measured_run(template, stop, data, skip=SKIP, clocks=CLOCKS):
+    """For a command bench at signoff's corner: the block parameters at the fast speed, then the
+    deck's transfers and the deck's cost figures."""
+    from duiramp import block_parameters
+
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-
-    from duiramp import block_parameters, model
-
     params = block_parameters.measure("fast", folder / "blocks")
-    deck = write_deck(folder / "tracking", header, netlist)
+    deck = write_deck(folder / template.stem, header, netlist, template, stop)
     log = run_ngspice(deck)
-    record = transfers(read_wrdata(deck.with_name("tracking.dat")), vdd)
-    code = record["code"]
-    found = error_figures(predictions(params, record, code, model.integrator_step), record["y"][1:])
-    found |= residual_figures(record)
+    record = transfers(read_wrdata(deck.with_name(data)), vdd, skip, clocks)
 
     iterations, seconds = log_figures(log)
     devices = mos_devices(deck)
-    simulated = stop_time() * FCLK
-    found |= {
-        "code": code,
-        "model_code": calibrated_code(params, model),
-        "clocks": CLOCKS,
+    cost = {
+        "clocks": clocks,
         "timeouts": int(np.count_nonzero(record["timeout"][1:])),
         "iterations": iterations,
         "mos_devices": devices,
         "device_iterations_m": iterations * devices / 1e6,
-        "cpu_s_per_clock": seconds / simulated if seconds is not None else float("nan"),
+        "cpu_s_per_clock": seconds / (stop * FCLK) if seconds is not None else float("nan"),
     }
+    return params, record, cost
+
+
+def print_figures(found):
     for name, value in found.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args()
+    from duiramp import model
+
+    params, record, cost = measured_run(TEMPLATE, stop_time(), "tracking.dat")
+    code = record["code"]
+    found = error_figures(predictions(params, record, code, model.integrator_step), record["y"][1:])
+    found |= residual_figures(record)
+    found |= {"code": code, "model_code": calibrated_code(params, model)} | cost
+    print_figures(found)
 
 
 if __name__ == "__main__":
