@@ -9,10 +9,9 @@ Duiramp whole modulator, fast speed, -6 dBFS sine: prints x_end_max_mv and sndr_
 .include @NETLIST@
 
 * OPTIONS
+* chgtol = 5e-14 as in modulator_fast, which reads the same x residual: at 1e-14 the run took 2730
+* Newton iterations a clock instead of about 1800, and it ends the sign-off.
 .include @ROOT@/benches/whole_circuit_options.inc
-* The x residual is read transfer by transfer, as in the tracking bench, so this bench keeps
-* ngspice's default chgtol.
-.option chgtol=1e-14
 
 * PARAMETERS
 .param fclk=40e6 tramp=0.2u trst=0.3u fin={fclk/100}

@@ -401,13 +401,18 @@ Notes on the rows above:
   twice as large (Ctot/C2).
 * residual_conversion reads the first integrator's x difference at the end of each transfer in
   conversion, against zero, on the tracking bench (calibration with the logic co-simulated, then a
-  -6 dBFS sine in a first-order loop). At the slow corner it still follows the signal and is not
-  met. The second integrator's residual in conversion exceeded 3 mV at typical and at the slow
-  corner in runs outside the project's benches, and no row reads it yet.
+  -6 dBFS sine in a first-order loop). residual_conversion_modulator reads it in modulator_fast
+  (whole modulator, -6 dBFS DC input, every corner) and residual_conversion_sine in modulator_sine
+  (whole modulator, -6 dBFS sine, slow corner). C1's switches into x are transmission gates with
+  half-size dummies, and the whole modulator meets 3 mV at every corner; at the slow corner the
+  first-order loop, whose transfers are smaller and whose residual grows with the DAC's step
+  otherwise, still misses it. modulator_fast also prints the second integrator's residual
+  (x2_end_max_mv), which exceeds 3 mV at typical and at slow and which no row judges yet.
 * sndr_fast and sndr_slow come from the model with its sources, turn-off and array step read on
-  the first integrator's own cells at each corner. The model leaves out C1 joining x late at the
-  slow corner, where the first integrator's residual follows the input (residual_conversion), and
-  the modulator on transistors fails sndr_fast there.
+  the first integrator's own cells at each corner. The model's block parameters leave out the
+  first integrator's residual in conversion. sndr_fast_residual runs the model's loop with that
+  residual as the transistors leave it in modulator_sine at the slow corner, a cubic in the input
+  for each feedback bit carried into y1 by charge conservation at x (duiramp/residual_loop.py).
 * power_fast and power_slow: the calibration logic, which the benches keep in Icarus, is left
   out. With it power_slow fails.
 * detector_delay is read at 52 mV/ns differential at x. In the modulator at the slow corner the x
@@ -459,23 +464,20 @@ Not met
 -------
 
 Every open item stands in signoff/pending with its reason, and the sign-off prints it. The rows
-that the results table shows as pending, and sndr_fast at the slow corner, are (figures from the
-run of the table):
+that the results table shows as pending are (figures from the run of the table):
 
-* cmfb_settling: at the slow corner the common mode ends 10.7 mV above vcm after the kick, just
+* cmfb_settling: at the slow corner the common mode ends 10.1 mV above vcm after the kick, just
   outside the 10 mV band. Typical and fast settle in 4 clocks.
-* model_tracking: 2.56 mV rms at typical, 4.10 mV at slow and 2.22 mV at fast against 3 mV, with
+* model_tracking: 2.24 mV rms at typical, 3.09 mV at slow and 2.80 mV at fast against 3 mV, with
   the sources, turn-off and array step read on the first integrator's own cells.
-* residual_conversion: 9.65 mV at the slow corner, 2.36 mV at typical and 0.86 mV at fast. At slow
-  the first integrator's residual still follows y1, since C1 joins x late through its PMOS switch
+* residual_conversion: 3.73 mV at the slow corner, 1.96 mV at typical and 0.43 mV at fast, on the
+  tracking bench's first-order loop. At slow what is left grows with the DAC's step, largest on
+  low-bit transfers at the top of the input; the whole modulator stays within 2.8 mV there
   (doc/design_notes.rst).
-* sndr_fast at the slow corner: the table prints the model's 68.1 dB as met, but the model leaves
-  out C1 joining x late at the slow corner, where the first integrator's residual follows the
-  input (residual_conversion), and the modulator on transistors fails this row there.
 
 Two rows that the table shows as met are not met outside their benches' conditions, as the notes
-beside the table say: residual_overshoot in conversion, and power_slow with the calibration logic
-counted. Each stands in signoff/pending. power_slow reads 0.597 mW because the detector draws
+beside the table say: residual_overshoot in conversion on the second integrator, and power_slow
+with the calibration logic counted. Each stands in signoff/pending. power_slow reads 0.5997 mW because the detector draws
 162 uA at typical against 103 uA before its sign stage (doc/design_notes.rst).
 
 The runs that no row judges are in the README with their results: the speed change at typical,

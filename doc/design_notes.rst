@@ -1807,3 +1807,11 @@ is not traced. With the dummy, in signoff sim:
   The tracking bench's first-order loop still misses 3 mV: what is left grows with the DAC's step,
   up to -3.7 mV on low-bit transfers at the top of the input, while the whole modulator, whose
   levels the second-order loop sets, stays within 2.8 mV.
+
+The CI-style run on 4be5ac8 (clean clone, empty HOME) confirmed these figures. It took 118 minutes
+of wall time, because signoff queues runs in row order and modulator_sine, whose rows came last,
+started 54 minutes in and ran for an hour at chgtol = 1e-14. Its rows now come first among the
+project's rows, and its deck runs chgtol = 5e-14 as modulator_fast does: in signoff sim at slow it
+took 279340 iterations instead of 429159 (234 against 360 million device-iterations) and read
+2.57 mV and 64.9 dB (2.22 mV and 67.6 dB at 1e-14). The sign-off's wall time with both changes has
+not been measured in a whole run.

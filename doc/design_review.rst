@@ -419,6 +419,7 @@ exist in the project today.
      - At the slow corner the first integrator's conversion residual followed y1 (+6.2 to -12.7 mV).
        The model's 700 fF decks hid it.
      - Model decks on the integrator's own load; fast-speed current 25% higher, C3's switches to
-       vcmx 12 um.
-     - residual_conversion, model_tracking
-     - missed at slow: 9.65 and 4.10 mV (signoff/pending)
+       vcmx 12 um; C1's switches into x as transmission gates with half-size dummies.
+     - residual_conversion, _modulator, _sine, sndr_fast_residual, model_tracking
+     - partly: whole modulator met (2.76, 2.22 mV, 67.6 dB at slow); first-order loop and
+       model_tracking missed at slow (signoff/pending)

@@ -1,5 +1,6 @@
 """The model's loop with the first integrator's end-of-transfer x difference as its transistors leave it,
-fitted on the tracking bench's record of the first integrator in conversion at the corner.
+fitted on a record of the first integrator's transfers in conversion at the corner (modulator_sine's
+whole modulator, duiramp.sine_run).
 
 The block parameters leave out what C1 joining x late does to the first integrator, so the model's
 own first transfer cannot show it. Here the first integrator ends each transfer where the
@@ -34,7 +35,8 @@ class FitError(ValueError):
 
 def fit(record):
     """r_v of each bit v, as numpy polynomial coefficients (highest power first), and the rms that
-    the fits leave, from a tracking record whose element 0 is the transfer before the first judged one."""
+    the fits leave, from a record of duiramp.tracking_run.transfers, whose element 0 is the transfer
+    before the first judged one."""
     u, v, x = (np.asarray(record[name][1:], float) for name in ("u", "v", "x"))
     if not (u.size == v.size == x.size) or u.size == 0 or not np.all(np.isfinite(np.concatenate((u, x)))):
         raise FitError("the record needs a finite input and x difference on every judged transfer")

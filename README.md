@@ -99,29 +99,34 @@ The figures below come from the run of the table unless another is named.
 Two rows of the table hold only in their benches' conditions, and each stands in signoff/pending:
 
 - residual_overshoot is read at the first integrator's detector input in calibration mode at zero
-  input (doc/datasheet.rst, Results). residual_conversion reads the same integrator in conversion
-  on the tracking bench: 2.36 mV at typical and 0.86 mV at fast, but 9.65 mV at slow, where C1
-  still joins x late through its PMOS switch. The second integrator's residual in conversion
-  exceeded 3 mV at typical and at the slow corner in runs outside the project's benches, and no
-  row reads it.
+  input (doc/datasheet.rst, Results). In conversion the first integrator meets 3 mV in the whole
+  modulator at every corner (residual_conversion_modulator 1.62, 2.76 and 2.20 mV at typical, slow
+  and fast; residual_conversion_sine 2.22 mV at slow), but the tracking bench's first-order loop
+  still reads more than 3 mV at slow (residual_conversion). The second integrator's residual in
+  conversion (x2_end_max_mv in modulator_fast: 6.41, 5.71 and 3.43 mV) is judged by no row.
 - power_fast and power_slow leave out the calibration logic, which the benches keep in Icarus (the
   kit buffers behind it are counted). With it power_slow fails.
 
 The fast-speed charge current is 50 uA a source (the bias replica at 6.25 uA), and C3's switches to
 vcmx are 12 um, so that at 1.08 V the first integrator's ramps trip early enough in the window for
-the array's step (doc/design_notes.rst).
+the array's step. C1's switches into x are transmission gates, each NMOS with a half-size dummy on
+x, so that C1 joins x early in the ramp at 1.08 V after a large DAC step (doc/design_notes.rst).
+With the first integrator's residual as modulator_sine's transistors leave it, the model's loop
+reads 67.6 dB at the slow corner in the fast speed (sndr_fast_residual).
 
-cmfb_settling gave no value at the slow corner: after the kick y1's common mode ends 10.7 mV above
+cmfb_settling gave no value at the slow corner: after the kick y1's common mode ends 10.1 mV above
 vcm over the last 16 clocks, just outside the 10 mV band. Typical and fast settle in 4 clocks
-(+0.2 and +1.5 mV). In modulator_fast the common mode is ready at 1.21 us (typical), 1.19 us (slow)
-and 1.16 us (fast). The bias lines stay quiet while the sources switch: at the slow corner vcas_p
-averages 0.3379 V and vcas_n 0.7862 V through conversion with 2.9 and 1.5 mV of swing within a
-clock. At slow the p source ramps at 51.1 mV/ns at the bottom of the range and 42.7 at the top,
-the n sink at 48.8 and 51.8. The modulator_fast runs draw 0.774 mW at the slow corner and 1.19 mW
-at the fast corner. Through calibration x1's common mode ranged from 0.444 to 0.715 V at the slow
+(-0.3 and +3.9 mV). In modulator_fast the common mode is ready at 1.19 us (typical), 1.21 us (slow)
+and 1.21 us (fast); of the four mismatch samples only the first slow one printed ready_us, the
+others ending with y2's common mode 8.2 to 22.4 mV from vcm (no row judges start-up under
+mismatch; signoff/pending). The bias lines stay quiet while the sources switch: at the slow corner
+vcas_p averages 0.3379 V and vcas_n 0.7862 V through conversion with 2.9 and 1.5 mV of swing within
+a clock. At slow the p source ramps at 49.5 mV/ns at the bottom of the range and 45.2 at the top,
+the n sink at 48.1 and 51.7. The modulator_fast runs draw 0.776 mW at the slow corner and 1.19 mW
+at the fast corner. Through calibration x1's common mode ranged from 0.458 to 0.716 V at the slow
 corner (vcmx 0.675 V), which is not yet traced (signoff/pending). modulator_slow keeps a 32-clock
-record, enough for power and the common mode (y1 5.6 mV below vcm at typical, ready at 3.95 us)
-but not for the DC error. power_slow reads 0.597 mW against 0.6 because the detector draws 162 uA
+record, enough for power and the common mode (y1 5.2 mV below vcm at typical, ready at 3.75 us)
+but not for the DC error. power_slow reads 0.5997 mW, just inside 0.6, because the detector draws 162 uA
 at typical against 103 uA before its sign stage (bias_op's idet_ua, doc/design_notes.rst).
 
 signoff notes that source_shared's operating point converged only through ngspice's transient
