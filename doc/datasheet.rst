@@ -137,7 +137,7 @@ corner. A row that is not met stands in signoff/pending with its reason.
 
 .. results: written by python3 -m duiramp.results_table
 
-Figures from the CI-style run of `make test` on 5d71675 (clean clone, empty HOME, 8 cores), which ended SIGNOFF OPEN.
+Figures from the CI-style run of `make test` on 4be5ac8 (clean clone, empty HOME, 8 cores), which ended SIGNOFF FAIL on the planted fault charge_leg_narrow.
 
 .. list-table::
    :header-rows: 1
@@ -150,37 +150,37 @@ Figures from the CI-style run of `make test` on 5d71675 (clean clone, empty HOME
      - status
    * - sndr_fast
      - >= 60 dB
-     - 67.8 (typ), 68.1 (slow), 67.1 (fast)
+     - 68.1 (typ), 68.8 (slow), 67.3 (fast)
      - model, block parameters simulated at the corner
      - model_fast
-     - met; at the slow corner: model figure; the model leaves out C1 joining x late at the slow corner, where the first integrator's residual follows the input (residual_conversion), and the modulator on transistors fails this row there
+     - met; model figure; at the slow corner the model leaves out the first integrator's residual in conversion, which sndr_fast_residual reads from the whole modulator on transistors
    * - sndr_slow
      - >= 60 dB
-     - 68.1 (typ), 68.2 (slow), 66.5 (fast)
+     - 67.6 (typ), 67.6 (slow), 66.3 (fast)
      - model, block parameters simulated at the corner
      - model_slow
      - met
    * - sndr_fast_stretch
      - >= 66 dB (stretch)
-     - 67.8 (typ), 68.1 (slow), 67.1 (fast)
+     - 68.1 (typ), 68.8 (slow), 67.3 (fast)
      - model, block parameters simulated at the corner
      - model_fast
-     - met (stretch); at the slow corner: model figure; the model leaves out C1 joining x late at the slow corner, where the first integrator's residual follows the input (residual_conversion), and the modulator on transistors fails this row there
+     - met (stretch); model figure; at the slow corner the model leaves out the first integrator's residual in conversion, which sndr_fast_residual reads from the whole modulator on transistors
    * - residual_overshoot
      - <= 3 mV
-     - 0.828 (typ), 1.49 (slow), 0.553 (fast)
+     - 0.451 (typ), 1.15 (slow), 0.109 (fast)
      - extracted core, schematic rest
      - calibration
      - met
    * - overshoot_before_trim
      - reported
-     - 63.3 (typ), 50 (slow), 76.8 (fast)
+     - 62.3 (typ), 49.5 (slow), 75.5 (fast)
      - extracted core, schematic rest
      - calibration
      - reported
    * - calibration_clocks
      - <= 128 clocks
-     - 29 (typ), 29 (slow), 29 (fast)
+     - 29 (typ), 30 (slow), 29 (fast)
      - extracted core, schematic rest
      - calibration
      - met
@@ -204,31 +204,31 @@ Figures from the CI-style run of `make test` on 5d71675 (clean clone, empty HOME
      - met
    * - power_fast
      - <= 1.2 mW
-     - 0.961 (typ)
+     - 0.96 (typ)
      - extracted core, schematic rest
      - modulator_fast
      - met
    * - power_slow
      - <= 0.6 mW
-     - 0.597 (typ)
+     - 0.6 (typ)
      - extracted core, schematic rest
      - modulator_slow
      - met
    * - function_typ
      - <= 10 mV
-     - 1.35 (typ)
+     - 0.578 (typ)
      - extracted core, schematic rest
      - modulator_fast
      - met
    * - function
      - <= 10 mV
-     - 1.35 (typ), 5.02 (slow), 0.578 (fast)
+     - 0.578 (typ), 0.783 (slow), 0.964 (fast)
      - extracted core, schematic rest
      - modulator_fast
      - met
    * - function_mismatch
      - <= 10 mV
-     - 6.56 (slow sample 1), 7.31 (slow sample 2), 2.69 (fast sample 1), 2.69 (fast sample 2)
+     - 5.2 (slow sample 1), 2.31 (slow sample 2), 4.04 (fast sample 1), 0.191 (fast sample 2)
      - extracted core, schematic rest
      - modulator_fast
      - met
@@ -240,13 +240,13 @@ Figures from the CI-style run of `make test` on 5d71675 (clean clone, empty HOME
      - pending
    * - startup
      - <= 8 us
-     - 1.21 (typ), 1.19 (slow), 1.16 (fast)
+     - 1.19 (typ), 1.21 (slow), 1.21 (fast)
      - extracted core, schematic rest
      - modulator_fast
      - met
    * - model_tracking
      - <= 3 mV
-     - 2.56 (typ), 4.1 (slow), 2.22 (fast)
+     - 2.24 (typ), 3.09 (slow), 2.8 (fast)
      - extracted core against the model
      - tracking
      - pending
@@ -280,18 +280,36 @@ Figures from the CI-style run of `make test` on 5d71675 (clean clone, empty HOME
      - routed netlist
      - logic_flow
      - met
+   * - residual_conversion_sine
+     - <= 3 mV
+     - 2.22 (slow)
+     - extracted core, schematic rest
+     - modulator_sine
+     - met
+   * - sndr_fast_residual
+     - >= 60 dB
+     - 67.6 (slow)
+     - extracted core, schematic rest
+     - modulator_sine
+     - met
    * - residual_mismatch
      - <= 3 mV
-     - 0.791 (slow sample 1), 0.579 (slow sample 2), 0.249 (fast sample 1), 0.331 (fast sample 2)
+     - 1.33 (slow sample 1), 0.921 (slow sample 2), 1.34 (fast sample 1), 0.611 (fast sample 2)
      - extracted core, schematic rest
      - calibration
      - met
    * - residual_conversion
      - <= 3 mV
-     - 2.36 (typ), 9.65 (slow), 0.862 (fast)
+     - 1.96 (typ), 3.73 (slow), 0.431 (fast)
      - extracted core against the model
      - tracking
      - pending
+   * - residual_conversion_modulator
+     - <= 3 mV
+     - 1.62 (typ), 2.76 (slow), 2.2 (fast)
+     - extracted core, schematic rest
+     - modulator_fast
+     - met
    * - detector_offset
      - <= 2 mV
      - 1.8 (typ, sigma of 16 samples), 1.83 (slow, sigma of 16 samples), 1.85 (fast, sigma of 16 samples)

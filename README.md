@@ -48,34 +48,37 @@ estimated wire loads. signoff marks such rows "met on the schematic" because the
 schematic cells. Every row not met stands in signoff/pending with its reason.
 
 <!-- results: written by python3 -m duiramp.results_table -->
-Figures from the CI-style run of `make test` on 5d71675 (clean clone, empty HOME, 8 cores), which ended SIGNOFF OPEN.
+Figures from the CI-style run of `make test` on 4be5ac8 (clean clone, empty HOME, 8 cores), which ended SIGNOFF FAIL on the planted fault charge_leg_narrow.
 
 | row | limit | figure | source | bench | status |
 |---|---|---|---|---|---|
-| sndr_fast | >= 60 dB | 67.8 (typ), 68.1 (slow), 67.1 (fast) | model, block parameters simulated at the corner | model_fast | met; at the slow corner: model figure; the model leaves out C1 joining x late at the slow corner, where the first integrator's residual follows the input (residual_conversion), and the modulator on transistors fails this row there |
-| sndr_slow | >= 60 dB | 68.1 (typ), 68.2 (slow), 66.5 (fast) | model, block parameters simulated at the corner | model_slow | met |
-| sndr_fast_stretch | >= 66 dB (stretch) | 67.8 (typ), 68.1 (slow), 67.1 (fast) | model, block parameters simulated at the corner | model_fast | met (stretch); at the slow corner: model figure; the model leaves out C1 joining x late at the slow corner, where the first integrator's residual follows the input (residual_conversion), and the modulator on transistors fails this row there |
-| residual_overshoot | <= 3 mV | 0.828 (typ), 1.49 (slow), 0.553 (fast) | extracted core, schematic rest | calibration | met |
-| overshoot_before_trim | reported | 63.3 (typ), 50 (slow), 76.8 (fast) | extracted core, schematic rest | calibration | reported |
-| calibration_clocks | <= 128 clocks | 29 (typ), 29 (slow), 29 (fast) | extracted core, schematic rest | calibration | met |
+| sndr_fast | >= 60 dB | 68.1 (typ), 68.8 (slow), 67.3 (fast) | model, block parameters simulated at the corner | model_fast | met; model figure; at the slow corner the model leaves out the first integrator's residual in conversion, which sndr_fast_residual reads from the whole modulator on transistors |
+| sndr_slow | >= 60 dB | 67.6 (typ), 67.6 (slow), 66.3 (fast) | model, block parameters simulated at the corner | model_slow | met |
+| sndr_fast_stretch | >= 66 dB (stretch) | 68.1 (typ), 68.8 (slow), 67.3 (fast) | model, block parameters simulated at the corner | model_fast | met (stretch); model figure; at the slow corner the model leaves out the first integrator's residual in conversion, which sndr_fast_residual reads from the whole modulator on transistors |
+| residual_overshoot | <= 3 mV | 0.451 (typ), 1.15 (slow), 0.109 (fast) | extracted core, schematic rest | calibration | met |
+| overshoot_before_trim | reported | 62.3 (typ), 49.5 (slow), 75.5 (fast) | extracted core, schematic rest | calibration | reported |
+| calibration_clocks | <= 128 clocks | 29 (typ), 30 (slow), 29 (fast) | extracted core, schematic rest | calibration | met |
 | detector_delay | <= 1.5 ns | 1.34 (slow temp=-40), 1.42 (slow temp=85) | extracted core, schematic rest | detector_delay | met |
 | detector_delay_stretch | <= 1 ns (stretch) | 1.34 (slow temp=-40), 1.42 (slow temp=85) | extracted core, schematic rest | detector_delay | missed (stretch) |
 | detector_noise | <= 200 uV | 104 (typ), 80.3 (slow), 127 (fast) | extracted detector, .noise estimate | detector_noise | met |
-| power_fast | <= 1.2 mW | 0.961 (typ) | extracted core, schematic rest | modulator_fast | met |
-| power_slow | <= 0.6 mW | 0.597 (typ) | extracted core, schematic rest | modulator_slow | met |
-| function_typ | <= 10 mV | 1.35 (typ) | extracted core, schematic rest | modulator_fast | met |
-| function | <= 10 mV | 1.35 (typ), 5.02 (slow), 0.578 (fast) | extracted core, schematic rest | modulator_fast | met |
-| function_mismatch | <= 10 mV | 6.56 (slow sample 1), 7.31 (slow sample 2), 2.69 (fast sample 1), 2.69 (fast sample 2) | extracted core, schematic rest | modulator_fast | met |
+| power_fast | <= 1.2 mW | 0.96 (typ) | extracted core, schematic rest | modulator_fast | met |
+| power_slow | <= 0.6 mW | 0.6 (typ) | extracted core, schematic rest | modulator_slow | met |
+| function_typ | <= 10 mV | 0.578 (typ) | extracted core, schematic rest | modulator_fast | met |
+| function | <= 10 mV | 0.578 (typ), 0.783 (slow), 0.964 (fast) | extracted core, schematic rest | modulator_fast | met |
+| function_mismatch | <= 10 mV | 5.2 (slow sample 1), 2.31 (slow sample 2), 4.04 (fast sample 1), 0.191 (fast sample 2) | extracted core, schematic rest | modulator_fast | met |
 | cmfb_settling | <= 64 clocks | none | extracted core, schematic rest | cmfb_step | pending |
-| startup | <= 8 us | 1.21 (typ), 1.19 (slow), 1.16 (fast) | extracted core, schematic rest | modulator_fast | met |
-| model_tracking | <= 3 mV | 2.56 (typ), 4.1 (slow), 2.22 (fast) | extracted core against the model | tracking | pending |
+| startup | <= 8 us | 1.19 (typ), 1.21 (slow), 1.21 (fast) | extracted core, schematic rest | modulator_fast | met |
+| model_tracking | <= 3 mV | 2.24 (typ), 3.09 (slow), 2.8 (fast) | extracted core against the model | tracking | pending |
 | logic_bench | <= 0 failures | 0 (typ) | RTL, Verilator | logic_bench | met |
 | logic_reset | <= 0 outputs | 0 (typ) | RTL, Icarus | logic_reset | met |
 | logic_setup_slack | >= 0 ns | 6.04 (typ) | routed netlist | logic_flow | met |
 | logic_hold_slack | >= 0 ns | 0.03 (typ) | routed netlist | logic_flow | met |
 | logic_violations | <= 0 violations | 0 (typ) | routed netlist | logic_flow | met |
-| residual_mismatch | <= 3 mV | 0.791 (slow sample 1), 0.579 (slow sample 2), 0.249 (fast sample 1), 0.331 (fast sample 2) | extracted core, schematic rest | calibration | met |
-| residual_conversion | <= 3 mV | 2.36 (typ), 9.65 (slow), 0.862 (fast) | extracted core against the model | tracking | pending |
+| residual_conversion_sine | <= 3 mV | 2.22 (slow) | extracted core, schematic rest | modulator_sine | met |
+| sndr_fast_residual | >= 60 dB | 67.6 (slow) | extracted core, schematic rest | modulator_sine | met |
+| residual_mismatch | <= 3 mV | 1.33 (slow sample 1), 0.921 (slow sample 2), 1.34 (fast sample 1), 0.611 (fast sample 2) | extracted core, schematic rest | calibration | met |
+| residual_conversion | <= 3 mV | 1.96 (typ), 3.73 (slow), 0.431 (fast) | extracted core against the model | tracking | pending |
+| residual_conversion_modulator | <= 3 mV | 1.62 (typ), 2.76 (slow), 2.2 (fast) | extracted core, schematic rest | modulator_fast | met |
 | detector_offset | <= 2 mV | 1.8 (typ, sigma of 16 samples), 1.83 (slow, sigma of 16 samples), 1.85 (fast, sigma of 16 samples) | extracted core, schematic rest | detector_offset | met |
 | bias_charge_current | >= 36.4 uA | 54.1 (typ), 49.5 (slow), 57.9 (fast) | schematic | bias_op | met |
 | source_ramp_slope | >= 44.7 mV/ns | 68.8 (typ), 58.2 (slow), 79.7 (fast) | extracted core, schematic rest | source_ramp | met |
@@ -101,7 +104,8 @@ Two rows of the table hold only in their benches' conditions, and each stands in
 - residual_overshoot is read at the first integrator's detector input in calibration mode at zero
   input (doc/datasheet.rst, Results). In conversion the first integrator meets 3 mV in the whole
   modulator at every corner (residual_conversion_modulator 1.62, 2.76 and 2.20 mV at typical, slow
-  and fast; residual_conversion_sine 2.22 mV at slow), but the tracking bench's first-order loop
+  and fast; residual_conversion_sine 2.22 mV at slow, 2.57 mV with the deck's present chgtol),
+  but the tracking bench's first-order loop
   still reads more than 3 mV at slow (residual_conversion). The second integrator's residual in
   conversion (x2_end_max_mv in modulator_fast: 6.41, 5.71 and 3.43 mV) is judged by no row.
 - power_fast and power_slow leave out the calibration logic, which the benches keep in Icarus (the
@@ -112,7 +116,8 @@ vcmx are 12 um, so that at 1.08 V the first integrator's ramps trip early enough
 the array's step. C1's switches into x are transmission gates, each NMOS with a half-size dummy on
 x, so that C1 joins x early in the ramp at 1.08 V after a large DAC step (doc/design_notes.rst).
 With the first integrator's residual as modulator_sine's transistors leave it, the model's loop
-reads 67.6 dB at the slow corner in the fast speed (sndr_fast_residual).
+reads 67.6 dB at the slow corner in the fast speed (sndr_fast_residual). Since that run the deck
+uses chgtol = 5e-14, with which signoff sim reads 64.9 dB and 2.57 mV.
 
 cmfb_settling gave no value at the slow corner: after the kick y1's common mode ends 10.1 mV above
 vcm over the last 16 clocks, just outside the 10 mV band. Typical and fast settle in 4 clocks
@@ -354,8 +359,9 @@ shape.
 typical parameters (doc/plots/), and `make delay_plot` the detector delay at the three corners.
 Both need matplotlib, which setup.sh does not install. The planted fault
 tests/faults/charge_leg_narrow.patch draws the lower half of the fast-speed leg of the bias's
-charge reference 3 um wide instead of 4 um, about a sixth less current, which the block rows still
-accept. At 1.08 V the first integrator's ramps then trip too late to leave time for the array's
+charge reference 3.25 um wide instead of 4 um, less current that the block rows still accept (at
+3 um, since C1's switches became transmission gates, the model's integrator deck stops at the slow
+corner and gives no value, which signoff does not count as a catch). At 1.08 V the first integrator's ramps then trip too late to leave time for the array's
 step, and sndr_fast fails at the slow corner on the model.
 
 ## Calibration logic
@@ -453,7 +459,7 @@ are [[fault]] entries, each a patch in tests/faults/:
 | fault | slip | row that must catch it |
 |---|---|---|
 | array_strap_swapped | the positive output's array strapped like the negative one's | residual_overshoot |
-| charge_leg_narrow | the bias's fast-speed charge leg drawn 3 um wide instead of 4 um | sndr_fast (model) |
+| charge_leg_narrow | the bias's fast-speed charge leg drawn 3.25 um wide instead of 4 um | sndr_fast (model) |
 | reversal_count_off_by_one | the search ends on its fifth reversal | logic_bench |
 | detector_pair_drain_swapped | two input-pair drains wired to the wrong output in the layout script | crossing_detector's LVS |
 | array_unit_doubled | every unit MIM of the correction array drawn at twice its area | array_unit_step (correction_array's configuration) |
@@ -489,204 +495,213 @@ stops of review finding R8 need, and modulator_slow runs at 0.2 ns (doc/design_n
 long step across the detector's flip stops the run"). The whole-modulator decks and cmfb_step run
 chgtol = 5e-14, while the calibration benches keep ngspice's 1e-14 for their residual.
 
-The table is the CI-style run of `make test` on commit 5d71675 (clean clone, empty HOME, 8 cores;
-for about 20 of its minutes one or two other ngspice runs shared the machine), every ngspice run of every
+The table is the CI-style run of `make test` on commit 4be5ac8 (clean clone, empty HOME, 8 cores;
+for about 40 of its minutes one other ngspice run shared the machine), every ngspice run of every
 configuration and the array-strap fault's reruns. The charge-leg fault's reruns are left out:
 their integrator decks include a file of the temporary copy in which signoff applied the patch,
-which no longer exists, so run_cost cannot count their devices.
+which no longer exists, so run_cost cannot count their devices. ngspice's CPU seconds a
+device-iteration were about 1.5 times those of the run on 5d71675 on this machine that day.
 
 | run | iterations | MOS devices | device-iterations (millions) | CPU s | us per device-iteration |
 |---|---|---|---|---|---|
-| charge_source_n/spec/sink_current/fast | 2630 | 99 | 0.3 | 1 | 4.08 |
-| charge_source_n/spec/sink_current/slow | 2645 | 99 | 0.3 | 1 | 4.11 |
-| charge_source_n/spec/sink_current/typ | 2630 | 99 | 0.3 | 1 | 4.12 |
-| charge_source_p/spec/source_current/fast | 2636 | 91 | 0.2 | 1 | 4.36 |
-| charge_source_p/spec/source_current/slow | 2641 | 91 | 0.2 | 1 | 4.19 |
-| charge_source_p/spec/source_current/typ | 2629 | 91 | 0.2 | 1 | 4.18 |
-| correction_array/faults/array_unit_doubled/run/spec/array_lsb/fast | 27174 | 154 | 4.2 | 19 | 4.59 |
-| correction_array/faults/array_unit_doubled/run/spec/array_lsb/slow | 26280 | 154 | 4.0 | 21 | 5.15 |
-| correction_array/faults/array_unit_doubled/run/spec/array_lsb/typ | 26486 | 154 | 4.1 | 19 | 4.62 |
-| correction_array/spec/array_lsb/fast | 27115 | 154 | 4.2 | 18 | 4.43 |
-| correction_array/spec/array_lsb/slow | 26257 | 154 | 4.0 | 20 | 5.06 |
-| correction_array/spec/array_lsb/typ | 26489 | 154 | 4.1 | 19 | 4.56 |
-| crossing_detector/spec/detector_step/fast | 5979 | 195 | 1.2 | 5 | 4.13 |
-| crossing_detector/spec/detector_step/slow | 6334 | 195 | 1.2 | 5 | 4.18 |
-| crossing_detector/spec/detector_step/typ | 6379 | 195 | 1.2 | 5 | 4.11 |
-| duiramp/faults/array_strap_swapped/run/spec/calibration/fast | 147934 | 592 | 87.6 | 639 | 7.29 |
-| duiramp/faults/array_strap_swapped/run/spec/calibration/slow | 153182 | 592 | 90.7 | 593 | 6.54 |
-| duiramp/faults/array_strap_swapped/run/spec/calibration/typ | 148498 | 592 | 87.9 | 546 | 6.21 |
-| duiramp/spec/bias_op/fast | 7174 | 96 | 0.7 | 3 | 4.70 |
-| duiramp/spec/bias_op/slow | 7724 | 96 | 0.7 | 4 | 4.76 |
-| duiramp/spec/bias_op/typ | 7431 | 96 | 0.7 | 3 | 4.84 |
-| duiramp/spec/bootstrap_track/fast | 21093 | 44 | 0.9 | 4 | 4.30 |
-| duiramp/spec/bootstrap_track/slow | 21276 | 44 | 0.9 | 4 | 4.34 |
-| duiramp/spec/bootstrap_track/typ | 21137 | 44 | 0.9 | 4 | 4.44 |
-| duiramp/spec/calibration/fast | 153247 | 592 | 90.7 | 422 | 4.65 |
-| duiramp/spec/calibration/fast_sample_1 | 155434 | 592 | 92.0 | 438 | 4.76 |
-| duiramp/spec/calibration/fast_sample_2 | 154626 | 592 | 91.5 | 445 | 4.86 |
-| duiramp/spec/calibration/slow | 156182 | 592 | 92.5 | 418 | 4.52 |
-| duiramp/spec/calibration/slow_sample_1 | 157697 | 592 | 93.4 | 442 | 4.73 |
-| duiramp/spec/calibration/slow_sample_2 | 158706 | 592 | 94.0 | 441 | 4.70 |
-| duiramp/spec/calibration/typ | 156771 | 592 | 92.8 | 423 | 4.55 |
-| duiramp/spec/cmfb_step/fast | 82452 | 572 | 47.2 | 214 | 4.54 |
-| duiramp/spec/cmfb_step/slow | 81066 | 572 | 46.4 | 231 | 4.97 |
-| duiramp/spec/cmfb_step/typ | 82070 | 572 | 46.9 | 221 | 4.70 |
-| duiramp/spec/cmfb_unit/fast | 83053 | 27 | 2.2 | 11 | 5.03 |
-| duiramp/spec/cmfb_unit/slow | 83788 | 27 | 2.3 | 12 | 5.14 |
-| duiramp/spec/cmfb_unit/typ | 82295 | 27 | 2.2 | 11 | 4.93 |
-| duiramp/spec/cosim_logic/fast | 32000 | 48 | 1.5 | 7 | 4.74 |
-| duiramp/spec/cosim_logic/slow | 31891 | 48 | 1.5 | 9 | 5.89 |
-| duiramp/spec/cosim_logic/typ | 31456 | 48 | 1.5 | 7 | 4.73 |
-| duiramp/spec/detector_delay/slow_temp_-40 | 5812 | 121 | 0.7 | 3 | 4.84 |
-| duiramp/spec/detector_delay/slow_temp_85 | 5715 | 121 | 0.7 | 4 | 5.44 |
-| duiramp/spec/detector_noise/fast | 1981 | 113 | 0.2 | 1 | 4.58 |
-| duiramp/spec/detector_noise/slow | 2856 | 113 | 0.3 | 2 | 5.58 |
-| duiramp/spec/detector_noise/typ | 1337 | 113 | 0.2 | 1 | 4.77 |
-| duiramp/spec/detector_offset/fast_sample_1 | 22816 | 113 | 2.6 | 14 | 5.58 |
-| duiramp/spec/detector_offset/fast_sample_10 | 22918 | 113 | 2.6 | 12 | 4.67 |
-| duiramp/spec/detector_offset/fast_sample_11 | 22922 | 113 | 2.6 | 12 | 4.59 |
-| duiramp/spec/detector_offset/fast_sample_12 | 22804 | 113 | 2.6 | 12 | 4.47 |
-| duiramp/spec/detector_offset/fast_sample_13 | 22864 | 113 | 2.6 | 12 | 4.61 |
-| duiramp/spec/detector_offset/fast_sample_14 | 22870 | 113 | 2.6 | 11 | 4.41 |
-| duiramp/spec/detector_offset/fast_sample_15 | 22799 | 113 | 2.6 | 11 | 4.36 |
-| duiramp/spec/detector_offset/fast_sample_16 | 22923 | 113 | 2.6 | 12 | 4.59 |
-| duiramp/spec/detector_offset/fast_sample_2 | 22768 | 113 | 2.6 | 13 | 4.93 |
-| duiramp/spec/detector_offset/fast_sample_3 | 22867 | 113 | 2.6 | 13 | 5.06 |
-| duiramp/spec/detector_offset/fast_sample_4 | 22886 | 113 | 2.6 | 12 | 4.47 |
-| duiramp/spec/detector_offset/fast_sample_5 | 22872 | 113 | 2.6 | 11 | 4.45 |
-| duiramp/spec/detector_offset/fast_sample_6 | 22842 | 113 | 2.6 | 12 | 4.62 |
-| duiramp/spec/detector_offset/fast_sample_7 | 22820 | 113 | 2.6 | 12 | 4.80 |
-| duiramp/spec/detector_offset/fast_sample_8 | 22872 | 113 | 2.6 | 13 | 4.93 |
-| duiramp/spec/detector_offset/fast_sample_9 | 22800 | 113 | 2.6 | 13 | 5.22 |
-| duiramp/spec/detector_offset/slow_sample_1 | 21681 | 113 | 2.4 | 11 | 4.69 |
-| duiramp/spec/detector_offset/slow_sample_10 | 21501 | 113 | 2.4 | 12 | 4.91 |
-| duiramp/spec/detector_offset/slow_sample_11 | 21904 | 113 | 2.5 | 12 | 4.94 |
-| duiramp/spec/detector_offset/slow_sample_12 | 21815 | 113 | 2.5 | 14 | 5.54 |
-| duiramp/spec/detector_offset/slow_sample_13 | 21784 | 113 | 2.5 | 12 | 4.94 |
-| duiramp/spec/detector_offset/slow_sample_14 | 21603 | 113 | 2.4 | 12 | 4.81 |
-| duiramp/spec/detector_offset/slow_sample_15 | 21708 | 113 | 2.5 | 12 | 5.09 |
-| duiramp/spec/detector_offset/slow_sample_16 | 21521 | 113 | 2.4 | 13 | 5.40 |
-| duiramp/spec/detector_offset/slow_sample_2 | 21594 | 113 | 2.4 | 12 | 4.79 |
-| duiramp/spec/detector_offset/slow_sample_3 | 21677 | 113 | 2.4 | 12 | 5.07 |
-| duiramp/spec/detector_offset/slow_sample_4 | 21661 | 113 | 2.4 | 13 | 5.40 |
-| duiramp/spec/detector_offset/slow_sample_5 | 21844 | 113 | 2.5 | 12 | 4.80 |
-| duiramp/spec/detector_offset/slow_sample_6 | 21926 | 113 | 2.5 | 12 | 4.75 |
-| duiramp/spec/detector_offset/slow_sample_7 | 22065 | 113 | 2.5 | 13 | 5.02 |
-| duiramp/spec/detector_offset/slow_sample_8 | 21905 | 113 | 2.5 | 12 | 4.98 |
-| duiramp/spec/detector_offset/slow_sample_9 | 21979 | 113 | 2.5 | 12 | 4.96 |
-| duiramp/spec/detector_offset/typ_sample_1 | 22421 | 113 | 2.5 | 11 | 4.48 |
-| duiramp/spec/detector_offset/typ_sample_10 | 22241 | 113 | 2.5 | 11 | 4.44 |
-| duiramp/spec/detector_offset/typ_sample_11 | 22212 | 113 | 2.5 | 11 | 4.42 |
-| duiramp/spec/detector_offset/typ_sample_12 | 22264 | 113 | 2.5 | 11 | 4.38 |
-| duiramp/spec/detector_offset/typ_sample_13 | 22477 | 113 | 2.5 | 12 | 4.67 |
-| duiramp/spec/detector_offset/typ_sample_14 | 22374 | 113 | 2.5 | 12 | 4.71 |
-| duiramp/spec/detector_offset/typ_sample_15 | 22244 | 113 | 2.5 | 12 | 4.81 |
-| duiramp/spec/detector_offset/typ_sample_16 | 22277 | 113 | 2.5 | 13 | 4.97 |
-| duiramp/spec/detector_offset/typ_sample_2 | 22377 | 113 | 2.5 | 11 | 4.38 |
-| duiramp/spec/detector_offset/typ_sample_3 | 22222 | 113 | 2.5 | 11 | 4.41 |
-| duiramp/spec/detector_offset/typ_sample_4 | 22116 | 113 | 2.5 | 11 | 4.42 |
-| duiramp/spec/detector_offset/typ_sample_5 | 22231 | 113 | 2.5 | 11 | 4.49 |
-| duiramp/spec/detector_offset/typ_sample_6 | 22243 | 113 | 2.5 | 11 | 4.43 |
-| duiramp/spec/detector_offset/typ_sample_7 | 22270 | 113 | 2.5 | 11 | 4.39 |
-| duiramp/spec/detector_offset/typ_sample_8 | 22573 | 113 | 2.6 | 12 | 4.64 |
-| duiramp/spec/detector_offset/typ_sample_9 | 22263 | 113 | 2.5 | 11 | 4.44 |
-| duiramp/spec/model_fast/fast/blocks/bias_levels | 145 | 24 | 0.0 | 0 | 4.40 |
-| duiramp/spec/model_fast/fast/blocks/detector_delay | 7893 | 121 | 1.0 | 4 | 4.32 |
-| duiramp/spec/model_fast/fast/blocks/detector_input | 566 | 113 | 0.1 | 0 | 3.94 |
-| duiramp/spec/model_fast/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 1 | 4.43 |
-| duiramp/spec/model_fast/fast/blocks/integrator | 18031 | 512 | 9.2 | 42 | 4.53 |
-| duiramp/spec/model_fast/fast/blocks/phases | 43578 | 76 | 3.3 | 16 | 4.84 |
-| duiramp/spec/model_fast/fast/blocks/quantizer | 98545 | 31 | 3.1 | 12 | 4.09 |
-| duiramp/spec/model_fast/slow/blocks/bias_levels | 367 | 24 | 0.0 | 0 | 4.24 |
-| duiramp/spec/model_fast/slow/blocks/detector_delay | 7831 | 121 | 0.9 | 4 | 4.42 |
-| duiramp/spec/model_fast/slow/blocks/detector_input | 814 | 113 | 0.1 | 0 | 4.01 |
-| duiramp/spec/model_fast/slow/blocks/detector_noise | 2856 | 113 | 0.3 | 1 | 4.37 |
-| duiramp/spec/model_fast/slow/blocks/integrator | 19081 | 512 | 9.8 | 44 | 4.52 |
-| duiramp/spec/model_fast/slow/blocks/phases | 46063 | 76 | 3.5 | 16 | 4.49 |
-| duiramp/spec/model_fast/slow/blocks/quantizer | 96521 | 31 | 3.0 | 13 | 4.19 |
-| duiramp/spec/model_fast/typ/blocks/bias_levels | 147 | 24 | 0.0 | 0 | 4.40 |
-| duiramp/spec/model_fast/typ/blocks/detector_delay | 7690 | 121 | 0.9 | 4 | 4.31 |
-| duiramp/spec/model_fast/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 3.99 |
-| duiramp/spec/model_fast/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 4.67 |
-| duiramp/spec/model_fast/typ/blocks/integrator | 18373 | 512 | 9.4 | 41 | 4.38 |
-| duiramp/spec/model_fast/typ/blocks/phases | 43050 | 76 | 3.3 | 15 | 4.56 |
-| duiramp/spec/model_fast/typ/blocks/quantizer | 96993 | 31 | 3.0 | 13 | 4.25 |
-| duiramp/spec/model_slow/fast/blocks/bias_levels | 146 | 24 | 0.0 | 0 | 4.47 |
-| duiramp/spec/model_slow/fast/blocks/detector_delay | 11914 | 121 | 1.4 | 7 | 4.58 |
-| duiramp/spec/model_slow/fast/blocks/detector_input | 566 | 113 | 0.1 | 0 | 4.00 |
-| duiramp/spec/model_slow/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 1 | 4.51 |
-| duiramp/spec/model_slow/fast/blocks/integrator | 25633 | 512 | 13.1 | 59 | 4.47 |
-| duiramp/spec/model_slow/fast/blocks/phases | 163576 | 76 | 12.4 | 58 | 4.69 |
-| duiramp/spec/model_slow/fast/blocks/quantizer | 98545 | 31 | 3.1 | 14 | 4.54 |
-| duiramp/spec/model_slow/slow/blocks/bias_levels | 255 | 24 | 0.0 | 0 | 4.27 |
-| duiramp/spec/model_slow/slow/blocks/detector_delay | 11681 | 121 | 1.4 | 6 | 4.47 |
-| duiramp/spec/model_slow/slow/blocks/detector_input | 814 | 113 | 0.1 | 0 | 4.78 |
-| duiramp/spec/model_slow/slow/blocks/detector_noise | 2856 | 113 | 0.3 | 1 | 4.55 |
-| duiramp/spec/model_slow/slow/blocks/integrator | 27630 | 512 | 14.1 | 63 | 4.47 |
-| duiramp/spec/model_slow/slow/blocks/phases | 166070 | 76 | 12.6 | 58 | 4.58 |
-| duiramp/spec/model_slow/slow/blocks/quantizer | 96521 | 31 | 3.0 | 14 | 4.60 |
-| duiramp/spec/model_slow/typ/blocks/bias_levels | 146 | 24 | 0.0 | 0 | 4.86 |
-| duiramp/spec/model_slow/typ/blocks/detector_delay | 11597 | 121 | 1.4 | 6 | 4.40 |
-| duiramp/spec/model_slow/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 3.98 |
-| duiramp/spec/model_slow/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 5.01 |
-| duiramp/spec/model_slow/typ/blocks/integrator | 26227 | 512 | 13.4 | 63 | 4.72 |
-| duiramp/spec/model_slow/typ/blocks/phases | 163043 | 76 | 12.4 | 59 | 4.73 |
-| duiramp/spec/model_slow/typ/blocks/quantizer | 96993 | 31 | 3.0 | 13 | 4.39 |
-| duiramp/spec/modulator_fast/fast | 353389 | 835 | 295.1 | 1508 | 5.11 |
-| duiramp/spec/modulator_fast/fast_sample_1 | 352523 | 835 | 294.4 | 1495 | 5.08 |
-| duiramp/spec/modulator_fast/fast_sample_2 | 356122 | 835 | 297.4 | 1530 | 5.15 |
-| duiramp/spec/modulator_fast/slow | 331921 | 835 | 277.2 | 1413 | 5.10 |
-| duiramp/spec/modulator_fast/slow_sample_1 | 332418 | 835 | 277.6 | 1401 | 5.05 |
-| duiramp/spec/modulator_fast/slow_sample_2 | 331949 | 835 | 277.2 | 1405 | 5.07 |
-| duiramp/spec/modulator_fast/typ | 349944 | 835 | 292.2 | 1474 | 5.05 |
-| duiramp/spec/modulator_slow/typ | 207585 | 835 | 173.3 | 882 | 5.09 |
-| duiramp/spec/phase_timing/fast | 44644 | 76 | 3.4 | 16 | 4.84 |
-| duiramp/spec/phase_timing/slow | 36290 | 76 | 2.8 | 12 | 4.41 |
-| duiramp/spec/phase_timing/typ | 41757 | 76 | 3.2 | 14 | 4.54 |
-| duiramp/spec/quantizer_decide/fast | 285243 | 31 | 8.8 | 44 | 4.96 |
-| duiramp/spec/quantizer_decide/slow | 279152 | 31 | 8.7 | 40 | 4.57 |
-| duiramp/spec/quantizer_decide/typ | 280973 | 31 | 8.7 | 38 | 4.36 |
-| duiramp/spec/ramp_timing/fast | 30116 | 64 | 1.9 | 9 | 4.68 |
-| duiramp/spec/ramp_timing/slow | 30738 | 64 | 2.0 | 10 | 5.03 |
-| duiramp/spec/ramp_timing/typ | 30345 | 64 | 1.9 | 8 | 4.32 |
-| duiramp/spec/source_ramp/fast | 6489 | 50 | 0.3 | 1 | 4.59 |
-| duiramp/spec/source_ramp/slow | 6441 | 50 | 0.3 | 1 | 4.62 |
-| duiramp/spec/source_ramp/typ | 6409 | 50 | 0.3 | 2 | 4.87 |
-| duiramp/spec/source_shared/fast | 102181 | 76 | 7.8 | 35 | 4.56 |
-| duiramp/spec/source_shared/slow | 97951 | 76 | 7.4 | 35 | 4.75 |
-| duiramp/spec/source_shared/typ | 100787 | 76 | 7.7 | 36 | 4.65 |
-| duiramp/spec/tracking/fast/blocks/bias_levels | 145 | 24 | 0.0 | 0 | 4.64 |
-| duiramp/spec/tracking/fast/blocks/detector_delay | 7893 | 121 | 1.0 | 4 | 4.50 |
-| duiramp/spec/tracking/fast/blocks/detector_input | 566 | 113 | 0.1 | 0 | 4.20 |
-| duiramp/spec/tracking/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 1 | 4.66 |
-| duiramp/spec/tracking/fast/blocks/integrator | 18031 | 512 | 9.2 | 41 | 4.44 |
-| duiramp/spec/tracking/fast/blocks/phases | 43578 | 76 | 3.3 | 14 | 4.37 |
-| duiramp/spec/tracking/fast/blocks/quantizer | 98545 | 31 | 3.1 | 12 | 4.04 |
-| duiramp/spec/tracking/fast/tracking | 353854 | 587 | 207.7 | 1028 | 4.95 |
-| duiramp/spec/tracking/slow/blocks/bias_levels | 367 | 24 | 0.0 | 0 | 4.73 |
-| duiramp/spec/tracking/slow/blocks/detector_delay | 7831 | 121 | 0.9 | 4 | 4.43 |
-| duiramp/spec/tracking/slow/blocks/detector_input | 814 | 113 | 0.1 | 0 | 4.36 |
-| duiramp/spec/tracking/slow/blocks/detector_noise | 2856 | 113 | 0.3 | 1 | 4.57 |
-| duiramp/spec/tracking/slow/blocks/integrator | 19081 | 512 | 9.8 | 45 | 4.61 |
-| duiramp/spec/tracking/slow/blocks/phases | 46063 | 76 | 3.5 | 14 | 4.12 |
-| duiramp/spec/tracking/slow/blocks/quantizer | 96521 | 31 | 3.0 | 13 | 4.39 |
-| duiramp/spec/tracking/slow/tracking | 371300 | 587 | 218.0 | 1109 | 5.09 |
-| duiramp/spec/tracking/typ/blocks/bias_levels | 147 | 24 | 0.0 | 0 | 4.75 |
-| duiramp/spec/tracking/typ/blocks/detector_delay | 7690 | 121 | 0.9 | 4 | 4.69 |
-| duiramp/spec/tracking/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 4.87 |
-| duiramp/spec/tracking/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 4.80 |
-| duiramp/spec/tracking/typ/blocks/integrator | 18373 | 512 | 9.4 | 43 | 4.55 |
-| duiramp/spec/tracking/typ/blocks/phases | 43050 | 76 | 3.3 | 14 | 4.40 |
-| duiramp/spec/tracking/typ/blocks/quantizer | 96993 | 31 | 3.0 | 12 | 4.08 |
-| duiramp/spec/tracking/typ/tracking | 362420 | 587 | 212.7 | 1016 | 4.78 |
-| all 182 runs | | | 4305.4 | 21718 | 5.04 |
+| charge_source_n/spec/sink_current/fast | 2630 | 99 | 0.3 | 1 | 5.00 |
+| charge_source_n/spec/sink_current/slow | 2645 | 99 | 0.3 | 2 | 7.50 |
+| charge_source_n/spec/sink_current/typ | 2630 | 99 | 0.3 | 2 | 5.79 |
+| charge_source_p/spec/source_current/fast | 2636 | 91 | 0.2 | 2 | 7.66 |
+| charge_source_p/spec/source_current/slow | 2641 | 91 | 0.2 | 2 | 6.46 |
+| charge_source_p/spec/source_current/typ | 2629 | 91 | 0.2 | 2 | 8.18 |
+| correction_array/faults/array_unit_doubled/run/spec/array_lsb/fast | 27174 | 154 | 4.2 | 24 | 5.70 |
+| correction_array/faults/array_unit_doubled/run/spec/array_lsb/slow | 26280 | 154 | 4.0 | 27 | 6.77 |
+| correction_array/faults/array_unit_doubled/run/spec/array_lsb/typ | 26486 | 154 | 4.1 | 23 | 5.70 |
+| correction_array/spec/array_lsb/fast | 27115 | 154 | 4.2 | 24 | 5.73 |
+| correction_array/spec/array_lsb/slow | 26257 | 154 | 4.0 | 25 | 6.26 |
+| correction_array/spec/array_lsb/typ | 26489 | 154 | 4.1 | 28 | 6.75 |
+| crossing_detector/spec/detector_step/fast | 5979 | 195 | 1.2 | 7 | 6.35 |
+| crossing_detector/spec/detector_step/slow | 6334 | 195 | 1.2 | 6 | 4.77 |
+| crossing_detector/spec/detector_step/typ | 6379 | 195 | 1.2 | 5 | 4.41 |
+| duiramp/faults/array_strap_swapped/run/spec/calibration/fast | 146844 | 596 | 87.5 | 695 | 7.94 |
+| duiramp/faults/array_strap_swapped/run/spec/calibration/slow | 149414 | 596 | 89.1 | 704 | 7.90 |
+| duiramp/faults/array_strap_swapped/run/spec/calibration/typ | 148021 | 596 | 88.2 | 729 | 8.26 |
+| duiramp/spec/bias_op/fast | 7174 | 96 | 0.7 | 7 | 10.16 |
+| duiramp/spec/bias_op/slow | 7724 | 96 | 0.7 | 7 | 9.65 |
+| duiramp/spec/bias_op/typ | 7431 | 96 | 0.7 | 4 | 5.70 |
+| duiramp/spec/bootstrap_track/fast | 21093 | 44 | 0.9 | 4 | 4.66 |
+| duiramp/spec/bootstrap_track/slow | 21276 | 44 | 0.9 | 8 | 8.03 |
+| duiramp/spec/bootstrap_track/typ | 21137 | 44 | 0.9 | 7 | 7.81 |
+| duiramp/spec/calibration/fast | 153563 | 596 | 91.5 | 624 | 6.82 |
+| duiramp/spec/calibration/fast_sample_1 | 155578 | 596 | 92.7 | 676 | 7.29 |
+| duiramp/spec/calibration/fast_sample_2 | 154347 | 596 | 92.0 | 670 | 7.28 |
+| duiramp/spec/calibration/slow | 155888 | 596 | 92.9 | 679 | 7.31 |
+| duiramp/spec/calibration/slow_sample_1 | 156555 | 596 | 93.3 | 724 | 7.76 |
+| duiramp/spec/calibration/slow_sample_2 | 156225 | 596 | 93.1 | 668 | 7.18 |
+| duiramp/spec/calibration/typ | 156424 | 596 | 93.2 | 659 | 7.07 |
+| duiramp/spec/cmfb_step/fast | 82868 | 576 | 47.7 | 352 | 7.37 |
+| duiramp/spec/cmfb_step/slow | 80595 | 576 | 46.4 | 329 | 7.09 |
+| duiramp/spec/cmfb_step/typ | 82246 | 576 | 47.4 | 335 | 7.08 |
+| duiramp/spec/cmfb_unit/fast | 83053 | 27 | 2.2 | 14 | 6.30 |
+| duiramp/spec/cmfb_unit/slow | 83788 | 27 | 2.3 | 17 | 7.67 |
+| duiramp/spec/cmfb_unit/typ | 82295 | 27 | 2.2 | 16 | 7.40 |
+| duiramp/spec/cosim_logic/fast | 32000 | 48 | 1.5 | 13 | 8.40 |
+| duiramp/spec/cosim_logic/slow | 31891 | 48 | 1.5 | 12 | 7.55 |
+| duiramp/spec/cosim_logic/typ | 31456 | 48 | 1.5 | 11 | 7.08 |
+| duiramp/spec/detector_delay/slow_temp_-40 | 5812 | 121 | 0.7 | 4 | 5.26 |
+| duiramp/spec/detector_delay/slow_temp_85 | 5715 | 121 | 0.7 | 3 | 4.95 |
+| duiramp/spec/detector_noise/fast | 1981 | 113 | 0.2 | 1 | 4.92 |
+| duiramp/spec/detector_noise/slow | 2856 | 113 | 0.3 | 2 | 4.94 |
+| duiramp/spec/detector_noise/typ | 1337 | 113 | 0.2 | 1 | 8.92 |
+| duiramp/spec/detector_offset/fast_sample_1 | 22816 | 113 | 2.6 | 17 | 6.56 |
+| duiramp/spec/detector_offset/fast_sample_10 | 22918 | 113 | 2.6 | 15 | 5.60 |
+| duiramp/spec/detector_offset/fast_sample_11 | 22922 | 113 | 2.6 | 22 | 8.38 |
+| duiramp/spec/detector_offset/fast_sample_12 | 22804 | 113 | 2.6 | 16 | 6.25 |
+| duiramp/spec/detector_offset/fast_sample_13 | 22864 | 113 | 2.6 | 15 | 5.63 |
+| duiramp/spec/detector_offset/fast_sample_14 | 22870 | 113 | 2.6 | 21 | 8.21 |
+| duiramp/spec/detector_offset/fast_sample_15 | 22799 | 113 | 2.6 | 23 | 8.93 |
+| duiramp/spec/detector_offset/fast_sample_16 | 22923 | 113 | 2.6 | 22 | 8.49 |
+| duiramp/spec/detector_offset/fast_sample_2 | 22768 | 113 | 2.6 | 22 | 8.64 |
+| duiramp/spec/detector_offset/fast_sample_3 | 22867 | 113 | 2.6 | 16 | 6.31 |
+| duiramp/spec/detector_offset/fast_sample_4 | 22886 | 113 | 2.6 | 18 | 6.80 |
+| duiramp/spec/detector_offset/fast_sample_5 | 22872 | 113 | 2.6 | 14 | 5.32 |
+| duiramp/spec/detector_offset/fast_sample_6 | 22842 | 113 | 2.6 | 16 | 6.07 |
+| duiramp/spec/detector_offset/fast_sample_7 | 22820 | 113 | 2.6 | 19 | 7.52 |
+| duiramp/spec/detector_offset/fast_sample_8 | 22872 | 113 | 2.6 | 15 | 5.76 |
+| duiramp/spec/detector_offset/fast_sample_9 | 22800 | 113 | 2.6 | 23 | 8.94 |
+| duiramp/spec/detector_offset/slow_sample_1 | 21681 | 113 | 2.4 | 15 | 6.28 |
+| duiramp/spec/detector_offset/slow_sample_10 | 21501 | 113 | 2.4 | 14 | 5.78 |
+| duiramp/spec/detector_offset/slow_sample_11 | 21904 | 113 | 2.5 | 12 | 5.04 |
+| duiramp/spec/detector_offset/slow_sample_12 | 21815 | 113 | 2.5 | 18 | 7.16 |
+| duiramp/spec/detector_offset/slow_sample_13 | 21784 | 113 | 2.5 | 22 | 8.93 |
+| duiramp/spec/detector_offset/slow_sample_14 | 21603 | 113 | 2.4 | 17 | 7.02 |
+| duiramp/spec/detector_offset/slow_sample_15 | 21708 | 113 | 2.5 | 19 | 7.85 |
+| duiramp/spec/detector_offset/slow_sample_16 | 21521 | 113 | 2.4 | 14 | 5.59 |
+| duiramp/spec/detector_offset/slow_sample_2 | 21594 | 113 | 2.4 | 13 | 5.36 |
+| duiramp/spec/detector_offset/slow_sample_3 | 21677 | 113 | 2.4 | 19 | 7.86 |
+| duiramp/spec/detector_offset/slow_sample_4 | 21661 | 113 | 2.4 | 14 | 5.71 |
+| duiramp/spec/detector_offset/slow_sample_5 | 21844 | 113 | 2.5 | 17 | 6.94 |
+| duiramp/spec/detector_offset/slow_sample_6 | 21926 | 113 | 2.5 | 13 | 5.22 |
+| duiramp/spec/detector_offset/slow_sample_7 | 22065 | 113 | 2.5 | 14 | 5.46 |
+| duiramp/spec/detector_offset/slow_sample_8 | 21905 | 113 | 2.5 | 13 | 5.27 |
+| duiramp/spec/detector_offset/slow_sample_9 | 21979 | 113 | 2.5 | 17 | 6.90 |
+| duiramp/spec/detector_offset/typ_sample_1 | 22421 | 113 | 2.5 | 13 | 5.14 |
+| duiramp/spec/detector_offset/typ_sample_10 | 22241 | 113 | 2.5 | 15 | 5.96 |
+| duiramp/spec/detector_offset/typ_sample_11 | 22212 | 113 | 2.5 | 14 | 5.65 |
+| duiramp/spec/detector_offset/typ_sample_12 | 22264 | 113 | 2.5 | 14 | 5.69 |
+| duiramp/spec/detector_offset/typ_sample_13 | 22477 | 113 | 2.5 | 15 | 5.85 |
+| duiramp/spec/detector_offset/typ_sample_14 | 22374 | 113 | 2.5 | 16 | 6.18 |
+| duiramp/spec/detector_offset/typ_sample_15 | 22244 | 113 | 2.5 | 16 | 6.33 |
+| duiramp/spec/detector_offset/typ_sample_16 | 22277 | 113 | 2.5 | 13 | 5.23 |
+| duiramp/spec/detector_offset/typ_sample_2 | 22377 | 113 | 2.5 | 12 | 4.92 |
+| duiramp/spec/detector_offset/typ_sample_3 | 22222 | 113 | 2.5 | 12 | 4.87 |
+| duiramp/spec/detector_offset/typ_sample_4 | 22116 | 113 | 2.5 | 12 | 4.78 |
+| duiramp/spec/detector_offset/typ_sample_5 | 22231 | 113 | 2.5 | 13 | 5.14 |
+| duiramp/spec/detector_offset/typ_sample_6 | 22243 | 113 | 2.5 | 13 | 5.13 |
+| duiramp/spec/detector_offset/typ_sample_7 | 22270 | 113 | 2.5 | 14 | 5.74 |
+| duiramp/spec/detector_offset/typ_sample_8 | 22573 | 113 | 2.6 | 13 | 5.24 |
+| duiramp/spec/detector_offset/typ_sample_9 | 22263 | 113 | 2.5 | 19 | 7.57 |
+| duiramp/spec/model_fast/fast/blocks/bias_levels | 145 | 24 | 0.0 | 0 | 4.83 |
+| duiramp/spec/model_fast/fast/blocks/detector_delay | 7893 | 121 | 1.0 | 5 | 4.84 |
+| duiramp/spec/model_fast/fast/blocks/detector_input | 566 | 113 | 0.1 | 0 | 4.27 |
+| duiramp/spec/model_fast/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 1 | 5.01 |
+| duiramp/spec/model_fast/fast/blocks/integrator | 17918 | 516 | 9.2 | 58 | 6.29 |
+| duiramp/spec/model_fast/fast/blocks/phases | 43578 | 76 | 3.3 | 15 | 4.61 |
+| duiramp/spec/model_fast/fast/blocks/quantizer | 98545 | 31 | 3.1 | 15 | 4.99 |
+| duiramp/spec/model_fast/slow/blocks/bias_levels | 367 | 24 | 0.0 | 0 | 4.58 |
+| duiramp/spec/model_fast/slow/blocks/detector_delay | 7831 | 121 | 0.9 | 5 | 4.89 |
+| duiramp/spec/model_fast/slow/blocks/detector_input | 814 | 113 | 0.1 | 0 | 4.39 |
+| duiramp/spec/model_fast/slow/blocks/detector_noise | 2856 | 113 | 0.3 | 2 | 4.82 |
+| duiramp/spec/model_fast/slow/blocks/integrator | 18802 | 516 | 9.7 | 66 | 6.76 |
+| duiramp/spec/model_fast/slow/blocks/phases | 46063 | 76 | 3.5 | 16 | 4.54 |
+| duiramp/spec/model_fast/slow/blocks/quantizer | 96521 | 31 | 3.0 | 15 | 4.93 |
+| duiramp/spec/model_fast/typ/blocks/bias_levels | 147 | 24 | 0.0 | 0 | 4.83 |
+| duiramp/spec/model_fast/typ/blocks/detector_delay | 7690 | 121 | 0.9 | 4 | 4.78 |
+| duiramp/spec/model_fast/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 4.23 |
+| duiramp/spec/model_fast/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 5.02 |
+| duiramp/spec/model_fast/typ/blocks/integrator | 18187 | 516 | 9.4 | 69 | 7.34 |
+| duiramp/spec/model_fast/typ/blocks/phases | 43050 | 76 | 3.3 | 17 | 5.31 |
+| duiramp/spec/model_fast/typ/blocks/quantizer | 96993 | 31 | 3.0 | 14 | 4.80 |
+| duiramp/spec/model_slow/fast/blocks/bias_levels | 146 | 24 | 0.0 | 0 | 4.88 |
+| duiramp/spec/model_slow/fast/blocks/detector_delay | 11914 | 121 | 1.4 | 7 | 4.86 |
+| duiramp/spec/model_slow/fast/blocks/detector_input | 566 | 113 | 0.1 | 0 | 4.24 |
+| duiramp/spec/model_slow/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 1 | 4.89 |
+| duiramp/spec/model_slow/fast/blocks/integrator | 25429 | 516 | 13.1 | 87 | 6.61 |
+| duiramp/spec/model_slow/fast/blocks/phases | 163576 | 76 | 12.4 | 67 | 5.40 |
+| duiramp/spec/model_slow/fast/blocks/quantizer | 98545 | 31 | 3.1 | 19 | 6.17 |
+| duiramp/spec/model_slow/slow/blocks/bias_levels | 255 | 24 | 0.0 | 0 | 9.49 |
+| duiramp/spec/model_slow/slow/blocks/detector_delay | 11681 | 121 | 1.4 | 8 | 5.36 |
+| duiramp/spec/model_slow/slow/blocks/detector_input | 814 | 113 | 0.1 | 1 | 7.78 |
+| duiramp/spec/model_slow/slow/blocks/detector_noise | 2856 | 113 | 0.3 | 2 | 5.44 |
+| duiramp/spec/model_slow/slow/blocks/integrator | 27226 | 516 | 14.0 | 100 | 7.10 |
+| duiramp/spec/model_slow/slow/blocks/phases | 166070 | 76 | 12.6 | 71 | 5.60 |
+| duiramp/spec/model_slow/slow/blocks/quantizer | 96521 | 31 | 3.0 | 16 | 5.24 |
+| duiramp/spec/model_slow/typ/blocks/bias_levels | 146 | 24 | 0.0 | 0 | 4.93 |
+| duiramp/spec/model_slow/typ/blocks/detector_delay | 11597 | 121 | 1.4 | 10 | 7.05 |
+| duiramp/spec/model_slow/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 4.30 |
+| duiramp/spec/model_slow/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 6.96 |
+| duiramp/spec/model_slow/typ/blocks/integrator | 26192 | 516 | 13.5 | 97 | 7.17 |
+| duiramp/spec/model_slow/typ/blocks/phases | 163043 | 76 | 12.4 | 66 | 5.35 |
+| duiramp/spec/model_slow/typ/blocks/quantizer | 96993 | 31 | 3.0 | 14 | 4.64 |
+| duiramp/spec/modulator_fast/fast | 354581 | 839 | 297.5 | 2323 | 7.81 |
+| duiramp/spec/modulator_fast/fast_sample_1 | 354494 | 839 | 297.4 | 2429 | 8.17 |
+| duiramp/spec/modulator_fast/fast_sample_2 | 350307 | 839 | 293.9 | 2371 | 8.07 |
+| duiramp/spec/modulator_fast/slow | 328900 | 839 | 275.9 | 2237 | 8.11 |
+| duiramp/spec/modulator_fast/slow_sample_1 | 331095 | 839 | 277.8 | 2142 | 7.71 |
+| duiramp/spec/modulator_fast/slow_sample_2 | 334641 | 839 | 280.8 | 2275 | 8.10 |
+| duiramp/spec/modulator_fast/typ | 348812 | 839 | 292.7 | 2346 | 8.02 |
+| duiramp/spec/modulator_sine/slow/blocks/bias_levels | 367 | 24 | 0.0 | 0 | 4.54 |
+| duiramp/spec/modulator_sine/slow/blocks/detector_delay | 7831 | 121 | 0.9 | 5 | 5.42 |
+| duiramp/spec/modulator_sine/slow/blocks/detector_input | 814 | 113 | 0.1 | 0 | 4.96 |
+| duiramp/spec/modulator_sine/slow/blocks/detector_noise | 2856 | 113 | 0.3 | 2 | 6.96 |
+| duiramp/spec/modulator_sine/slow/blocks/integrator | 18802 | 516 | 9.7 | 74 | 7.64 |
+| duiramp/spec/modulator_sine/slow/blocks/phases | 46063 | 76 | 3.5 | 18 | 5.23 |
+| duiramp/spec/modulator_sine/slow/blocks/quantizer | 96521 | 31 | 3.0 | 15 | 4.87 |
+| duiramp/spec/modulator_sine/slow/modulator_sine | 429159 | 839 | 360.1 | 3348 | 9.30 |
+| duiramp/spec/modulator_slow/typ | 205571 | 839 | 172.5 | 1379 | 7.99 |
+| duiramp/spec/phase_timing/fast | 44644 | 76 | 3.4 | 29 | 8.49 |
+| duiramp/spec/phase_timing/slow | 36290 | 76 | 2.8 | 23 | 8.33 |
+| duiramp/spec/phase_timing/typ | 41757 | 76 | 3.2 | 23 | 7.13 |
+| duiramp/spec/quantizer_decide/fast | 285243 | 31 | 8.8 | 62 | 6.97 |
+| duiramp/spec/quantizer_decide/slow | 279152 | 31 | 8.7 | 59 | 6.84 |
+| duiramp/spec/quantizer_decide/typ | 280973 | 31 | 8.7 | 58 | 6.61 |
+| duiramp/spec/ramp_timing/fast | 30116 | 64 | 1.9 | 15 | 7.91 |
+| duiramp/spec/ramp_timing/slow | 30738 | 64 | 2.0 | 9 | 4.74 |
+| duiramp/spec/ramp_timing/typ | 30345 | 64 | 1.9 | 16 | 8.49 |
+| duiramp/spec/source_ramp/fast | 6489 | 50 | 0.3 | 3 | 8.70 |
+| duiramp/spec/source_ramp/slow | 6441 | 50 | 0.3 | 2 | 5.87 |
+| duiramp/spec/source_ramp/typ | 6409 | 50 | 0.3 | 3 | 8.86 |
+| duiramp/spec/source_shared/fast | 102181 | 76 | 7.8 | 54 | 6.90 |
+| duiramp/spec/source_shared/slow | 97951 | 76 | 7.4 | 46 | 6.14 |
+| duiramp/spec/source_shared/typ | 100787 | 76 | 7.7 | 48 | 6.28 |
+| duiramp/spec/tracking/fast/blocks/bias_levels | 145 | 24 | 0.0 | 0 | 4.76 |
+| duiramp/spec/tracking/fast/blocks/detector_delay | 7893 | 121 | 1.0 | 7 | 7.44 |
+| duiramp/spec/tracking/fast/blocks/detector_input | 566 | 113 | 0.1 | 0 | 4.23 |
+| duiramp/spec/tracking/fast/blocks/detector_noise | 1981 | 113 | 0.2 | 1 | 5.14 |
+| duiramp/spec/tracking/fast/blocks/integrator | 17918 | 516 | 9.2 | 67 | 7.29 |
+| duiramp/spec/tracking/fast/blocks/phases | 43578 | 76 | 3.3 | 20 | 6.07 |
+| duiramp/spec/tracking/fast/blocks/quantizer | 98545 | 31 | 3.1 | 17 | 5.69 |
+| duiramp/spec/tracking/fast/tracking | 352470 | 591 | 208.3 | 1649 | 7.92 |
+| duiramp/spec/tracking/slow/blocks/bias_levels | 367 | 24 | 0.0 | 0 | 5.97 |
+| duiramp/spec/tracking/slow/blocks/detector_delay | 7831 | 121 | 0.9 | 6 | 6.05 |
+| duiramp/spec/tracking/slow/blocks/detector_input | 814 | 113 | 0.1 | 0 | 4.59 |
+| duiramp/spec/tracking/slow/blocks/detector_noise | 2856 | 113 | 0.3 | 2 | 4.91 |
+| duiramp/spec/tracking/slow/blocks/integrator | 18802 | 516 | 9.7 | 80 | 8.29 |
+| duiramp/spec/tracking/slow/blocks/phases | 46063 | 76 | 3.5 | 21 | 5.95 |
+| duiramp/spec/tracking/slow/blocks/quantizer | 96521 | 31 | 3.0 | 18 | 6.13 |
+| duiramp/spec/tracking/slow/tracking | 366766 | 591 | 216.8 | 1749 | 8.07 |
+| duiramp/spec/tracking/typ/blocks/bias_levels | 147 | 24 | 0.0 | 0 | 4.82 |
+| duiramp/spec/tracking/typ/blocks/detector_delay | 7690 | 121 | 0.9 | 5 | 5.16 |
+| duiramp/spec/tracking/typ/blocks/detector_input | 396 | 113 | 0.0 | 0 | 4.28 |
+| duiramp/spec/tracking/typ/blocks/detector_noise | 1337 | 113 | 0.2 | 1 | 5.32 |
+| duiramp/spec/tracking/typ/blocks/integrator | 18187 | 516 | 9.4 | 61 | 6.55 |
+| duiramp/spec/tracking/typ/blocks/phases | 43050 | 76 | 3.3 | 21 | 6.53 |
+| duiramp/spec/tracking/typ/blocks/quantizer | 96993 | 31 | 3.0 | 15 | 5.08 |
+| duiramp/spec/tracking/typ/tracking | 359170 | 591 | 212.3 | 1680 | 7.91 |
+| all 190 runs | | | 4687.6 | 36630 | 7.81 |
 
-The sum is 4.31 billion device-iterations. The seven modulator_fast runs take 2.01 billion, the
-calibration bench's seven runs 0.65 and the strap fault's reruns 0.27, the three tracking runs
-0.64 and their block decks 0.05, modulator_slow 0.17, model_fast and model_slow 0.14, cmfb_step
-0.14, detector_offset's 48 draws 0.12 and the other block benches together 0.11. The run took 68
-minutes of wall time from `.ci/run` to its last line and 21718 CPU seconds in ngspice, 5.0 us a
-device-iteration.
+The sum is 4.69 billion device-iterations, of which modulator_sine at 1e-14 takes 0.36 (0.23 at
+the deck's present chgtol, signoff sim). The run took 136 minutes of wall time from `.ci/run` to its
+last line, against 68 on 5d71675: modulator_sine, whose rows then came last, started 54 minutes in
+and ran for an hour, and the faults took 23 minutes after it. Its rows now come first among the
+project's; the wall time with that order is not measured. The budget table below is still that of
+the run on 5d71675.
 
 Against each line of the project's simulation budget, in the same run:
 
