@@ -1821,4 +1821,4 @@ transmission gates the leg drawn 3 um wide left the model's integrator deck at t
 without a settled array step ("the array's step does not settle before y is read"), so model_fast
 gave no value there, which signoff does not count as a catch. At 3.5 um model_fast read 57 dB and
 at 3.25 um 47.8 dB at slow (signoff sim on 13b5b51 with the patch); the fault now draws 3.25 um.
-Its typical and fast runs have not been rerun at that width.
+At typical and fast it reads 68.8 and 66.8 dB (signoff sim with the patch), so every corner gives a value.
