@@ -19,14 +19,11 @@ import numpy as np
 
 from duiramp import model
 from duiramp.model import BOLTZMANN
+from duiramp.model_bench import BAND_BINS, NO_TONE_DB, SEED, TONE_BIN
 from duiramp.spectrum import RECORD, NoToneError, sndr_db
 
 ORDER = 3            # r_v is a cubic in u
 LEVELS = (-0.2, 0.0, 0.2)  # inputs at which the fitted residual is printed, differential volts
-TONE_BIN = 31        # as model_bench: prime, its second to fourth harmonics inside the band
-BAND_BINS = RECORD // 128
-SEED = 1
-NO_TONE_DB = -200    # as model_bench, for a stream that holds no tone
 
 
 class FitError(ValueError):
